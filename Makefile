@@ -1,0 +1,45 @@
+# Ganlet build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_series
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all cells coefficients test signoff check step clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# netlist one xschem leaf cell
+# xschem can exit 0 without writing a netlist, so the file is checked too
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1
+	@test -s $@ && grep -q '^\*\*\.subckt $* ' $@ || { cat build/cells/$*.log; rm -f $@; exit 1; }
+
+coefficients:
+	PYTHONPATH=python $(PYTHON) -m ganlet.coefficients
+
+test: cells
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole
+signoff: cells
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff: $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+# typical step response of the whole macro
+step: cells
+	signoff sim signoff/ganlet.toml step --corner typical
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Ganlet trim bench"""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from ganlet.trim import (END_CELSIUS, TRIM_CELSIUS, Ngspice, SimulationError, TrimError,  # noqa: E402
+                         fixed_code_run, injected_trims, trim_transient, worst_end, write_deck)
+
+
+def logic_high(header):
+    """The code level: SIGNOFF_DVDD, or else the header's dvdd parameter."""
+    text = os.environ.get("SIGNOFF_DVDD")
+    if not text:
+        found = re.search(r"(?im)^\.param\s+dvdd\s*=\s*([-+0-9.eE]+)\s*$", header.read_text())
+        text = found[1] if found else None
+    try:
+        level = float(text)
+    except (TypeError, ValueError):
+        raise SimulationError(f"no logic level for the codes: set SIGNOFF_DVDD or give {header} a .param dvdd") from None
+    if not 0.5 < level < 2.0:
+        raise SimulationError(f"dvdd of {level} V is not a logic level")
+    return level
+
+
+def required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return Path(value).resolve()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim the macro's output offset at 27 C and read it at -40 C and 85 C.")
+    parser.add_argument("--inject", type=float, default=0.0, metavar="AMPS",
+                        help="extra current at iout, positive out of the pin into the ADC")
+    parser.add_argument("--macro", type=Path, default=ROOT / "spice" / "ganlet.spice", help="SPICE file with subcircuit ganlet")
+    parser.add_argument("--fixture", type=Path, default=ROOT / "benches" / "fixture.inc")
+    parser.add_argument("--cases", default="", metavar="AMPS,AMPS",
+                        help="trim once for each of these injected currents inside one 27 C transient, and skip the ends")
+    parser.add_argument("--start-node", default="xdut.xfilter.xc0.dump_gate",
+                        help="node whose operating-point voltage starts every memory gate (empty: none)")
+    # join "--inject -5e-07", which argparse would read as two options
+    words = list(sys.argv[1:] if argv is None else argv)
+    for index, word in enumerate(words[:-1]):
+        if word == "--inject":
+            words[index:index + 2] = [f"--inject={words[index + 1]}"]
+            break
+    args = parser.parse_args(words)
+    corner = os.environ.get("SIGNOFF_CORNER", "hand")
+
+    try:
+        # resolve inputs before leaving the project root
+        header, netlist, folder = required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), required("SIGNOFF_DIR")
+        macro, fixture = args.macro.resolve(), args.fixture.resolve()
+        start = (ROOT / "benches" / "start.inc").resolve() if args.start_node else None
+        for path in (header, netlist, macro, fixture):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        if not math.isfinite(args.inject):
+            raise SimulationError(f"the injected current {args.inject} is not a number")
+        high = logic_high(header)
+        os.chdir(folder)
+        # the header's temperature is the corner's, and every deck overrides it
+        own = f" instead of {os.environ['SIGNOFF_TEMP']} C" if "SIGNOFF_TEMP" in os.environ else ""
+        print(f"trim: corner {corner}, trimmed at {TRIM_CELSIUS:g} C{own}, codes at {high:g} V, "
+              f"{args.inject * 1e9:+.1f} nA injected", flush=True)
+
+        cases = [float(word) for word in args.cases.split(",")] if args.cases else []
+        if not all(map(math.isfinite, cases)):
+            raise SimulationError(f"an injected current of {args.cases} is not a number")
+
+        with open("trim_ngspice.log", "w") as log:
+            spice = Ngspice(log=log)
+
+            # injected cases share one transient
+            if cases:
+                deck = write_deck("trim_cases.sp", f"ganlet trim cases at {TRIM_CELSIUS:g} C, {corner}", header, netlist,
+                                  macro, fixture, TRIM_CELSIUS, 0.0, start)
+                results, run = injected_trims(spice, deck, high, cases, report=lambda text: print(text, flush=True),
+                                              start_node=args.start_node or None)
+                run.close()
+                for current, result in zip(cases, results):
+                    name = f"{'p' if current >= 0 else 'm'}{abs(current) * 1e9:04.0f}"
+                    print(f"code_{name} = {result.code:d}")
+                    print(f"residual_{name}_na = {abs(result.residual) * 1e9:.3f}")
+                print(f"residual_cases_na = {max(abs(result.residual) for result in results) * 1e9:.3f}")
+                return 0
+
+            # trim inside one transient at 27 C
+            deck = write_deck("trim_27c.sp", f"ganlet trim at {TRIM_CELSIUS:g} C, {corner}", header, netlist, macro,
+                              fixture, TRIM_CELSIUS, args.inject, start)
+            begun = time.perf_counter()
+            result, run = trim_transient(spice, deck, high, report=lambda text: print(text, flush=True),
+                                         start_node=args.start_node or None)
+            cycles = run.reached / 1e-6
+            print(f"trim: {cycles:.0f} cycles in {run.seconds:.2f} s, {1e3 * run.seconds / cycles:.1f} ms a cycle", flush=True)
+            run.close()
+
+            # read both ends with the chosen code
+            ends = {}
+            for celsius in END_CELSIUS:
+                deck = write_deck(f"trim_{celsius:+.0f}c.sp", f"ganlet trimmed at {celsius:g} C, {corner}", header, netlist,
+                                  macro, fixture, celsius, args.inject, start)
+                ends[celsius], run = fixed_code_run(spice, deck, result.code, high, args.start_node or None)
+                print(f"trim: code {result.code:+d} reads {ends[celsius] * 1e9:+.2f} nA at {celsius:g} C", flush=True)
+                run.close()
+            print(f"trim: all runs took {time.perf_counter() - begun:.1f} s", flush=True)
+    except (SimulationError, TrimError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    print(f"untrimmed_na = {result.untrimmed * 1e9:.3f}")
+    print(f"trim_code = {result.code:d}")
+    print(f"residual_27c_na = {abs(result.residual) * 1e9:.3f}")
+    print(f"residual_m40c_na = {ends[-40.0] * 1e9:.3f}")
+    print(f"residual_85c_na = {ends[85.0] * 1e9:.3f}")
+    print(f"residual_ends_na = {abs(worst_end(*ends.values())) * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

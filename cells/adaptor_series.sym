@@ -1,0 +1,48 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=avdd dir=inout}
+L 4 -100 -70 -80 -70 {}
+T {avdd} -75 -76 0 0 0.15 0.15 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=avss dir=inout}
+L 4 -100 -50 -80 -50 {}
+T {avss} -75 -56 0 0 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=s_in dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {s_in} -75 -36 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=sum_gate dir=inout}
+L 4 -100 -10 -80 -10 {}
+T {sum_gate} -75 -16 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=g_x1 dir=in}
+L 4 -100 10 -80 10 {}
+T {g_x1} -75 4 0 0 0.15 0.15 {}
+B 5 97.5 -72.5 102.5 -67.5 {name=out_c0 dir=out}
+L 4 80 -70 100 -70 {}
+T {out_c0} 75 -76 0 1 0.15 0.15 {}
+B 5 97.5 -52.5 102.5 -47.5 {name=out_c2 dir=out}
+L 4 80 -50 100 -50 {}
+T {out_c2} 75 -56 0 1 0.15 0.15 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=out_l1 dir=out}
+L 4 80 -30 100 -30 {}
+T {out_l1} 75 -36 0 1 0.15 0.15 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=out_y dir=out}
+L 4 80 -10 100 -10 {}
+T {out_y} 75 -16 0 1 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=vbp dir=in}
+L 4 -100 30 -80 30 {}
+T {vbp} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=vcp dir=in}
+L 4 -100 50 -80 50 {}
+T {vcp} -75 44 0 0 0.15 0.15 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=vcn dir=in}
+L 4 -100 70 -80 70 {}
+T {vcn} -75 64 0 0 0.15 0.15 {}
+P 4 5 -80 -90 80 -90 80 90 -80 90 -80 -90 {}
+T {@symname} -40 95 0 0 0.2 0.2 {}
+T {@name} -40 -110 0 0 0.2 0.2 {}

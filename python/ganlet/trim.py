@@ -1,0 +1,333 @@
+"""Ganlet production trim"""
+
+import ctypes
+import ctypes.util
+import math
+import numbers
+import os
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+LSB_AMPS = 32e-9
+FULL_SCALE = 31
+MOST_STEPS = 8
+
+CYCLE = 1e-6
+SETTLE_CYCLES = 60
+AVERAGE_CYCLES = 4
+# the bench samples iout 100 ns before phi1 ends
+SAMPLE_AT = 0.4e-6
+# codes change in the middle of phi2, after the last sample of a window and well before the next one
+CHANGE_AT = 0.75e-6
+TIME_STEP = 20e-9
+# a reading beyond this is a broken run, not an offset
+PLAUSIBLE_AMPS = 100e-6
+
+TRIM_CELSIUS = 27.0
+END_CELSIUS = (-40.0, 85.0)
+OUTPUT_CURRENT = "vadc#branch"
+LIBRARY = "/usr/local/lib/libngspice.so"
+
+
+class TrimError(ValueError):
+    pass
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class TrimResult:
+    code: int                   # signed: negative means code5 = 1
+    untrimmed: float            # amps at code 0
+    residual: float             # amps at the chosen code
+    steps: list = field(default_factory=list)   # (code, amps) in the order measured
+
+
+def code_bits(code):
+    """Levels of code0 .. code5 (0 or 1) for a signed code; code5 = 0 adds current to iout."""
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or abs(code) > FULL_SCALE:
+        raise TrimError(f"code {code!r} is not an integer within +-{FULL_SCALE}")
+    magnitude = abs(int(code))
+    return tuple((magnitude >> bit) & 1 for bit in range(5)) + (int(code < 0),)
+
+
+def _reading(value, code):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TrimError(f"the measurement at code {code:+d} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise TrimError(f"the measurement at code {code:+d} is not finite: {value!r}")
+    return value
+
+
+def trim(measure, lsb=LSB_AMPS, most_steps=MOST_STEPS):
+    """Run the tester's sequence against measure(code) -> amps out of iout, and keep the best code."""
+    if not (isinstance(lsb, numbers.Real) and math.isfinite(lsb) and lsb > 0):
+        raise TrimError(f"the LSB must be a positive number of amps, not {lsb!r}")
+    steps = []
+
+    def read(code):
+        amps = _reading(measure(code), code)
+        steps.append((code, amps))
+        return amps
+
+    # measure the offset at code 0
+    untrimmed = read(0)
+
+    # compute the cancelling code and verify it
+    magnitude = min(math.floor(abs(untrimmed) / lsb + 0.5), FULL_SCALE)
+    best = -magnitude if untrimmed > 0 else magnitude
+    best_residual = read(best)
+
+    # step one code at a time while the residual improves
+    direction = -1 if best_residual > 0 else 1
+    code = best
+    for _ in range(most_steps):
+        if best_residual == 0 or abs(code + direction) > FULL_SCALE:
+            break
+        code += direction
+        residual = read(code)
+        if abs(residual) >= abs(best_residual):
+            break
+        best, best_residual = code, residual
+    return TrimResult(best, untrimmed, best_residual, steps)
+
+
+def worst_end(*residuals):
+    """The residual of largest magnitude, with its sign."""
+    if not residuals:
+        raise TrimError("no residual to compare")
+    if any(isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) for value in residuals):
+        raise TrimError(f"a residual is not a finite number: {residuals!r}")
+    return max((float(value) for value in residuals), key=abs)
+
+
+# ngspice shared library
+
+_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                    r"no such command|is not a valid|undefined parameter|unable to open|could not find|"
+                    r"unknown subckt|too (few|many) parameters", re.I)
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_ControlledExit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Ngspice:
+    """One ngspice shared-library session. The library keeps global state, so a process has one."""
+
+    _instance = None
+
+    def __new__(cls, *args, **kwargs):
+        if cls._instance is None:
+            cls._instance = super().__new__(cls)
+            cls._instance._ready = False
+        return cls._instance
+
+    def __init__(self, library=None, init_dir=None, log=None):
+        if self._ready:
+            return
+        path = library or (LIBRARY if Path(LIBRARY).exists() else ctypes.util.find_library("ngspice"))
+        if not path:
+            raise SimulationError("the ngspice shared library is not installed")
+        self.lines = []
+        self.log = log
+        self.exited = None
+        self.library = ctypes.CDLL(path)
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._callbacks = (_SendChar(self._print), _SendStat(lambda *_: 0), _ControlledExit(self._exit))
+        self.library.ngSpice_Init(*self._callbacks, None, None, None, None)
+        self._ready = True
+
+        # load the start-up file by hand, because the library ignores SPICE_USERINIT_DIR
+        folder = init_dir or os.environ.get("SPICE_USERINIT_DIR")
+        if folder:
+            start = Path(folder, ".spiceinit")
+            if not start.is_file():
+                raise SimulationError(f"SPICE_USERINIT_DIR names {folder}, which has no .spiceinit")
+            self.command(f"source {start}")
+        self.command("set num_threads=1")
+
+    def _print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        line = line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line
+        self.lines.append(line)
+        if self.log:
+            self.log.write(line + "\n")
+        return 0
+
+    def _exit(self, status, immediate, quit, ident, user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        if self.exited is not None:
+            raise SimulationError(f"ngspice has exited (status {self.exited})")
+        start = len(self.lines)
+        status = self.library.ngSpice_Command(text.encode())
+        said = self.lines[start:]
+        problems = [line.strip() for line in said if _ERROR.search(line)]
+        if status or problems or self.exited is not None:
+            detail = "; ".join(problems[:3]) or f"status {status}, exit {self.exited}"
+            raise SimulationError(f"ngspice failed on '{text}': {detail}")
+        return said
+
+    def source(self, deck):
+        title = Path(deck).read_text().split("\n", 1)[0].lstrip("* ").strip().lower()
+        said = self.command(f"source {deck}")
+        if not any(line.strip().lower() in (f"circuit: * {title}", f"circuit: {title}") for line in said):
+            raise SimulationError(f"ngspice did not load {deck}")
+
+    def vector(self, name):
+        pointer = self.library.ngGet_Vec_Info(name.encode())
+        if not pointer or not pointer.contents.v_realdata or pointer.contents.v_length <= 0:
+            raise SimulationError(f"ngspice has no vector {name}")
+        info = pointer.contents
+        return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
+
+
+class Transient:
+    """A transient that pauses at chosen times, so that sources can be altered between windows."""
+
+    def __init__(self, spice, deck, cycles, start_node=None):
+        self.spice = spice
+        self.started = False
+        self.cycles = cycles
+        self.seconds = 0.0
+        self.reached = 0.0
+        spice.source(deck)
+        if start_node:
+            self._start_gates(start_node)
+        spice.command("delete all")
+        spice.command(f"save {OUTPUT_CURRENT}")
+
+    def _start_gates(self, node):
+        """Set the fixture's gate_start to the voltage of node in an operating point, then rebuild the circuit."""
+        self.spice.command("op")
+        volts = self.spice.vector(node)
+        if len(volts) != 1 or not 0.3 < volts[0] < 2.0:
+            raise SimulationError(f"the operating point gives no usable start voltage at {node}")
+        self.spice.command(f"alterparam gate_start = {volts[0]:.6f}")
+        self.spice.command("reset")
+
+    def run_to(self, when):
+        if when > self.cycles * CYCLE:
+            raise SimulationError(f"the run is {self.cycles} cycles long and can't reach {when * 1e6:.2f} us")
+        # clear the last stop, which would otherwise hold at every later time point
+        if self.started:
+            self.spice.command("delete all")
+        self.spice.command(f"stop when time > {when:.9e}")
+        begun = time.perf_counter()
+        self.spice.command("resume" if self.started else f"tran {TIME_STEP:.3e} {self.cycles * CYCLE:.9e}")
+        self.seconds += time.perf_counter() - begun
+        self.started = True
+        times = self.spice.vector("time")
+        if times[-1] < when:
+            raise SimulationError(f"the transient stopped at {times[-1] * 1e6:.3f} us, before {when * 1e6:.3f} us")
+        self.reached = times[-1]
+
+    def close(self):
+        self.spice.command("delete all")
+        self.spice.command("remcirc")
+        self.spice.command("destroy all")
+
+    def set_code(self, code, high):
+        for bit, level in enumerate(code_bits(code)):
+            self.spice.command(f"alter vcode{bit} dc={level * high:.6g}")
+
+    def average(self, first_cycle, count=AVERAGE_CYCLES):
+        """Mean output current sampled in cycles first_cycle .. first_cycle + count - 1."""
+        self.run_to((first_cycle + count - 1) * CYCLE + CHANGE_AT)
+        times, amps = self.spice.vector("time"), self.spice.vector(OUTPUT_CURRENT)
+        if len(times) != len(amps) or len(times) < 2:
+            raise SimulationError("the time and output current vectors do not match")
+        samples = np.interp((np.arange(first_cycle, first_cycle + count) * CYCLE) + SAMPLE_AT, times, amps)
+        if not np.all(np.isfinite(samples)) or np.abs(samples).max() > PLAUSIBLE_AMPS:
+            raise SimulationError(f"the output current reads {samples.mean():.4g} A, which no working macro gives")
+        return float(samples.mean())
+
+
+def trim_transient(spice, deck, high, lsb=LSB_AMPS, most_steps=MOST_STEPS, report=print, start_node=None):
+    """Play the trim sequence inside one transient of deck. Returns the result and the transient."""
+    cycles = SETTLE_CYCLES + AVERAGE_CYCLES * (2 + most_steps) + 1
+    run = Transient(spice, deck, cycles, start_node)
+    window = {"next": SETTLE_CYCLES, "code": 0}
+
+    def measure(code):
+        if code != window["code"]:
+            run.set_code(code, high)
+            window["code"] = code
+        amps = run.average(window["next"])
+        report(f"trim: code {code:+d} reads {amps * 1e9:+.2f} nA (cycles {window['next']} to {window['next'] + AVERAGE_CYCLES - 1})")
+        window["next"] += AVERAGE_CYCLES
+        return amps
+
+    result = trim(measure, lsb, most_steps)
+    return result, run
+
+
+def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_STEPS, report=print, start_node=None):
+    """One trim for each injected current, in turn inside one transient. Returns the results and the transient."""
+    cycles = SETTLE_CYCLES + len(currents) * AVERAGE_CYCLES * (2 + most_steps) + 1
+    run = Transient(spice, deck, cycles, start_node)
+    window = {"next": SETTLE_CYCLES, "code": 0}
+
+    def measure(code):
+        if code != window["code"]:
+            run.set_code(code, high)
+            window["code"] = code
+        amps = run.average(window["next"])
+        report(f"trim: code {code:+d} reads {amps * 1e9:+.2f} nA (cycles {window['next']} to {window['next'] + AVERAGE_CYCLES - 1})")
+        window["next"] += AVERAGE_CYCLES
+        return amps
+
+    results = []
+    for current in currents:
+        # the injection and the DAC sit outside the loop, so they act at once
+        spice.command(f"alter iinject dc={current:.6e}")
+        report(f"trim: {current * 1e9:+.1f} nA injected")
+        results.append(trim(measure, lsb, most_steps))
+    return results, run
+
+
+def fixed_code_run(spice, deck, code, high, start_node=None):
+    """Output current with a fixed code, averaged after the settling cycles. Returns amps and the transient."""
+    run = Transient(spice, deck, SETTLE_CYCLES + AVERAGE_CYCLES + 1, start_node)
+    run.set_code(code, high)
+    return run.average(SETTLE_CYCLES), run
+
+
+def write_deck(path, title, header, netlist, macro, fixture, celsius, inject=None, start=None):
+    """A deck of the macro in its fixture with iin open, at a temperature that overrides the header's."""
+    lines = [f"* {title}",
+             f".include {header}",
+             f".temp {celsius:g}",
+             f".include {netlist}",
+             f".include {macro}",
+             f".include {fixture}",
+             *([f".include {start}"] if start else []),
+             "xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet",
+             # keep the open input defined with 1 pA at most
+             "rtie iin 0 1e12"]
+    # positive current flows out of iout into the ADC
+    lines.append(f"iinject 0 iout dc {inject or 0:.6e}")
+    lines.append(".end")
+    for name in (header, netlist, macro, fixture, *([start] if start else [])):
+        if any(character.isspace() for character in str(name)):
+            raise SimulationError(f"ngspice can't include a path with a space: {name}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

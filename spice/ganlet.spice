@@ -1,0 +1,22 @@
+* Ganlet macro
+
+.include wave_filter.spice
+
+.subckt ganlet avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5
+xbias avdd avss iref vbp vcp vcn idac bias_generator
+xclock avdd dvdd avss clk phi1 phi2 phi1e phi1eb phi2e phi2eb clock_generator
+xfilter avdd avss iin iout phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn wave_filter
+xdac avdd dvdd avss code0 code1 code2 code3 code4 code5 idac iout trim_dac
+
+* wire loads: clock spines across the core, bias lines, output
+xwire_phi1 phi1 avss cparasitic c=150f $ spine across the core, about 400 um
+xwire_phi2 phi2 avss cparasitic c=150f $ as phi1
+xwire_phi1e phi1e avss cparasitic c=100f $ to the sampling cells only
+xwire_phi1eb phi1eb avss cparasitic c=100f $ runs beside phi1e
+xwire_phi2e phi2e avss cparasitic c=100f $ to the holding cells only
+xwire_phi2eb phi2eb avss cparasitic c=100f $ runs beside phi2e
+xwire_vbp vbp avdd cparasitic c=150f $ bias line to every PMOS source
+xwire_vcp vcp avdd cparasitic c=150f $ bias line to every PMOS cascode
+xwire_vcn vcn avss cparasitic c=150f $ bias line to every NMOS cascode
+xwire_iout iout avss cparasitic c=50f $ hold and DAC to the pin
+.ends ganlet

@@ -1,0 +1,46 @@
+* Ganlet wave filter
+
+.include delay.spice
+
+* Wave signs: each held cell emits p = -x (x is the wave variable), copies of a gate keep the
+* sign of the cell they copy, the input diode absorbs u so its copies give -u, and the S diode's
+* copies invert once. With these choices only the damping of C0 and C2 needed an inversion, and
+* it is taken as a copy of the sampling cell instead (1/(1+a) = 1-2gt). The graph inverts at DC
+* and the output hold hands out -y, so iout follows iin.
+.subckt wave_filter avdd avss iin iout phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn
+
+* delays
+xc0 avdd avss u0 gs0 gh0 phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn delay
+xl1 avdd avss u1 gs1 gh1 phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn delay
+xc2 avdd avss u2 gs2 gh2 phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn delay
+
+* adaptors: P2's termination input is open, because a matched load returns no wave
+xp0 avdd avss iin iin gs0 gh0 u0 s u1 vbp vcp vcn adaptor_parallel
+xp2 avdd avss term2 term2 gs2 gh2 u2 s u1 vbp vcp vcn adaptor_parallel
+xs1 avdd avss s s gh1 u0 u2 u1 y vbp vcp vcn adaptor_series
+
+* load port: 2ge of x2, 129 of 70 units on C2's holding gate
+xload_copy load_n gh2 avss avss sg13_hv_nmos w=0.4u l=6.5u ng=1 m=129 $ 2ge = 129/70, 0.03 % low
+xload_cascode y vcn load_n avss sg13_hv_nmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode, same Vds on the copy
+xload_balance load_p vbp avdd avdd sg13_hv_pmos w=0.4u l=5u ng=1 m=129 $ 129 PMOS units cancel the copy's bias
+xload_balance_cascode y vcp load_p avdd sg13_hv_pmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode
+
+* output hold: h1 samples y in phi1, h2 copies it in phi2 and drives iout in the next phi1
+xhold1 avdd avss h1 gout1 phi1e phi1eb vbp vcp vcn memory_cell
+xhold2 avdd avss h2 gout2 phi2e phi2eb vbp vcp vcn memory_cell
+xy_pass y phi1 h1 avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ as the delay's pass switch
+xy_steer y_dump phi2 y avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ as xy_pass
+xy_dump avdd avss y_dump y_dump_gate avdd avss vbp vcp vcn memory_cell
+xh_pass h1 phi2 h2 avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ as xy_pass
+xout_pass h2 phi1 iout avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ 1.4 kOhm beside the ADC's 1 kOhm; iout settles in 20 ns
+
+* wire loads
+xwire_s s avss cparasitic c=80f $ joins P0, P2 and S1, about 200 um
+xwire_y y avss cparasitic c=60f $ S1 and the load copy to the hold
+xwire_gh0 gh0 avss cparasitic c=40f $ C0 holding gate to P0's copies
+xwire_gh1 gh1 avss cparasitic c=40f $ L1 holding gate to S1's copy
+xwire_gh2 gh2 avss cparasitic c=60f $ C2 holding gate to P2 and the load copy
+xwire_gs0 gs0 avss cparasitic c=30f $ C0 sampling gate to the damping copy
+xwire_gs2 gs2 avss cparasitic c=30f $ C2 sampling gate to the damping copy
+xwire_iin iin avss cparasitic c=50f $ pin to P0
+.ends wave_filter

@@ -1,0 +1,11 @@
+* Trim stand-in for the ganlet macro
+
+* offset from a resistor, ideal DAC, and a glitch while phi1 is low
+.subckt ganlet avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5
+voffset level avss dc {1.5 + standin_offset * 1meg}
+roffset level iout 1meg tc1={standin_tc}
+bglitch avss iout i = {standin_glitch} * (v(clk, avss) < v(dvdd, avss) / 2 ? 1 : 0)
+xdac dvdd avss iout code0 code1 code2 code3 code4 code5 standin_dac
+rref avdd iref 100k
+rclk clk avss 1meg
+.ends

@@ -1,0 +1,65 @@
+"""Unit counts in the netlists"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from ganlet.coefficients import adaptors, choose_units, reference_ladder
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def counts(path):
+    """{device name: m} of a netlist."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"(?i)^x(\w+)\s.*\bm=(\d+)", line)
+        if match:
+            found[match[1].lower()] = int(match[2])
+    return found
+
+
+@pytest.fixture(scope="module")
+def units():
+    return choose_units(adaptors(reference_ladder()))[1]
+
+
+def netlist(name):
+    path = ROOT / "build" / "cells" / f"{name}.spice"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run make cells first")
+    return counts(path)
+
+
+def test_parallel_adaptor_carries_the_printed_units(units):
+    print("checking adaptor_parallel against the coefficient script")
+    found = netlist("adaptor_parallel")
+    assert found["mt"] == units.term
+    assert found["mue"] == units.u_elem
+    assert found["mus"] == units.u_s
+    assert found["mul"] == units.u_l1
+    assert found["ma"] == units.damping
+    assert found["mxs"] == units.x_s
+    assert found["mxl"] == units.x_l1
+    # balances carry the copies' own count
+    assert found["mbelem"] == units.u_elem + units.damping
+    assert found["mbs"] == units.u_s + units.x_s
+    assert found["mbl1"] == units.u_l1 + units.x_l1
+
+
+def test_series_adaptor_carries_the_printed_units(units):
+    print("checking adaptor_series against the coefficient script")
+    found = netlist("adaptor_series")
+    assert found["ms"] == units.sum_diode
+    assert found["mx1"] == units.cell
+    assert found["msc0"] == found["msc2"] == units.s_elem
+    assert found["msl1"] == units.s_l1
+    assert found["msy"] == units.s_y
+
+
+def test_memory_cell_and_load_copy(units):
+    print("checking memory_cell and the load-port copy")
+    assert netlist("memory_cell")["m1"] == units.cell
+    wave = counts(ROOT / "spice" / "wave_filter.spice")
+    assert wave["load_copy"] == units.x2_y
