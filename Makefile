@@ -4,12 +4,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+VENV := .venv
+# post scripts and command benches find the venv's python3 first
+RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells coefficients test signoff check step clean
+.PHONY: all cells venv coefficients test signoff check step clean
 
 all: cells
 
@@ -22,24 +24,32 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1
 	@test -s $@ && grep -q '^\*\*\.subckt $* ' $@ || { cat build/cells/$*.log; rm -f $@; exit 1; }
 
-coefficients:
-	PYTHONPATH=python $(PYTHON) -m ganlet.coefficients
+# Python packages in a project venv
+venv: $(VENV)/.installed
 
-test: cells
-	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+coefficients: venv
+	$(RUN) python3 -m ganlet.coefficients
+
+test: cells venv
+	$(RUN) python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: cells
+signoff: cells venv
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff: $$config"; signoff run $$config || status=1; \
+	  echo "signoff: $$config"; $(RUN) signoff run $$config || status=1; \
 	done; exit $$status
 
 check: test signoff
 
 # typical step response of the whole macro
-step: cells
-	signoff sim signoff/ganlet.toml step --corner typical
+step: cells venv
+	$(RUN) signoff sim signoff/ganlet.toml step --corner typical
 
 clean:
 	rm -rf build

@@ -13,13 +13,13 @@ let start = v(xdut.xfilter.xc0.dump_gate)
 alterparam gate_start = $&start
 reset
 save i(vadc)
-tran 5n 70u
+tran 5n 100u
 
-* average cycles 62 to 69, 100 ns before phi1 ends
+* average cycles 92 to 99, 100 ns before phi1 ends
 let record = vector(8)
 let n = 0
 while n < 8
-  let t = (62 + n) * 1u + 0.4u
+  let t = (92 + n) * 1u + 0.4u
   meas tran sample find i(vadc) at=$&t
   let record[n] = sample
   let n = n + 1

@@ -11,8 +11,9 @@ import numpy as np
 CLOCK_HZ = 1e6
 RECORD = 128
 ATTENUATION_HZ = 200e3
-# pre-step samples may move by this share of the step before the start state counts as unsettled
-BASELINE_DRIFT = 0.002
+# Pre-step samples may move by this share of the step before the start state counts as unsettled.
+# A baseline off by 0.5 % of the step moves the DC gain by 0.04 dB.
+BASELINE_DRIFT = 0.005
 
 
 class MeasurementError(ValueError):

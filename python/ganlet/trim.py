@@ -17,13 +17,13 @@ FULL_SCALE = 31
 MOST_STEPS = 8
 
 CYCLE = 1e-6
-SETTLE_CYCLES = 60
+SETTLE_CYCLES = 90
 AVERAGE_CYCLES = 4
 # the bench samples iout 100 ns before phi1 ends
 SAMPLE_AT = 0.4e-6
 # codes change in the middle of phi2, after the last sample of a window and well before the next one
 CHANGE_AT = 0.75e-6
-TIME_STEP = 20e-9
+TIME_STEP = 5e-9
 # a reading beyond this is a broken run, not an offset
 PLAUSIBLE_AMPS = 100e-6
 
