@@ -47,9 +47,9 @@ vtest2 drive2 0 dc 0 ac 1
 xsink avdd 0 sink sink_gate avdd 0 vbp vcp vcn memory_cell
 
 * termination diode of adaptor_parallel, with the photodiode's 2 pF and 50 fF of wire
-xparallel avdd 0 term3 gate3 level level sink sink sink vbp vcp vcn adaptor_parallel
+xparallel avdd 0 term3 gate3 level level sink sink sink vbp vbp vcp vcn adaptor_parallel
 cterm3 term3 0 2.05p
-xreplica3 avdd 0 park3 term3 level level sink sink sink vbp vcp vcn adaptor_parallel
+xreplica3 avdd 0 park3 term3 level level sink sink sink vbp vbp vcp vcn adaptor_parallel
 vpark3 park3 0 0.9
 lbreak3 term3 gate3 1e6
 cbreak3 gate3 drive3 1

@@ -42,3 +42,37 @@ The first ``loops`` run gave -83 degrees for the S diode at 603 MHz. The AC brea
 gate had removed the gate capacitance of 148 units from the diode node, so the measured loop
 was not the real one. A replica adaptor now hangs its gate on the broken diode node, and the
 margin reads 74 degrees at typical.
+
+Clock generator too costly to simulate
+--------------------------------------
+
+The first clock generator (54 devices, separate long-L delay chains for the gap and the early
+lead) took about 760 timepoints and 3250 Newton iterations a cycle on its own, so one cycle of
+the whole macro cost about 7 s. It was redrawn with 34 devices: one NOR per phase, the early
+driver tapped before a weak lead-delay inverter, and no separate gap chain. The whole-macro
+iteration count fell by 31 % in the same 12 us run, with every timing target still met.
+
+Dummy switch closing before the sampling switch opened
+------------------------------------------------------
+
+In the redrawn clock generator, ``phi1eb`` and ``phi2eb`` were driven from the NOR outputs and
+switched 0.5 to 1 ns before ``phi1e`` and ``phi2e``. A dummy that turns on while its sampling
+switch still conducts absorbs nothing when the switch opens. The complement drivers now take the
+early phase itself as input, so each dummy closes 1.0 to 2.0 ns after its switch opens.
+
+Start state of the benches
+--------------------------
+
+With every memory gate starting at 0 V, the first whole-macro step run still carried 27 nA of
+ringing in the baseline after 83 cycles. The decks now read the gate voltage of an always-sampling
+dump cell in an operating point and start every memory gate there (``benches/start.inc``). In a
+step run at typical with this start and 60 cycles of settling, the baseline still moved by 38 nA
+over cycles 53 to 60, so the benches keep 90 cycles of settling before they measure.
+
+Timestep too small at -40 C
+---------------------------
+
+The trim bench's end run at -40 C (typical process) stopped at 41 us with "Timestep too small,
+trouble with node iref" when its transient was written with a 20 ns step, which ngspice also
+takes as the largest internal step. The same deck runs with a 5 ns step, which every bench now
+uses.

@@ -19,4 +19,5 @@ xdump avdd avss dump dump_gate avdd avss vbp vcp vcn memory_cell
 * wire loads
 xwire_w w avss cparasitic c=40f $ two cells and two switches, about 100 um
 xwire_u u avss cparasitic c=60f $ corrections arrive from three adaptors
+xwire_dump dump avss cparasitic c=20f $ local to the dump
 .ends delay

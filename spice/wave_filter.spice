@@ -14,9 +14,10 @@ xc0 avdd avss u0 gs0 gh0 phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn delay
 xl1 avdd avss u1 gs1 gh1 phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn delay
 xc2 avdd avss u2 gs2 gh2 phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn delay
 
-* adaptors: P2's termination input is open, because a matched load returns no wave
-xp0 avdd avss iin iin gs0 gh0 u0 s u1 vbp vcp vcn adaptor_parallel
-xp2 avdd avss term2 term2 gs2 gh2 u2 s u1 vbp vcp vcn adaptor_parallel
+* adaptors: a matched load returns no wave, so P2's termination branch is switched off
+* (vbp_term at avdd, diode at avss) rather than left biased, where it would only add offset
+xp0 avdd avss iin iin gs0 gh0 u0 s u1 vbp vbp vcp vcn adaptor_parallel
+xp2 avdd avss avss avss gs2 gh2 u2 s u1 vbp avdd vcp vcn adaptor_parallel
 xs1 avdd avss s s gh1 u0 u2 u1 y vbp vcp vcn adaptor_series
 
 * load port: 2ge of x2, 129 of 70 units on C2's holding gate
@@ -32,7 +33,8 @@ xy_pass y phi1 h1 avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ as the delay's pass 
 xy_steer y_dump phi2 y avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ as xy_pass
 xy_dump avdd avss y_dump y_dump_gate avdd avss vbp vcp vcn memory_cell
 xh_pass h1 phi2 h2 avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ as xy_pass
-xout_pass h2 phi1 iout avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ 1.4 kOhm beside the ADC's 1 kOhm; iout settles in 20 ns
+xout_pass h2 phi1 iout avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ conducts at the low end of the 1.0 to 2.0 V compliance
+xout_pass_p h2 phi1eb iout avdd sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ carries the high end, where the NMOS has 1 V of drive
 
 * wire loads
 xwire_s s avss cparasitic c=80f $ joins P0, P2 and S1, about 200 um
@@ -43,4 +45,7 @@ xwire_gh2 gh2 avss cparasitic c=60f $ C2 holding gate to P2 and the load copy
 xwire_gs0 gs0 avss cparasitic c=30f $ C0 sampling gate to the damping copy
 xwire_gs2 gs2 avss cparasitic c=30f $ C2 sampling gate to the damping copy
 xwire_iin iin avss cparasitic c=50f $ pin to P0
+xwire_h1 h1 avss cparasitic c=30f $ y switch to the first hold cell
+xwire_h2 h2 avss cparasitic c=40f $ hold cells to the output switches
+xwire_y_dump y_dump avss cparasitic c=20f $ local to the output dump
 .ends wave_filter

@@ -43,9 +43,9 @@ def test_parallel_adaptor_carries_the_printed_units(units):
     assert found["mxs"] == units.x_s
     assert found["mxl"] == units.x_l1
     # balances carry the copies' own count
-    assert found["mbelem"] == units.u_elem + units.damping
-    assert found["mbs"] == units.u_s + units.x_s
-    assert found["mbl1"] == units.u_l1 + units.x_l1
+    assert found["mbelem"] == units.damping and found["mbuelem"] == units.u_elem
+    assert found["mbs"] == units.x_s and found["mbus"] == units.u_s
+    assert found["mbl1"] == units.x_l1 and found["mbul1"] == units.u_l1
 
 
 def test_series_adaptor_carries_the_printed_units(units):

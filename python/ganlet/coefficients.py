@@ -221,6 +221,15 @@ def main(argv=None):
     series = [gamma.link_a, ladder.r_l1, gamma.link_b]
     print(f"  reflection-free: {', '.join(gamma.free_ports)}; S1: {reflection_free(series) or 'none (dependent adaptor)'}")
 
+    # graph terms at the plan's scaling of x1, k = 1/5.4
+    plan_k = 1 / 5.4
+    print(f"realised graph terms at k = 1/5.4: 2gt {2 * gamma.gt:.5f}, gl/k {gamma.gl / plan_k:.5f}, "
+          f"2k ge {2 * plan_k * gamma.ge:.5f}, 2k gt {2 * plan_k * gamma.gt:.5f}, 2gl {2 * gamma.gl:.5f}, "
+          f"k ge {plan_k * gamma.ge:.5f}, k gt {plan_k * gamma.gt:.5f}, 2ge {2 * gamma.ge:.5f}")
+    f3db, gain, atten = graph_figures(Ratios.ideal(gamma, plan_k))
+    print(f"  f3dB {f3db:.2f} kHz, DC gain {gain:+.4f} dB, attenuation at 200 kHz {atten:.2f} dB")
+
+    # k moves to the nearest value that makes k ge a whole number of units
     k, units = choose_units(gamma, args.most)
     ideal = Ratios.ideal(gamma, k)
     built = units.ratios()
