@@ -11,7 +11,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells venv coefficients test signoff check step clean
+.PHONY: all cells venv coefficients test signoff check step plots clean
 
 all: cells
 
@@ -50,6 +50,10 @@ check: test signoff
 # typical step response of the whole macro
 step: cells venv
 	$(RUN) signoff sim signoff/ganlet.toml step --corner typical
+
+# step-response plot of the last typical step run
+plots: venv
+	$(RUN) python3 -m ganlet.plots build/signoff/ganlet.sim.step/spec/step/typical/run.log doc/plots/step_typical.png
 
 clean:
 	rm -rf build

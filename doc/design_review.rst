@@ -131,3 +131,51 @@ Two more cases were found by reading the plan and the specification, without sim
        ``trim_we`` and ``trim_code`` with the synthesised register driving the DAC's level
        shifters in the ``ganlet`` top level.
      - pending: ``trim_register``
+
+Review of the implementation's changes
+--------------------------------------
+
+The changes that the implementation made to the plan were reviewed in the same way: the damping
+of C0 and C2 as a copy of the sampling cell, the shared-node delay, the early clock phases, the
+choice of k, the brought-out diode gates, the bench start state, P2's open termination and the
+output hold. The review found the damping algebra exact (the realised graph matches the plan's
+to 7e-16 over 400 cycles) and the signs right, and three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - DR17
+     - serious
+     - The copies at the update nodes are far above the node budgets. A single 13-unit copy of a
+       70-unit cell gives 29 nA of sigma at u0, which reaches iout with gain -4.97 (146 nA).
+       The tally over every copy and balance gives about 460 nA of untrimmed sigma at 27 C, and
+       the first mismatch run (``offset`` at typical, 4 samples) read +1.41, -0.44, +0.41 and
+       -0.61 uA.
+     - Not fixed yet. The unit area and gm/Id of the copies and balances must reach the node
+       budgets (about ten times the unit area at the same gm/Id) without losing the settling
+       in phi1, which the larger gates slow down.
+     - ``offset`` and ``trim`` rows, pending with their figures
+   * - DR18
+     - serious
+     - P2's idle termination kept a biased 70-unit diode whose copies fed u2, u1 and S. They
+       carry no signal and added 164 nA of offset sigma at iout and 25 uA of supply current.
+     - The termination branch of ``adaptor_parallel`` has its own PMOS bias port
+       (``vbp_term``). P2 ties it to avdd and its termination port to avss, so that branch
+       carries no current, and P0 and P2 stay the same cell.
+     - ``offset``; ``tests/test_netlist_units.py`` (balance counts)
+   * - DR19
+     - serious
+     - The NMOS output switch had 1.0 V of gate drive at avdd 3.0 V with iout at 2.0 V. A held
+       +4 uA fell to 2.81 uA (-30 %) at 2.0 V, typical process, 27 C.
+     - A PMOS on phi1eb now conducts beside the NMOS. phi1eb is low only inside phi1.
+     - ``compliance`` project row at typical, slow_cold and slow_hot
+
+The review also noted that the two cells of a delay carry unequal gate loads (83 against 106
+units on C0, 83 against 235 on C2), so their pedestals cancel only in part. This is not
+quantified yet; the ``delay`` bench checks a single loading.

@@ -261,10 +261,8 @@ class Transient:
         return float(samples.mean())
 
 
-def trim_transient(spice, deck, high, lsb=LSB_AMPS, most_steps=MOST_STEPS, report=print, start_node=None):
-    """Play the trim sequence inside one transient of deck. Returns the result and the transient."""
-    cycles = SETTLE_CYCLES + AVERAGE_CYCLES * (2 + most_steps) + 1
-    run = Transient(spice, deck, cycles, start_node)
+def _windows(run, high, report):
+    """A measure(code) that reads the next window of the running transient, setting the code first."""
     window = {"next": SETTLE_CYCLES, "code": 0}
 
     def measure(code):
@@ -275,6 +273,15 @@ def trim_transient(spice, deck, high, lsb=LSB_AMPS, most_steps=MOST_STEPS, repor
         report(f"trim: code {code:+d} reads {amps * 1e9:+.2f} nA (cycles {window['next']} to {window['next'] + AVERAGE_CYCLES - 1})")
         window["next"] += AVERAGE_CYCLES
         return amps
+
+    return measure
+
+
+def trim_transient(spice, deck, high, lsb=LSB_AMPS, most_steps=MOST_STEPS, report=print, start_node=None):
+    """Play the trim sequence inside one transient of deck. Returns the result and the transient."""
+    cycles = SETTLE_CYCLES + AVERAGE_CYCLES * (2 + most_steps) + 1
+    run = Transient(spice, deck, cycles, start_node)
+    measure = _windows(run, high, report)
 
     result = trim(measure, lsb, most_steps)
     return result, run
@@ -284,16 +291,7 @@ def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_ST
     """One trim for each injected current, in turn inside one transient. Returns the results and the transient."""
     cycles = SETTLE_CYCLES + len(currents) * AVERAGE_CYCLES * (2 + most_steps) + 1
     run = Transient(spice, deck, cycles, start_node)
-    window = {"next": SETTLE_CYCLES, "code": 0}
-
-    def measure(code):
-        if code != window["code"]:
-            run.set_code(code, high)
-            window["code"] = code
-        amps = run.average(window["next"])
-        report(f"trim: code {code:+d} reads {amps * 1e9:+.2f} nA (cycles {window['next']} to {window['next'] + AVERAGE_CYCLES - 1})")
-        window["next"] += AVERAGE_CYCLES
-        return amps
+    measure = _windows(run, high, report)
 
     results = []
     for current in currents:
