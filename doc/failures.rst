@@ -76,3 +76,12 @@ The trim bench's end run at -40 C (typical process) stopped at 41 us with "Times
 trouble with node iref" when its transient was written with a 20 ns step, which ngspice also
 takes as the largest internal step. The same deck runs with a 5 ns step, which every bench now
 uses.
+
+Planted fault that the measurement refused
+------------------------------------------
+
+The first planted circuit fault entered the 2k ge copy into the L1 update as 42 units in place
+of 24. Its slowest pole moved to an 18.9-cycle time constant, so after 90 cycles the baseline
+still moved by 59 nA and the step measurement refused the record. The sign-off counts such an
+error as no catch. The planted slip is now the copy sized as k ge (12 units), which gives a
+32 kHz filter that settles faster than the real one, so the row fails on its figure.
