@@ -156,7 +156,7 @@ to 7e-16 over 400 cycles) and the signs right, and three faults.
        70-unit cell gives 29 nA of sigma at u0, which reaches iout with gain -4.97 (146 nA).
        The tally over every copy and balance gives about 460 nA of untrimmed sigma at 27 C, and
        the first mismatch run (``offset`` at typical, 4 samples) read +1.41, -0.44, +0.41 and
-       -0.61 uA.
+       -0.61 uA. With DR18 fixed, 20 samples over the four corners read -1.003 to +0.584 uA.
      - Not fixed yet. The unit area and gm/Id of the copies and balances must reach the node
        budgets (about ten times the unit area at the same gm/Id) without losing the settling
        in phi1, which the larger gates slow down.

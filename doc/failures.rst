@@ -58,7 +58,8 @@ Dummy switch closing before the sampling switch opened
 In the redrawn clock generator, ``phi1eb`` and ``phi2eb`` were driven from the NOR outputs and
 switched 0.5 to 1 ns before ``phi1e`` and ``phi2e``. A dummy that turns on while its sampling
 switch still conducts absorbs nothing when the switch opens. The complement drivers now take the
-early phase itself as input, so each dummy closes 1.0 to 2.0 ns after its switch opens.
+early phase itself as input, so each dummy closes after its switch opens (the largest lag in
+the ``clock`` bench is 1.0 to 2.0 ns over the four corners).
 
 Start state of the benches
 --------------------------
@@ -77,11 +78,13 @@ trouble with node iref" when its transient was written with a 20 ns step, which 
 takes as the largest internal step. The same deck runs with a 5 ns step, which every bench now
 uses.
 
-Planted fault that the measurement refused
-------------------------------------------
+Planted faults that the measurement refused
+-------------------------------------------
 
 The first planted circuit fault entered the 2k ge copy into the L1 update as 42 units in place
-of 24. Its slowest pole moved to an 18.9-cycle time constant, so after 90 cycles the baseline
-still moved by 59 nA and the step measurement refused the record. The sign-off counts such an
-error as no catch. The planted slip is now the copy sized as k ge (12 units), which gives a
-32 kHz filter that settles faster than the real one, so the row fails on its figure.
+of 24, and a second one as 12 units. Both changed the copy and left its PMOS balance at 24
+units, so a few uA of bias entered the lossless L1 loop every cycle. The first left the baseline
+still moving by 59 nA after 90 cycles, and the second drove the output to a stuck -20.2 uA.
+The step measurement refused both records, and the sign-off counts such an error as no catch.
+The planted slip now sizes the copy and its balance together as k ge (12 units), which gives a
+balanced 32 kHz filter whose row fails on its figure.

@@ -72,8 +72,10 @@ adaptor and the planted faults that wait for them), and CI prints that list.
 ## Set-up
 
 You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 and
-the `signoff` command on the PATH, and Python 3.11 with numpy and pytest. `signoff` is the
-project's sign-off tool and its last line decides: only `SIGNOFF PASS` is signed off, and
+the `signoff` command on the PATH, and Python 3 with its venv module. The first `make` target
+that needs Python creates `.venv` with the packages in `requirements.txt` (numpy, pytest and
+matplotlib; scipy, which the specification names, is not needed). `signoff` is the project's
+sign-off tool and a required one: its last line decides, only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Run the typical step response of the whole macro and print its figures:
@@ -84,8 +86,9 @@ Pass the tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
     make check
 
-`.ci/run` installs what it needs (a Python venv with the packages in `requirements.txt`) and
-runs `make check`.
+`.ci/run` checks the tools, installs what is missing, prints `signoff/pending` and runs
+`make check`. A whole run takes about an hour on 8 cores, because every bench simulates the
+whole macro for 100 to 250 clock cycles at about 4 s a cycle.
 
 ## Layout of the repository
 
