@@ -63,7 +63,7 @@ fixed-seed mismatch sample.
 | Clock non-overlap | 5 to 20 ns | 5.34 to 11.33 ns | `clock` |
 | Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 17.8 nA (typical), 20.1 nA (slow_cold) | `compliance` |
 | CPU time of one whole-macro cycle | | about 4.1 s, with 8 runs sharing 8 cores | `trim` at typical |
-| CI wall time | | RESULT_CI | `.ci/run` on 8 cores |
+| CI wall time | | 91 min (74 min of benches, 16 min for the planted fault) | `.ci/run` on a clean clone, 8 cores |
 
 The untrimmed offset and the output compliance are not met yet. They stand in `signoff/pending`
 with the parts that are not built yet (the model, the trim register and its flow, the drawn
@@ -87,7 +87,7 @@ Pass the tests (pytest, then `signoff run` on each configuration in `signoff/`):
     make check
 
 `.ci/run` checks the tools, installs what is missing, prints `signoff/pending` and runs
-`make check`. A whole run takes about an hour on 8 cores, because every bench simulates the
+`make check`. A whole run takes about 91 minutes on 8 cores, because every bench simulates the
 whole macro for 100 to 250 clock cycles at about 4 s a cycle.
 
 ## Layout of the repository
