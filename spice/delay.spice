@@ -10,7 +10,7 @@ xsample avdd avss w g_sample phi1e phi1eb vbp vcp vcn memory_cell
 xhold avdd avss w g_hold phi2e phi2eb vbp vcp vcn memory_cell
 
 * steering switches: 2 um keeps the drop under 3 mV at 10 uA
-xpass w phi1 u avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ 1.4 kOhm, under 3 mV at 2 uA; opens after the sampling switch
+xpass w phi1 u avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ about 1.4 kOhm by hand at 2.4 V of drive, under 3 mV at 2 uA; opens after the sampling switch
 xsteer dump phi2 u avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ matches xpass so u sees the same drop in both phases
 
 * dump: a memory cell that always samples
