@@ -11,12 +11,13 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def counts(path):
-    """{device name: m} of a netlist."""
+    """{device name: units} of a netlist, a unit being one finger of one multiple."""
     found = {}
     for line in path.read_text().splitlines():
-        match = re.match(r"(?i)^x(\w+)\s.*\bm=(\d+)", line)
-        if match:
-            found[match[1].lower()] = int(match[2])
+        multiple = re.match(r"(?i)^x(\w+)\s.*\bm=(\d+)", line)
+        if multiple:
+            fingers = re.search(r"(?i)\bng=(\d+)", line)
+            found[multiple[1].lower()] = int(multiple[2]) * (int(fingers[1]) if fingers else 1)
     return found
 
 
@@ -56,6 +57,16 @@ def test_series_adaptor_carries_the_printed_units(units):
     assert found["msc0"] == found["msc2"] == units.s_elem
     assert found["msl1"] == units.s_l1
     assert found["msy"] == units.s_y
+
+
+def test_matched_adaptor_carries_the_element_copies(units):
+    print("checking adaptor_parallel_matched against the coefficient script")
+    found = netlist("adaptor_parallel_matched")
+    assert found["ma"] == units.damping
+    assert found["mxs"] == units.x_s
+    assert found["mxl"] == units.x_l1
+    assert found["mbelem"] == units.damping and found["mbs"] == units.x_s and found["mbl1"] == units.x_l1
+    assert not {"mt", "mue", "mus", "mul"} & set(found)
 
 
 def test_memory_cell_and_load_copy(units):
