@@ -18,7 +18,9 @@ rphi1b clk1b phi1b 1k
 rphi2 clk2 phi2 1k
 rphi2b clk2b phi2b 1k
 
-* Delay with a 4 uA correction in the phi1 of cycle 3. Cell b carries the copies.
+* Delay with a 4 uA correction in the phi1 of cycle 3. Both gates carry the C2 delay's load
+* in the filter: 165 units of copies on the holding gate, and 13 of copies plus 152 of
+* balancing dummies on the sampling gate, each in saturation.
 * Keep the correction switches at minimum size. They open on the same edge as the
 * sampling switch of cell a, so their charge lands on its gate.
 xcella avdd 0 ioa gatea phi1 phi1b vbp vcp vcn memory_cell
@@ -26,7 +28,8 @@ xcellb avdd 0 iob gateb phi2 phi2b vbp vcp vcn memory_cell
 vsensea node ioa 0
 vsenseb node iob 0
 cwire node 0 0.2p
-ccopies gateb 0 1.6p
+xloada avdd gatea 0 0 sg13_hv_nmos w=49.5u l=12u ng=165 m=1
+xloadb avdd gateb 0 0 sg13_hv_nmos w=49.5u l=12u ng=165 m=1
 icor 0 cor pwl(0 0 2600n 0 2602n 4u 3600n 4u 3602n 0)
 rcor cor 0 1g
 xinject node phi1 cor 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
@@ -39,7 +42,8 @@ xrefb avdd 0 riob rgateb phi2 phi2b vbp vcp vcn memory_cell
 vrsensea rnode rioa 0
 vrsenseb rnode riob 0
 crwire rnode 0 0.2p
-crcopies rgateb 0 1.6p
+xrloada avdd rgatea 0 0 sg13_hv_nmos w=49.5u l=12u ng=165 m=1
+xrloadb avdd rgateb 0 0 sg13_hv_nmos w=49.5u l=12u ng=165 m=1
 rrcor rcor 0 1g
 xrinject rnode phi1 rcor 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 xrdump park phi1b rcor 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1

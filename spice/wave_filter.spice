@@ -20,17 +20,17 @@ xp2 avdd avss gs2 gh2 u2 s u1 vbp vcp vcn adaptor_parallel_matched
 xs1 avdd avss s s gh1 u0 u2 u1 y vbp vcp vcn adaptor_series
 
 * load port: 2ge of x2, 129 of 70 units on C2's holding gate
-xload_copy load_n gh2 avss avss sg13_hv_nmos w=38.7u l=10u ng=129 m=1 $ 2ge = 129/70, 0.03 % low
+xload_copy load_n gh2 avss avss sg13_hv_nmos w=38.7u l=12u ng=129 m=1 $ 2ge = 129/70, 0.03 % low
 xload_cascode y vcn load_n avss sg13_hv_nmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode, same Vds on the copy
-xload_balance load_p vbp avdd avdd sg13_hv_pmos w=51.6u l=5u ng=129 m=1 $ 129 PMOS units cancel the copy's bias
+xload_balance load_p vbp avdd avdd sg13_hv_pmos w=51.6u l=7.5u ng=129 m=1 $ 129 PMOS units cancel the copy's bias
 xload_balance_cascode y vcp load_p avdd sg13_hv_pmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode
 
 * Gate-load balance. Each sampling gate carries dummy copies up to its holding gate's copy
 * load, so both cells of a delay see the same gate capacitance and their pedestals cancel.
 * The dummies sit in saturation like the copies they stand for, with their drains on avdd.
-xbalance_c0 avdd gs0 avss avss sg13_hv_nmos w=6.9u l=10u ng=23 m=1 $ 106 - 83 units on the C0 gates
-xbalance_l1 avdd gs1 avss avss sg13_hv_nmos w=21u l=10u ng=70 m=1 $ 140 - 70 units on the L1 gates
-xbalance_c2 avdd gs2 avss avss sg13_hv_nmos w=45.6u l=10u ng=152 m=1 $ 235 - 83 units on the C2 gates
+xbalance_c0 avdd gs0 avss avss sg13_hv_nmos w=6.9u l=12u ng=23 m=1 $ 106 - 83 units on the C0 gates
+xbalance_l1 avdd gs1 avss avss sg13_hv_nmos w=21u l=12u ng=70 m=1 $ 140 - 70 units on the L1 gates
+xbalance_c2 avdd gs2 avss avss sg13_hv_nmos w=45.6u l=12u ng=152 m=1 $ 235 - 83 units on the C2 gates
 
 * output hold: h1 samples y in phi1, h2 copies it in phi2 and drives iout in the next phi1
 xhold1 avdd avss h1 gout1 phi1e phi1eb vbp vcp vcn memory_cell
