@@ -11,7 +11,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_parallel_matched adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells venv coefficients test signoff check step plots clean
+.PHONY: all cells venv coefficients test signoff check step plots drift offset-budget clean
 
 all: cells
 
@@ -54,6 +54,18 @@ step: cells venv
 # step-response plot of the last typical step run
 plots: venv
 	$(RUN) python3 -m ganlet.plots build/signoff/ganlet.sim.step/spec/step/typical/run.log doc/plots/step_typical.png
+
+# offset budget by term, from the kit's mismatch coefficients
+offset-budget: venv
+	$(RUN) python3 -m ganlet.offset_budget
+	$(RUN) python3 -m ganlet.offset_budget --silicon
+
+# untrimmed offset and its drift over 30 mismatch samples at 27 C and both ends (not in CI)
+DRIFT_SAMPLES ?= 30
+JOBS ?= $(shell nproc)
+drift: cells venv
+	$(RUN) signoff sim signoff/ganlet.toml offset --corner typical --samples $(DRIFT_SAMPLES) --at temp=-40,27,85 -j $(JOBS) --out build/drift
+	$(RUN) python3 -m ganlet.drift build/drift/spec/offset --fewest $(DRIFT_SAMPLES)
 
 clean:
 	rm -rf build

@@ -74,3 +74,38 @@ def test_memory_cell_and_load_copy(units):
     assert netlist("memory_cell")["m1"] == units.cell
     wave = counts(ROOT / "spice" / "wave_filter.spice")
     assert wave["load_copy"] == units.x2_y
+
+
+def devices(path):
+    """(name, drain, gate, source, model, units, width in um) of each MOS in a netlist."""
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0][0] in "xX" or len(words) < 6 or not words[5].startswith("sg13_hv_"):
+            continue
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        units = int(values.get("ng", 1)) * int(values.get("m", 1))
+        found.append((words[0], words[1], words[2], words[3], words[5], units, float(values["w"].rstrip("u"))))
+    return found
+
+
+CASCODE_UM_PER_UNIT = 20 / 70
+
+
+@pytest.mark.parametrize("path", ["build/cells/memory_cell.spice", "build/cells/adaptor_parallel.spice",
+                                  "build/cells/adaptor_parallel_matched.spice", "build/cells/adaptor_series.spice",
+                                  "build/cells/bias_generator.spice", "spice/wave_filter.spice"])
+def test_every_cascode_follows_its_units(path):
+    print(f"checking cascode width per unit in {path}")
+    full = ROOT / path
+    if not full.exists():
+        pytest.fail(f"{full} is missing: run make cells first")
+    found = devices(full)
+    cascodes = [device for device in found if device[2] in ("vcn", "vcp") and device[3] not in ("avss", "avdd")]
+    assert cascodes, f"no cascode found in {path}"
+    for name, _, gate, source, model, _, width in cascodes:
+        carried = sum(units for _, drain, g, _, kind, units, _ in found
+                      if drain == source and kind == model and g not in ("vcn", "vcp"))
+        assert carried, f"{name} in {path} carries no units"
+        assert width == pytest.approx(carried * CASCODE_UM_PER_UNIT, rel=0.01), \
+            f"{name} in {path} is {width} um wide for {carried} units"
