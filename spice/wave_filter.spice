@@ -7,6 +7,15 @@
 * copies invert once. With these choices only the damping of C0 and C2 needed an inversion, and
 * it is taken as a copy of the sampling cell instead (1/(1+a) = 1-2gt). The graph inverts at DC
 * and the output hold hands out -y, so iout follows iin.
+
+* load port: 2ge of x2, 129 of 70 units on C2's holding gate
+.subckt load_port avdd avss g_hold out vbp vcp vcn
+xcopy copy_n g_hold avss avss sg13_hv_nmos w=38.7u l=12u ng=129 m=1 $ 2ge = 129/70, 0.03 % low
+xcascode out vcn copy_n avss sg13_hv_nmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode, same Vds on the copy
+xbalance balance_p vbp avdd avdd sg13_hv_pmos w=51.6u l=7.5u ng=129 m=1 $ 129 PMOS units cancel the copy's bias
+xbalance_cascode out vcp balance_p avdd sg13_hv_pmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode
+.ends load_port
+
 .subckt wave_filter avdd avss iin iout phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn
 
 * delays
@@ -19,11 +28,8 @@ xp0 avdd avss iin iin gs0 gh0 u0 s u1 vbp vbp vcp vcn adaptor_parallel
 xp2 avdd avss gs2 gh2 u2 s u1 vbp vcp vcn adaptor_parallel_matched
 xs1 avdd avss s s gh1 u0 u2 u1 y vbp vcp vcn adaptor_series
 
-* load port: 2ge of x2, 129 of 70 units on C2's holding gate
-xload_copy load_n gh2 avss avss sg13_hv_nmos w=38.7u l=12u ng=129 m=1 $ 2ge = 129/70, 0.03 % low
-xload_cascode y vcn load_n avss sg13_hv_nmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode, same Vds on the copy
-xload_balance load_p vbp avdd avdd sg13_hv_pmos w=51.6u l=7.5u ng=129 m=1 $ 129 PMOS units cancel the copy's bias
-xload_balance_cascode y vcp load_p avdd sg13_hv_pmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode
+* load port
+xload avdd avss gh2 y vbp vcp vcn load_port
 
 * Gate-load balance. Each sampling gate carries dummy copies up to its holding gate's copy
 * load, so both cells of a delay see the same gate capacitance and their pedestals cancel.

@@ -73,7 +73,7 @@ def test_memory_cell_and_load_copy(units):
     print("checking memory_cell and the load-port copy")
     assert netlist("memory_cell")["m1"] == units.cell
     wave = counts(ROOT / "spice" / "wave_filter.spice")
-    assert wave["load_copy"] == units.x2_y
+    assert wave["copy"] == units.x2_y
 
 
 def devices(path):

@@ -96,6 +96,26 @@ def budget(silicon=False):
     return gains, rows
 
 
+def node_sigmas(silicon=False):
+    """Sigma of the error current at each node, before its gain to the output, in amps."""
+    k, units = choose_units(adaptors(reference_ladder()))
+    reference_units = {"term": units.term, "sum": units.sum_diode}
+    squares, coherent = {}, {}
+    for group in groups(units):
+        amps = group.units * UNIT_AMPS
+        threshold_n, other_n = relative_sigma("n", group.units, silicon)
+        threshold_p, other_p = relative_sigma("p", group.units, silicon)
+        squares[group.node] = squares.get(group.node, 0.0) + (amps * math.hypot(threshold_n, threshold_p, other_n, other_p)) ** 2
+        key = (group.reference, group.node)
+        coherent[key] = coherent.get(key, 0.0) + amps
+    for (reference, node), amps in coherent.items():
+        count = reference_units.get(reference, units.cell)
+        threshold_n, other_n = relative_sigma("n", count, silicon)
+        threshold_p, other_p = relative_sigma("p", count, silicon)
+        squares[node] += (amps * math.hypot(threshold_n, threshold_p, other_n, other_p)) ** 2
+    return {node: math.sqrt(value) for node, value in squares.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Offset sigma at iout by term, from the kit's mismatch coefficients.")
     parser.add_argument("--silicon", action="store_true", help="draw W for every unit, as a drawn array does")
@@ -110,6 +130,7 @@ def main(argv=None):
     print(f"threshold terms {threshold * 1e9:.0f} nA, other terms {other * 1e9:.0f} nA, "
           f"total {math.hypot(threshold, other) * 1e9:.0f} nA sigma at iout")
     print(f"drift of a 4 sigma part by -40 C: {4 * COLD_DRIFT * threshold * 1e9:.0f} nA")
+    print("node error sigma: " + ", ".join(f"{node} {sigma * 1e9:.1f} nA" for node, sigma in node_sigmas(args.silicon).items()))
 
 
 if __name__ == "__main__":
