@@ -11,7 +11,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_parallel_matched adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells venv coefficients test signoff check step plots clean
+.PHONY: all cells venv coefficients test signoff check step plots layout layout-plot clean
 
 all: cells
 
@@ -54,6 +54,19 @@ step: cells venv
 # step-response plot of the last typical step run
 plots: venv
 	$(RUN) python3 -m ganlet.plots build/signoff/ganlet.sim.step/spec/step/typical/run.log doc/plots/step_typical.png
+
+# drawn adaptor P0: Magic cells, GDS and a merged extraction in build/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_GDS := build/layout/adaptor_parallel.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/adaptor_parallel.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/adaptor_parallel.tcl >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	@grep 'adaptor_parallel:' build/layout/magic.log
 
 clean:
 	rm -rf build
