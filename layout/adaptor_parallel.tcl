@@ -139,7 +139,7 @@ proc unit_array {cell cols rows x0 y0 pitch_x pitch_y plan types rail tracks tra
             via via1 [expr {$x + $dx}] $ydrain
             wire1 [expr {$x + $gx}] [expr {$y + $gy}] [expr {$ygate + 0.2}]
             via via1 [expr {$x + $gx}] $ygate
-            set yrail [expr {$y + $channel_base}]
+            set yrail [expr {$y + $channel_base + [lsearch $tracks $rail] * $track_pitch}]
             via via1 [expr {$x + $sx}] $yrail
         }
 
@@ -167,7 +167,7 @@ proc unit_array {cell cols rows x0 y0 pitch_x pitch_y plan types rail tracks tra
 
     # source columns from the bottom row to the top channel's rail track
     set ybottom [expr {$y0 + $sy}]
-    set ytop [expr {$y0 + 2 * $hr * $pitch_y + $channel_base + 0.2}]
+    set ytop [expr {$y0 + 2 * $hr * $pitch_y + $channel_base + [lsearch $tracks $rail] * $track_pitch + 0.2}]
     for {set i -$hc} {$i <= $hc} {incr i} {
         set x [expr {$x0 + ($i + $hc) * $pitch_x + $sx}]
         wire1 $x [expr {$ybottom - $::source_drop}] $ytop
@@ -255,7 +255,9 @@ set n_cols 9
 set n_rows 15
 set n_pitch_x 11.6
 set n_pitch_y 9.2
-set n_tracks {avss term_n elem_n s_n l1_n term_gate g_sample g_hold}
+# The holding gate lies beside the rail and the sampling gate beside a cascode source,
+# because either gate floats for half a cycle and takes up what couples into it.
+set n_tracks {g_hold avss term_n term_gate elem_n s_n l1_n g_sample}
 set n_types [dict create \
     MT {term_n term_gate} MUE {elem_n term_gate} MA {elem_n g_sample} \
     MUS {s_n term_gate} MXS {s_n g_hold} MUL {l1_n term_gate} MXL {l1_n g_hold}]
@@ -269,10 +271,10 @@ set n_width [expr {($n_cols + 1) * $n_pitch_x}]
 set center_x [expr {$n_x0 + $n_width / 2.0}]
 set n_placed [unit_array nunit $n_cols $n_rows $n_x0 $n_y0 $n_pitch_x $n_pitch_y \
     $n_plan $n_types avss $n_tracks $track_pitch {hvpsd hvpsc}]
-straps {term_n elem_n s_n l1_n term_gate g_sample g_hold} [expr {$n_x0 - 13.8}]
+straps {g_hold term_n term_gate elem_n s_n l1_n g_sample} [expr {$n_x0 - 13.8}]
 
 # NMOS cascodes above the array's top channel
-set n_top_channel [lindex [lsort -real [dict get $track_heights g_hold]] end]
+set n_top_channel [lindex [lsort -real [dict get $track_heights [lindex $n_tracks end]]] end]
 set cascode_x [list [expr {$center_x - 36}] [expr {$center_x - 12}] \
     [expr {$center_x + 12}] [expr {$center_x + 36}]]
 set n_cascodes [cascode_row [list \
