@@ -68,5 +68,14 @@ $(LAYOUT_GDS): layout/adaptor_parallel.tcl
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	@grep 'adaptor_parallel:' build/layout/magic.log
 
+# picture of the drawn adaptor for the documentation
+KLAYOUT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+layout-plot: doc/plots/adaptor_layout.png
+
+doc/plots/adaptor_layout.png: $(LAYOUT_GDS) layout/plot_layout.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot_layout.py \
+	  -rd gds=$(LAYOUT_GDS) -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@
+
 clean:
 	rm -rf build

@@ -1,5 +1,15 @@
 * Ganlet adaptor P0 copy ratios
 
+* The memory cells and the bias generator are the bench's fixtures here, simulated from their
+* schematics, so the deck wraps their xschem netlists itself. The ports follow the netlists'
+* headers, which a test compares.
+.subckt memory_cell avdd avss io gate phi_s phi_sb vbp vcp vcn
+.include ../build/cells/memory_cell.spice
+.ends memory_cell
+.subckt bias_generator avdd avss iref vbp vcp vcn idac
+.include ../build/cells/bias_generator.spice
+.ends bias_generator
+
 * supplies and bias
 vavdd avdd 0 {vdd}
 vavss avss 0 0

@@ -101,3 +101,18 @@ def test_log_readings(tmp_path):
     path.write_text("reading = 1e-9\n" * (values.size - 1))
     with pytest.raises(MeasurementError):
         log_readings(path)
+
+
+def test_deck_wraps_netlists_with_their_ports():
+    print("the bench's wrappers carry the ports of the xschem netlists")
+    deck = open("benches/coefficients.sp").read().splitlines()
+    wrapped = 0
+    for number, line in enumerate(deck):
+        if not line.startswith(".include ../build/cells/"):
+            continue
+        name = line.rsplit("/", 1)[1].removesuffix(".spice")
+        header = next(text for text in open(f"build/cells/{name}.spice") if text.startswith("**.subckt "))
+        assert deck[number - 1].split() == header[2:].split(), name
+        assert deck[number + 1].split() == [".ends", name]
+        wrapped += 1
+    assert wrapped == 2
