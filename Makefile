@@ -58,8 +58,9 @@ plots: venv
 # drawn adaptor P0: Magic cells, GDS and a merged extraction in build/layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_GDS := build/layout/adaptor_parallel.gds
+LAYOUT_MERGED := build/layout/adaptor_parallel_merged.spice
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LAYOUT_MERGED)
 
 $(LAYOUT_GDS): layout/adaptor_parallel.tcl
 	@rm -rf build/layout && mkdir -p build/layout
@@ -67,6 +68,13 @@ $(LAYOUT_GDS): layout/adaptor_parallel.tcl
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	@grep 'adaptor_parallel:' build/layout/magic.log
+
+# capacitance extraction with each copy's units merged into one device of N fingers
+$(LAYOUT_MERGED): $(LAYOUT_GDS) layout/extract_merged.tcl layout/merge_fingers.awk
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract_merged.tcl >extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	@grep -q '^\.subckt adaptor_parallel ' build/layout/adaptor_parallel_magic.spice || { tail -20 build/layout/extract.log; exit 1; }
+	awk -f layout/merge_fingers.awk build/layout/adaptor_parallel_magic.spice >$@.tmp && mv $@.tmp $@
 
 # picture of the drawn adaptor for the documentation
 KLAYOUT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout

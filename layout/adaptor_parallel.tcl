@@ -25,10 +25,13 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# ports are numbered in the schematic's order
+set port_order {avdd avss in_term term_gate g_sample g_hold out_elem out_s out_l1 vbp vbp_term vcp vcn}
+
 proc port_label {name layer x1 y1 x2 y2} {
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     label $name c $layer
-    port make
+    port make [expr {[lsearch $::port_order $name] + 1}]
 }
 
 # Draw one device cell with the kit's generator and note its terminals
