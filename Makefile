@@ -11,7 +11,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_parallel_matched adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells venv coefficients test signoff check step plots drift offset-budget clean
+.PHONY: all cells venv coefficients test signoff check step plots layout layout-plot drift offset-budget clean
 
 all: cells
 
@@ -39,7 +39,7 @@ test: cells venv
 	$(RUN) python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: cells venv
+signoff: cells venv layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff: $$config"; $(RUN) signoff run $$config || status=1; \
@@ -66,6 +66,36 @@ JOBS ?= $(shell nproc)
 drift: cells venv
 	$(RUN) signoff sim signoff/ganlet.toml offset --corner typical --samples $(DRIFT_SAMPLES) --at temp=-40,27,85 -j $(JOBS) --out build/drift
 	$(RUN) python3 -m ganlet.drift build/drift/spec/offset --fewest $(DRIFT_SAMPLES)
+
+# drawn adaptor P0: Magic cells, GDS and a merged extraction in build/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_GDS := build/layout/adaptor_parallel.gds
+LAYOUT_MERGED := build/layout/adaptor_parallel_merged.spice
+
+layout: $(LAYOUT_GDS) $(LAYOUT_MERGED)
+
+$(LAYOUT_GDS): layout/adaptor_parallel.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/adaptor_parallel.tcl >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	@grep 'adaptor_parallel:' build/layout/magic.log
+
+# capacitance extraction with each copy's units merged into one device of N fingers
+$(LAYOUT_MERGED): $(LAYOUT_GDS) layout/extract_merged.tcl layout/merge_fingers.awk
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract_merged.tcl >extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	@grep -q '^\.subckt adaptor_parallel ' build/layout/adaptor_parallel_magic.spice || { tail -20 build/layout/extract.log; exit 1; }
+	awk -f layout/merge_fingers.awk build/layout/adaptor_parallel_magic.spice >$@.tmp && mv $@.tmp $@
+
+# picture of the drawn adaptor for the documentation
+KLAYOUT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+layout-plot: doc/plots/adaptor_layout.png
+
+doc/plots/adaptor_layout.png: $(LAYOUT_GDS) layout/plot_layout.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot_layout.py \
+	  -rd gds=$(LAYOUT_GDS) -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -rd png=$@
 
 clean:
 	rm -rf build
