@@ -11,7 +11,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_parallel_matched adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells venv coefficients test signoff check step plots layout layout-plot drift offset-budget clean
+.PHONY: all cells venv coefficients test signoff check step plots layout layout-plot drift offset-budget crossed clean
 
 all: cells
 
@@ -66,6 +66,13 @@ JOBS ?= $(shell nproc)
 drift: cells venv
 	$(RUN) signoff sim signoff/ganlet.toml offset --corner typical --samples $(DRIFT_SAMPLES) --at temp=-40,27,85 -j $(JOBS) --out build/drift
 	$(RUN) python3 -m ganlet.drift build/drift/spec/offset --fewest $(DRIFT_SAMPLES)
+
+# each block's shortest bench at the crossings of the specification's ranges (not in CI)
+CROSSED := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
+crossed: cells venv
+	@status=0; for bench in delay loops copies clock dac; do \
+	  $(RUN) signoff sim tests/cases/crossed_corners.toml $$bench --corner $(CROSSED) --samples 0 --out build/crossed/$$bench || status=1; \
+	done; exit $$status
 
 # drawn adaptor P0: Magic cells, GDS and a merged extraction in build/layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

@@ -116,3 +116,42 @@ def test_deck_wraps_netlists_with_their_ports():
         assert deck[number + 1].split() == [".ends", name]
         wrapped += 1
     assert wrapped == 2
+
+
+def filter_table(gains=None, offset=1e-8):
+    """Readings of the three-adaptor bench whose copies have the given gains over their ideal ratio."""
+    from ganlet.coefficient_bench import FILTER_PLAN
+    gains = gains or {}
+    column = {name: index for index, name in enumerate(FILTER_PLAN.currents)}
+    rows = np.full((FILTER_PLAN.readings, len(FILTER_PLAN.currents)), offset)
+    for driver, (plus, minus) in FILTER_PLAN.moves.items():
+        rows[plus, column[driver]] += DELTA / 2
+        rows[minus, column[driver]] -= DELTA / 2
+    for copy, (driver, output, ideal) in FILTER_PLAN.copies.items():
+        plus, minus = FILTER_PLAN.moves[driver]
+        rows[plus, column[output]] += ideal * gains.get(copy, 1.0) * DELTA / 2
+        rows[minus, column[output]] -= ideal * gains.get(copy, 1.0) * DELTA / 2
+    return rows
+
+
+def test_filter_plan_reads_each_adaptor():
+    from ganlet.coefficient_bench import FILTER_PLAN
+    print("the three-adaptor plan reads zero on ideal ratios and catches a halved P2 copy")
+    errors = copy_errors(filter_table(), FILTER_PLAN)
+    assert len(errors) == 14 and max(abs(value) for value in errors.values()) < 1e-9
+    errors = copy_errors(filter_table({"P2 MXL": 0.5}), FILTER_PLAN)
+    assert worst(errors) == ("P2 MXL", pytest.approx(50.0, rel=1e-6))
+
+
+def test_filter_plan_catches_a_sign_slip_of_the_x1_copy():
+    from ganlet.coefficient_bench import FILTER_PLAN
+    print("an x1 copy that adds to S in place of taking from it reads -200 %")
+    errors = copy_errors(filter_table({"S1 MX1": -1.0}), FILTER_PLAN)
+    assert errors["S1 MX1"] == pytest.approx(-200.0, rel=1e-6)
+
+
+def test_filter_plan_refuses_the_p0_shape():
+    from ganlet.coefficient_bench import FILTER_PLAN
+    print("readings of the wrong shape fail")
+    with pytest.raises(MeasurementError):
+        copy_errors(table(), FILTER_PLAN)
