@@ -51,7 +51,16 @@ proc device_cell {name kind w l} {
     }
     select top cell
     set ::bbox($name) [box values]
+    select area [dict get {sg13_hv_nmos hvndiff sg13_hv_pmos hvpdiff} $kind]
+    set ::diffusion($name) [select bbox]
+    select clear
     save $name
+}
+
+# length along x of a cell's diffusion, which sets the unit pitch
+proc diffusion_length {name} {
+    lassign $::diffusion($name) x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
 }
 
 device_cell nunit sg13_hv_nmos 0.3 12
@@ -110,7 +119,7 @@ proc centroid_plan {cols rows single triple_a triple_b counts} {
 # Draw a unit array with a dummy ring and one routing channel above every row.
 # Tracks run in metal2, each row's drains and gates rise to them in metal1, and the
 # sources share one metal1 column per array column. Returns the track heights by net.
-proc unit_array {cell cols rows x0 y0 pitch_x pitch_y plan types rail tracks track_pitch tap} {
+proc unit_array {cell cols rows x0 y0 pitch_x pitch_y plan types rail tracks track_pitch tap xleft} {
     global pin bbox
     set hc [expr {($cols + 1) / 2}]
     set hr [expr {($rows + 1) / 2}]
@@ -146,20 +155,24 @@ proc unit_array {cell cols rows x0 y0 pitch_x pitch_y plan types rail tracks tra
             via via1 [expr {$x + $sx}] $yrail
         }
 
-        # Tap strip over each row, contacted under the source columns and the first drain
-        # column (a dummy's, so on the rail), so no device is far from a tie.
+        # Tap strip over each row, contacted under the first drain column (a dummy's, so on
+        # the rail) and by a row of contacts in every unit from beside the gate column to
+        # the source column. Contacts under the source columns alone leave a whole pitch
+        # bare, which breaks LU.d1 (6 um) once units are longer than about 10 um. These
+        # rows keep the strip within reach of a contact for units up to about 20 um.
         lassign $tap diff contact
         set ystrip [expr {$y + $top + 0.5}]
         rect $diff [expr {$x0 + $dx - 0.35}] $ystrip \
             [expr {$x0 + 2 * $hc * $pitch_x + $sx + 0.35}] [expr {$ystrip + 0.6}]
-        set tie_x [list [expr {$x0 + $dx}]]
-        for {set i -$hc} {$i <= $hc} {incr i} {lappend tie_x [expr {$x0 + ($i + $hc) * $pitch_x + $sx}]}
-        foreach xt $tie_x {
-            rect $contact [expr {$xt - 0.15}] [expr {$ystrip + 0.15}] [expr {$xt + 0.15}] [expr {$ystrip + 0.45}]
+        rect $contact [expr {$x0 + $dx - 0.15}] [expr {$ystrip + 0.15}] \
+            [expr {$x0 + $dx + 0.15}] [expr {$ystrip + 0.45}]
+        for {set i -$hc} {$i <= $hc} {incr i} {
+            set x [expr {$x0 + ($i + $hc) * $pitch_x}]
+            rect $contact [expr {$x + $gx + 0.55}] [expr {$ystrip + 0.15}] \
+                [expr {$x + $sx + 0.15}] [expr {$ystrip + 0.45}]
         }
 
         # tracks of this row's channel
-        set xleft [expr {$x0 - $::strap_room}]
         set xright [expr {$x0 + 2 * $hc * $pitch_x + [lindex $bbox($cell) 2]}]
         foreach net $tracks {
             set yt [expr {$y + $channel_base + [lsearch $tracks $net] * $track_pitch}]
@@ -253,11 +266,32 @@ proc cascode_row {devices ybase} {
 set track_pitch 0.9
 set track_heights [dict create]
 
-# NMOS unit array, 9 x 15 units inside a ring of dummies
+# Array sizes: units inside a ring of dummies, NMOS 9 x 15 and PMOS 15 x 9. The
+# pitches follow the unit length, with 0.92 um (NMOS) and 0.72 um (PMOS) between the
+# diffusions of neighbouring units.
 set n_cols 9
 set n_rows 15
-set n_pitch_x 11.6
+set n_pitch_x [expr {[diffusion_length nunit] + 0.92}]
 set n_pitch_y 9.2
+set n_span [expr {($n_cols + 1) * $n_pitch_x}]
+set p_cols 15
+set p_rows 9
+set p_pitch_x [expr {[diffusion_length punit] + 0.72}]
+set p_pitch_y 9.1
+set p_span [expr {($p_cols + 1) * $p_pitch_x}]
+
+# Frame both arrays by the wider one, out to the ends of its tap strips. The rings
+# keep about 1 um clear on the right and leave room for the metal3 straps on the left.
+set n_x0 0.0
+set center_x [expr {$n_x0 + $n_span / 2.0}]
+set reach [expr {max($n_span / 2.0 + [lindex $pin(nunit,S) 0], \
+    $p_span / 2.0 + [lindex $pin(punit,S) 0]) + 0.35}]
+set ring_left [expr {$center_x - $reach - 10.36}]
+set ring_right [expr {$center_x + $reach + 2.06}]
+set track_left [expr {$ring_left + 0.3}]
+set strap_left [expr {$ring_left + 2.1}]
+
+# NMOS unit array
 # The holding gate lies beside the rail and the sampling gate beside a cascode source,
 # because either gate floats for half a cycle and takes up what couples into it.
 set n_tracks {g_hold avss term_n term_gate elem_n s_n l1_n g_sample}
@@ -266,15 +300,11 @@ set n_types [dict create \
     MUS {s_n term_gate} MXS {s_n g_hold} MUL {l1_n term_gate} MXL {l1_n g_hold}]
 set n_plan [centroid_plan $n_cols $n_rows MUS MUE MA \
     [dict create MT 35 MUE 5 MA 5 MXS 6 MUL 1 MXL 12]]
-set n_x0 0.0
 set n_y0 0.0
-set strap_room 15.54
 set source_drop 2.3
-set n_width [expr {($n_cols + 1) * $n_pitch_x}]
-set center_x [expr {$n_x0 + $n_width / 2.0}]
 set n_placed [unit_array nunit $n_cols $n_rows $n_x0 $n_y0 $n_pitch_x $n_pitch_y \
-    $n_plan $n_types avss $n_tracks $track_pitch {hvpsd hvpsc}]
-straps {g_hold term_n term_gate elem_n s_n l1_n g_sample} [expr {$n_x0 - 13.8}]
+    $n_plan $n_types avss $n_tracks $track_pitch {hvpsd hvpsc} $track_left]
+straps {g_hold term_n term_gate elem_n s_n l1_n g_sample} $strap_left
 
 # NMOS cascodes above the array's top channel
 set n_top_channel [lindex [lsort -real [dict get $track_heights [lindex $n_tracks end]]] end]
@@ -295,8 +325,7 @@ foreach device $n_cascodes {
 }
 
 # NMOS ring: the top side stays uncontacted, since the cascode drains and gates cross it
-set n_ring [list [expr {$n_x0 - 15.9}] [expr {$n_y0 - 2.9}] \
-    [expr {$n_x0 + $n_width + 7.6}] [expr {$n_cascode_top + 2.0}]]
+set n_ring [list $ring_left [expr {$n_y0 - 2.9}] $ring_right [expr {$n_cascode_top + 2.0}]]
 tap_ring hvpsd hvpsc {*}$n_ring {bottom left right}
 set crossings {}
 foreach device $n_cascodes {lappend crossings [lindex $device 2] [lindex $device 4]}
@@ -353,35 +382,28 @@ foreach n_device $n_cascodes p_device $p_cascodes {
     via via1 $pgx $p_low_y(vcp)
 }
 
-# PMOS unit array, 15 x 9 units inside a ring of dummies
-set p_cols 15
-set p_rows 9
-set p_pitch_x 6.4
-set p_pitch_y 9.1
+# PMOS unit array
 set p_tracks {avdd term_p bal_elem bal_s bal_l1 vbp_term vbp}
 set p_types [dict create \
     MTP {term_p vbp_term} MBELEM {bal_elem vbp} MBUELEM {bal_elem vbp_term} \
     MBS {bal_s vbp} MBUS {bal_s vbp_term} MBL1 {bal_l1 vbp} MBUL1 {bal_l1 vbp_term}]
 set p_plan [centroid_plan $p_cols $p_rows MBUS MBUELEM MBELEM \
     [dict create MTP 35 MBUELEM 5 MBELEM 5 MBS 6 MBUL1 1 MBL1 12]]
-set p_width [expr {($p_cols + 1) * $p_pitch_x}]
-set p_x0 [expr {$center_x - $p_width / 2.0}]
+set p_x0 [expr {$center_x - $p_span / 2.0}]
 set p_y0 [expr {$p_low_y(vcp) + 1.6}]
-set strap_room [expr {$p_x0 - ($n_x0 - 15.6)}]
 set source_drop 0
 set p_placed [unit_array punit $p_cols $p_rows $p_x0 $p_y0 $p_pitch_x $p_pitch_y \
-    $p_plan $p_types avdd $p_tracks $track_pitch {hvnsd hvnsc}]
+    $p_plan $p_types avdd $p_tracks $track_pitch {hvnsd hvnsc} $track_left]
+set p_right [expr {$p_x0 + $p_span + [lindex $bbox(punit) 2]}]
 foreach net $p_low_tracks {
-    rect metal2 [expr {$n_x0 - 15.6}] [expr {$p_low_y($net) - 0.2}] \
-        [expr {$p_x0 + $p_width + 3.46}] [expr {$p_low_y($net) + 0.2}]
+    rect metal2 $track_left [expr {$p_low_y($net) - 0.2}] $p_right [expr {$p_low_y($net) + 0.2}]
     if {$net ne "vcp"} {dict lappend track_heights $net $p_low_y($net)}
 }
-straps {term_p bal_elem bal_s bal_l1 vbp_term vbp} [expr {$n_x0 - 13.8}]
+straps {term_p bal_elem bal_s bal_l1 vbp_term vbp} $strap_left
 
 # PMOS ring and well: the bottom side stays uncontacted, since the cascode drains cross it
 set p_top [lindex [lsort -real [dict get $track_heights vbp]] end]
-set p_ring [list [expr {$n_x0 - 15.9}] $p_ring_bottom \
-    [expr {$n_x0 + $n_width + 7.6}] [expr {$p_top + 1.5}]]
+set p_ring [list $ring_left $p_ring_bottom $ring_right [expr {$p_top + 1.5}]]
 tap_ring hvnsd hvnsc {*}$p_ring {top left right}
 set crossings {}
 foreach device $p_cascodes {lappend crossings [lindex $device 2]}
@@ -405,7 +427,7 @@ foreach net {term_gate g_sample g_hold vbp_term vbp} {
 foreach net $out_tracks {
     port_label $net metal2 [expr {$out_left + 0.2}] [expr {$out_y($net) - 0.2}] [expr {$out_left + 1.2}] [expr {$out_y($net) + 0.2}]
 }
-port_label vcp metal2 [expr {$n_x0 - 15.4}] [expr {$p_low_y(vcp) - 0.2}] [expr {$n_x0 - 14.4}] [expr {$p_low_y(vcp) + 0.2}]
+port_label vcp metal2 [expr {$ring_left + 0.5}] [expr {$p_low_y(vcp) - 0.2}] [expr {$ring_left + 1.5}] [expr {$p_low_y(vcp) + 0.2}]
 
 # Write the placement, then the cells and a GDS
 set report [open adaptor_parallel.placement w]
