@@ -88,3 +88,97 @@ still moving by 59 nA after 90 cycles, and the second drove the output to a stuc
 The step measurement refused both records, and the sign-off counts such an error as no catch.
 The planted slip now sizes the copy and its balance together as k ge (12 units), which gives a
 balanced 32 kHz filter whose row fails on its figure.
+
+Copies too costly in offset with narrow units
+---------------------------------------------
+
+The first circuit drew each copy as an m-array of 0.4 um wide units. The kit draws W once per
+instance whatever m is, so every copy carried 0.75 % of current error in one draw, and with the
+threshold terms at gm/Id 6 the untrimmed sigma came to about 730 nA (design review DR20). A group
+of N units is now one device of N fingers, whose W draw is taken over its whole width, and the
+units are 0.3 x 12 um (NMOS, gm/Id 4.0) and 0.4 x 7.5 um (PMOS, gm/Id 3.3). The kit's W draw on
+a whole group is optimistic against a drawn array, whose units draw their own edges, so the
+offset budget (``make offset-budget``) also prints the total with every unit drawing its own W.
+
+Longer PMOS units with the old reference
+----------------------------------------
+
+A trial with 0.4 x 8 um PMOS sources in the memory cell, against 0.4 x 5 um units in the bias
+generator's reference, left each cell with about 12.5 uA in place of 20 uA, and the heavily
+loaded cell of the delay bench settled in 331 ns at slow_hot instead of 211 ns. Every PMOS unit
+on vbp, the reference's included, now has the same length.
+
+Units too slow for phi1
+-----------------------
+
+NMOS units of 0.3 x 13 um settled the heavily loaded delay cell to 0.05 % in 459 ns at
+slow_hot (``delay`` bench), beyond the 400 ns that phi1 leaves, and 0.3 x 20 um units with
+0.4 x 10 um PMOS sources gave -0.17 % of delay gain. The units are 0.3 x 12 um, which settle in
+348 ns at slow_hot with the C2 delay's real gate loads.
+
+Memory drain too close to saturation
+------------------------------------
+
+With the lower gm/Id the memory transistor's Vdsat rose to about 0.37 V, while the vcn diode
+left only 0.07 V above it at slow_cold. The vcn diode and the vcp sink are now 6.3 um long,
+which holds the memory drain 0.16 V or more above Vdsat at every corner in an operating point
+of the cell, and the vcp diode is 3.4 um long to leave the longer PMOS sources 0.18 V or more.
+
+Unequal gate loads in a delay
+-----------------------------
+
+The holding gate of each delay carries the copies and the sampling gate almost none, so the two
+pedestals differed: the delay bench with the C2 delay's loads on one gate read a residual
+pedestal of -16.9 nA a delay at slow_hot. Each sampling gate now carries dummy copies in
+saturation up to its holding gate's load, and the same bench with both gates loaded reads
+2.1 nA at slow_hot and 8.4 nA at fast_cold.
+
+Planted copy slip on a drawn cell
+---------------------------------
+
+Once P0 was drawn, every bench simulated its extraction, so a slip planted in P0's schematic no
+longer changed any whole-macro figure. The planted copy slip now sits in P2, which stays a
+schematic, and is caught by the adaptor ratio bench in seconds instead of by a step response.
+
+Latch-up rules on the unit arrays
+---------------------------------
+
+The first layout of P0 failed KLayout's LU.a and LU.b rules, because the arrays are about
+100 um across and had ties only in the ring. It also failed LU.d and LU.d1 on the ring sides
+left uncontacted where cascode wires cross, and NW.e1 with 0.6 um of NWell around the ntap
+ring. A tap strip now lies over every unit row, the crossed ring sides carry small contact pads
+clear of the wires, and the NWell extends 1 um beyond the ring.
+
+Held gate beside the sampling gate
+----------------------------------
+
+The first track order of P0 put g_hold next to g_sample, which extracted to 219 fF of coupling,
+and a second order put it next to term_n with 217 fF. In both the holding cell's current moved
+with the other driving currents. g_hold now lies beside the avss rail and g_sample beside a
+cascode source, and 8.7 fF is left between them.
+
+One-cycle states in the coefficient bench
+-----------------------------------------
+
+When each state of the copy-ratio bench was read in the cycle after the change, MUS and MUL read
+-1.2 % on the extracted layout against +0.09 % on the schematic. The input step moved g_sample
+while it held in phi2, and its recovery at the next phi1 coupled into the held g_hold, which a
+1-unit copy sees magnified by the 36 g_hold units sharing its outputs. Each state now holds for
+two cycles and is read in the second.
+
+Magic's merged devices
+----------------------
+
+``ext2spice merge`` writes a merged group as one device with M=N and the node's whole junction
+area on it, which ngspice multiplies by N. The layout build rewrites each group as N fingers and
+leaves the junction areas to the model, as the schematic does.
+
+Layout offsets tied to the unit length
+--------------------------------------
+
+When the units were lengthened to 12 um (NMOS) and 7.5 um (PMOS), the PMOS array became wider
+than the rings, which were still placed from fixed offsets, and DRC failed at its right edge.
+With the tap strips contacted only under the source columns, more than 6 um of strip lay bare
+between contacts (LU.d1). The script now takes the pitches from the unit cells' diffusion,
+places the rings and straps from the wider array, and contacts every unit's tap strip beside
+its gate.
