@@ -21,10 +21,14 @@ iin 0 iin 3u
 cin iin 0 2p
 rin iin 0 100meg
 
-* ADC model whose input moves from 1.0 V to 2.0 V in phi2 of cycle 95
+* ADC model whose input moves from 1.0 V to 2.0 V in phi2 of the fit window's last cycle
+* the pin acts on the output alone, so offset_post.py compares the readings after it with the fit's continuation
+.param window_last=30
+.param tstep={window_last * 1u + 0.6u}
+.csparam step_cycle={window_last}
 cadc iout 0 2p
 radc iout adc 1k
-vadc adc 0 pwl(0 1.0 95.6u 1.0 95.7u 2.0)
+vadc adc 0 pwl(0 1.0 {tstep} 1.0 {tstep + 0.1u} 2.0)
 
 xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet
 
@@ -35,19 +39,16 @@ let start = v(xdut.xfilter.xc0.dump_gate)
 alterparam gate_start = $&start
 reset
 save i(vadc)
-tran 5n 100u
+let record_cycles = step_cycle + 5
+let stop = record_cycles * 1u
+tran 5n $&stop
 
-* compare cycles 92 to 95 at 1.0 V with cycles 96 to 99 at 2.0 V
-meas tran low1 find i(vadc) at=92.4u
-meas tran low2 find i(vadc) at=93.4u
-meas tran low3 find i(vadc) at=94.4u
-meas tran low4 find i(vadc) at=95.4u
-meas tran high1 find i(vadc) at=96.4u
-meas tran high2 find i(vadc) at=97.4u
-meas tran high3 find i(vadc) at=98.4u
-meas tran high4 find i(vadc) at=99.4u
-let iout_1v0_ua = (low1 + low2 + low3 + low4) / 4 * 1e6
-let iout_2v0_ua = (high1 + high2 + high3 + high4) / 4 * 1e6
-let compliance_error_na = abs(iout_2v0_ua - iout_1v0_ua) * 1e3
-print iout_1v0_ua iout_2v0_ua compliance_error_na
+* sample every cycle 100 ns before phi1 ends, four cycles at 2.0 V at the end
+print step_cycle record_cycles
+let n = 0
+while n < record_cycles
+  let t = n * 1u + 0.4u
+  meas tran sample find i(vadc) at=$&t
+  let n = n + 1
+end
 .endc

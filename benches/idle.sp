@@ -10,6 +10,11 @@ rin iin 0 100meg
 
 xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet
 
+* whole cycles averaged, from the end of cycle first to the end of cycle last - 1
+.param first=2 last=6
+.csparam average_first={first}
+.csparam average_last={last}
+
 .control
 * start every memory gate at a dump cell's bias voltage
 op
@@ -17,10 +22,21 @@ let start = v(xdut.xfilter.xc0.dump_gate)
 alterparam gate_start = $&start
 reset
 save i(vavdd)
-tran 5n 30u
+let stop = average_last * 1u
+tran 5n $&stop
 
-* average over 20 whole cycles
-meas tran idd_avg avg i(vavdd) from=10u to=30u
+* average over whole cycles, and each cycle's own
+let from = average_first * 1u
+meas tran idd_avg avg i(vavdd) from=$&from to=$&stop
 let idd_ua = -idd_avg * 1e6
 print idd_ua
+let n = 0
+while n < average_last
+  let from = n * 1u
+  let to = from + 1u
+  meas tran cycle_avg avg i(vavdd) from=$&from to=$&to
+  let cycle_ua = -cycle_avg * 1e6
+  print cycle_ua
+  let n = n + 1
+end
 .endc

@@ -18,34 +18,33 @@ vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 0
 
-* iin is left open
+* iin is open while the macro settles
+* a photodiode model (2 uA behind 2 pF and 100 MOhm) is switched on in phi2 of the fit window's last cycle
+.param window_last=60 after=20
+.param tstep={window_last * 1u + 0.6u}
+.csparam step_cycle={window_last}
+.csparam record_cycles={window_last + after + 1}
+ipd 0 pd pwl(0 0 {tstep} 0 {tstep + 5n} 2u)
+cpd pd 0 2p
+rpd pd 0 100meg
+* bench switch, 1 kOhm when on and 1 fA of leakage when off
+spd pd iin connect 0 bench_switch
+vconnect connect 0 pwl(0 0 {tstep} 0 {tstep + 2n} 1)
+.model bench_switch sw vt=0.5 vh=0 ron=1k roff=1e15
+
 xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet
 
 .control
 save i(vadc)
-tran 5n 120u
+let stop = record_cycles * 1u
+tran 5n $&stop
 
-* final value from the last 10 samples
-let record = vector(120)
+* sample every cycle 100 ns before phi1 ends
+print step_cycle record_cycles
 let n = 0
-while n < 120
+while n < record_cycles
   let t = n * 1u + 0.4u
   meas tran sample find i(vadc) at=$&t
-  let record[n] = sample
   let n = n + 1
 end
-let final = mean(record[110,119])
-
-* last sample more than 100 nA away from it
-let last = 0
-let n = 0
-while n < 120
-  if abs(record[n] - final) > 100n
-    let last = n
-  end
-  let n = n + 1
-end
-* the linear ramp reaches 90 % at 9 us
-let settle_us = ((last + 1) * 1u + 0.4u - 9u) * 1e6
-print settle_us
 .endc

@@ -3,8 +3,11 @@
 .include fixture.inc
 .include start.inc
 
-* photodiode model: current source with 2 pF and 100 MOhm, 2 uA step during phi2 of cycle 90
-.param istep=2u tstep=90.6u
+* photodiode model: current source with 2 pF and 100 MOhm
+* the 2 uA step comes in phi2 of the fit window's last cycle, and step_post.py subtracts the start transient under it
+.param istep=2u window_last=45
+.param tstep={window_last * 1u + 0.6u}
+.csparam step_cycle={window_last}
 iin 0 iin pwl(0 0 {tstep} 0 {tstep+5n} {istep})
 cin iin 0 2p
 rin iin 0 100meg
@@ -18,12 +21,15 @@ let start = v(xdut.xfilter.xc0.dump_gate)
 alterparam gate_start = $&start
 reset
 save i(vadc)
-tran 5n 219u
+let cycles = step_cycle + 129
+let stop = cycles * 1u
+tran 5n $&stop
 
-* sample iout 100 ns before phi1 ends: 8 cycles before the step, then 128
+* sample iout 100 ns before phi1 ends, from the start to 128 cycles after the step
+print step_cycle
 let n = 0
-while n < 136
-  let t = (83 + n) * 1u + 0.4u
+while n < cycles
+  let t = n * 1u + 0.4u
   meas tran sample find i(vadc) at=$&t
   let n = n + 1
 end

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
+from ganlet.settle import SettleError  # noqa: E402
 from ganlet.trim import (END_CELSIUS, TRIM_CELSIUS, Ngspice, SimulationError, TrimError,  # noqa: E402
                          fixed_code_run, injected_trims, trim_transient, worst_end, write_deck)
 
@@ -114,7 +115,7 @@ def main(argv=None):
                 print(f"trim: code {result.code:+d} reads {ends[celsius] * 1e9:+.2f} nA at {celsius:g} C", flush=True)
                 run.close()
             print(f"trim: all runs took {time.perf_counter() - begun:.1f} s", flush=True)
-    except (SimulationError, TrimError, OSError) as error:
+    except (SimulationError, TrimError, SettleError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr, flush=True)
         return 1
 

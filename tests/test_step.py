@@ -232,3 +232,50 @@ def test_command_line_missing(tmp_path):
     assert command(path)[0] != 0
     assert command(path, "--step", "one")[0] != 0
     assert command(path, "--step", "1", "--before", "0")[0] != 0
+
+
+# Start transient under the step
+
+def with_start(step_cycle=45, step=2e-6, sign=1.0, value=-906e-9):
+    """Cycles 0 to step_cycle + 128: a decay with the filter's poles, then a first-order step after step_cycle."""
+    from ganlet.settle import graph_poles
+    cycles = np.arange(step_cycle + 1 + RECORD)
+    amplitudes = 1e-6 * np.array([0.8 * np.exp(0.6j), 0.8 * np.exp(-0.6j), -0.5])
+    samples = value + np.real(np.power.outer(graph_poles(), cycles.astype(float)).T @ amplitudes)
+    samples[step_cycle:] += sign * first_order(0.75, step=step)
+    return samples
+
+
+def test_start_transient_subtracted():
+    print("step over a decaying start state")
+    from ganlet.step import after_start
+    samples, start = after_start(with_start(), 45)
+    assert start.value == pytest.approx(-906e-9, abs=1e-12)
+    clean = figures(first_order(0.75, step=2e-6), 2e-6)
+    assert figures(samples, 2e-6, before=8) == pytest.approx(clean, rel=1e-6)
+    # without the subtraction the baseline still moves
+    with pytest.raises(MeasurementError):
+        figures(with_start()[45 + 1 - 8:], 2e-6, before=8)
+
+
+def test_start_transient_inverted():
+    print("inverted step over a decaying start state")
+    from ganlet.step import after_start
+    samples, _ = after_start(with_start(sign=-1.0), 45)
+    with pytest.raises(MeasurementError):
+        figures(samples, 2e-6, before=8)
+
+
+def test_start_transient_bad():
+    print("start transient that is not the filter's, or a record of the wrong length")
+    from ganlet.step import after_start
+    cycles = np.arange(45 + 1 + RECORD)
+    wrong = 1e-6 * 0.97 ** cycles
+    with pytest.raises(MeasurementError):
+        after_start(wrong, 45)
+    with pytest.raises(MeasurementError):
+        after_start(with_start()[:-1], 45)
+    with pytest.raises(MeasurementError):
+        after_start(with_start(), 10)
+    with pytest.raises(MeasurementError):
+        after_start(with_start(), 45.0)

@@ -1,8 +1,9 @@
 """Step samples from an ngspice log"""
 
+import numpy as np
 import pytest
 
-from ganlet.step import MeasurementError, log_samples
+from ganlet.step import MeasurementError, log_samples, step_log
 
 
 def write(tmp_path, text):
@@ -35,3 +36,30 @@ def test_missing_log_fails(tmp_path):
     print("a missing log must fail")
     with pytest.raises(OSError):
         log_samples(tmp_path / "absent.log", "sample", 1)
+
+
+def step_deck_log(tmp_path, step_cycle, count):
+    from ganlet.settle import graph_poles
+    cycles = np.arange(count)
+    amplitudes = 1e-6 * np.array([0.8 * np.exp(0.6j), 0.8 * np.exp(-0.6j), -0.5])
+    samples = 1e-7 + np.real(np.power.outer(graph_poles(), cycles.astype(float)).T @ amplitudes)
+    lines = [f"step_cycle = {step_cycle:.6e}"] + [f"sample = {value:.9e}" for value in samples]
+    return write(tmp_path, "\n".join(lines) + "\n")
+
+
+def test_step_log_reads_deck(tmp_path):
+    print("a step deck's log with its step cycle")
+    from ganlet.settle import FIT_LAST
+    samples, start = step_log(step_deck_log(tmp_path, FIT_LAST, FIT_LAST + 129))
+    assert len(samples) == 8 + 128
+    assert start.value == pytest.approx(1e-7, abs=1e-12)
+    assert samples == pytest.approx(np.full(136, 1e-7), abs=1e-12)
+
+
+def test_step_log_other_cycle_fails(tmp_path):
+    print("a deck that steps in another cycle than the fit window's last must fail")
+    from ganlet.settle import FIT_LAST
+    with pytest.raises(MeasurementError):
+        step_log(step_deck_log(tmp_path, FIT_LAST + 1, FIT_LAST + 130))
+    with pytest.raises(MeasurementError):
+        step_log(step_deck_log(tmp_path, FIT_LAST, FIT_LAST + 128))

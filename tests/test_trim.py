@@ -267,3 +267,16 @@ def test_bench_injected_cases(tmp_path):
     assert status == 0
     assert figures["residual_cases_na"] < 17
     assert figures["code_p0500"] != figures["code_m0500"]
+
+
+@pytest.mark.parametrize("offset, code, residual", [(300e-9, -9, 12e-9), (-700e-9, 22, 4e-9)])
+def test_bench_start_transient(tmp_path, offset, code, residual):
+    print(f"bench with a start transient, offset {offset * 1e9:+.0f} nA")
+    # a decay of about 1 uA with the filter's poles, which the fit must take off every window
+    status, figures = bench(tmp_path, f"{offset:.4e}", macro="trim_decaying.spice")
+    assert status == 0
+    assert figures["trim_code"] == code
+    assert figures["untrimmed_na"] == pytest.approx(offset * 1e9 / 1.001, abs=0.5)
+    assert figures["residual_27c_na"] == pytest.approx(residual * 1e9, abs=0.5)
+    for name in ("residual_m40c_na", "residual_85c_na"):
+        assert figures[name] == pytest.approx(residual * 1e9, abs=0.5)

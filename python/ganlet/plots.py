@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .coefficients import Ratios, adaptors, choose_units, reference_ladder, step_response
-from .step import CLOCK_HZ, MeasurementError, log_samples
+from .step import CLOCK_HZ, MeasurementError, step_log
 
 BEFORE = 8
 STEP_AMPS = 2e-6
@@ -33,7 +33,7 @@ def main(argv=None):
 
     # read the run and normalise it to the step
     try:
-        samples = np.array(log_samples(args.log, "sample", BEFORE + 128))
+        samples = step_log(args.log, BEFORE)[0]
     except (OSError, MeasurementError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -12,12 +12,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .settle import FIT_FIRST, FIT_LAST, settle
+
 LSB_AMPS = 32e-9
 FULL_SCALE = 31
 MOST_STEPS = 8
 
 CYCLE = 1e-6
-SETTLE_CYCLES = 90
 AVERAGE_CYCLES = 4
 # the bench samples iout 100 ns before phi1 ends
 SAMPLE_AT = 0.4e-6
@@ -249,8 +250,8 @@ class Transient:
         for bit, level in enumerate(code_bits(code)):
             self.spice.command(f"alter vcode{bit} dc={level * high:.6g}")
 
-    def average(self, first_cycle, count=AVERAGE_CYCLES):
-        """Mean output current sampled in cycles first_cycle .. first_cycle + count - 1."""
+    def samples(self, first_cycle, count):
+        """Output current sampled in cycles first_cycle .. first_cycle + count - 1."""
         self.run_to((first_cycle + count - 1) * CYCLE + CHANGE_AT)
         times, amps = self.spice.vector("time"), self.spice.vector(OUTPUT_CURRENT)
         if len(times) != len(amps) or len(times) < 2:
@@ -258,18 +259,35 @@ class Transient:
         samples = np.interp((np.arange(first_cycle, first_cycle + count) * CYCLE) + SAMPLE_AT, times, amps)
         if not np.all(np.isfinite(samples)) or np.abs(samples).max() > PLAUSIBLE_AMPS:
             raise SimulationError(f"the output current reads {samples.mean():.4g} A, which no working macro gives")
-        return float(samples.mean())
+        return samples
+
+    def settled(self):
+        """The settled output, extrapolated from the fit window."""
+        return settle(self.samples(FIT_FIRST, FIT_LAST + 1 - FIT_FIRST), FIT_FIRST)
+
+    def average(self, first_cycle, start, count=AVERAGE_CYCLES):
+        """Mean output current of cycles first_cycle .. first_cycle + count - 1, less what is left of the start transient."""
+        cycles = np.arange(first_cycle, first_cycle + count)
+        return float(np.mean(self.samples(first_cycle, count) - start.transient(cycles)))
 
 
 def _windows(run, high, report):
-    """A measure(code) that reads the next window of the running transient, setting the code first."""
-    window = {"next": SETTLE_CYCLES, "code": 0}
+    """A measure(code) that extrapolates code 0 from the fit window, then reads the next window of the running transient."""
+    window = {"next": FIT_LAST + 1, "code": 0, "start": None}
 
     def measure(code):
+        if window["start"] is None:
+            if code != 0:
+                raise TrimError(f"the first reading is of code 0, not {code:+d}")
+            window["start"] = run.settled()
+            amps = window["start"].value
+            report(f"trim: code +0 reads {amps * 1e9:+.2f} nA (extrapolated from cycles {FIT_FIRST} to {FIT_LAST}, "
+                   f"fit {window['start'].residual * 1e9:.2f} nA rms)")
+            return amps
         if code != window["code"]:
             run.set_code(code, high)
             window["code"] = code
-        amps = run.average(window["next"])
+        amps = run.average(window["next"], window["start"])
         report(f"trim: code {code:+d} reads {amps * 1e9:+.2f} nA (cycles {window['next']} to {window['next'] + AVERAGE_CYCLES - 1})")
         window["next"] += AVERAGE_CYCLES
         return amps
@@ -279,7 +297,7 @@ def _windows(run, high, report):
 
 def trim_transient(spice, deck, high, lsb=LSB_AMPS, most_steps=MOST_STEPS, report=print, start_node=None):
     """Play the trim sequence inside one transient of deck. Returns the result and the transient."""
-    cycles = SETTLE_CYCLES + AVERAGE_CYCLES * (2 + most_steps) + 1
+    cycles = FIT_LAST + 1 + AVERAGE_CYCLES * (1 + most_steps) + 1
     run = Transient(spice, deck, cycles, start_node)
     measure = _windows(run, high, report)
 
@@ -289,7 +307,7 @@ def trim_transient(spice, deck, high, lsb=LSB_AMPS, most_steps=MOST_STEPS, repor
 
 def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_STEPS, report=print, start_node=None):
     """One trim for each injected current, in turn inside one transient. Returns the results and the transient."""
-    cycles = SETTLE_CYCLES + len(currents) * AVERAGE_CYCLES * (2 + most_steps) + 1
+    cycles = FIT_LAST + 1 + AVERAGE_CYCLES * (len(currents) * (2 + most_steps) - 1) + 1
     run = Transient(spice, deck, cycles, start_node)
     measure = _windows(run, high, report)
 
@@ -303,10 +321,10 @@ def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_ST
 
 
 def fixed_code_run(spice, deck, code, high, start_node=None):
-    """Output current with a fixed code, averaged after the settling cycles. Returns amps and the transient."""
-    run = Transient(spice, deck, SETTLE_CYCLES + AVERAGE_CYCLES + 1, start_node)
+    """Settled output current with a fixed code, extrapolated from the fit window. Returns amps and the transient."""
+    run = Transient(spice, deck, FIT_LAST + 2, start_node)
     run.set_code(code, high)
-    return run.average(SETTLE_CYCLES), run
+    return run.settled().value, run
 
 
 def write_deck(path, title, header, netlist, macro, fixture, celsius, inject=None, start=None):

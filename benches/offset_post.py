@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Ganlet offset figures"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+from ganlet.settle import FIT_FIRST, FIT_LAST, SettleError, settle  # noqa: E402
+from ganlet.step import MeasurementError, log_samples  # noqa: E402
+
+# a full-length run also gives the mean of these cycles, which the extrapolation is proved against
+SETTLED = range(92, 100)
+# the proof's bar on the extrapolation, against the trimmed offset row's 25 nA
+PROOF_AMPS = 2e-9
+
+
+def read(log, cycles=None):
+    """Samples of cycles 0 .. record_cycles - 1 from the deck's log, or of as many cycles as given."""
+    cycles = cycles or log_samples(log, "record_cycles", 1)[0]
+    if cycles != int(cycles) or cycles < FIT_LAST + 1:
+        raise MeasurementError(f"{log}: a record of {cycles:g} cycles does not reach cycle {FIT_LAST}")
+    return np.array(log_samples(log, "sample", int(cycles)))
+
+
+def figures(samples):
+    """Settled output from the fit window, and the mean of cycles 92 to 99 where the record reaches them."""
+    settled = settle(samples[FIT_FIRST:FIT_LAST + 1], FIT_FIRST)
+    mean = float(samples[SETTLED.start:SETTLED.stop].mean()) if len(samples) >= SETTLED.stop else None
+    return settled, mean
+
+
+def proof(folder):
+    """Extrapolated against settled for every run under folder; fails if any is further apart than PROOF_AMPS."""
+    runs = sorted(path.parent for path in Path(folder).glob("*/run.log"))
+    if not runs:
+        print(f"offset_post: no runs under {folder}", file=sys.stderr)
+        return 1
+    print(f"window: cycles {FIT_FIRST} to {FIT_LAST}, against the mean of cycles {SETTLED.start} to {SETTLED.stop - 1}")
+    print(f"{'run':40} {'extrapolated nA':>16} {'mean nA':>9} {'error nA':>9} {'fit rms nA':>11} {'fit of 92-99 nA':>16}")
+    worst = None
+    for run in runs:
+        try:
+            settled, mean = figures(read(run / "run.log", SETTLED.stop))
+            if mean is None:
+                raise MeasurementError("the record ends before cycle 99")
+        except (OSError, MeasurementError, SettleError) as error:
+            print(f"{run.name:40} failed: {error}")
+            worst = np.inf
+            continue
+        error = settled.value - mean
+        worst = abs(error) if worst is None else max(worst, abs(error))
+        late = settled.predict(np.arange(SETTLED.start, SETTLED.stop)).mean()
+        print(f"{run.name:40} {settled.value * 1e9:16.2f} {mean * 1e9:9.2f} {error * 1e9:+9.2f} {settled.residual * 1e9:11.3f} "
+              f"{late * 1e9:16.2f}")
+    print(f"worst error {worst * 1e9:.2f} nA against {PROOF_AMPS * 1e9:g} nA")
+    return 0 if worst <= PROOF_AMPS else 1
+
+
+def compliance(log):
+    """Output before and after the pin step, and their difference, from the settled value and the fit's continuation."""
+    step_cycle = log_samples(log, "step_cycle", 1)[0]
+    if step_cycle != FIT_LAST:
+        raise MeasurementError(f"{log}: the pin steps in cycle {step_cycle:g}, but the fit window ends at cycle {FIT_LAST}")
+    samples = read(log)
+    after = np.arange(FIT_LAST + 1, len(samples))
+    if len(after) < 1:
+        raise MeasurementError(f"{log}: no sample after the pin step")
+    settled = settle(samples[FIT_FIRST:FIT_LAST + 1], FIT_FIRST)
+    change = float(np.mean(samples[after] - settled.predict(after)))
+    return settled, change, len(after)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the extrapolated offset of a run, or prove it against full-length runs.")
+    parser.add_argument("--proof", metavar="FOLDER", help="folder of full-length offset runs, one subfolder each")
+    parser.add_argument("--compliance", action="store_true", help="the compliance deck's run: the pin steps after the fit window")
+    args = parser.parse_args(argv)
+    if args.proof:
+        return proof(args.proof)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+
+    # compare the readings after the pin step with the fit's continuation
+    if args.compliance:
+        try:
+            settled, change, count = compliance(os.path.join(folder, "run.log"))
+        except (OSError, MeasurementError, SettleError) as error:
+            print(f"offset_post: {error}", file=sys.stderr)
+            return 1
+        print(f"offset_post: {count} cycles after the pin step, fit {settled.residual * 1e9:.3f} nA rms")
+        print(f"iout_1v0_ua = {settled.value * 1e6:.5f}")
+        print(f"iout_2v0_ua = {(settled.value + change) * 1e6:.5f}")
+        print(f"compliance_error_na = {abs(change) * 1e9:.3f}")
+        return 0
+
+    # read the deck's samples from its log
+    try:
+        samples = read(os.path.join(folder, "run.log"))
+        print(f"offset_post: {len(samples)} samples read")
+        settled, mean = figures(samples)
+    except (OSError, MeasurementError, SettleError) as error:
+        print(f"offset_post: {error}", file=sys.stderr)
+        return 1
+    print(f"offset_post: modes at |z| " + ", ".join(f"{abs(z):.4f}" for z in settled.modes))
+    print(f"offset_ua = {settled.value * 1e6:.4f}")
+    print(f"fit_rms_na = {settled.residual * 1e9:.3f}")
+    if mean is not None:
+        print(f"settled_ua = {mean * 1e6:.4f}")
+        print(f"extrapolation_error_na = {(settled.value - mean) * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,230 @@
+"""Settled-value tests"""
+
+import dataclasses
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ganlet.coefficients import step_response
+from ganlet.step import MeasurementError
+from ganlet.settle import SHORTEST, SettleError, built_ratios, graph_poles, pole_tolerance, settle
+
+ROOT = Path(__file__).resolve().parent.parent
+FIRST, LAST = 15, 45
+
+
+def decay(value, first=FIRST, last=LAST, poles=None, scale=1e-6, noise=0.0, seed=1):
+    """A record of cycles first .. last that decays to value with the given poles, and the same decay after it."""
+    poles = graph_poles() if poles is None else np.asarray(poles, dtype=complex)
+    amplitudes = scale * np.array([0.8 * np.exp(0.6j), 0.8 * np.exp(-0.6j), -0.5])[:len(poles)]
+
+    def record(cycles):
+        return value + np.real(np.power.outer(poles, np.asarray(cycles, float)).T @ amplitudes)
+
+    cycles = np.arange(first, last + 1)
+    samples = record(cycles) + noise * np.random.default_rng(seed).standard_normal(len(cycles))
+    return samples, record
+
+
+# Known answers
+
+@pytest.mark.parametrize("value", [172e-9, -906e-9])
+def test_known_constant(value):
+    print(f"decay to {value * 1e9:+.0f} nA from about 1 uA")
+    samples, record = decay(value)
+    found = settle(samples, FIRST)
+    assert found.value == pytest.approx(value, abs=1e-12)
+    assert found.residual < 1e-12
+    assert len(found.modes) == 3
+    assert np.sort(np.abs(found.modes)) == pytest.approx(np.sort(np.abs(graph_poles())), abs=1e-6)
+
+
+@pytest.mark.parametrize("value", [172e-9, -906e-9])
+def test_known_constant_with_noise(value):
+    print(f"decay to {value * 1e9:+.0f} nA with 0.1 nA of noise")
+    samples, _ = decay(value, noise=0.1e-9)
+    found = settle(samples, FIRST)
+    assert abs(found.value - value) < 1e-9
+    # the last sample is still 20 nA and more away
+    assert abs(samples[-1] - value) > 20e-9
+
+
+def test_continuation():
+    print("continuation of the decay after the record")
+    samples, record = decay(-906e-9)
+    found = settle(samples, FIRST)
+    later = np.arange(LAST + 1, LAST + 129)
+    assert found.predict(later) == pytest.approx(record(later), abs=1e-13)
+    assert found.transient(later) == pytest.approx(record(later) + 906e-9, abs=1e-13)
+    # the record itself, from its own first cycle
+    assert found.predict(np.arange(FIRST, LAST + 1)) == pytest.approx(samples, abs=1e-13)
+
+
+def test_coefficient_error_allowed():
+    print("damping 2 % high and the L1 copy 2 % low")
+    ratios = built_ratios()
+    poles = graph_poles(dataclasses.replace(ratios, damping=1.02 * ratios.damping, x_l1=0.98 * ratios.x_l1))
+    samples, _ = decay(300e-9, poles=poles)
+    assert settle(samples, FIRST).value == pytest.approx(300e-9, abs=1e-12)
+
+
+def test_flat_record():
+    print("a record that no longer moves")
+    found = settle(np.full(LAST - FIRST + 1, 42e-9), FIRST)
+    assert found.value == pytest.approx(42e-9)
+    assert found.modes.size == 0
+    assert found.transient(np.arange(50, 60)) == pytest.approx(np.zeros(10))
+
+
+# Factor of two and sign
+
+def test_sign_and_scale():
+    print("sign and scale of the constant and the decay")
+    up, _ = decay(500e-9)
+    down, _ = decay(-500e-9)
+    assert settle(up, FIRST).value == pytest.approx(500e-9, abs=1e-12)
+    assert settle(down, FIRST).value == pytest.approx(-500e-9, abs=1e-12)
+    # a decay twice as large leaves the constant alone and doubles the transient
+    double, _ = decay(500e-9, scale=2e-6)
+    assert settle(double, FIRST).value == pytest.approx(500e-9, abs=1e-12)
+    later = np.arange(50, 60)
+    assert settle(double, FIRST).transient(later) == pytest.approx(2 * settle(up, FIRST).transient(later), rel=1e-6)
+    # a decay of the other sign
+    flipped = 2 * 500e-9 - up
+    assert settle(flipped, FIRST).value == pytest.approx(500e-9, abs=1e-12)
+    assert settle(flipped, FIRST).transient(later) == pytest.approx(-settle(up, FIRST).transient(later), rel=1e-6)
+
+
+def test_first_cycle_counts():
+    print("the first cycle sets the continuation's phase")
+    samples, record = decay(0.0)
+    shifted = settle(samples, FIRST + 2)
+    later = np.arange(60, 70)
+    assert not np.allclose(shifted.predict(later), record(later), atol=1e-9)
+
+
+# Refusals
+
+@pytest.mark.parametrize("poles", [[0.96 * np.exp(0.27j), 0.96 * np.exp(-0.27j), 0.8434],
+                                   [0.92 * np.exp(0.4j), 0.92 * np.exp(-0.4j), 0.8434],
+                                   [0.9203 * np.exp(0.277j), 0.9203 * np.exp(-0.277j), 0.7]])
+def test_wrong_pole(poles):
+    print(f"wrong poles {np.round(poles, 3)}")
+    samples, _ = decay(100e-9, poles=poles)
+    with pytest.raises(SettleError, match="wrong pole"):
+        settle(samples, FIRST)
+
+
+def test_growing_mode():
+    print("a mode that grows")
+    samples, _ = decay(100e-9, poles=[1.02, 0.8854 + 0.251j, 0.8854 - 0.251j])
+    with pytest.raises(SettleError):
+        settle(samples, FIRST)
+
+
+def test_too_short():
+    print("too short a record")
+    samples, _ = decay(100e-9, last=FIRST + SHORTEST - 2)
+    with pytest.raises(SettleError, match="too few"):
+        settle(samples, FIRST)
+
+
+def test_residual_too_large():
+    print("a record the modes can't explain")
+    samples, _ = decay(100e-9, noise=5e-9)
+    with pytest.raises(SettleError):
+        settle(samples, FIRST)
+
+
+@pytest.mark.parametrize("samples", [[], None, "garbled", [1e-7] * 20 + [math.nan], [1e-7] * 20 + [math.inf],
+                                     [1e-7] * 20 + ["x"], [1e-7] * 20 + [None], np.zeros((2, 20))])
+def test_garbled(samples):
+    print(f"garbled record {str(samples)[:40]}")
+    with pytest.raises(SettleError):
+        settle(samples, FIRST)
+
+
+@pytest.mark.parametrize("first", [1.5, None, "15", True])
+def test_garbled_first(first):
+    samples, _ = decay(0.0)
+    with pytest.raises(SettleError):
+        settle(samples, first)
+
+
+def test_tolerance_covers_coefficients():
+    print("pole tolerance")
+    tolerance = pole_tolerance()
+    assert np.all(tolerance > 0.002)
+    assert np.all(tolerance < 0.03)
+
+
+# Power-up figures
+
+def powerup_module():
+    spec = importlib.util.spec_from_file_location("powerup_post", ROOT / "benches" / "powerup_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def powerup_record(settled, step_gain=1.0, step_cycle=60, scale=20e-6):
+    """Power-up record: a decay with the filter's poles to settled, then a 2 uA step in step_cycle."""
+    module = powerup_module()
+    cycles = np.arange(step_cycle + 1 + module.RESPONSE.stop)
+    samples, _ = decay(settled, first=0, last=len(cycles) - 1, scale=scale)
+    graph = -step_response(built_ratios(), len(cycles))
+    after = cycles > step_cycle
+    samples[after] += step_gain * module.STEP_AMPS * np.concatenate([[0.0], graph])[:after.sum()]
+    return samples
+
+
+def test_powerup_figures():
+    print("power-up: a settling part")
+    module = powerup_module()
+    samples = powerup_record(300e-9)
+    settle_us, settled, error, _ = module.figures(samples, 60)
+    assert settled == pytest.approx(300e-9, abs=1e-12)
+    assert error == pytest.approx(0.0, abs=1e-6)
+    # the decay envelope: 20 uA at cycle 0 falls below 100 nA near cycle 60
+    envelope = np.abs(samples[:61] - 300e-9)
+    assert settle_us > 30
+    assert settle_us == pytest.approx(np.nonzero(envelope > 100e-9)[0][-1] + 1.4 - 9, abs=25)
+
+
+@pytest.mark.parametrize("gain, expected", [(0.5, -50.0), (2.0, 100.0), (-1.0, -200.0), (0.0, -100.0)])
+def test_powerup_step_gain(gain, expected):
+    print(f"power-up: step response {gain:+.1f} of the graph's")
+    module = powerup_module()
+    error = module.figures(powerup_record(-400e-9, gain), 60)[2]
+    assert error == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("level", [-20.2e-6, 0.1e-6])
+def test_powerup_stuck(level):
+    print(f"power-up: output stuck at {level * 1e6:+.1f} uA")
+    module = powerup_module()
+    samples = np.full(60 + 1 + module.RESPONSE.stop, level)
+    settle_us, settled, error, _ = module.figures(samples, 60)
+    # the step row fails it whatever the level, and the settled row too when it is far out
+    assert error == pytest.approx(-100.0)
+    assert abs(error) > 10
+    assert settled == pytest.approx(level)
+
+
+def test_powerup_late_settling():
+    print("power-up: settling after the record ends")
+    module = powerup_module()
+    # a decay 50 times larger is still 100 nA out at the step, so the settle time comes from the continuation
+    samples = powerup_record(0.0, scale=1e-3)
+    settle_us = module.figures(samples, 60)[0]
+    assert settle_us > 61.4 - 9
+
+
+@pytest.mark.parametrize("samples", [None, "garbled", [1e-7] * 81 + [math.nan], [1e-7] * 80])
+def test_powerup_garbled(samples):
+    module = powerup_module()
+    with pytest.raises(MeasurementError):
+        module.figures(samples, 60)
