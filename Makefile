@@ -11,7 +11,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells venv coefficients test signoff check step plots clean
+.PHONY: all cells venv coefficients test signoff check step plots settle-proof clean
 
 all: cells
 
@@ -50,6 +50,12 @@ check: test signoff
 # typical step response of the whole macro
 step: cells venv
 	$(RUN) signoff sim signoff/ganlet.toml step --corner typical
+
+# offset extrapolated from the fit window against cycles 92 to 99 of full-length runs, every corner, outside CI
+# signoff judges the offset row on its own, and the table decides this target
+settle-proof: cells venv
+	$(RUN) signoff sim signoff/ganlet.toml offset --corner typical,slow_cold,slow_hot,fast_cold --samples 2 --at cycles=100 \
+	  -j 2 --out build/settle-proof; $(RUN) python3 benches/offset_post.py --proof build/settle-proof/spec/offset
 
 # step-response plot of the last typical step run
 plots: venv

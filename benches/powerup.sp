@@ -20,7 +20,7 @@ vcode5 code5 0 0
 
 * iin is open while the macro settles
 * a photodiode model (2 uA behind 2 pF and 100 MOhm) is switched on in phi2 of the fit window's last cycle
-.param window_last=60 after=20
+.param window_last=50 after=20
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}
 .csparam record_cycles={window_last + after + 1}

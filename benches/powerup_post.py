@@ -13,7 +13,7 @@ from ganlet.step import MeasurementError, log_samples  # noqa: E402
 
 # the supplies reach 90 % at 9 us, and the fit starts once the macro has left its power-up swing
 RAMP_90 = 9
-FIT_FIRST = 20
+FIT_FIRST = 25
 BAND_AMPS = 100e-9
 STEP_AMPS = 2e-6
 # cycles after the step whose mean is read: the top of the first overshoot, where the response hardly moves
