@@ -23,9 +23,10 @@ rin iin 0 100meg
 
 * ADC model whose input moves from 1.0 V to 2.0 V in phi2 of the fit window's last cycle
 * the pin acts on the output alone, so offset_post.py compares the readings after it with the fit's continuation
-.param window_last=35
+.param window_last=32
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}
+.csparam record_cycles={window_last + 5}
 cadc iout 0 2p
 radc iout adc 1k
 vadc adc 0 pwl(0 1.0 {tstep} 1.0 {tstep + 0.1u} 2.0)
@@ -39,7 +40,6 @@ let start = v(xdut.xfilter.xc0.dump_gate)
 alterparam gate_start = $&start
 reset
 save i(vadc)
-let record_cycles = step_cycle + 5
 let stop = record_cycles * 1u
 tran 5n $&stop
 

@@ -27,7 +27,8 @@ tran 5n $&stop
 
 * average over whole cycles, and each cycle's own
 let from = average_first * 1u
-meas tran idd_avg avg i(vavdd) from=$&from to=$&stop
+let to = average_last * 1u
+meas tran idd_avg avg i(vavdd) from=$&from to=$&to
 let idd_ua = -idd_avg * 1e6
 print idd_ua
 let n = 0

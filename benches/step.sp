@@ -5,9 +5,10 @@
 
 * photodiode model: current source with 2 pF and 100 MOhm
 * the 2 uA step comes in phi2 of the fit window's last cycle, and step_post.py subtracts the start transient under it
-.param istep=2u window_last=35
+.param istep=2u window_last=32
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}
+.csparam record_cycles={window_last + 129}
 iin 0 iin pwl(0 0 {tstep} 0 {tstep+5n} {istep})
 cin iin 0 2p
 rin iin 0 100meg
@@ -21,14 +22,13 @@ let start = v(xdut.xfilter.xc0.dump_gate)
 alterparam gate_start = $&start
 reset
 save i(vadc)
-let cycles = step_cycle + 129
-let stop = cycles * 1u
+let stop = record_cycles * 1u
 tran 5n $&stop
 
 * sample iout 100 ns before phi1 ends, from the start to 128 cycles after the step
 print step_cycle
 let n = 0
-while n < cycles
+while n < record_cycles
   let t = n * 1u + 0.4u
   meas tran sample find i(vadc) at=$&t
   let n = n + 1
