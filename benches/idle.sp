@@ -10,10 +10,10 @@ rin iin 0 100meg
 
 xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet
 
-* whole cycles averaged, from the end of cycle first to the end of cycle last - 1
-.param first=2 last=6
-.csparam average_first={first}
-.csparam average_last={last}
+* whole cycles averaged, from the end of cycle first_cycle to the end of cycle end_cycle - 1
+.param first_cycle=1 end_cycle=2
+.csparam average_first={first_cycle}
+.csparam average_last={end_cycle}
 
 .control
 * start every memory gate at a dump cell's bias voltage
