@@ -71,19 +71,17 @@ def graph_poles(ratios=None):
 
 
 def pole_tolerance(ratios=None, error=COEFFICIENT_ERROR):
-    """For each pole, how far it moves when every ratio is off by error, the moves added up."""
+    """For each pole, how far it moves when one ratio is off by error either way, added up over every ratio."""
     ratios = ratios or built_ratios()
     poles = graph_poles(ratios)
     moved = np.zeros(len(poles))
     for field in dataclasses.fields(ratios):
-        for sign in (1, -1):
-            changed = dataclasses.replace(ratios, **{field.name: getattr(ratios, field.name) * (1 + sign * error)})
+        shifts = []
+        for factor in (1 + error, 1 - error):
+            changed = dataclasses.replace(ratios, **{field.name: getattr(ratios, field.name) * factor})
             shifted = np.linalg.eigvals(state_matrix(changed))
-            moves = [min(abs(shifted - pole)) for pole in poles]
-            if sign == 1:
-                step = np.array(moves)
-            else:
-                moved += np.maximum(step, moves)
+            shifts.append([np.abs(shifted - pole).min() for pole in poles])
+        moved += np.max(shifts, axis=0)
     return moved
 
 
@@ -120,7 +118,6 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
         raise SettleError(f"{len(record)} samples are too few for {ORDER} modes and a constant (at least {SHORTEST})")
     poles = graph_poles() if poles is None else np.asarray(poles, dtype=complex)
     tolerance = pole_tolerance() if tolerance is None else np.broadcast_to(np.asarray(tolerance, dtype=float), poles.shape)
-    n = np.arange(len(record))
 
     # keep a record that no longer moves as it is
     if np.ptp(record) <= FLAT_AMPS:
