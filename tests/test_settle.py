@@ -228,3 +228,54 @@ def test_powerup_garbled(samples):
     module = powerup_module()
     with pytest.raises(MeasurementError):
         module.figures(samples, 60)
+
+
+# Offset post script: proof table and compliance
+
+def post_module():
+    spec = importlib.util.spec_from_file_location("offset_post", ROOT / "benches" / "offset_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_log(folder, samples, **printed):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"{name} = {value:.9e}" for name, value in printed.items()]
+    lines += [f"sample = {value:.12e}" for value in samples]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return folder / "run.log"
+
+
+def test_proof_table(tmp_path, capsys):
+    print("proof table: two good runs, then one whose last cycles sit 5 nA off")
+    module = post_module()
+    good, _ = decay(-906e-9, first=0, last=99)
+    other, _ = decay(172e-9, first=0, last=99)
+    write_log(tmp_path / "typical_sample_1", good)
+    write_log(tmp_path / "typical_sample_2", other)
+    assert module.proof(tmp_path) == 0
+    off = other.copy()
+    off[92:] += 5e-9
+    write_log(tmp_path / "typical_sample_2", off)
+    assert module.proof(tmp_path) == 1
+    write_log(tmp_path / "typical_sample_2", other[:99])
+    assert module.proof(tmp_path) == 1
+    assert module.proof(tmp_path / "absent") == 1
+
+
+def test_compliance_known_answer(tmp_path):
+    print("compliance: 20 nA lost after the pin step, under a decay")
+    from ganlet.settle import FIT_LAST
+    module = post_module()
+    samples, _ = decay(2.9e-6, first=0, last=FIT_LAST + 4)
+    samples[FIT_LAST + 1:] -= 20e-9
+    log = write_log(tmp_path, samples, step_cycle=FIT_LAST, record_cycles=FIT_LAST + 5)
+    settled, change, count = module.compliance(str(log))
+    assert settled.value == pytest.approx(2.9e-6, abs=1e-12)
+    assert change == pytest.approx(-20e-9, abs=1e-12)
+    assert count == 4
+    # a deck whose pin steps elsewhere must fail
+    log = write_log(tmp_path, samples, step_cycle=FIT_LAST + 1, record_cycles=FIT_LAST + 5)
+    with pytest.raises(MeasurementError):
+        module.compliance(str(log))
