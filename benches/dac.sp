@@ -1,7 +1,8 @@
 Ganlet trim DAC testbench
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 
-.param dwell=10u start=10u
+* keep dwell and start equal to the times in the control block
+.param dwell=2u start=6u
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -46,21 +47,31 @@ cadchigh outhigh 0 2p
 
 .control
 save i(vadclow) i(vadcmid) i(vadchigh)
-tran 20n 650u
+tran 20n 134u 0 50n
 echo "dac: transient done"
 
-* average each code over the last 30 % of its dwell
+* average each code over the end of its dwell, and over the stretch before it to show the settling
+let drift = unitvec(192)
 let index = 0
 while index < 64
-  let begin = 10e-6 + (index + 0.7) * 10e-6
-  let end = 10e-6 + (index + 0.98) * 10e-6
+  let early = 6e-6 + (index + 0.6) * 2e-6
+  let begin = 6e-6 + (index + 0.8) * 2e-6
+  let end = 6e-6 + (index + 0.98) * 2e-6
+  meas tran elow avg i(vadclow) from=$&early to=$&begin
+  meas tran emid avg i(vadcmid) from=$&early to=$&begin
+  meas tran ehigh avg i(vadchigh) from=$&early to=$&begin
   meas tran ilow avg i(vadclow) from=$&begin to=$&end
   meas tran imid avg i(vadcmid) from=$&begin to=$&end
   meas tran ihigh avg i(vadchigh) from=$&begin to=$&end
   echo "dac_point $&index 1.0 $&ilow"
   echo "dac_point $&index 1.5 $&imid"
   echo "dac_point $&index 2.0 $&ihigh"
+  let drift[3 * index] = abs(ilow - elow)
+  let drift[3 * index + 1] = abs(imid - emid)
+  let drift[3 * index + 2] = abs(ihigh - ehigh)
   let index = index + 1
 end
+let settle_na = vecmax(drift) * 1e9
+echo "dac_settle_na = $&settle_na"
 .endc
 .end
