@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 2480 200 0 0 {name=l32 sig_type=std_logic lab=lsb}
 C {devices/lab_pin.sym} 2520 230 0 1 {name=l33 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2520 200 0 1 {name=l34 sig_type=std_logic lab=avdd}
 T {NAND pull-up on the shifter node: ends the phase quickly} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MPN1A l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MPN1A l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l35 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l36 sig_type=std_logic lab=ls}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l37 sig_type=std_logic lab=avdd}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1980 500 0 0 {name=l52 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 2020 530 0 1 {name=l53 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 500 0 1 {name=l54 sig_type=std_logic lab=avdd}
 T {early driver: 0.5 pF edge under 5 ns at ss 85 C} 2560 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 500 0 0 {name=MNE1 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 500 0 0 {name=MNE1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 470 0 1 {name=l55 sig_type=std_logic lab=phi1e}
 C {devices/lab_pin.sym} 2480 500 0 0 {name=l56 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 2520 530 0 1 {name=l57 sig_type=std_logic lab=avss}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 480 800 0 0 {name=l64 sig_type=std_logic lab=phi1e}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l65 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l66 sig_type=std_logic lab=avss}
 T {lead delay: weak PMOS sets the 2 to 5 ns early fall} 1060 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=MPD1 l=2.2u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=MPD1 l=2.2u w=0.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 1 {name=l67 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l68 sig_type=std_logic lab=phi1e}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l69 sig_type=std_logic lab=avdd}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 2480 800 0 0 {name=l80 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2520 830 0 1 {name=l81 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l82 sig_type=std_logic lab=avss}
 T {NAND pull-up on the shifter node: ends the phase quickly} 60 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPN2A l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPN2A l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l83 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l84 sig_type=std_logic lab=lsb}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l85 sig_type=std_logic lab=avdd}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1980 1100 0 0 {name=l100 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 2020 1130 0 1 {name=l101 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 1100 0 1 {name=l102 sig_type=std_logic lab=avdd}
 T {early driver: 0.5 pF edge under 5 ns at ss 85 C} 2560 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1100 0 0 {name=MNE2 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 1100 0 0 {name=MNE2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1070 0 1 {name=l103 sig_type=std_logic lab=phi2e}
 C {devices/lab_pin.sym} 2480 1100 0 0 {name=l104 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 2520 1130 0 1 {name=l105 sig_type=std_logic lab=avss}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 480 1400 0 0 {name=l112 sig_type=std_logic lab=phi2e}
 C {devices/lab_pin.sym} 520 1430 0 1 {name=l113 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 520 1400 0 1 {name=l114 sig_type=std_logic lab=avss}
 T {lead delay: weak PMOS sets the 2 to 5 ns early fall} 1060 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=MPD2 l=2.2u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=MPD2 l=2.2u w=0.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1370 0 1 {name=l115 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 980 1400 0 0 {name=l116 sig_type=std_logic lab=phi2e}
 C {devices/lab_pin.sym} 1020 1430 0 1 {name=l117 sig_type=std_logic lab=avdd}
