@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 2520 170 0 1 {name=l31 sig_type=std_logic lab=ls}
 C {devices/lab_pin.sym} 2480 200 0 0 {name=l32 sig_type=std_logic lab=lsb}
 C {devices/lab_pin.sym} 2520 230 0 1 {name=l33 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2520 200 0 1 {name=l34 sig_type=std_logic lab=avdd}
-T {NAND pull-up on the shifter node: ends the phase quickly} 60 440 0 0 0.15 0.15 {}
+T {NAND pull-up on the shifter node: 0.3 um, so the early phase falls in about 1.7 ns at typical} 60 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MPN1A l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l35 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l36 sig_type=std_logic lab=ls}
@@ -62,19 +62,19 @@ C {devices/lab_pin.sym} 520 470 0 1 {name=l39 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l40 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l41 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 520 500 0 1 {name=l42 sig_type=std_logic lab=avdd}
-T {NAND series pull-down on the shifter node} 1060 440 0 0 0.15 0.15 {}
+T {NAND series pull-down on the shifter node: L 10 um delays the phase start, most of the gap} 1060 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 500 0 0 {name=MNN1A l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 470 0 1 {name=l43 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l44 sig_type=std_logic lab=ls}
 C {devices/lab_pin.sym} 1020 530 0 1 {name=l45 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 1020 500 0 1 {name=l46 sig_type=std_logic lab=avss}
-T {NAND series pull-down on the other phase's delay node: long L delays the phase start, part of the gap} 1560 440 0 0 0.15 0.15 {}
+T {NAND series pull-down on the other phase's delay node: minimum size, small load on that weak node} 1560 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=MNN1B l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l47 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l48 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l49 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l50 sig_type=std_logic lab=avss}
-T {early driver: 0.5 pF edge under 5 ns at ss 85 C} 2060 440 0 0 0.15 0.15 {}
+T {early driver: 8 um for a rise under 5 ns at ss 85 C from the slow NAND output} 2060 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 500 0 0 {name=MPE1 l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 470 0 1 {name=l51 sig_type=std_logic lab=phi1e}
 C {devices/lab_pin.sym} 1980 500 0 0 {name=l52 sig_type=std_logic lab=y1}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 520 770 0 1 {name=l63 sig_type=std_logic lab=phi1eb}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l64 sig_type=std_logic lab=phi1e}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l65 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l66 sig_type=std_logic lab=avss}
-T {lead delay: weak PMOS sets the 2 to 5 ns early fall} 1060 740 0 0 0.15 0.15 {}
+T {lead delay: weak PMOS sets the early lead, 0.85 um centres it (2.3 to 4.3 ns)} 1060 740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=MPD1 l=2.2u w=0.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 1 {name=l67 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l68 sig_type=std_logic lab=phi1e}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 2520 770 0 1 {name=l79 sig_type=std_logic lab=phi1}
 C {devices/lab_pin.sym} 2480 800 0 0 {name=l80 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2520 830 0 1 {name=l81 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l82 sig_type=std_logic lab=avss}
-T {NAND pull-up on the shifter node: ends the phase quickly} 60 1040 0 0 0.15 0.15 {}
+T {NAND pull-up on the shifter node: 0.3 um, so the early phase falls in about 1.7 ns at typical} 60 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPN2A l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l83 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l84 sig_type=std_logic lab=lsb}
@@ -134,19 +134,19 @@ C {devices/lab_pin.sym} 520 1070 0 1 {name=l87 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 480 1100 0 0 {name=l88 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 520 1130 0 1 {name=l89 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 520 1100 0 1 {name=l90 sig_type=std_logic lab=avdd}
-T {NAND series pull-down on the shifter node} 1060 1040 0 0 0.15 0.15 {}
+T {NAND series pull-down on the shifter node: L 10 um delays the phase start, most of the gap} 1060 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1100 0 0 {name=MNN2A l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1070 0 1 {name=l91 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 980 1100 0 0 {name=l92 sig_type=std_logic lab=lsb}
 C {devices/lab_pin.sym} 1020 1130 0 1 {name=l93 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 1020 1100 0 1 {name=l94 sig_type=std_logic lab=avss}
-T {NAND series pull-down on the other phase's delay node: long L delays the phase start, part of the gap} 1560 1040 0 0 0.15 0.15 {}
+T {NAND series pull-down on the other phase's delay node: minimum size, small load on that weak node} 1560 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1100 0 0 {name=MNN2B l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1070 0 1 {name=l95 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 1480 1100 0 0 {name=l96 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1520 1130 0 1 {name=l97 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1520 1100 0 1 {name=l98 sig_type=std_logic lab=avss}
-T {early driver: 0.5 pF edge under 5 ns at ss 85 C} 2060 1040 0 0 0.15 0.15 {}
+T {early driver: 8 um for a rise under 5 ns at ss 85 C from the slow NAND output} 2060 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1100 0 0 {name=MPE2 l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1070 0 1 {name=l99 sig_type=std_logic lab=phi2e}
 C {devices/lab_pin.sym} 1980 1100 0 0 {name=l100 sig_type=std_logic lab=y2}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 520 1370 0 1 {name=l111 sig_type=std_logic lab=phi2eb}
 C {devices/lab_pin.sym} 480 1400 0 0 {name=l112 sig_type=std_logic lab=phi2e}
 C {devices/lab_pin.sym} 520 1430 0 1 {name=l113 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 520 1400 0 1 {name=l114 sig_type=std_logic lab=avss}
-T {lead delay: weak PMOS sets the 2 to 5 ns early fall} 1060 1340 0 0 0.15 0.15 {}
+T {lead delay: weak PMOS sets the early lead, 0.85 um centres it (2.3 to 4.3 ns)} 1060 1340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=MPD2 l=2.2u w=0.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1370 0 1 {name=l115 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 980 1400 0 0 {name=l116 sig_type=std_logic lab=phi2e}

@@ -339,7 +339,7 @@ C {devices/lab_pin.sym} 2520 2570 0 1 {name=l224 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2480 2600 0 0 {name=l225 sig_type=std_logic lab=off5}
 C {devices/lab_pin.sym} 2520 2630 0 1 {name=l226 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 2520 2600 0 1 {name=l227 sig_type=std_logic lab=avss}
-T {mirror diode: 2 x 16 um, about 0.8 % sigma at 1 uA and a 0.2 us tail at the keep-alive current} 60 2840 0 0 0.15 0.15 {}
+T {mirror diode: 2 x 16 um, about 0.8 % sigma at 1 uA and small enough to settle in a 2 us dwell} 60 2840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=MPSD l=16u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2870 0 1 {name=l228 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} -20 2900 0 0 {name=l229 sig_type=std_logic lab=pg}
@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 520 2870 0 1 {name=l232 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 480 2900 0 0 {name=l233 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 520 2930 0 1 {name=l234 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 520 2900 0 1 {name=l235 sig_type=std_logic lab=avdd}
-T {keep-alive: 8 units hold the PMOS mirror at 128 nA, so a sign change settles within 1.5 us} 1060 2840 0 0 0.15 0.15 {}
+T {keep-alive: 8 units hold the PMOS mirror at 128 nA, so a sign change settles to 0.5 nA in 1.5 us} 1060 2840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2900 0 0 {name=MNSK l=40u w=1u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2870 0 1 {name=l236 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 980 2900 0 0 {name=l237 sig_type=std_logic lab=idac}
