@@ -55,7 +55,7 @@ step: cells venv
 # signoff judges the offset row on its own, and the table decides this target
 settle-proof: cells venv
 	$(RUN) signoff sim signoff/ganlet.toml offset --corner typical,slow_cold,slow_hot,fast_cold --samples 2 --at cycles=100 \
-	  -j 2 --out build/settle-proof; $(RUN) python3 benches/offset_post.py --proof build/settle-proof/spec/offset
+	  -j $(JOBS) --out build/settle-proof; $(RUN) python3 benches/offset_post.py --proof build/settle-proof/spec/offset
 
 # step-response plot of the last typical step run
 plots: venv

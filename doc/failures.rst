@@ -66,9 +66,11 @@ Start state of the benches
 
 With every memory gate starting at 0 V, the first whole-macro step run still carried 27 nA of
 ringing in the baseline after 83 cycles. The decks now read the gate voltage of an always-sampling
-dump cell in an operating point and start every memory gate there (``benches/start.inc``). In a
-step run at typical with this start and 60 cycles of settling, the baseline still moved by 38 nA
-over cycles 53 to 60, so the benches keep 90 cycles of settling before they measure.
+dump cell in an operating point and start every memory gate there (``benches/start.inc``). Even
+so the output swings by microamps in the first cycles and rings with the filter's slowest poles
+for about 90 cycles, so the benches no longer wait for it. They extrapolate the settled value
+from a short window with the filter's own modes (``python/ganlet/settle.py``), and
+``make settle-proof`` holds that value against cycles 92 to 99 of full-length runs.
 
 Timestep too small at -40 C
 ---------------------------
@@ -182,3 +184,80 @@ With the tap strips contacted only under the source columns, more than 6 um of s
 between contacts (LU.d1). The script now takes the pitches from the unit cells' diffusion,
 places the rings and straps from the wider array, and contacts every unit's tap strip beside
 its gate.
+
+Fit window too early for the redesigned cells
+---------------------------------------------
+
+The fit window of cycles 3 to 32 held the extrapolated offset within 0.63 nA of cycles 92 to 99
+on the first circuit, but on the redesigned cells it read 3.4 to 4.0 nA high at three corners
+and refused both slow_hot runs for a pole 1.1 times its tolerance away. Faster modes of about
+|z| = 0.8, beyond the filter's three, had not died out by cycle 3. A window of cycles 6 to 35
+held every run within 1 nA, and it is the one the benches use.
+
+Largest internal step of 50 ns
+------------------------------
+
+A largest internal step of 50 ns (``tran 5n 100u 0 50n``) was tried on the whole-macro benches
+to save Newton iterations. The offset bench then stopped with "Timestep too small, trouble with
+node iref" at 34 us at typical and at 36 us at slow_cold, both in mismatch sample 1, which ran
+its 100 cycles without the largest step. In the one run that completed, the samples moved by up
+to 1.1 nA. Every whole-macro transient keeps its 5 ns step as its largest step.
+
+Deck vectors lost after the transient
+-------------------------------------
+
+The first short step run stopped with "vector cycles is not available". A vector made with
+``let`` before ``tran`` can't be seen after it, because the transient becomes the current plot.
+Record lengths now come from ``.csparam``.
+
+Power-up decay not linear at first
+----------------------------------
+
+Fits of the power-up record starting at cycles 12 to 20 gave a real pole of 0.85 to 0.93, or a
+growing mode, against 0.843, because the output still swings by tens of microamps there. The
+power-up fit starts at cycle 25, where the fitted poles are the filter's.
+
+Trim DAC mismatch
+-----------------
+
+With 0.5 x 10 um units at gm/Id near 18, five mismatch samples of the DAC at typical gave a DNL
+of up to 0.51 LSB, four of them over 0.3 LSB. The units are now 1 x 40 um (gm/Id near 13), which
+puts the sigma of the mid-scale carry at about 2.6 nA (0.08 LSB) by hand, and every DAC row runs
+five samples.
+
+Trim DAC sources in triode while off
+------------------------------------
+
+Without dump switches, an off source fell into triode and its gate charge moved at every code
+step. The idac node carries the gates of 195 units of 1 x 40 um and recovers in about 0.7 us, so
+in a 2 us dwell the steps around the mid-scale carry read 27.5 and 36.4 nA. The dump switches
+were kept, so every source stays saturated.
+
+Shifter driven at its source
+----------------------------
+
+A level shifter whose second pull-down had its gate at dvdd and its source on the code pin was
+tried, to save the dvdd inverter. The DAC bench stopped at typical and -40 C with "Timestep too
+small" on node code0 at a rising code edge, because the pull-down's current reverses through the
+1 kOhm source. The inverter-driven shifter was kept.
+
+PMOS mirror tail at the sign change
+-----------------------------------
+
+With 2 x 20 um mirror devices and 64 nA of keep-alive current, the reading of code -0 after +31
+still moved by 5.4 nA over the end of a 2 us dwell, and the step across zero read -3.6 nA
+(typical, 85 C). The mirror is now 2 x 16 um with 128 nA, which settles within 0.5 nA in 1.5 us.
+
+Clock delay device on the lead-delay node
+-----------------------------------------
+
+The first NAND clock generator put its 12 um series NMOS on the other phase's weak delay node. At
+slow_hot the early lead grew to 4.93 ns and the late phase rose in 4.95 ns. The phase-start delay
+now sits on the shifter-node input, with L = 10 um in the lead-delay NMOS.
+
+Faster early fall moved the output
+----------------------------------
+
+A stronger early driver made the early phases fall in 1.29 ns instead of 1.74 ns at typical,
+which moved iout by +45 nA with 3 uA in. The former sizes were restored, which gives a fall of
+1.69 ns and a shift of +7 nA.
