@@ -7,7 +7,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vavss avss 0 0
 iref iref 0 10u
-vclk clk_drive 0 pulse(0 {dvdd} 0 2n 2n 498n 1u)
+vclk clk_drive 0 pulse({dvdd} 0 500n 2n 2n 498n 1u)
 rclk clk_drive clk 1k
 vcode0 code0 0 0
 vcode1 code1 0 0
@@ -23,7 +23,7 @@ rin iin 0 100meg
 
 * ADC model whose input moves from 1.0 V to 2.0 V in phi2 of the fit window's last cycle
 * the pin acts on the output alone, so offset_post.py compares the readings after it with the fit's continuation
-.param window_last=35
+.param window_last=32
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}
 .csparam record_cycles={window_last + 5}

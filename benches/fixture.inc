@@ -8,8 +8,10 @@ vavss avss 0 0
 * bias current sunk from iref
 iref iref 0 10u
 
-* 1 MHz clock through 1 kOhm, 2 ns edges, high (phi1) for the first half
-vclk clk_drive 0 pulse(0 {dvdd} 0 2n 2n 498n 1u)
+* 1 MHz clock through 1 kOhm, 2 ns edges, high (phi1) for the first half. It starts high, so
+* the operating point has every sampling cell diode-connected and every holding cell at its
+* start value, and the dump cells carry their bias alone.
+vclk clk_drive 0 pulse({dvdd} 0 500n 2n 2n 498n 1u)
 rclk clk_drive clk 1k
 
 * ADC model: 1.5 V behind 1 kOhm, 2 pF at the pin

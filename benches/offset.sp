@@ -7,7 +7,7 @@
 xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet
 
 * cycles recorded; offset_post.py extrapolates the settled value from its window, and 100 also gives cycles 92 to 99
-.param cycles=36
+.param cycles=33
 .csparam record_cycles={cycles}
 
 .control

@@ -9,8 +9,8 @@ import numpy as np
 from .coefficients import adaptors, choose_units, reference_ladder
 
 # Fit window of the whole-macro benches, in cycles from the start state, sampled 100 ns before phi1 ends
-FIT_FIRST = 6
-FIT_LAST = 35
+FIT_FIRST = 3
+FIT_LAST = 32
 
 # Each ratio of the realised graph may be off by this much when the poles are checked.
 COEFFICIENT_ERROR = 0.03
