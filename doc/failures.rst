@@ -65,11 +65,10 @@ Start state of the benches
 --------------------------
 
 With every memory gate starting at 0 V, the first whole-macro step run still carried 27 nA of
-ringing in the baseline after 83 cycles. The decks now read the gate voltage of an always-sampling
-dump cell in an operating point and start every memory gate there (``benches/start.inc``). Even
-so the output swings by microamps in the first cycles and rings with the filter's slowest poles
-for about 90 cycles, so the benches no longer wait for it. They extrapolate the settled value
-from a short window with the filter's own modes (``python/ganlet/settle.py``), and
+ringing in the baseline after 83 cycles. The decks then read the gate voltage of an
+always-sampling dump cell in an operating point and started every memory gate there
+(``benches/start.inc``), and the benches waited 90 cycles. They now extrapolate the settled
+value from cycles 3 to 32 with the filter's own modes (``python/ganlet/settle.py``), and
 ``make settle-proof`` holds that value against cycles 92 to 99 of full-length runs.
 
 Timestep too small at -40 C
@@ -185,14 +184,18 @@ between contacts (LU.d1). The script now takes the pitches from the unit cells' 
 places the rings and straps from the wider array, and contacts every unit's tap strip beside
 its gate.
 
-Fit window too early for the redesigned cells
----------------------------------------------
+Start state lost in the operating point
+---------------------------------------
 
-The fit window of cycles 3 to 32 held the extrapolated offset within 0.63 nA of cycles 92 to 99
-on the first circuit, but on the redesigned cells it read 3.4 to 4.0 nA high at three corners
-and refused both slow_hot runs for a pole 1.1 times its tolerance away. Faster modes of about
-|z| = 0.8, beyond the filter's three, had not died out by cycle 3. A window of cycles 6 to 35
-held every run within 1 nA, and it is the one the benches use.
+On the redesigned cells the output swung to -19.6 uA in the first cycles at the cold corners,
+and the fit of cycles 3 to 32 read up to 4 nA away from cycles 92 to 99. Two faults stood behind
+the swing. The plain Newton operating point of the whole macro failed, and ngspice's fallback
+left every held gate about a quarter below its ``.ic`` value (0.85 V against 1.19 V at
+slow_cold). The clock also started low, so the operating point had the holding cells sampling
+and the dump cells taking the update currents, which moved the start voltage read from them by
+72 mV. The fixture's clock now starts high, and ``noopiter`` sends the operating point straight
+to gmin stepping, which honours the ``.ic`` values exactly. The first cycles now swing by tens of
+nanoamps, and the same window holds every proof run within 0.3 nA.
 
 Largest internal step of 50 ns
 ------------------------------
