@@ -47,9 +47,14 @@ signoff: cells venv layout
 
 check: test signoff
 
-# typical step response of the whole macro
-step: cells venv
-	$(RUN) signoff sim signoff/ganlet.toml step --corner typical
+# typical step response of the whole macro, with the deck's progress shown as it runs; signoff
+# judges the rows, and this target fails only when the run printed no figures
+STEP_LOG := build/signoff/ganlet.sim.step/spec/step/typical/run.log
+step: cells venv layout
+	@rm -rf build/signoff/ganlet.sim.step && mkdir -p build
+	@$(RUN) signoff sim signoff/ganlet.toml step --corner typical >build/step.log 2>&1 & pid=$$!; \
+	  tail --pid=$$pid -F -n +1 $(STEP_LOG) 2>/dev/null | grep --line-buffered '^step:'; \
+	  wait $$pid; cat build/step.log; grep -q 'f3db_khz=' build/step.log || { echo "step: no figures, see $(STEP_LOG)"; exit 1; }
 
 # offset extrapolated from the fit window against cycles 92 to 99 of full-length runs, every corner, outside CI
 # signoff judges the offset row on its own, and the table decides this target

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
-from ganlet.settle import SettleError, built_ratios, settle  # noqa: E402
+from ganlet.settle import SettleError, built_ratios, pole_tolerance, settle  # noqa: E402
 from ganlet.coefficients import step_response  # noqa: E402
 from ganlet.step import MeasurementError, log_samples  # noqa: E402
 
@@ -20,6 +20,10 @@ STEP_AMPS = 2e-6
 RESPONSE = range(16, 20)
 # the prediction runs this far to find the last cycle outside the band
 HORIZON = 1000
+# The window still swings by microamps, where the cells' square law bends the weak real mode, so
+# its poles get three times the offset bench's allowance. Across windows from cycle 22 to 30 the
+# constant then moves by under 10 nA, and the rows need it to tens of nA only.
+POLE_ALLOWANCE = 3.0
 
 
 def figures(samples, step_cycle, first=FIT_FIRST):
@@ -40,7 +44,7 @@ def figures(samples, step_cycle, first=FIT_FIRST):
     if len(samples) != step_cycle + 1 + RESPONSE.stop:
         raise MeasurementError(f"expected {step_cycle + 1 + RESPONSE.stop} samples, got {len(samples)}")
     try:
-        start = settle(samples[first:step_cycle + 1], first)
+        start = settle(samples[first:step_cycle + 1], first, tolerance=POLE_ALLOWANCE * pole_tolerance())
     except SettleError as error:
         raise MeasurementError(f"the power-up decay: {error}") from None
 

@@ -23,7 +23,24 @@ alterparam gate_start = $&start
 reset
 save i(vadc)
 let stop = record_cycles * 1u
+
+* Simulate in chunks of 20 cycles and report each, which leaves the result unchanged. The
+* counters are made after the transient starts, because its plot hides earlier vectors.
+stop when time > 20u
 tran 5n $&stop
+let mark = 20u
+let last = record_cycles * 1u
+while mark < last
+  let done = mark / 1u
+  echo "step: $&done of $&record_cycles cycles simulated"
+  delete all
+  let mark = mark + 20u
+  if mark < last
+    stop when time > $&mark
+  end
+  resume
+end
+echo "step: all $&record_cycles cycles simulated"
 
 * sample iout 100 ns before phi1 ends, from the start to 128 cycles after the step
 print step_cycle

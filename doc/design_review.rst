@@ -177,5 +177,162 @@ to 7e-16 over 400 cycles) and the signs right, and three faults.
      - ``compliance`` project row at typical, slow_cold and slow_hot
 
 The review also noted that the two cells of a delay carry unequal gate loads (83 against 106
-units on C0, 83 against 235 on C2), so their pedestals cancel only in part. This is not
-quantified yet; the ``delay`` bench checks a single loading.
+units on C0, 83 against 235 on C2), so their pedestals cancel only in part. That case is DR26
+below.
+
+Review of the first whole-filter circuit
+----------------------------------------
+
+The landed circuit was reviewed by reading its netlists, benches and measurement code, with two
+short DC runs of single blocks and a set of short whole-macro transients at typical for the
+simulation cost. Each finding below has a fix in the circuit or the benches and a test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - DR20
+     - serious
+     - Untrimmed offset of about 730 nA sigma as netlisted, 590 nA of it from the kit's W draw,
+       which falls once on a whole m-array of 0.4 um units, and about 425 nA drawn unit by unit.
+       The current error of a copy is gm/Id times sigma Vt, so gm/Id had to fall.
+     - Units of 0.3 x 12 um (NMOS, gm/Id 4.0) and 0.4 x 7.5 um (PMOS, gm/Id 3.3), a group of N
+       units netlisted as one device of N fingers, the bias generator's diodes lengthened to keep
+       the margins. The sigma by term is in the table below. The threshold terms are about 243 nA,
+       so the 4 sigma drift stays over its budget (DR15, ``drift_4sigma`` pending with its figure).
+     - ``offset`` and ``trim`` rows at every corner; ``copies`` bench (30 samples, node sigmas);
+       ``make offset-budget``; ``make drift``
+   * - DR21
+     - serious
+     - The DAC rows ran without mismatch. Five samples of the former DAC at typical gave a DNL of
+       up to 0.51 LSB, four of them over 0.3 LSB.
+     - Units of 1 x 40 um at gm/Id near 13 (about 2.6 nA, 0.08 LSB, of sigma at the mid-scale
+       carry by hand), single long devices, and five samples on every DAC row.
+     - ``dac`` rows at four corners and at -40 C and 85 C, five samples each, and ``dac_settle``
+   * - DR22
+     - serious
+     - P2's cascodes were sized for the termination branch that was switched off: 7.43 um for
+       13 units, which moved the C2 damping copy's drain and the damping ratio.
+     - P2 is its own cell, ``adaptor_parallel_matched``, with no termination branch and every
+       cascode sized for the units it carries. It also has ten devices fewer.
+     - ``tests/test_netlist_units.py`` (width per unit on every cascode at every level);
+       ``adaptors`` row
+   * - DR23
+     - serious
+     - CI needed about 26,000 CPU-s, and every ``trim`` run passed signoff's 30-minute limit on a
+       shared machine.
+     - Settled values extrapolated from cycles 3 to 32 with the filter's modes checked, and the
+       start transient's continuation subtracted in later windows; a start state that holds (clock
+       high at the operating point, gmin stepping); the planted circuit fault aimed at the
+       ``adaptors`` bench; 14 devices fewer in the DAC and the clock generator, 10 in P2. A 50 ns
+       largest step was tried and dropped, because it stopped runs with "Timestep too small".
+     - ``make settle-proof`` (worst 0.30 nA against cycles 92 to 99 at four corners);
+       ``tests/test_settle.py``; CI's CPU seconds in the README
+   * - DR24
+     - serious
+     - The power-up bench passed any output that went constant, such as a lock-up at -20.2 uA.
+     - The settled output must lie within the untrimmed offset limit, and a 2 uA step applied after
+       settling must reach the output within 10 % of the realised graph's response.
+     - ``startup_settled`` and ``startup_step`` rows; ``tests/test_settle.py`` (a stuck record
+       reads -100 %)
+   * - DR25
+     - minor
+     - The output compliance row missed (17.8 to 20.1 nA against 16 nA), and only 6.3 nA of it
+       was traced.
+     - Traced to the hold cell that drives ``iout``. With the old cell, 1 V on its io moved the
+       held gate by 78 uV through the sampling switch's overlap (9.4 nA at gm 120 uS) and its
+       conductance gave 4.4 nA more, 13.8 nA for the cell at typical. The DAC gives under 1 nA at
+       code 0. The redesigned cell, at lower gm and on a larger gate, moves 36 to 42 uV and
+       5.8 to 6.8 nA over the four corners.
+     - ``hold`` project row (at most 8 nA); ``compliance`` row
+   * - DR26
+     - minor
+     - The two cells of a delay carry unequal gate loads, so their pedestals cancel only in part:
+       -16.9 nA a delay at slow_hot with the C2 loads on one gate.
+     - Each sampling gate carries dummy copies in saturation up to its holding gate's load. The
+       ``delay`` bench now loads both gates as the C2 delay does and reads 2.1 nA at slow_hot and
+       8.4 nA at fast_cold.
+     - ``delay`` bench (``delay_gain`` row, pedestal printed)
+   * - DR27
+     - minor
+     - Non-overlap of 5.34 ns at fast_cold against 5 ns, early lead of 4.89 ns at slow_hot
+       against 5 ns.
+     - One NAND a phase, with the phase-start delay on the shifter input and the lead delay
+       re-sized: non-overlap 6.50 to 14.12 ns, early lead 2.31 to 4.33 ns at the four corners.
+     - ``clock`` rows; the crossed corners, run once outside CI
+
+Offset sigma by term
+--------------------
+
+``make offset-budget`` prints the output offset sigma of every copy group and of every cell
+that feeds copies, from the kit's mismatch coefficients (7 mV um and 0.5 % um for the HV NMOS,
+4.5 mV um and 0.4 % um for the HV PMOS, 3 nm of W and L a device), the gm/Id of the units from
+an operating point at typical, and each node's DC gain to the output from the realised graph.
+A copy group counts its NMOS units and the PMOS units that balance them. The first rows below are
+the groups that matter, at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 10 12 12
+
+   * - Term (node)
+     - Units
+     - DC gain to ``iout``
+     - Threshold sigma (nA)
+     - Other sigma (nA)
+   * - P0 input copy, P0 damping copy, S1 copy (u0), each
+     - 13
+     - -4.97
+     - 88.0
+     - 26.7
+   * - P2 damping copy, S1 copy (u2), each
+     - 13
+     - +4.95
+     - 87.7
+     - 26.6
+   * - P0 x0 copy, P2 x2 copy (u1), each
+     - 24
+     - -2.69
+     - 64.8
+     - 18.5
+   * - S1 copy (u1) and P0 input copy (u1)
+     - 4 and 2
+     - -2.69
+     - 26.4 and 18.7
+     - 11.1 and 10.4
+   * - load copy (y)
+     - 129
+     - 1.00
+     - 55.8
+     - 21.1
+   * - S1 copy (y)
+     - 11
+     - 1.00
+     - 16.3
+     - 5.1
+   * - cells that feed copies (term diode, C0 and C2 cells), each
+     - 70
+     - 0.92 to 1.00
+     - 38 to 41
+     - 12 to 13
+   * - copies into S, S diode, L1 holding cell
+     - 
+     - 0
+     - 0
+     - 0
+   * - total
+     - 
+     - 
+     - 243
+     - 75 (187 with every unit drawing its own W)
+
+The total is 254 nA with the kit's draw on each group and 306 nA with every unit drawing its own
+W, as a drawn array does. The node errors were checked against the ``copies`` bench, which
+holds every cell at zero signal and reads the error current into each node over 30 mismatch
+samples at typical: COPIES_CHECK.

@@ -64,11 +64,11 @@ def relative_sigma(kind, units, silicon):
 def groups(units):
     u = units
     return [Group("P0 input copy", "u0", u.u_elem, "term"), Group("P0 damping copy", "u0", u.damping, "c0_sample"),
-            Group("S1 copy into C0", "u0", u.s_elem, "sum"),
+            Group("S1 copy", "u0", u.s_elem, "sum"),
             Group("P0 input copy", "u1", u.u_l1, "term"), Group("P0 x0 copy", "u1", u.x_l1, "c0_hold"),
-            Group("P2 x2 copy", "u1", u.x_l1, "c2_hold"), Group("S1 copy into L1", "u1", u.s_l1, "sum"),
-            Group("P2 damping copy", "u2", u.damping, "c2_sample"), Group("S1 copy into C2", "u2", u.s_elem, "sum"),
-            Group("load copy", "y", u.x2_y, "c2_hold"), Group("S1 copy into y", "y", u.s_y, "sum"),
+            Group("P2 x2 copy", "u1", u.x_l1, "c2_hold"), Group("S1 copy", "u1", u.s_l1, "sum"),
+            Group("P2 damping copy", "u2", u.damping, "c2_sample"), Group("S1 copy", "u2", u.s_elem, "sum"),
+            Group("load copy", "y", u.x2_y, "c2_hold"), Group("S1 copy", "y", u.s_y, "sum"),
             Group("P0 input copy", "s", u.u_s, "term"), Group("P0 x0 copy", "s", u.x_s, "c0_hold"),
             Group("P2 x2 copy", "s", u.x_s, "c2_hold"), Group("x1 copy", "s", u.cell, "l1_hold")]
 
