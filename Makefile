@@ -80,10 +80,12 @@ drift: cells venv
 
 # each block's shortest bench at the crossings of the specification's ranges (not in CI)
 CROSSED := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
-crossed: cells venv
-	@status=0; for bench in delay loops copies clock dac; do \
+crossed: cells venv layout
+	@status=0; for bench in delay loops copies adaptors hold clock; do \
 	  $(RUN) signoff sim tests/cases/crossed_corners.toml $$bench --corner $(CROSSED) --samples 0 --out build/crossed/$$bench || status=1; \
-	done; exit $$status
+	done; \
+	$(RUN) signoff sim tests/cases/crossed_corners.toml dac --corner $(CROSSED) --samples 2 --out build/crossed/dac || status=1; \
+	exit $$status
 
 # drawn adaptor P0: Magic cells, GDS and a merged extraction in build/layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

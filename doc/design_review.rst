@@ -335,4 +335,4 @@ the groups that matter, at typical.
 The total is 254 nA with the kit's draw on each group and 306 nA with every unit drawing its own
 W, as a drawn array does. The node errors were checked against the ``copies`` bench, which
 holds every cell at zero signal and reads the error current into each node over 30 mismatch
-samples at typical: COPIES_CHECK.
+samples at typical. In the whole ``signoff run`` of this revision it read 30.9 nA at u0 (34.6 nA by hand), 39.6 nA at u1 (43.3), 39.9 nA at u2 (28.1) and 106 nA at y (101). Thirty samples leave about 13 % of uncertainty on each sigma.

@@ -264,3 +264,13 @@ Faster early fall moved the output
 A stronger early driver made the early phases fall in 1.29 ns instead of 1.74 ns at typical,
 which moved iout by +45 nA with 3 uA in. The former sizes were restored, which gives a fall of
 1.69 ns and a shift of +7 nA.
+
+Power-up fit refused at the slow corners
+----------------------------------------
+
+In the first whole sign-off run of the redesigned cells, the power-up bench gave no value at
+slow_cold and slow_hot: the fit of cycles 25 to 50 found the real mode at 0.826 and 0.858 against
+the filter's 0.843, 1.3 and 1.5 times its allowance. The power-up record still swings by
+microamps in that window, where the cells' square law bends the weak real mode. The power-up fit
+now gives the poles three times the offset bench's allowance. Across windows from cycle 22 to 30
+its constant then moves by under 10 nA, well inside what the power-up rows need.
