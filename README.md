@@ -133,7 +133,18 @@ them to the tolerance that their small share of the response allows.
 
 `make offset-budget` gives 254 nA of untrimmed sigma at `iout` at typical (243 nA of it from the
 threshold terms, 306 nA if every drawn unit draws its own W), and the `copies` bench checks its
-node errors. The drift after trim is budgeted at 4 sigma: DRIFT_RESULT
+node errors. The drift after trim is budgeted at 4 sigma. `make drift` on revision a5469d5 ran the offset
+bench on 30 mismatch samples at 27 C, -40 C and 85 C (typical process):
+
+| Figure | Result |
+|---|---|
+| Untrimmed sigma at 27 C | 268 nA (worst sample -623 nA) |
+| Sigma of the drift from 27 C to -40 C | 32.4 nA (worst -93 nA) |
+| Sigma of the drift from 27 C to 85 C | 25.9 nA (worst +72 nA) |
+| Residual at 4 sigma of drift, 25 nA at 27 C | 154.5 nA, against 150 nA |
+
+The 4 sigma figure misses by 4.5 nA, so `drift_4sigma` stays in `signoff/pending` with it. The
+binding rows on the trimmed offset hold with room in every sample that CI runs.
 
 ### Settled values and CI cost
 
