@@ -48,13 +48,12 @@ xh_pass h1 phi2 h2 avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ as xy_pass
 xout_pass h2 phi1 iout avss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ conducts at the low end of the 1.0 to 2.0 V compliance
 xout_pass_p h2 phi1eb iout avdd sg13_hv_pmos w=4u l=0.4u ng=1 m=1 $ carries the high end, where the NMOS has 1 V of drive
 
-* wire loads
+* Wire loads. P0 is drawn, so the C0 gate wiring through its arrays (about 0.4 to 0.5 pF a
+* gate) comes from its extraction, and only the routes between blocks are estimated here.
 xwire_s s avss cparasitic c=80f $ joins P0, P2 and S1, about 200 um
 xwire_y y avss cparasitic c=60f $ S1 and the load copy to the hold
-xwire_gh0 gh0 avss cparasitic c=40f $ C0 holding gate to P0's copies
 xwire_gh1 gh1 avss cparasitic c=40f $ L1 holding gate to S1's copy
 xwire_gh2 gh2 avss cparasitic c=60f $ C2 holding gate to P2 and the load copy
-xwire_gs0 gs0 avss cparasitic c=30f $ C0 sampling gate to the damping copy
 xwire_gs2 gs2 avss cparasitic c=30f $ C2 sampling gate to the damping copy
 xwire_iin iin avss cparasitic c=50f $ pin to P0
 xwire_h1 h1 avss cparasitic c=30f $ y switch to the first hold cell
