@@ -274,3 +274,19 @@ the filter's 0.843, 1.3 and 1.5 times its allowance. The power-up record still s
 microamps in that window, where the cells' square law bends the weak real mode. The power-up fit
 now gives the poles three times the offset bench's allowance. Across windows from cycle 22 to 30
 its constant then moves by under 10 nA, well inside what the power-up rows need.
+
+Fit led astray on a small start transient
+-----------------------------------------
+
+Once the start state held, the step bench's start transient at slow_cold was only about 20 nA,
+and its recursion guess put the real mode at -0.54. The refinement from that guess ran to a
+growing mode (|z| = 2.85), so the run gave no value. The fit now starts the refinement again
+from the filter's poles when the first start gives a mode that grows or does not match, and the
+same checks judge the result. That record is kept as a test case.
+
+CI's CPU report read zero
+-------------------------
+
+The first CI script summed ``times`` inside a command substitution, which runs in a subshell with
+no children of its own, so it printed 0 s. It now writes ``times`` to a file from the script's
+own shell.

@@ -279,3 +279,17 @@ def test_compliance_known_answer(tmp_path):
     log = write_log(tmp_path, samples, step_cycle=FIT_LAST + 1, record_cycles=FIT_LAST + 5)
     with pytest.raises(MeasurementError):
         module.compliance(str(log))
+
+
+
+def test_small_shallow_record_is_fitted_from_the_filter_poles():
+    print("a 20 nA start transient whose recursion guess has a negative real pole")
+    from pathlib import Path
+    from ganlet.settle import settle
+    path = Path(__file__).parent / "cases" / "settle_step_slow_cold.txt"
+    record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
+    settled = settle(record, 3)
+    assert np.all(np.abs(settled.modes) < 1)
+    assert settled.residual < 0.2e-9
+    # the constant lies among the record's last, slowly turning samples
+    assert record[-8:].min() - 2e-9 < settled.value < record[-8:].max() + 2e-9

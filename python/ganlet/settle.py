@@ -134,6 +134,11 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
     shaped = len(guess) == p and np.sum(np.abs(guess.imag) > 1e-12) == np.sum(np.abs(poles.imag) > 1e-12)
     modes, spread = _refine(record, guess if shaped and np.all(np.abs(guess) < 1) else poles)
 
+    # A guess from a small, shallow record can lead the refinement astray, so start it again from
+    # the filter's poles. The checks below judge whichever start is kept.
+    if np.any(np.abs(modes) >= 1) or _matched(modes, spread, poles, tolerance) > 1:
+        modes, spread = _refine(record, poles)
+
     # check that they are the filter's and that they decay
     if np.any(np.abs(modes) >= 1):
         raise SettleError(f"a mode does not decay: |z| = {np.abs(modes).max():.4f}")
