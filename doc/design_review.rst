@@ -233,7 +233,8 @@ that covers it.
        ``adaptors`` bench; 14 devices fewer in the DAC and the clock generator, 10 in P2. A 50 ns
        largest step was tried and dropped, because it stopped runs with "Timestep too small".
      - ``make settle-proof`` (worst 0.30 nA against cycles 92 to 99 at four corners);
-       ``tests/test_settle.py``; CI's CPU seconds in the README
+       ``tests/test_settle.py``; the clean-clone CI run of revision 2cfd0d9, 7,016 CPU-s and
+       1,078 s on eight cores, longest run about 8 minutes
    * - DR24
      - serious
      - The power-up bench passed any output that went constant, such as a lock-up at -20.2 uA.
