@@ -45,14 +45,15 @@ names the test or run that now covers the finding. A run named there is a bench 
      - serious
      - A 150-cycle step run left 22 cycles before the record, and the start state biased DC
        gain by up to 0.28 dB.
-     - 90 cycles of settling before every measurement, and f3dB is taken 3 dB below the measured
-       DC gain. The measurement refuses a baseline that still moves.
-     - ``tests/test_step.py`` (decaying baseline); ``step``
+     - First 90 cycles of settling before every measurement, now a settled baseline extrapolated
+       from cycles 3 to 32 and subtracted under the step (DR23). f3dB is taken 3 dB below the
+       measured DC gain.
+     - ``tests/test_step.py`` (decaying baseline); ``tests/test_settle.py``; ``step``
    * - DR6
      - serious
      - Offset and trim readings after 60 cycles still carried 79 to 204 nA of start-up transient.
-     - Readings after 90 cycles; trim codes change inside one running 27 C transient; one run
-       each at -40 C and 85 C.
+     - Readings first after 90 cycles, now extrapolated from cycles 3 to 32 (DR23); trim codes
+       change inside one running 27 C transient; one short run each at -40 C and 85 C.
      - ``trim``; ``tests/test_trim.py``
    * - DR7
      - serious
