@@ -25,7 +25,8 @@ lbreak1 loop1 gate1 1e6
 cbreak1 gate1 drive1 1
 vtest1 drive1 0 dc 0 ac 1
 
-* Sampling loop, heavy gate with 235 units of copies
+* Sampling loop, heavy gate: the C2 delay's 165 units of copies (or balancing dummies), in
+* saturation as in the filter, on both sides of the break
 xsample2 avdd 0 io2 gate2 0 0 vbp vcp vcn memory_cell
 xhold2 avdd 0 io2 held2 0 avdd vbp vcp vcn memory_cell
 rheld2 level held2 1g
@@ -34,8 +35,8 @@ cwire2 io2 0 0.2p
 xswitch2 io2 avdd loop2 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
 xreplica2 avdd 0 park2 loop2 0 0 vbp vcp vcn memory_cell
 vpark2 park2 0 1.0
-ccopies2 loop2 0 1.6p
-ccopies2b gate2 0 1.6p
+xcopies2 avdd loop2 0 0 sg13_hv_nmos w=49.5u l=12u ng=165 m=1
+xcopies2b avdd gate2 0 0 sg13_hv_nmos w=49.5u l=12u ng=165 m=1
 lbreak2 loop2 gate2 1e6
 cbreak2 gate2 drive2 1
 vtest2 drive2 0 dc 0 ac 1

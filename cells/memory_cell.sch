@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l9 sig_type=std_logic lab=io}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l11 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 sig_type=std_logic lab=avss}
-T {cascode: L 2 um for output resistance, gm 1.5 times the memory, inner pole far above the 21 MHz loop crossover} 90 -120 0 0 0.2 0.2 {}
+T {cascode: L 2 um for output resistance, gm 2.2 times the memory at typical, inner pole far above the 3.5 to 13.6 MHz loop crossovers} 90 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 50 0 0 {name=M1 l=12u w=21u ng=70 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l13 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} -20 50 0 0 {name=l14 sig_type=std_logic lab=gate}
