@@ -21,19 +21,18 @@ xp2 avdd avss gs2 gh2 u2 s u1 vbp vcp vcn adaptor_parallel_matched
 xs1 avdd avss s s gh1 u0 u2 u1 y vbp vcp vcn adaptor_series
 xload avdd avss gh2 y vbp vcp vcn load_port
 
-* update nodes and y held at a cell's input voltage, as the sampling cells hold them in phi1
-.param node_volts=1.1
-vu0 u0 0 {node_volts}
-vu1 u1 0 {node_volts}
-vu2 u2 0 {node_volts}
-vy y 0 {node_volts}
+* each update node and y into an always-sampling memory cell, as the sampling cells take them
+* in phi1, through a meter
+vu0 u0 load_u0 0
+vu1 u1 load_u1 0
+vu2 u2 load_u2 0
+vy y load_y 0
+xload_u0 avdd avss load_u0 gate_u0 avdd avss vbp vcp vcn memory_cell
+xload_u1 avdd avss load_u1 gate_u1 avdd avss vbp vcp vcn memory_cell
+xload_u2 avdd avss load_u2 gate_u2 avdd avss vbp vcp vcn memory_cell
+xload_y avdd avss load_y gate_y avdd avss vbp vcp vcn memory_cell
 
 .control
-* hold the nodes at the input voltage of a diode-connected cell
-op
-let volts = v(io_c0s)
-alterparam node_volts = $&volts
-reset
 op
 
 * error current into each node, positive into the node
