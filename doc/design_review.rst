@@ -192,7 +192,8 @@ that covers it.
 The figures in the table come from these runs on this machine. The offset terms come from
 ``make offset-budget``, and the node sigmas, DAC, clock, compliance and hold figures from the
 clean-clone CI run quoted in the README. The old cell's hold figures (78 uV, 13.8 nA) come from
-the ``hold`` deck run by hand on the memory cell of revision 3ad4331. The delay pedestals come
+a one-cell version of the ``hold`` deck, run by hand on the memory cell of revision
+3ad4331. The delay pedestals come
 from the ``delay`` bench at slow_hot and fast_cold on revision 3ac466b, before and after the
 gate-load balance. The former DAC's 0.51 LSB comes from five samples of the ``dac`` bench at
 typical on revision 3ad4331.
