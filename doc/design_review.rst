@@ -193,10 +193,9 @@ The figures in the table come from these runs on this machine. The offset terms 
 ``make offset-budget``, and the node sigmas, DAC, clock, compliance and hold figures from the
 clean-clone CI run quoted in the README. The old cell's hold figures (78 uV, 13.8 nA) come from
 a one-cell version of the ``hold`` deck, run by hand on the memory cell of revision
-3ad4331. The delay pedestals come
-from the ``delay`` bench at slow_hot and fast_cold on revision 3ac466b, before and after the
-gate-load balance. The former DAC's 0.51 LSB comes from five samples of the ``dac`` bench at
-typical on revision 3ad4331.
+3ad4331. The delay pedestals come from the ``delay`` bench at slow_hot, before the gate-load
+balance on revision 3ad4331 and after it on revision 3ac466b (with fast_cold). The former
+DAC's 0.51 LSB comes from five samples of the ``dac`` bench at typical on revision 3ad4331.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +242,9 @@ typical on revision 3ad4331.
        ``adaptors`` bench; 14 devices fewer in the DAC and the clock generator, 10 in P2. A 50 ns
        largest step was tried and dropped, because it stopped runs with "Timestep too small".
      - ``make settle-proof`` (worst 0.30 nA against cycles 92 to 99 at four corners);
-       ``tests/test_settle.py``; the clean-clone CI run of revision 2cfd0d9, 7,016 CPU-s and
-       1,078 s on eight cores, longest run about 8 minutes
+       ``tests/test_settle.py``; the clean-clone CI run of revision 7e1e268, 8,236 CPU-s and
+       1,247 s on eight cores (7,016 and 7,356 CPU-s in two earlier runs), longest run about 8
+       minutes
    * - DR24
      - serious
      - The power-up bench passed any output that went constant, such as a lock-up at -20.2 uA.

@@ -63,7 +63,7 @@ unit by unit holds 382 devices and made a cycle of the whole macro about five ti
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 2cfd0d9 (`bash .ci/run` in a
+The figures below come from the clean-clone CI run of revision 7e1e268 (`bash .ci/run` in a
 fresh clone, which runs `signoff run` on every configuration), on this machine, with P0 extracted
 and every other block as its schematic with estimated wire loads. The range covers the four
 corners (typical, slow_cold, slow_hot, fast_cold) and, where a row has samples, every
@@ -72,19 +72,19 @@ SIGNOFF OPEN, with every open item on the pending list, and both planted faults 
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-| -3 dB frequency | 48 to 52 kHz | 50.20 to 50.23 kHz | `step` |
-| DC gain | -0.3 to 0.3 dB | -0.038 to -0.008 dB | `step` |
-| Attenuation at 200 kHz | at least 35 dB | 45.95 to 46.35 dB | `step` |
-| Output offset before trim, 20 samples | within 0.99 uA | +0.006 to +0.312 uA | `offset` |
-| Offset after trim at 27 C, 8 runs | at most 25 nA | at most 8.5 nA | `trim` |
-| Offset after trim at -40 C and 85 C | at most 150 nA | at most 17.3 nA | `trim` |
+| -3 dB frequency | 48 to 52 kHz | 50.19 to 50.22 kHz | `step` |
+| DC gain | -0.3 to 0.3 dB | -0.037 to -0.007 dB | `step` |
+| Attenuation at 200 kHz | at least 35 dB | 46.17 to 46.29 dB | `step` |
+| Output offset before trim, 20 samples | within 0.99 uA | +0.006 to +0.313 uA | `offset` |
+| Offset after trim at 27 C, 8 runs | at most 25 nA | at most 8.2 nA | `trim` |
+| Offset after trim at -40 C and 85 C | at most 150 nA | at most 17.4 nA | `trim` |
 | Offset after trim with 0.5 and 0.95 uA injected, both signs | at most 25 nA | at most 14.2 nA | `trim_cases` at typical |
 | Supply current, typical, input idle | at most 900 uA | 489.7 uA | `idle` |
 | Smallest loop phase margin | at least 45 deg | 77.2 deg (slow_hot) | `loops` |
 | Settling after power-up | at most 100 us | 56.4 to 60.4 us | `powerup` |
 | Settled output after power-up | within 0.99 uA | -0.019 to +0.011 uA | `powerup` |
-| 2 uA step after power-up, against the graph | within 10 % | -1.2 to -1.0 % | `powerup` |
-| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 1.6 to 4.5 nA | `compliance` |
+| 2 uA step after power-up, against the graph | within 10 % | -1.2 to -0.9 % | `powerup` |
+| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 1.6 to 4.7 nA | `compliance` |
 | Hold cell change from 1.0 to 2.0 V at 3 uA | at most 8 nA | 5.8 to 6.8 nA | `hold` |
 | Copy ratios of P0 (extracted), P2 and S1 | within 0.3 % | at most 0.074 % | `adaptors` |
 | Delay gain error | within 0.1 % | -0.018 to +0.004 % | `delay` |
@@ -100,10 +100,10 @@ two slow corners give the same trim figures):
 
 | Corner | f3dB (kHz) | DC gain (dB) | 200 kHz (dB) | Offset before trim (uA) | After trim, 27 C / ends (nA) | Compliance (nA) | Power-up (us) |
 |---|---|---|---|---|---|---|---|
-| typical | 50.21 | -0.020 | 46.35 | +0.023 to +0.297 | 3.7 / 15.0 | 1.6 | 59.4 |
-| slow_cold | 50.21 | -0.008 | 45.95 | +0.027 to +0.312 | 1.4 / 14.6 | 2.8 | 60.4 |
-| slow_hot | 50.20 | -0.038 | 46.23 | +0.030 to +0.292 | 1.4 / 14.6 | 4.5 | 56.4 |
-| fast_cold | 50.23 | -0.018 | 46.16 | +0.006 to +0.297 | 8.5 / 17.3 | not a corner of the row | 59.4 |
+| typical | 50.21 | -0.019 | 46.29 | +0.023 to +0.297 | 3.7 / 15.2 | 1.6 | 59.4 |
+| slow_cold | 50.20 | -0.007 | 46.17 | +0.027 to +0.313 | 1.4 / 14.5 | 3.0 | 60.4 |
+| slow_hot | 50.19 | -0.037 | 46.22 | +0.031 to +0.292 | 1.4 / 14.5 | 4.7 | 56.4 |
+| fast_cold | 50.22 | -0.018 | 46.23 | +0.006 to +0.298 | 8.2 / 17.4 | not a corner of the row | 59.4 |
 
 The model, its rows (THD, agreement, noise, dynamic range), the trim register with its bench and
 flow, and their planted faults are not built yet. They stand in `signoff/pending` with the
@@ -156,9 +156,11 @@ offset bench for 100 cycles at every corner and compares: on revision a5469d5 th
 lay within 0.30 nA of the mean of cycles 92 to 99 in all eight runs. A whole `signoff run`
 simulates about 2,630 cycles of the macro, at 2.5 to 3 CPU-s a cycle.
 
-The clean-clone CI run of revision 2cfd0d9 on this machine's 8 cores took 1,078 s of wall time
-and 7,016 CPU-s (user plus system of everything it ran, as `.ci/run` prints them). By that count a two-core
-machine needs about an hour; CI was not run on one. The longest single run, the step response, takes
+The clean-clone CI run of revision 7e1e268 on this machine's 8 cores took 1,247 s of wall time
+and 8,236 CPU-s (user plus system of everything it ran, as `.ci/run` prints them). Two earlier
+clean-clone runs of the same benches took 7,016 and 7,356 CPU-s, so the count varies by about
+15 % with the load on the machine. By that count a two-core machine needs 60 to 70 minutes; CI
+was not run on one. The longest single run, the step response, takes
 about 8 minutes of one core.
 
 ## Set-up
