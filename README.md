@@ -82,7 +82,7 @@ SIGNOFF OPEN, with every open item on the pending list, and both planted faults 
 | Supply current, typical, input idle | at most 900 uA | 489.7 uA | `idle` |
 | Smallest loop phase margin | at least 45 deg | 77.2 deg (slow_hot) | `loops` |
 | Settling after power-up | at most 100 us | 56.4 to 60.4 us | `powerup` |
-| Settled output after power-up | within 0.99 uA | -0.019 to +0.011 uA | `powerup` |
+| Settled output after power-up | within 0.99 uA | -0.020 to +0.012 uA | `powerup` |
 | 2 uA step after power-up, against the graph | within 10 % | -1.2 to -0.9 % | `powerup` |
 | Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 1.6 to 4.7 nA | `compliance` |
 | Hold cell change from 1.0 to 2.0 V at 3 uA | at most 8 nA | 5.8 to 6.8 nA | `hold` |
