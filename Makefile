@@ -49,7 +49,7 @@ check: test signoff
 
 # typical step response of the whole macro, with the deck's progress shown as it runs; signoff
 # judges the rows, and this target fails only when the run printed no figures
-STEP_LOG := build/signoff/ganlet.sim.step/spec/step/typical/run.log
+STEP_LOG := build/signoff/ganlet.sim.step/spec/step/typical/command.log
 step: cells venv layout
 	@rm -rf build/signoff/ganlet.sim.step && mkdir -p build
 	@$(RUN) signoff sim signoff/ganlet.toml step --corner typical >build/step.log 2>&1 & pid=$$!; \
@@ -64,7 +64,7 @@ settle-proof: cells venv
 
 # step-response plot of the last typical step run
 plots: venv
-	$(RUN) python3 -m ganlet.plots build/signoff/ganlet.sim.step/spec/step/typical/run.log doc/plots/step_typical.png
+	$(RUN) python3 -m ganlet.plots build/signoff/ganlet.sim.step/spec/step/typical/step_macro.log doc/plots/step_typical.png
 
 # offset budget by term, from the kit's mismatch coefficients
 offset-budget: venv

@@ -1,4 +1,5 @@
 * Ganlet adaptor copy ratios
+.include ../spice/wave_filter.spice
 
 * supplies and bias
 vavdd avdd 0 {vdd}
@@ -51,6 +52,8 @@ vmeter_h drive_h io_h 0
 xp0 avdd avss in in g_sample g_hold p0_elem p0_s p0_l1 vbp vbp vcp vcn adaptor_parallel
 xp2 avdd avss g_sample g_hold p2_elem p2_s p2_l1 vbp vcp vcn adaptor_parallel_matched
 xs1 avdd avss s_in s_in g_hold s1_c0 s1_c2 s1_l1 s1_y vbp vcp vcn adaptor_series
+* the load port's 2ge copy, as the output takes it from C2's holding gate
+xload_port avdd avss g_hold port_y vbp vcp vcn load_port
 
 * each correction output into an always-sampling memory cell, as an update node in phi1
 vmeter_p0_elem load_p0_elem p0_elem 0
@@ -63,6 +66,7 @@ vmeter_s1_c0 load_s1_c0 s1_c0 0
 vmeter_s1_c2 load_s1_c2 s1_c2 0
 vmeter_s1_l1 load_s1_l1 s1_l1 0
 vmeter_s1_y load_s1_y s1_y 0
+vmeter_port_y load_port_y port_y 0
 xload_p0_elem avdd avss load_p0_elem g_load_p0_elem avdd avss vbp vcp vcn memory_cell
 xload_p0_s avdd avss load_p0_s g_load_p0_s avdd avss vbp vcp vcn memory_cell
 xload_p0_l1 avdd avss load_p0_l1 g_load_p0_l1 avdd avss vbp vcp vcn memory_cell
@@ -73,11 +77,13 @@ xload_s1_c0 avdd avss load_s1_c0 g_load_s1_c0 avdd avss vbp vcp vcn memory_cell
 xload_s1_c2 avdd avss load_s1_c2 g_load_s1_c2 avdd avss vbp vcp vcn memory_cell
 xload_s1_l1 avdd avss load_s1_l1 g_load_s1_l1 avdd avss vbp vcp vcn memory_cell
 xload_s1_y avdd avss load_s1_y g_load_s1_y avdd avss vbp vcp vcn memory_cell
+xload_port_y avdd avss load_port_y g_load_port_y avdd avss vbp vcp vcn memory_cell
 
 .control
 set num_threads=1
 save i(vmeter_in) i(vmeter_s) i(vmeter_h) i(vmeter_sum) i(vmeter_p0_elem) i(vmeter_p0_s) i(vmeter_p0_l1)
 save i(vmeter_p2_elem) i(vmeter_p2_s) i(vmeter_p2_l1) i(vmeter_s1_c0) i(vmeter_s1_c2) i(vmeter_s1_l1) i(vmeter_s1_y)
+save i(vmeter_port_y)
 tran 5n 21.5u 0 50n
 
 * read every current 100 ns before phi1 ends, cycles 3 to 21
@@ -98,6 +104,7 @@ while n < 10
   meas tran reading find i(vmeter_s1_c2) at=$&t
   meas tran reading find i(vmeter_s1_l1) at=$&t
   meas tran reading find i(vmeter_s1_y) at=$&t
+  meas tran reading find i(vmeter_port_y) at=$&t
   let n = n + 1
 end
 .endc

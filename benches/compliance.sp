@@ -9,12 +9,15 @@ vavss avss 0 0
 iref iref 0 10u
 vclk clk_drive 0 pulse({dvdd} 0 500n 2n 2n 498n 1u)
 rclk clk_drive clk 1k
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 0
+* trim register reset, then code 0
+vrst_n rst_n 0 pwl(0 0 200n 0 202n {dvdd})
+vtrim_we trim_we 0 0
+vtrim_code0 trim_code0 0 0
+vtrim_code1 trim_code1 0 0
+vtrim_code2 trim_code2 0 0
+vtrim_code3 trim_code3 0 0
+vtrim_code4 trim_code4 0 0
+vtrim_code5 trim_code5 0 0
 
 * 3 uA into iin, so that iout carries 3 uA
 iin 0 iin 3u
@@ -31,7 +34,7 @@ cadc iout 0 2p
 radc iout adc 1k
 vadc adc 0 pwl(0 1.0 {tstep} 1.0 {tstep + 0.1u} 2.0)
 
-xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet
+xdut avdd avss dvdd iin iout iref clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 ganlet
 
 .control
 * start every memory gate at a dump cell's bias voltage

@@ -19,16 +19,21 @@ cadc iout 0 2p
 radc iout adc 1k
 vadc adc 0 1.5
 
-* trim code through 1 kOhm, code5 is the sign
-vcode0 code0_drive 0 0
-vcode1 code1_drive 0 0
-vcode2 code2_drive 0 0
-vcode3 code3_drive 0 0
-vcode4 code4_drive 0 0
-vcode5 code5_drive 0 0
-rcode0 code0_drive code0 1k
-rcode1 code1_drive code1 1k
-rcode2 code2_drive code2 1k
-rcode3 code3_drive code3 1k
-rcode4 code4_drive code4 1k
-rcode5 code5_drive code5 1k
+* trim register inputs through 1 kOhm: reset for the first 200 ns, then code 0 with the write
+* enable low; a trim bench alters the sources to write a code
+vrst_n rst_n_drive 0 pwl(0 0 200n 0 202n {dvdd})
+vtrim_we trim_we_drive 0 0
+vtrim_code0 trim_code0_drive 0 0
+vtrim_code1 trim_code1_drive 0 0
+vtrim_code2 trim_code2_drive 0 0
+vtrim_code3 trim_code3_drive 0 0
+vtrim_code4 trim_code4_drive 0 0
+vtrim_code5 trim_code5_drive 0 0
+rrst_n rst_n_drive rst_n 1k
+rtrim_we trim_we_drive trim_we 1k
+rtrim_code0 trim_code0_drive trim_code0 1k
+rtrim_code1 trim_code1_drive trim_code1 1k
+rtrim_code2 trim_code2_drive trim_code2 1k
+rtrim_code3 trim_code3_drive trim_code3 1k
+rtrim_code4 trim_code4_drive trim_code4 1k
+rtrim_code5 trim_code5_drive trim_code5 1k

@@ -8,7 +8,7 @@ iin 0 iin 0
 cin iin 0 2p
 rin iin 0 100meg
 
-xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet
+xdut avdd avss dvdd iin iout iref clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 ganlet
 
 * whole cycles averaged, from the end of cycle first_cycle to the end of cycle end_cycle - 1
 .param first_cycle=1 end_cycle=2

@@ -11,12 +11,15 @@ rclk clk_drive clk 1k
 cadc iout 0 2p
 radc iout adc 1k
 vadc adc 0 1.5
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 0
+* register held in reset until the supplies are up, then code 0
+vrst_n rst_n 0 pwl(0 0 12u 0 12.002u {dvdd})
+vtrim_we trim_we 0 0
+vtrim_code0 trim_code0 0 0
+vtrim_code1 trim_code1 0 0
+vtrim_code2 trim_code2 0 0
+vtrim_code3 trim_code3 0 0
+vtrim_code4 trim_code4 0 0
+vtrim_code5 trim_code5 0 0
 
 * iin is open while the macro settles
 * a photodiode model (2 uA behind 2 pF and 100 MOhm) is switched on in phi2 of the fit window's last cycle
@@ -32,7 +35,7 @@ spd pd iin connect 0 bench_switch
 vconnect connect 0 pwl(0 0 {tstep} 0 {tstep + 2n} 1)
 .model bench_switch sw vt=0.5 vh=0 ron=1k roff=1e15
 
-xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet
+xdut avdd avss dvdd iin iout iref clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 ganlet
 
 .control
 save i(vadc)

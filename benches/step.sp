@@ -13,7 +13,7 @@ iin 0 iin pwl(0 0 {tstep} 0 {tstep+5n} {istep})
 cin iin 0 2p
 rin iin 0 100meg
 
-xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet
+xdut avdd avss dvdd iin iout iref clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 ganlet
 
 .control
 * start every memory gate at a dump cell's bias voltage

@@ -280,3 +280,11 @@ def test_bench_start_transient(tmp_path, offset, code, residual):
     assert figures["residual_27c_na"] == pytest.approx(residual * 1e9, abs=0.5)
     for name in ("residual_m40c_na", "residual_85c_na"):
         assert figures[name] == pytest.approx(residual * 1e9, abs=0.5)
+
+
+def test_bench_reversed_register(tmp_path):
+    print("bench with the register wired to the DAC in reverse bit order")
+    # code -9 lands on the DAC as -5, and the next step as +21, so the search stops far from zero
+    status, figures = bench(tmp_path, "300n", macro="trim_reversed.spice")
+    assert status == 0
+    assert figures["residual_27c_na"] > 25

@@ -97,13 +97,13 @@ def log_readings(path, plan=P0_PLAN):
     return np.reshape(values, (plan.readings, len(plan.currents)))
 
 
-# The filter's three adaptors on one bench: P0 and P2 share the sampling and holding cells, and
+# The filter's three adaptors and the load port on one bench: P0 and P2 share the sampling and holding cells, and
 # S1's x1 copy is read through its C0 output, so that ratio carries MSC0's error as well.
 # The x1 copy takes current out of the S node, so it enters with a negative ratio.
 S1_UNITS = 107
 FILTER_PLAN = Plan(
     ("in", "sample", "hold", "sum", "p0_elem", "p0_s", "p0_l1", "p2_elem", "p2_s", "p2_l1",
-     "s1_c0", "s1_c2", "s1_l1", "s1_y"),
+     "s1_c0", "s1_c2", "s1_l1", "s1_y", "port_y"),
     10,
     {"in": (1, 2), "sample": (3, 4), "hold": (5, 6), "sum": (7, 8)},
     {"P0 MUE": ("in", "p0_elem", 13 / DIODE_UNITS), "P0 MA": ("sample", "p0_elem", 13 / DIODE_UNITS),
@@ -113,4 +113,4 @@ FILTER_PLAN = Plan(
      "P2 MXL": ("hold", "p2_l1", 24 / DIODE_UNITS),
      "S1 MSC0": ("sum", "s1_c0", 13 / S1_UNITS), "S1 MSC2": ("sum", "s1_c2", 13 / S1_UNITS),
      "S1 MSL1": ("sum", "s1_l1", 4 / S1_UNITS), "S1 MSY": ("sum", "s1_y", 11 / S1_UNITS),
-     "S1 MX1": ("hold", "s1_c0", -13 / S1_UNITS)})
+     "S1 MX1": ("hold", "s1_c0", -13 / S1_UNITS), "Load M2GE": ("hold", "port_y", 129 / DIODE_UNITS)})

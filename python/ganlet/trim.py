@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .deck import DeckError, link_cosim, project_lines
 from .settle import FIT_FIRST, FIT_LAST, settle
 
 LSB_AMPS = 32e-9
@@ -22,8 +23,11 @@ CYCLE = 1e-6
 AVERAGE_CYCLES = 4
 # the bench samples iout 100 ns before phi1 ends
 SAMPLE_AT = 0.4e-6
-# codes change in the middle of phi2, after the last sample of a window and well before the next one
+# The tester sets trim_code and raises trim_we in the middle of phi2, after the last sample of a
+# window. The register takes the code on the next rising clk edge, and trim_we falls a quarter
+# cycle after that edge, before the window's first sample.
 CHANGE_AT = 0.75e-6
+WRITE_END = 0.25e-6
 TIME_STEP = 5e-9
 # a reading beyond this is a broken run, not an offset
 PLAUSIBLE_AMPS = 100e-6
@@ -246,9 +250,14 @@ class Transient:
         self.spice.command("remcirc")
         self.spice.command("destroy all")
 
-    def set_code(self, code, high):
+    def write_code(self, code, high):
+        """Write a code through the trim register: trim_code and trim_we now, trim_we low after the next clock edge."""
         for bit, level in enumerate(code_bits(code)):
-            self.spice.command(f"alter vcode{bit} dc={level * high:.6g}")
+            self.spice.command(f"alter vtrim_code{bit} dc={level * high:.6g}")
+        self.spice.command(f"alter vtrim_we dc={high:.6g}")
+        edge = (math.floor(self.reached / CYCLE + 1e-9) + 1) * CYCLE
+        self.run_to(edge + WRITE_END)
+        self.spice.command("alter vtrim_we dc=0")
 
     def samples(self, first_cycle, count):
         """Output current sampled in cycles first_cycle .. first_cycle + count - 1."""
@@ -285,7 +294,7 @@ def _windows(run, high, report):
                    f"fit {window['start'].residual * 1e9:.2f} nA rms)")
             return amps
         if code != window["code"]:
-            run.set_code(code, high)
+            run.write_code(code, high)
             window["code"] = code
         amps = run.average(window["next"], window["start"])
         report(f"trim: code {code:+d} reads {amps * 1e9:+.2f} nA (cycles {window['next']} to {window['next'] + AVERAGE_CYCLES - 1})")
@@ -323,27 +332,35 @@ def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_ST
 def fixed_code_run(spice, deck, code, high, start_node=None):
     """Settled output current with a fixed code, extrapolated from the fit window. Returns amps and the transient."""
     run = Transient(spice, deck, FIT_LAST + 2, start_node)
-    run.set_code(code, high)
+    run.write_code(code, high)
     return run.settled().value, run
 
 
 def write_deck(path, title, header, netlist, macro, fixture, celsius, inject=None, start=None):
-    """A deck of the macro in its fixture with iin open, at a temperature that overrides the header's."""
+    """A deck of the macro in its fixture with iin open, at a temperature that overrides the header's.
+
+    The macro, fixture and start files are read in as signoff reads a deck, so that $ROOT is filled and the
+    trim register's model is linked into the deck's folder.
+    """
+    for name in (header, netlist):
+        if any(character.isspace() for character in str(name)):
+            raise SimulationError(f"ngspice can't include a path with a space: {name}")
     lines = [f"* {title}",
              f".include {header}",
              f".temp {celsius:g}",
-             f".include {netlist}",
-             f".include {macro}",
-             f".include {fixture}",
-             *([f".include {start}"] if start else []),
-             "xdut avdd avss dvdd iin iout iref clk code0 code1 code2 code3 code4 code5 ganlet",
-             # keep the open input defined with 1 pA at most
-             "rtie iin 0 1e12"]
-    # positive current flows out of iout into the ADC
-    lines.append(f"iinject 0 iout dc {inject or 0:.6e}")
-    lines.append(".end")
-    for name in (header, netlist, macro, fixture, *([start] if start else [])):
-        if any(character.isspace() for character in str(name)):
-            raise SimulationError(f"ngspice can't include a path with a space: {name}")
-    Path(path).write_text("\n".join(lines) + "\n")
+             f".include {netlist}"]
+    try:
+        for name in (macro, fixture, *([start] if start else [])):
+            lines += project_lines(name)[1:]
+        lines += ["xdut avdd avss dvdd iin iout iref clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 "
+                  "trim_code4 trim_code5 ganlet",
+                  # keep the open input defined with 1 pA at most
+                  "rtie iin 0 1e12",
+                  # positive current flows out of iout into the ADC
+                  f"iinject 0 iout dc {inject or 0:.6e}",
+                  ".end"]
+        text = link_cosim("\n".join(lines) + "\n", Path(path).resolve().parent)
+    except DeckError as error:
+        raise SimulationError(str(error)) from None
+    Path(path).write_text(text)
     return Path(path)

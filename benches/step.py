@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Ganlet step bench"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from ganlet import blocks, model  # noqa: E402
+from ganlet.coefficient_bench import FILTER_PLAN, copy_errors, log_readings  # noqa: E402
+from ganlet.deck import DeckError, command_deck, run, signoff_inputs  # noqa: E402
+from ganlet.settle import SettleError  # noqa: E402
+from ganlet.step import MeasurementError, figures, step_log  # noqa: E402
+
+BEFORE = 8
+STEP_AMPS = 2e-6
+
+# model term: (copy of the adaptor bench, copy whose error it carries as well)
+RATIO_COPIES = {
+    "damping_c0": ("P0 MA", None), "damping_c2": ("P2 MA", None),
+    "u_elem": ("P0 MUE", None), "u_s": ("P0 MUS", None), "u_l1": ("P0 MUL", None),
+    "x0_s": ("P0 MXS", None), "x0_l1": ("P0 MXL", None), "x2_s": ("P2 MXS", None), "x2_l1": ("P2 MXL", None),
+    # the x1 copy is read through MSC0, so MSC0's own error is taken off
+    "x1_s": ("S1 MX1", "S1 MSC0"),
+    "s_c0": ("S1 MSC0", None), "s_c2": ("S1 MSC2", None), "s_l1": ("S1 MSL1", None), "s_y": ("S1 MSY", None),
+    "x2_y": ("Load M2GE", None),
+}
+
+
+def ratio_errors(copies):
+    """Each model term's relative error from the copy errors (in %) of the adaptor bench."""
+    errors = {}
+    for term, (copy, carried) in RATIO_COPIES.items():
+        if copy not in copies or carried and carried not in copies:
+            raise MeasurementError(f"the adaptor bench gave no ratio for {copy}")
+        own = (1 + copies[copy] / 100) / (1 + copies[carried] / 100) if carried else 1 + copies[copy] / 100
+        errors[term] = own - 1
+    return errors
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def main():
+    try:
+        header, netlist, folder = signoff_inputs()
+
+        # whole macro on transistors
+        deck = command_deck(ROOT / "benches" / "step.sp", header, netlist, folder / "step_macro.sp")
+        clock = time.perf_counter()
+        log = run(deck, folder / "step_macro.log", progress=say)
+        say(f"step: whole macro took {time.perf_counter() - clock:.0f} s")
+        samples, start = step_log(log, BEFORE)
+        say(f"step: start transient fitted with {start.residual * 1e9:.2f} nA rms, settled at {start.value * 1e9:+.1f} nA")
+        f3db, gain, attenuation = figures(samples, STEP_AMPS, BEFORE)
+
+        # copy ratios of the three adaptors and the load port
+        deck = command_deck(ROOT / "benches" / "adaptors.sp", header, netlist, folder / "adaptors.sp")
+        copies = copy_errors(log_readings(run(deck, folder / "adaptors.log"), FILTER_PLAN), FILTER_PLAN)
+        parameters = model.ideal()
+        parameters.ratio_error.update(ratio_errors(copies))
+        parameters.source["ratio_error"] = "adaptor block run at this corner (P0 extracted)"
+        say("step: copy ratios read, worst " + max(((name, value) for name, value in copies.items()), key=lambda item: abs(item[1]))[0])
+
+        # gain and pedestal of each delay with its filter loads
+        for delay, transfer in blocks.filter_delays(header, netlist, folder, report=say).items():
+            parameters.gain[delay] = transfer.gain
+            parameters.pedestal[delay] = transfer.pedestal
+            say(f"step: delay {delay} gain error {(transfer.gain - 1) * 100:+.4f} %, pedestal {transfer.pedestal * 1e9:+.2f} nA")
+        parameters.source["gain"] = parameters.source["pedestal"] = "delay block runs at this corner"
+
+        # model against transistors
+        model_f3db, model_gain, model_attenuation = model.step_figures(parameters, STEP_AMPS)
+        spent = os.times()
+        say(f"step: the runs took {spent.children_user + spent.children_system:.0f} s of CPU")
+    except (DeckError, MeasurementError, SettleError, model.ModelError, blocks.BlockError, OSError) as error:
+        print(f"step: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    print(f"f3db_khz = {f3db:.4f}")
+    print(f"dc_gain_db = {gain:.4f}")
+    print(f"atten_200k_db = {attenuation:.3f}")
+    for term, error in parameters.ratio_error.items():
+        print(f"ratio_{term}_error_pct = {error * 100:.4f}")
+    print(f"model_f3db_khz = {model_f3db:.4f}")
+    print(f"model_dc_gain_db = {model_gain:.4f}")
+    print(f"model_atten_200k_db = {model_attenuation:.3f}")
+    print(f"model_f3db_error_pct = {abs(model_f3db - f3db) / f3db * 100:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

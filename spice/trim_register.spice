@@ -1,0 +1,38 @@
+* Ganlet trim register
+
+* The synthesised netlist, with each standard cell as its Liberty function, runs as a Verilator
+* model inside the analog run.
+* Bridges stand where the cells meet the pins and the DAC's level shifters, with dvdd levels
+* and the edge rate of a small standard-cell output.
+.subckt trim_register dvdd avss clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5
++ code0 code1 code2 code3 code4 code5
+.model register_in adc_bridge(in_low={0.4 * dvdd} in_high={0.6 * dvdd})
+.model register_out dac_bridge(out_low=0 out_high={dvdd} out_undef={0.5 * dvdd} t_rise=0.2n t_fall=0.2n)
+.model register_logic d_cosim simulation="$ROOT/build/rtl/trim_register_cosim.so"
+
+* pins to logic
+abridge_in [clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5]
++ [clk_logic rst_n_logic trim_we_logic trim_code0_logic trim_code1_logic trim_code2_logic trim_code3_logic
++ trim_code4_logic trim_code5_logic] register_in
+
+* register, whose vectors take their most significant bit first: in[8:0] is
+* {trim_code[5:0], trim_we, rst_n, clk} and out[5:0] is code[5:0]
+aregister [trim_code5_logic trim_code4_logic trim_code3_logic trim_code2_logic trim_code1_logic trim_code0_logic
++ trim_we_logic rst_n_logic clk_logic] [code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic]
++ register_logic
+
+* logic to the level shifters
+abridge_out [code0_logic code1_logic code2_logic code3_logic code4_logic code5_logic] [code0 code1 code2 code3 code4 code5]
++ register_out
+
+* input pins, about two standard-cell inputs each
+cclk clk avss 5f
+crst_n rst_n avss 5f
+ctrim_we trim_we avss 5f
+ctrim_code0 trim_code0 avss 5f
+ctrim_code1 trim_code1 avss 5f
+ctrim_code2 trim_code2 avss 5f
+ctrim_code3 trim_code3 avss 5f
+ctrim_code4 trim_code4 avss 5f
+ctrim_code5 trim_code5 avss 5f
+.ends trim_register
