@@ -11,7 +11,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_parallel_matched adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells venv coefficients test signoff check step plots layout layout-plot drift offset-budget crossed settle-proof clean
+.PHONY: all cells venv coefficients test signoff check step plots datasheet-plots layout layout-plot drift offset-budget crossed settle-proof clean
 
 all: cells
 
@@ -65,6 +65,10 @@ settle-proof: cells venv
 # step-response plot of the last typical step run
 plots: venv
 	$(RUN) python3 -m ganlet.plots build/signoff/ganlet.sim.step/spec/step/typical/run.log doc/plots/step_typical.png
+
+# datasheet plots in doc/plots, generated from the last full sign-off run (a plot without inputs is skipped)
+datasheet-plots: venv
+	$(RUN) python3 -m ganlet.datasheet_plots build/signoff/ganlet/spec doc/plots
 
 # offset budget by term, from the kit's mismatch coefficients
 offset-budget: venv
