@@ -88,7 +88,7 @@ def finish(axis, xlabel, ylabel, title, **legend):
 
 
 def described(folder, runs):
-    return f"{len(runs)} runs in {folder} ({', '.join(runs)})"
+    return f"{len(runs)} run{'s' if len(runs) > 1 else ''} in {folder} ({', '.join(runs)})"
 
 
 # Step records
