@@ -66,12 +66,12 @@ def main():
         parameters.source["ratio_error"] = "adaptor block run at this corner (P0 extracted)"
         say("step: copy ratios read, worst " + max(((name, value) for name, value in copies.items()), key=lambda item: abs(item[1]))[0])
 
-        # gain and pedestal of each delay with its filter loads
-        for delay, transfer in blocks.filter_delays(header, netlist, folder, report=say).items():
-            parameters.gain[delay] = transfer.gain
-            parameters.pedestal[delay] = transfer.pedestal
-            say(f"step: delay {delay} gain error {(transfer.gain - 1) * 100:+.4f} %, pedestal {transfer.pedestal * 1e9:+.2f} nA")
-        parameters.source["gain"] = parameters.source["pedestal"] = "delay block runs at this corner"
+        # transfer of each delay with its filter loads, and of the output hold
+        for delay, transfer in blocks.transfers(header, netlist, folder).items():
+            parameters.gain[delay], parameters.pedestal[delay] = transfer.gain, transfer.pedestal
+            parameters.a2[delay], parameters.a3[delay], parameters.span[delay] = transfer.a2, transfer.a3, transfer.span
+            say(f"step: {delay} gain error {(transfer.gain - 1) * 100:+.4f} %, pedestal {transfer.pedestal * 1e9:+.2f} nA")
+        parameters.source["transfer"] = "delay and output-hold block run at this corner"
 
         # model against transistors
         model_f3db, model_gain, model_attenuation = model.step_figures(parameters, STEP_AMPS)
