@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Trim register logic bench"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "trim_register.sv"
+TIME_LIMIT = 300
+
+# testbench, its source and the figure it prints last
+BENCHES = [
+    ("trim_register_tb", ROOT / "tb" / "trim_register_tb.sv", "failures"),
+    ("trim_register_reset_tb", ROOT / "tb" / "trim_register_reset_tb.sv", "reset_unknowns"),
+]
+
+
+class LogicError(Exception):
+    pass
+
+
+def parse_figure(text, name):
+    """The count on the one line 'NAME = N' of a testbench's output."""
+    candidates = [line.strip() for line in text.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
+    if not candidates:
+        raise LogicError(f"no line '{name} = N' in the output")
+    if len(candidates) > 1:
+        raise LogicError(f"{len(candidates)} lines '{name} = ...' in the output, expected one")
+    found = re.fullmatch(rf"{re.escape(name)} = (0|[1-9][0-9]*)", candidates[0])
+    if not found:
+        raise LogicError(f"garbled result line '{candidates[0]}'")
+    return int(found[1])
+
+
+def run(command, log, echo=False):
+    """Run a tool into its log, and return the output; echo shows each line as it comes."""
+    tool = shutil.which(command[0])
+    if tool is None:
+        raise LogicError(f"{command[0]} is not on the PATH")
+    lines = []
+    with open(log, "w") as record:
+        process = subprocess.Popen([tool, *command[1:]], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        # kill a hung tool, which also ends the read below
+        timer = threading.Timer(TIME_LIMIT, process.kill)
+        timer.start()
+        try:
+            for line in process.stdout:
+                record.write(line)
+                lines.append(line)
+                if echo and not re.match(r"\s*\w+\s*=", line):
+                    print(line.rstrip(), flush=True)
+            process.wait()
+        finally:
+            timed_out = not timer.is_alive()
+            timer.cancel()
+    if timed_out:
+        raise LogicError(f"{command[0]} did not finish in {TIME_LIMIT} s; see {log}")
+    if process.returncode != 0:
+        raise LogicError(f"{command[0]} exited with code {process.returncode}; see {log}")
+    return "".join(lines)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    figures, failed = {}, False
+
+    for top, source, figure in BENCHES:
+        try:
+            # compile and run one testbench
+            print(f"logic: compiling {top}", flush=True)
+            image = folder / f"{top}.vvp"
+            image.unlink(missing_ok=True)
+            run(["iverilog", "-g2012", "-s", top, "-o", str(image), str(RTL), str(source)], folder / f"{top}.compile.log")
+            if not image.is_file():
+                raise LogicError(f"iverilog wrote no {image.name}")
+            print(f"logic: running {top}", flush=True)
+            output = run(["vvp", "-n", str(image)], folder / f"{top}.log", echo=True)
+            figures[figure] = parse_figure(output, figure)
+        except (LogicError, OSError) as error:
+            print(f"logic: {top} failed: {error}", file=sys.stderr, flush=True)
+            failed = True
+
+    for figure, value in figures.items():
+        print(f"{figure} = {value}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
