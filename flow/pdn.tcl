@@ -1,0 +1,17 @@
+# Power grid of the trim register
+
+# connect the cells' supply pins
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# The block is too narrow for the platform's TopMetal ring and its 75.6 um strap pitch, so the
+# rails are tied to TopMetal1 straps alone, which also serve as the supply pins for the top level.
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {16.0} -offset {4.0}
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
+
+# remove rows where the grid leaves no room
+cut_rows
