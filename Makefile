@@ -11,7 +11,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_parallel_matched adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells venv coefficients test signoff check step plots layout layout-plot drift offset-budget crossed settle-proof clean
+.PHONY: all cells venv coefficients rtl test signoff check step plots layout layout-plot drift offset-budget crossed settle-proof clean
 
 all: cells
 
@@ -35,11 +35,30 @@ $(VENV)/.installed: requirements.txt
 coefficients: venv
 	$(RUN) python3 -m ganlet.coefficients
 
-test: cells venv
+# trim register synthesised onto the kit's cells, and its d_cosim image for ngspice
+CELL_MODELS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+RTL_NETLIST := build/rtl/trim_register_synth.v
+COSIM_IMAGE := build/rtl/trim_register_cosim.vvp
+
+rtl: $(COSIM_IMAGE)
+
+$(RTL_NETLIST): rtl/trim_register.sv flow/synth.tcl
+	@mkdir -p build/rtl
+	RTL=$< NETLIST=$@ yosys -q -l build/rtl/synth.log -c flow/synth.tcl >/dev/null || { tail -20 build/rtl/synth.log; rm -f $@; exit 1; }
+	@grep -q '^module trim_register(' $@ || { echo "rtl: no trim_register in $@"; rm -f $@; exit 1; }
+
+# the kit's models print a 'sorry' for every ifnone path, which Icarus skips with the rest of
+# the specify blocks, so only other lines of the log are shown on a failure
+$(COSIM_IMAGE): spice/trim_register_cosim.v $(RTL_NETLIST) $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v
+	iverilog -g2012 -s trim_register_cosim -o $@ $^ >build/rtl/cosim.log 2>&1 \
+	  || { grep -v 'sorry: ifnone' build/rtl/cosim.log; rm -f $@; exit 1; }
+	@test -s $@
+
+test: cells venv rtl
 	$(RUN) python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: cells venv layout
+signoff: cells venv layout rtl
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff: $$config"; $(RUN) signoff run $$config || status=1; \
