@@ -157,19 +157,19 @@ def main(argv=None):
         for path in CORNERS.values():
             need(path, "Liberty")
 
-        # fresh flow run under build/flow
+        # run the flow afresh under build/flow
         if not args.no_run:
             print(f"flow: running flow/run.sh into {WORK.relative_to(ROOT)}", flush=True)
             shutil.rmtree(WORK, ignore_errors=True)
             run([str(ROOT / "flow" / "run.sh")], folder / "flow.log", FLOW_MINUTES, stage_progress, cwd=ROOT)
 
-        # violations of the detailed route
+        # read the violations of the detailed route
         violations = parse_route_violations(read(LOGS / "5_2_route.json", "route metrics"),
                                             read(LOGS / "5_2_route.log", "route log"),
                                             read(REPORTS / "5_route_drc.rpt", "DRC report", empty=True))
         print(f"flow: {violations} violations after detailed routing", flush=True)
 
-        # each corner timed alone on the final layout
+        # time each corner alone on the final layout
         odb, spef = need(RESULTS / "6_final.odb", "final layout"), need(RESULTS / "6_final.spef", "final parasitics")
         setups, holds = [], []
         for corner, liberty in CORNERS.items():

@@ -12,13 +12,13 @@ export VERILOG_FILES = $(TRIM_ROOT)/rtl/trim_register.sv
 export SDC_FILE = $(TRIM_FLOW_DIR)/trim_register.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# slow and fast corners from the kit's own Liberty
+# repair at the kit's slow and fast corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# floorplan
+# size a small floorplan
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.6
@@ -26,13 +26,13 @@ export CORE_MARGIN = 4
 export MAKE_TRACKS = $(TRIM_FLOW_DIR)/make_tracks.tcl
 export PDN_TCL = $(TRIM_FLOW_DIR)/pdn.tcl
 
-# clock tree within the Liberty fanout limit of 8
+# keep the clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_CLUSTER_DIAMETER = 50
 export CTS_BUF_DISTANCE = 100
 
-# routing
+# route with a layer adjustment of 0.3
 export FASTROUTE_TCL = $(TRIM_FLOW_DIR)/fastroute.tcl
 
-# filler only; decap cells placed after detailed routing break its DRC
+# fill with filler cells only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

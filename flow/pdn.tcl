@@ -12,6 +12,3 @@ define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
 add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins
 add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {16.0} -offset {4.0}
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
-
-# remove rows where the grid leaves no room
-cut_rows

@@ -2,12 +2,14 @@
 
 current_design trim_register
 
-# 1 MHz clock from the clk pin
+# define the 1 MHz clock on clk
 set clk_period 1000
 create_clock -name clk -period $clk_period [get_ports clk]
+
+# Allow 0.5 ns of uncertainty for setup only, because launch and capture share one clock tree.
 set_clock_uncertainty -setup 0.5 [get_clocks clk]
 
-# 5 % derate at both corners
+# derate every delay by 5 % at both corners
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -49,7 +49,7 @@ module trim_register_reset_tb;
         #1ns check("reset without a clock");
         report("asynchronous reset, clock stopped");
 
-        // clock running with unknown inputs, still in reset
+        // start the clock with the inputs still unknown
         clock_on = 1'b1;
         repeat (4) begin
             @(posedge clk);
@@ -57,7 +57,7 @@ module trim_register_reset_tb;
         end
         report("unknown inputs in reset");
 
-        // random and unknown inputs, changed around every edge
+        // change the inputs to random and unknown values around every edge
         for (int step = 0; step < 200; step++) begin
             @(negedge clk);
             trim_we = (step % 4 == 0) ? 1'bx : $random(seed);

@@ -35,8 +35,8 @@ module trim_register_tb;
         end
     endtask
 
-    // one clock cycle: inputs change at the falling edge, the model follows the rising edge,
-    // and the output is checked just after the edge and again just before the next one
+    // Run one clock cycle. The inputs change at the falling edge, the model follows the rising
+    // edge, and the output is checked just after that edge and again just before the next one.
     task automatic cycle(input logic we, input logic [5:0] value);
         @(negedge clk);
         trim_we = we;
@@ -63,26 +63,26 @@ module trim_register_tb;
     initial begin
         $timeformat(-9, 0, " ns", 0);
 
-        // reset at start
+        // hold reset, then release it
         repeat (2) @(posedge clk);
         #1ns check("in reset");
         @(negedge clk) rst_n = 1'b1;
         hold(6'd0);
         report("reset at start");
 
-        // every code written once
+        // write every code once
         for (int value = 0; value < 64; value++)
             write(value[5:0]);
         report("writes of every code");
 
-        // holds with the enable low
+        // hold with the enable low
         for (int value = 1; value < 64; value += 9) begin
             write(value[5:0]);
             repeat (3) hold(value[5:0]);
         end
         report("holds with trim_we low");
 
-        // trim_code moves while the enable is low
+        // move trim_code while the enable is low
         write(6'b101010);
         for (int value = 0; value < 64; value++)
             hold(value[5:0]);
@@ -99,7 +99,7 @@ module trim_register_tb;
         end
         report("trim_code changing with trim_we low");
 
-        // asynchronous reset in the middle of a cycle, with writes while it is held
+        // reset in mid-cycle, and write while reset is held
         write(6'b111111);
         @(negedge clk);
         #(PERIOD / 4) rst_n = 1'b0;
@@ -114,7 +114,7 @@ module trim_register_tb;
         write(6'b001100);
         report("reset in the middle");
 
-        // back-to-back writes, then a random mix of writes and holds
+        // write back to back, then mix writes and holds at random
         for (int value = 63; value >= 0; value -= 3)
             write(value[5:0]);
         for (int step = 0; step < 400; step++)
