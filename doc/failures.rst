@@ -290,3 +290,36 @@ CI's CPU report read zero
 The first CI script summed ``times`` inside a command substitution, which runs in a subshell with
 no children of its own, so it printed 0 s. It now writes ``times`` to a file from the script's
 own shell.
+
+Stock power grid too wide for the trim register
+-----------------------------------------------
+
+The first flow run of the trim register stopped in ``pdn`` with PDN-0185: the platform's grid
+puts a TopMetal ring and 75.6 um straps around the core, and the register's 34.6 um wide core
+had no room for them. ``flow/pdn.tcl`` now ties the Metal1 rails to TopMetal1 straps at a 16 um
+pitch with no ring, and the core margin is 4 um, which gives a 43 um square die.
+
+Hold buffers from the clock uncertainty
+---------------------------------------
+
+A 0.5 ns clock uncertainty on both checks made the flow insert 12 delay cells on the register's
+own feedback paths, whose hold slack at the fast corner is about 0.2 ns. The launch and capture
+edges come through the same clock tree, so the uncertainty now applies to setup only, and the
+netlist holds no delay cells.
+
+Register output unknown in ngspice after a falling clock edge
+-------------------------------------------------------------
+
+Through ``d_cosim``, the synthesised register showed unknown outputs for the half period before
+each write. An ``adc_bridge`` with in_low=0.3 and in_high=0.9 passes the clock through the
+unknown state on every edge. The kit's flip-flop primitive (``ihp_dff_r``) sets its output
+unknown when the clock moves from 1 to unknown while D differs from Q, which it does whenever
+trim_we is high before a write. The bridges into the register now have one threshold
+(in_low = in_high = 0.6 V), and a check deck that shows unknown bits as -1 V found none.
+
+Cosimulation vectors handed over leftmost bit first
+---------------------------------------------------
+
+With ``input [8:0] in`` in the ``d_cosim`` wrapper, the first node of the instance's list drove
+``in[8]``, so the clock reached a code bit. The wrapper's vectors now ascend (``[0:8]`` and
+``[0:5]``), so the instance lists clk, rst_n, trim_we and code bits 0 to 5 in index order.

@@ -61,6 +61,61 @@ unit by unit holds 382 devices and made a cycle of the whole macro about five ti
 
 `make layout-plot` draws the picture (`layout/plot_layout.py`) from the GDS.
 
+## Trim register
+
+The trim register (`rtl/trim_register.sv`) holds the DAC code in six flip-flops. On a rising
+`clk` edge with `trim_we` high it loads `trim_code`, and otherwise it holds. `rst_n` clears it
+to 0 at once, without a clock. It runs in the dvdd domain and drives the DAC's level shifters.
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | the macro's 1 MHz clock |
+| `rst_n` | input | asynchronous reset, active low |
+| `trim_we` | input | write enable, sampled on the rising edge of `clk` |
+| `trim_code[5:0]` | input | code to write, sign-magnitude, bit 5 is the sign |
+| `code[5:0]` | output | held code to the trim DAC |
+
+Two Icarus testbenches check it. `tb/trim_register_tb.sv` compares the register with a model in
+the bench over writes of every code, holds, input changes while `trim_we` is low, a reset in
+mid-cycle and back-to-back writes. `tb/trim_register_reset_tb.sv` holds the inputs unknown or
+random in reset and after its release, and counts output bits that are unknown or not 0. Run
+both with `python3 benches/logic.py`, which prints `failures` and `reset_unknowns`.
+
+The layout comes from the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, with
+`flow/config.mk`), which writes everything under `build/flow`. The flow repairs at the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, builds its clock tree within
+the Liberty fanout limit of 8 and routes on tracks of the cells' grid. `flow/trim_register.sdc`
+derates every delay by 5 %, times the tester's inputs from the falling edge of `clk` with
+300 ns allowed, and requires `code` within 200 ns of the rising edge. `python3 benches/flow.py`
+runs the flow afresh, then times the final layout with its extracted parasitics at each corner
+alone. It takes about 45 CPU-s.
+
+| Figure | Value |
+|---|---|
+| Testbench failures, unknown outputs after reset | 0, 0 |
+| Detailed-route violations | 0 |
+| Worst setup slack (slow, fast) | 198.31 ns, 198.97 ns |
+| Worst hold slack (slow, fast) | 0.48 ns, 0.20 ns |
+| Die | 42.9 x 42.9 um, 6 flip-flops, 6 multiplexers and 17 buffers |
+
+`make rtl` synthesises the register with Yosys (`flow/synth.tcl`) to
+`build/rtl/trim_register_synth.v`, and compiles it with the kit's cell models and the wrapper
+`spice/trim_register_cosim.v` into `build/rtl/trim_register_cosim.vvp` for ngspice's `d_cosim`.
+The wrapper's vectors ascend because `d_cosim` hands a vector over leftmost bit first. A deck
+uses it as follows:
+
+    .model reg d_cosim simulation="ivlng" sim_args=["/lower/case/path/trim_register_cosim.vvp"]
+    .model tobits adc_bridge(in_low={dvdd/2} in_high={dvdd/2})
+    .model tovolts dac_bridge(out_low=0 out_high={dvdd})
+    abridge [clk rst_n trim_we c0 c1 c2 c3 c4 c5] [clk_d rst_d we_d c0_d c1_d c2_d c3_d c4_d c5_d] tobits
+    areg [clk_d rst_d we_d c0_d c1_d c2_d c3_d c4_d c5_d] [q0 q1 q2 q3 q4 q5] reg
+    aout [q0 q1 q2 q3 q4 q5] [code0 code1 code2 code3 code4 code5] tovolts
+
+Give the path in full, with its `.vvp`, and in lower case (a link will do), because ngspice
+lowers the case of `sim_args`. Without the suffix Icarus can't open the file and ngspice runs on
+with only a warning about mismatched port counts. Keep one threshold on the input bridges, since
+the kit's flip-flop model turns unknown when its clock passes through the unknown state.
+
 ## Results
 
 The figures below come from the clean-clone CI run of revision 7e1e268 (`bash .ci/run` in a
@@ -166,7 +221,8 @@ about 8 minutes of one core.
 ## Set-up
 
 You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45, Magic,
-KLayout and the `signoff` command on the PATH, and Python 3 with its venv module. The first
+KLayout, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`)
+and the `signoff` command on the PATH, and Python 3 with its venv module. The first
 `make` target that needs Python creates `.venv` with the packages in `requirements.txt` (numpy,
 pytest and matplotlib; scipy, which the specification names, is not needed yet). `signoff` is the
 project's sign-off tool and a required one: its last line decides, only `SIGNOFF PASS` is signed
@@ -192,7 +248,9 @@ bench at the crossings of the supply, temperature, process and passive ranges) a
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: `memory_cell`, `adaptor_parallel`, `adaptor_parallel_matched`, `adaptor_series`, `bias_generator`, `clock_generator`, `trim_dac` |
-| `spice/` | hand-written levels above them: `delay`, `wave_filter` (with the load port), `ganlet` |
+| `spice/` | hand-written levels above them: `delay`, `wave_filter` (with the load port), `ganlet`, and the trim register's `d_cosim` wrapper |
+| `rtl/`, `tb/` | trim register and its Icarus testbenches |
+| `flow/` | OpenROAD flow script, configuration and constraints of the trim register, and its synthesis for simulation |
 | `layout/` | Magic script of adaptor P0, its merged extraction and its picture |
 | `benches/` | ngspice testbenches and the command benches |
 | `python/ganlet/` | coefficients, settled values, step, DAC and copy-ratio measurements, production trim, offset budget and drift |
@@ -211,6 +269,7 @@ bench at the crossings of the supply, temperature, process and passive ranges) a
 | `iref` | input | 10 uA sunk by the bench |
 | `clk` | input | 1 MHz, dvdd levels |
 | `code0` to `code5` | input | trim DAC code at dvdd levels, `code5` is the sign (1 subtracts) |
+| `rst_n`, `trim_we`, `trim_code[5:0]` | input | trim register at dvdd levels, `trim_code[5]` is the sign |
 
-The trim register (`rst_n`, `trim_we`, `trim_code[5:0]`) is not built yet, so the DAC code
-comes straight from the pins.
+The trim register is built and checked on its own (see Trim register), but the macro's SPICE
+levels do not contain it yet, so the DAC code still comes straight from `code0` to `code5`.
