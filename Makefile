@@ -11,7 +11,7 @@ RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 CELLS := memory_cell bias_generator clock_generator trim_dac adaptor_parallel adaptor_parallel_matched adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells venv coefficients test signoff check step plots datasheet-plots layout layout-plot drift offset-budget crossed settle-proof clean
+.PHONY: all cells venv coefficients rtl test signoff check step plots datasheet-plots layout layout-plot drift offset-budget crossed settle-proof clean
 
 all: cells
 
@@ -35,11 +35,39 @@ $(VENV)/.installed: requirements.txt
 coefficients: venv
 	$(RUN) python3 -m ganlet.coefficients
 
-test: cells venv
+# trim register synthesised onto the kit's cells, and its d_cosim image for ngspice
+CELL_MODELS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+RTL_NETLIST := build/rtl/trim_register_synth.v
+RTL_GATES := build/rtl/trim_register_gates.v
+COSIM_LIBRARY := build/rtl/trim_register_cosim.so
+
+rtl: $(COSIM_LIBRARY)
+
+$(RTL_NETLIST): rtl/trim_register.sv flow/synth.tcl
+	@mkdir -p build/rtl
+	RTL=$< NETLIST=$@ yosys -q -l build/rtl/synth.log -c flow/synth.tcl >/dev/null || { tail -20 build/rtl/synth.log; rm -f $@; exit 1; }
+	@grep -q '^module trim_register(' $@ || { echo "rtl: no trim_register in $@"; rm -f $@; exit 1; }
+
+# the synthesised netlist with each kit cell as its Liberty function
+$(RTL_GATES): $(RTL_NETLIST) flow/gates.tcl
+	NETLIST=$< GATES=$@ yosys -q -l build/rtl/gates.log -c flow/gates.tcl >/dev/null || { tail -20 build/rtl/gates.log; rm -f $@; exit 1; }
+	@grep -q '^module trim_register(' $@ || { echo "rtl: no trim_register in $@"; rm -f $@; exit 1; }
+
+# Verilator model for ngspice's d_cosim
+# Icarus can't serve here, because its library starts once a process and the benches reset their
+# circuits after an operating point.
+$(COSIM_LIBRARY): spice/trim_register_cosim.v $(RTL_GATES)
+	@rm -rf build/rtl/cosim && mkdir -p build/rtl/cosim
+	cd build/rtl/cosim && ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style \
+	  $(abspath spice/trim_register_cosim.v) $(abspath $(RTL_GATES)) >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -s build/rtl/cosim/trim_register_cosim.so || { tail -20 build/rtl/cosim/vlnggen.log; exit 1; }
+	cp build/rtl/cosim/trim_register_cosim.so $@
+
+test: cells venv rtl
 	$(RUN) python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: cells venv layout
+signoff: cells venv layout rtl
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff: $$config"; $(RUN) signoff run $$config || status=1; \
