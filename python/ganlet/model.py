@@ -1,0 +1,312 @@
+"""Ganlet behavioural model"""
+
+import dataclasses
+import math
+import numbers
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.integrate import simpson
+
+from .coefficients import CLOCK_HZ, adaptors, choose_units, reference_ladder
+from .step import MeasurementError, RECORD, figures
+
+# copy terms of the realised graph, each with its own ratio error
+TERMS = ("damping_c0", "damping_c2", "u_elem", "u_s", "u_l1", "x0_s", "x0_l1", "x2_s", "x2_l1", "x1_s",
+         "s_c0", "s_c2", "s_l1", "s_y", "x2_y")
+# the coefficient script's name for the built ratio of each term
+BUILT = {"damping_c0": "damping", "damping_c2": "damping", "u_elem": "u_elem", "u_s": "u_s", "u_l1": "u_l1",
+         "x0_s": "x_s", "x0_l1": "x_l1", "x2_s": "x_s", "x2_l1": "x_l1", "x1_s": "x1_s",
+         "s_c0": "s_elem", "s_c2": "s_elem", "s_l1": "s_l1", "s_y": "s_y", "x2_y": "x2_y"}
+DELAYS = ("c0", "l1", "c2", "hold")
+NODES = ("u0", "u1", "u2", "y")
+# where each cell's sampled noise enters: a delay's sampling and holding transfers, the output
+# hold's two transfers, and the held output cell's channel noise as the ADC samples it
+NOISE = ("c0_sample", "c0_hold", "l1_sample", "l1_hold", "c2_sample", "c2_hold", "out_sample", "out_hold", "out_drive")
+
+FULL_SCALE = 4e-6
+THD_LIMIT_DBC = -45.0
+SETTLE_CYCLES = 400
+HARMONICS = range(2, 10)
+# Coherent record: 10 kHz makes 100 samples a period, so 1000 samples hold 10 whole periods.
+THD_PERIODS = 10
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _zeros(names):
+    return lambda: {name: 0.0 for name in names}
+
+
+@dataclass
+class Parameters:
+    """Everything the model knows about one corner.
+
+    ratio_error: fraction off each term's built ratio. gain, pedestal (A), a2 (1/A), a3 (1/A^2): the
+    transfer of each two-cell delay and of the output hold. span: the largest held current (A) that
+    each transfer was measured over. node_offset: error current (A) at each update node and at y.
+    noise: rms current (A) that each position adds per sample. source: the run behind each group.
+    """
+    ratio_error: dict = field(default_factory=_zeros(TERMS))
+    gain: dict = field(default_factory=lambda: {name: 1.0 for name in DELAYS})
+    pedestal: dict = field(default_factory=_zeros(DELAYS))
+    a2: dict = field(default_factory=_zeros(DELAYS))
+    a3: dict = field(default_factory=_zeros(DELAYS))
+    span: dict = field(default_factory=lambda: {name: FULL_SCALE for name in DELAYS})
+    node_offset: dict = field(default_factory=_zeros(NODES))
+    noise: dict = field(default_factory=_zeros(NOISE))
+    source: dict = field(default_factory=lambda: {"all": "ideal: built unit ratios, unity delays, no noise"})
+
+    def with_values(self, **groups):
+        """A copy with some entries of some groups replaced, e.g. with_values(a3={"hold": 1e9})."""
+        changed = {}
+        for group, values in groups.items():
+            if group not in _GROUPS and group != "source":
+                raise ModelError(f"the model has no parameter group {group!r}")
+            if not isinstance(values, dict):
+                raise ModelError(f"{group} must be a dict, not {type(values).__name__}")
+            changed[group] = {**getattr(self, group), **values}
+        return dataclasses.replace(self, **changed)
+
+
+_GROUPS = {"ratio_error": TERMS, "gain": DELAYS, "pedestal": DELAYS, "a2": DELAYS, "a3": DELAYS, "span": DELAYS,
+           "node_offset": NODES, "noise": NOISE}
+
+
+def ideal():
+    return Parameters()
+
+
+def checked(parameters):
+    """The parameters, or a ModelError naming the first missing, unknown or unusable entry."""
+    if not isinstance(parameters, Parameters):
+        raise ModelError(f"expected Parameters, got {type(parameters).__name__}")
+    for group, names in _GROUPS.items():
+        values = getattr(parameters, group)
+        if not isinstance(values, dict):
+            raise ModelError(f"{group} must be a dict, not {type(values).__name__}")
+        missing = [name for name in names if name not in values]
+        unknown = [name for name in values if name not in names]
+        if missing:
+            raise ModelError(f"{group} lacks {', '.join(missing)}")
+        if unknown:
+            raise ModelError(f"{group} has unknown entries {', '.join(map(str, unknown))}")
+        for name, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise ModelError(f"{group}[{name}] is not a finite number: {value!r}")
+    for name in DELAYS:
+        if not 0.5 < parameters.gain[name] < 1.5:
+            raise ModelError(f"gain[{name}] of {parameters.gain[name]} is no working delay")
+        if parameters.span[name] <= 0:
+            raise ModelError(f"span[{name}] must be positive")
+    for name in TERMS:
+        if abs(parameters.ratio_error[name]) >= 0.5:
+            raise ModelError(f"ratio_error[{name}] of {parameters.ratio_error[name]} is not a copy error")
+    if any(value < 0 for value in parameters.noise.values()):
+        raise ModelError("a noise entry is negative")
+    if not isinstance(parameters.source, dict) or not all(isinstance(text, str) for text in parameters.source.values()):
+        raise ModelError("source must map each group to the name of its run")
+    return parameters
+
+
+def coefficients(parameters):
+    """Each term's built ratio times (1 + its ratio error)."""
+    built = choose_units(adaptors(reference_ladder()))[1].ratios()
+    return {term: getattr(built, BUILT[term]) * (1 + parameters.ratio_error[term]) for term in TERMS}
+
+
+class _Graph:
+    """One corner's realised graph, ready to run cycle by cycle."""
+
+    def __init__(self, parameters, linear=False):
+        checked(parameters)
+        self.c = coefficients(parameters)
+        self.p = parameters
+        order = (1,) if linear else (0, 1, 2, 3)
+        self.delay = {name: self._transfer(name, order) for name in DELAYS}
+        self.offset = {name: 0.0 if linear else parameters.node_offset[name] for name in NODES}
+
+    def _transfer(self, name, order):
+        terms = {0: self.p.pedestal[name], 1: self.p.gain[name], 2: self.p.a2[name], 3: self.p.a3[name]}
+        used = [(power, terms[power]) for power in order if terms[power]]
+        return lambda i: sum(value * i ** power for power, value in used)
+
+    def cycle(self, state, u, noise=None):
+        """(next state, iout during this cycle) for the state (x0, x1, x2, held output) and input u."""
+        c, d, e = self.c, self.delay, self.offset
+        n = noise or {}
+        x0, x1, x2, held = state
+
+        # S1 sum
+        s = c["x0_s"] * x0 + c["x2_s"] * x2 + c["u_s"] * u + c["x1_s"] * x1
+
+        # sampled values; the damping copies sit on the sampling cells' gates
+        a0 = (x0 + c["u_elem"] * u - c["s_c0"] * s + e["u0"] + n.get("c0_sample", 0)) / (1 + c["damping_c0"])
+        a1 = (x1 + c["x0_l1"] * x0 + c["x2_l1"] * x2 + c["u_l1"] * u - c["s_l1"] * s + e["u1"]
+              + n.get("l1_sample", 0))
+        a2 = (x2 - c["s_c2"] * s + e["u2"] + n.get("c2_sample", 0)) / (1 + c["damping_c2"])
+        y = c["x2_y"] * x2 - c["s_y"] * s + e["y"]
+
+        # The graph inverts at DC, and the hold takes the current into node y, which is -y.
+        out = held + n.get("out_drive", 0)
+        following = (d["c0"](a0) + n.get("c0_hold", 0), d["l1"](a1) + n.get("l1_hold", 0),
+                     d["c2"](a2) + n.get("c2_hold", 0), d["hold"](-y + n.get("out_sample", 0)) + n.get("out_hold", 0))
+        return following, out, (a0, a1, a2, -y)
+
+
+def _run(graph, inputs, state=(0.0, 0.0, 0.0, 0.0), noise=None):
+    outputs = np.empty(len(inputs))
+    sampled = np.empty((len(inputs), 4))
+    for index, u in enumerate(inputs):
+        injected = {position: values[index] for position, values in noise.items()} if noise else None
+        state, outputs[index], sampled[index] = graph.cycle(state, float(u), injected)
+    return outputs, sampled, state
+
+
+def _inputs(samples):
+    try:
+        values = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"the input samples are not numbers: {error}") from None
+    if values.ndim != 1 or not values.size or not np.all(np.isfinite(values)):
+        raise ModelError("the input must be a non-empty row of finite currents")
+    return values
+
+
+def respond(parameters, input_samples, injected=None):
+    """iout per cycle (A, positive out of the pin) for iin per cycle (A, positive into the pin), from rest.
+
+    An input sample enters the updates of its own cycle and reaches iout one cycle later, through the output hold.
+    injected maps noise positions to a current per cycle (A) added where that cell sits.
+    """
+    inputs = _inputs(input_samples)
+    noise = None
+    if injected is not None:
+        if not isinstance(injected, dict) or any(position not in NOISE for position in injected):
+            raise ModelError(f"injected currents must be keyed by the positions {', '.join(NOISE)}")
+        noise = {position: _inputs(values) for position, values in injected.items()}
+        if any(len(values) != len(inputs) for values in noise.values()):
+            raise ModelError("every injected row must be as long as the input")
+    outputs, _, _ = _run(_Graph(parameters), inputs, noise=noise)
+    return outputs
+
+
+def _settled_state(graph, cycles=SETTLE_CYCLES):
+    _, _, state = _run(graph, np.zeros(cycles))
+    return state
+
+
+def offset(parameters):
+    """Settled iout with the input at zero (A)."""
+    graph = _Graph(parameters)
+    state = _settled_state(graph)
+    before, _, state = _run(graph, np.zeros(2), state)
+    if abs(before[1] - before[0]) > 1e-12:
+        raise ModelError(f"the graph has not settled after {SETTLE_CYCLES} cycles")
+    return float(before[1])
+
+
+def step_figures(parameters, step=2e-6, before=8):
+    """(f3db_khz, dc_gain_db, atten_200k_db) of a step applied to the settled graph, as the step bench reads them."""
+    graph = _Graph(parameters)
+    state = _settled_state(graph)
+    inputs = np.concatenate([np.zeros(before), np.full(RECORD, float(step))])
+    outputs, _, _ = _run(graph, inputs, state)
+    try:
+        return figures(outputs, step, before)
+    except MeasurementError as error:
+        raise ModelError(f"the model's step response: {error}") from None
+
+
+def _sine(amplitude, hz, cycles):
+    if not (isinstance(amplitude, numbers.Real) and math.isfinite(amplitude) and amplitude > 0):
+        raise ModelError(f"the amplitude must be a positive current, not {amplitude!r}")
+    periods = hz * cycles / CLOCK_HZ
+    if not (0 < hz < CLOCK_HZ / 2 / max(HARMONICS)) or abs(periods - round(periods)) > 1e-9:
+        raise ModelError(f"{hz} Hz does not fit a whole number of periods into {cycles} samples below Nyquist")
+    return amplitude * np.sin(2 * np.pi * hz / CLOCK_HZ * np.arange(SETTLE_CYCLES + cycles)), round(periods)
+
+
+def _sine_run(parameters, amplitude, hz):
+    cycles = round(THD_PERIODS * CLOCK_HZ / hz)
+    inputs, periods = _sine(amplitude, hz, cycles)
+    outputs, sampled, _ = _run(_Graph(parameters), inputs)
+    return outputs[SETTLE_CYCLES:], sampled[SETTLE_CYCLES:], periods
+
+
+def thd_dbc(parameters, amplitude=2e-6, hz=10e3):
+    """THD of iout (dBc), harmonics 2 to 9, for a coherent sine of this peak amplitude."""
+    outputs, _, periods = _sine_run(parameters, amplitude, hz)
+    spectrum = np.abs(np.fft.rfft(outputs)) ** 2
+    fundamental = spectrum[periods]
+    if not fundamental > 0:
+        raise ModelError("the output holds no fundamental")
+    harmonics = sum(spectrum[order * periods] for order in HARMONICS)
+    return 10 * math.log10(max(harmonics, 1e-300) / fundamental)
+
+
+def transfer_to_output(parameters, position, hz):
+    """Complex gain from a white per-sample current at a noise position to iout, at these frequencies."""
+    if position not in NOISE:
+        raise ModelError(f"no noise position {position!r}")
+    graph = _Graph(parameters, linear=True)
+    zero = (0.0, 0.0, 0.0, 0.0)
+
+    # state-space form of the linear graph
+    a = np.column_stack([graph.cycle(tuple(np.eye(4)[j]), 0.0)[0] for j in range(4)])
+    b = np.array(graph.cycle(zero, 0.0, {position: 1.0})[0])
+    c = np.array([graph.cycle(tuple(np.eye(4)[j]), 0.0)[1] for j in range(4)])
+    d = graph.cycle(zero, 0.0, {position: 1.0})[1]
+    z = np.exp(2j * np.pi * np.atleast_1d(hz) / CLOCK_HZ)
+    return np.array([c @ np.linalg.solve(point * np.eye(4) - a, b) + d for point in z])
+
+
+def noise_rms(parameters, band_hz=50e3, points=2001):
+    """In-band iout noise (A rms): each position's per-sample noise, white up to half the clock, through its
+    transfer to iout, integrated from 0 to band_hz."""
+    checked(parameters)
+    if not 0 < band_hz <= CLOCK_HZ / 2:
+        raise ModelError(f"the band must lie between 0 and {CLOCK_HZ / 2:g} Hz")
+    hz = np.linspace(0, band_hz, points)
+    total = 0.0
+    for position, sigma in parameters.noise.items():
+        if sigma:
+            # one-sided density of a white sequence: 2 sigma^2 / fs
+            density = 2 * sigma ** 2 / CLOCK_HZ * np.abs(transfer_to_output(parameters, position, hz)) ** 2
+            total += simpson(density, x=hz)
+    return math.sqrt(total)
+
+
+def sampled_peaks(parameters, amplitude, hz=10e3):
+    """Largest |input| of each delay and of the output hold over a settled sine, in DELAYS order."""
+    _, sampled, _ = _sine_run(parameters, amplitude, hz)
+    return np.abs(sampled).max(axis=0)
+
+
+def largest_signal(parameters, hz=10e3, limit_dbc=THD_LIMIT_DBC):
+    """(peak amplitude, limited): the largest input at which THD stays at or below limit_dbc, searched no
+    further than the amplitude at which some delay's input reaches the span its transfer was measured over.
+    limited is True when that span, not the THD, ends the search."""
+    checked(parameters)
+    peaks = sampled_peaks(parameters, 1e-6, hz) / 1e-6
+    top = min(parameters.span[name] / peak for name, peak in zip(DELAYS, peaks) if peak > 0)
+    if thd_dbc(parameters, top, hz) <= limit_dbc:
+        return top, True
+    low, high = top * 1e-3, top
+    if thd_dbc(parameters, low, hz) > limit_dbc:
+        raise ModelError(f"THD exceeds {limit_dbc} dBc even at {low * 1e9:.1f} nA")
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if thd_dbc(parameters, middle, hz) <= limit_dbc else (low, middle)
+    return low, False
+
+
+def dynamic_range_db(parameters):
+    """Largest signal at -45 dBc (rms) over the in-band noise, in dB; see largest_signal for its search range."""
+    amplitude, _ = largest_signal(parameters)
+    noise = noise_rms(parameters)
+    if not noise > 0:
+        raise ModelError("the parameters carry no noise, so the dynamic range is unbounded")
+    return 20 * math.log10(amplitude / math.sqrt(2) / noise)

@@ -1,0 +1,222 @@
+"""Behavioural model tests"""
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from ganlet import model
+from ganlet.coefficients import adaptors, choose_units, graph_figures, reference_ladder
+from ganlet.model import ModelError
+
+
+@pytest.fixture(scope="module")
+def built():
+    return choose_units(adaptors(reference_ladder()))[1].ratios()
+
+
+def graph_f3db(ratios, **scaled):
+    return graph_figures(dataclasses.replace(ratios, **{name: getattr(ratios, name) * factor
+                                                        for name, factor in scaled.items()}))[0]
+
+
+# The ideal graph
+
+def test_ideal_figures(built):
+    print("ideal model against the coefficient script's graph")
+    f3db, gain, attenuation = model.step_figures(model.ideal())
+    expected = graph_figures(built)
+    print(f"model {f3db:.4f} kHz {gain:+.5f} dB {attenuation:.3f} dB; graph {expected[0]:.4f} kHz {expected[2]:.3f} dB")
+    assert f3db == pytest.approx(expected[0], abs=0.01)
+    assert gain == pytest.approx(expected[1], abs=0.01)
+    assert attenuation == pytest.approx(expected[2], abs=0.02)
+    # the built unit ratios sit 0.2 % above the ideal graph's 50.0 kHz
+    assert f3db == pytest.approx(50.0, rel=0.003)
+    assert attenuation == pytest.approx(46.4, abs=0.05)
+
+
+def test_ideal_follows_input():
+    print("iout follows iin one cycle late")
+    outputs = model.respond(model.ideal(), np.concatenate([np.zeros(5), np.full(200, 1e-6)]))
+    assert outputs[5] == 0.0
+    assert outputs[6] != 0.0
+    assert outputs[-1] == pytest.approx(1e-6, rel=1e-3)
+    assert model.offset(model.ideal()) == 0.0
+
+
+@pytest.mark.parametrize("term, graph_name", [("x1_s", "x1_s"), ("s_l1", "s_l1"), ("u_l1", "u_l1")])
+def test_ratio_sensitivity(built, term, graph_name):
+    print(f"f3dB shift from a 1 % error on {term}")
+    step = 1e-3
+    slope = (graph_f3db(built, **{graph_name: 1 + step}) - graph_f3db(built, **{graph_name: 1 - step})) / (2 * step)
+    base = model.step_figures(model.ideal())[0]
+    moved = model.step_figures(model.ideal().with_values(ratio_error={term: 0.01}))[0]
+    print(f"predicted {slope * 0.01:+.4f} kHz, model {moved - base:+.4f} kHz")
+    assert moved - base == pytest.approx(slope * 0.01, rel=0.03)
+
+
+def test_shared_ratio_pairs(built):
+    print("the two copies behind one coefficient add their sensitivities")
+    step = 1e-3
+    slope = (graph_f3db(built, x_s=1 + step) - graph_f3db(built, x_s=1 - step)) / (2 * step)
+    base = model.step_figures(model.ideal())[0]
+    both = model.step_figures(model.ideal().with_values(ratio_error={"x0_s": 0.005, "x2_s": 0.005}))[0]
+    only_x0 = model.step_figures(model.ideal().with_values(ratio_error={"x0_s": 0.005}))[0]
+    assert both - base == pytest.approx(slope * 0.005, rel=0.03)
+    assert abs(only_x0 - base) < abs(both - base)
+
+
+# Offsets
+
+def test_output_offsets():
+    print("offsets with known answers")
+    assert model.offset(model.ideal().with_values(pedestal={"hold": 5e-9})) == pytest.approx(5e-9, rel=1e-9)
+    # y is taken by the hold with its sign turned, and the hold's gain scales it
+    moved = model.ideal().with_values(node_offset={"y": 10e-9}, gain={"hold": 0.99})
+    assert model.offset(moved) == pytest.approx(-9.9e-9, rel=1e-9)
+
+
+def test_update_offsets():
+    print("update-node errors reach iout with the gains of the realised graph")
+    gains = {node: model.offset(model.ideal().with_values(node_offset={node: 10e-9})) / 10e-9 for node in ("u0", "u1", "u2")}
+    print(", ".join(f"{node} {gain:+.3f}" for node, gain in gains.items()))
+    # an error after the C0 and C2 delays reaches iout with 5.9, one at their update nodes is first
+    # divided by 1 + 13/70 through the damping copy
+    for node, delay in (("u0", "c0_hold"), ("u1", "l1_hold"), ("u2", "c2_hold")):
+        after = model.transfer_to_output(model.ideal(), delay, 0.0)[0].real
+        assert gains[node] == pytest.approx(after / (1 + 13 / 70 if node != "u1" else 1), rel=1e-6)
+    assert abs(model.transfer_to_output(model.ideal(), "c0_hold", 0.0)[0]) == pytest.approx(5.9, rel=0.01)
+    assert abs(gains["u1"]) == pytest.approx(2.69, rel=0.01)
+    assert gains["u0"] * gains["u2"] < 0
+
+
+# Distortion
+
+def test_cubic_hold_thd():
+    print("a cubic output hold gives HD3 = a3 Y^2 / (4 gain)")
+    a3, gain = 2e8, 0.98
+    parameters = model.ideal().with_values(a3={"hold": a3}, gain={"hold": gain})
+    peak = model.sampled_peaks(parameters, 2e-6)[3]
+    expected = 20 * math.log10(a3 * peak ** 2 / 4 / gain)
+    found = model.thd_dbc(parameters, 2e-6)
+    print(f"expected {expected:.3f} dBc, model {found:.3f} dBc")
+    assert found == pytest.approx(expected, abs=0.05)
+    # twice the amplitude adds 12 dB
+    assert model.thd_dbc(parameters, 4e-6) - found == pytest.approx(12.04, abs=0.1)
+
+
+def test_square_hold_thd():
+    print("a square-law output hold gives HD2 = a2 Y / (2 gain)")
+    a2 = 500.0
+    parameters = model.ideal().with_values(a2={"hold": a2})
+    peak = model.sampled_peaks(parameters, 2e-6)[3]
+    expected = 20 * math.log10(a2 * peak / 2)
+    assert model.thd_dbc(parameters, 2e-6) == pytest.approx(expected, abs=0.05)
+
+
+def test_cubic_delay_in_loop():
+    print("a cubic C2 delay inside its loop, against its error's path to iout at 30 kHz")
+    a3, amplitude = 5e7, 2e-6
+    parameters = model.ideal().with_values(a3={"c2": a3})
+    inner = model.sampled_peaks(model.ideal(), amplitude)[2]
+    path = abs(model.transfer_to_output(model.ideal(), "c2_hold", 30e3)[0])
+    fundamental = abs(model.transfer_to_output(model.ideal(), "out_drive", 10e3)[0]) * model.sampled_peaks(model.ideal(), amplitude)[3]
+    expected = 20 * math.log10(path * a3 * inner ** 3 / 4 / fundamental)
+    found = model.thd_dbc(parameters, amplitude)
+    print(f"expected {expected:.3f} dBc, model {found:.3f} dBc")
+    assert found == pytest.approx(expected, abs=0.3)
+
+
+def test_largest_signal_searches_thd():
+    print("the largest signal is where THD crosses -45 dBc, or the measured span")
+    parameters = model.ideal().with_values(a3={"hold": 2e9})
+    amplitude, limited = model.largest_signal(parameters)
+    assert not limited
+    assert model.thd_dbc(parameters, amplitude) == pytest.approx(-45.0, abs=0.05)
+    gentle = model.ideal().with_values(a3={"hold": 1e6})
+    amplitude, limited = model.largest_signal(gentle)
+    assert limited
+    assert amplitude * model.sampled_peaks(gentle, 1e-6)[3] / 1e-6 == pytest.approx(4e-6, rel=1e-6)
+
+
+# Noise
+
+def test_noise_at_output():
+    print("white noise after the hold keeps band / Nyquist of its variance")
+    parameters = model.ideal().with_values(noise={"out_hold": 10e-9})
+    assert model.noise_rms(parameters) == pytest.approx(10e-9 * math.sqrt(0.1), rel=1e-4)
+    assert model.noise_rms(parameters, band_hz=500e3) == pytest.approx(10e-9, rel=1e-4)
+
+
+def test_noise_inside_loop_against_time_domain():
+    print("in-band noise of the C0 holding cell, against a seeded time-domain run")
+    sigma, cycles = 10e-9, 2 ** 16
+    parameters = model.ideal().with_values(noise={"c0_hold": sigma})
+    predicted = model.noise_rms(parameters)
+    draws = np.random.default_rng(7).normal(0, sigma, cycles + 400)
+    outputs = model.respond(model.ideal(), np.zeros(cycles + 400), injected={"c0_hold": draws})[400:]
+    spectrum = np.abs(np.fft.rfft(outputs)) ** 2 * 2 / cycles ** 2
+    band = np.fft.rfftfreq(cycles, 1e-6) <= 50e3
+    measured = math.sqrt(spectrum[band][1:].sum())
+    print(f"predicted {predicted * 1e9:.2f} nA, time domain {measured * 1e9:.2f} nA")
+    assert measured == pytest.approx(predicted, rel=0.05)
+    assert predicted > 3 * sigma * math.sqrt(0.1)
+
+
+def test_dynamic_range():
+    print("dynamic range from the largest signal and the noise")
+    parameters = model.ideal().with_values(a3={"hold": 2e9}, noise={"out_hold": 20e-9})
+    amplitude, _ = model.largest_signal(parameters)
+    expected = 20 * math.log10(amplitude / math.sqrt(2) / (20e-9 * math.sqrt(0.1)))
+    assert model.dynamic_range_db(parameters) == pytest.approx(expected, abs=0.01)
+    with pytest.raises(ModelError):
+        model.dynamic_range_db(model.ideal())
+
+
+# Missing and garbled parameters
+
+@pytest.mark.parametrize("change", [
+    {"ratio_error": {"x1_s": 0.0}},
+    {"gain": {"c0": 1.0, "l1": 1.0, "c2": 1.0}},
+    {"noise": {}},
+])
+def test_missing_entry_fails(change):
+    print(f"missing entries: {change}")
+    with pytest.raises(ModelError, match="lacks"):
+        model.step_figures(dataclasses.replace(model.ideal(), **change))
+
+
+@pytest.mark.parametrize("group, value", [
+    ("ratio_error", {"x1_s": float("nan")}),
+    ("gain", {"l1": "1.0"}),
+    ("pedestal", {"c2": float("inf")}),
+    ("a3", {"hold": None}),
+    ("node_offset", {"u9": 1e-9}),
+    ("gain", {"c0": 0.0}),
+    ("noise", {"c0_sample": -1e-9}),
+    ("ratio_error", {"s_y": True}),
+])
+def test_garbled_entry_fails(group, value):
+    print(f"garbled {group}: {value}")
+    parameters = dataclasses.replace(model.ideal(), **{group: {**getattr(model.ideal(), group), **value}})
+    with pytest.raises(ModelError):
+        model.thd_dbc(parameters)
+
+
+def test_garbled_calls_fail():
+    print("garbled inputs and groups")
+    with pytest.raises(ModelError):
+        model.respond(model.ideal(), [0.0, float("nan")])
+    with pytest.raises(ModelError):
+        model.respond(model.ideal(), [])
+    with pytest.raises(ModelError):
+        model.respond(model.ideal(), [0.0, 1e-6], injected={"nowhere": [0.0, 0.0]})
+    with pytest.raises(ModelError):
+        model.ideal().with_values(gains={"c0": 1.0})
+    with pytest.raises(ModelError):
+        model.thd_dbc(model.ideal(), amplitude=-1e-6)
+    with pytest.raises(ModelError):
+        model.thd_dbc(model.ideal(), hz=13e3)
+    with pytest.raises(ModelError):
+        model.step_figures("typical")
