@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -117,7 +118,11 @@ def run(deck, log, progress=None, prefix="step:"):
     deck, log = Path(deck), Path(log)
     try:
         with open(log, "w") as stream:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
+            # line-buffer ngspice's output, which a pipe would hold back until the run ends
+            command = ["ngspice", "-b", deck.name]
+            if shutil.which("stdbuf"):
+                command = ["stdbuf", "-oL", *command]
+            process = subprocess.Popen(command, cwd=deck.parent, stdout=subprocess.PIPE,
                                        stderr=subprocess.STDOUT, text=True, errors="replace")
             for line in process.stdout:
                 stream.write(line)
