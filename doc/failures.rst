@@ -290,3 +290,17 @@ CI's CPU report read zero
 The first CI script summed ``times`` inside a command substitution, which runs in a subshell with
 no children of its own, so it printed 0 s. It now writes ``times`` to a file from the script's
 own shell.
+
+In-band noise over the stretch target
+-------------------------------------
+
+The first ``model`` runs estimated 34.0 to 35.4 nA rms of in-band noise at the four corners,
+against the 20 nA stretch row, and so a dynamic range of 38.0 to 38.6 dB against 45 dB. Each
+sample of a memory cell carries 7 to 14 nA rms: about 90 to 175 uV rms on a gate whose
+transimpedance is 12.5 kOhm. The gate noise comes mostly from the memory transistor (channel,
+induced gate and gate-resistance noise), the PMOS source of each cell of the pair and the gate
+side of the copies on that gate. Errors after the C0 and C2 delays reach ``iout`` with a gain of
+5.9, so those two delays give most of the total. The circuit was not changed. A cut needs more
+gate capacitance on the memory cells or less gm in the PMOS sources, and phi1's settling bounds
+the first.
+

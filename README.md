@@ -105,9 +105,10 @@ two slow corners give the same trim figures):
 | slow_hot | 50.19 | -0.037 | 46.22 | +0.031 to +0.292 | 1.4 / 14.5 | 4.7 | 56.4 |
 | fast_cold | 50.22 | -0.018 | 46.23 | +0.006 to +0.298 | 8.2 / 17.4 | not a corner of the row | 59.4 |
 
-The model, its rows (THD, agreement, noise, dynamic range), the trim register with its bench and
-flow, and their planted faults are not built yet. They stand in `signoff/pending` with the
-drift budget, and CI prints that list.
+The model's rows (THD, noise and dynamic range) are given under Behavioural model below. The
+model's agreement with the transistors, the trim register with its bench and flow, and the
+logic's planted fault are not built yet. They stand in `signoff/pending` with the drift budget,
+and CI prints that list.
 
 ### Coefficients of the drawn adaptor
 
@@ -163,12 +164,113 @@ clean-clone runs of the same benches took 7,016 and 7,356 CPU-s, so the count va
 was not run on one. The longest single run, the step response, takes
 about 8 minutes of one core.
 
+## Behavioural model
+
+`python/ganlet/model.py` runs the realised graph one clock cycle at a time, with a coefficient
+of its own for every copy as built. With x0, x1 and x2 the delay outputs, u the input current,
+S the S1 sum and y the output wave, one cycle is:
+
+```
+S    = x0_s·x0 + x2_s·x2 + u_s·u + x1_s·x1
+a0   = (x0 + u_elem·u - s_c0·S + e_u0) / (1 + damping_c0)
+a1   = x1 + x0_l1·x0 + x2_l1·x2 + u_l1·u - s_l1·S + e_u1
+a2   = (x2 - s_c2·S + e_u2) / (1 + damping_c2)
+y    = x2_y·x2 - s_y·S + e_y
+x0 <= D_c0(a0)    x1 <= D_l1(a1)    x2 <= D_c2(a2)    iout <= D_hold(-y)
+```
+
+Each coefficient is its built unit ratio from `choose_units` in `python/ganlet/coefficients.py`
+times (1 + its ratio error). The damping copies sit on the sampling cells' gates, so an error
+current at `u0` or `u2` is divided by 1 + 13/70 like the rest of that update. Each D is the
+measured transfer of a two-cell delay with its gate load, D(i) = pedestal + gain·i + a2·i² +
+a3·i³. The output hold's D takes the current into node y, which is -y, to `iout`. e_u0, e_u1,
+e_u2 and e_y are node offset currents. Every cell position adds its sampled noise, white per
+sample, where that cell sits. With no errors the model gives 50.09 kHz, +0.000 dB and 46.40 dB,
+the figures of the built unit ratios (the ideal graph gives 50.00 kHz).
+
+| Function | Result |
+|---|---|
+| `ideal()` | `Parameters` with the built ratios, unity delays, no offset and no noise |
+| `respond(parameters, input_samples, injected=None)` | `iout` a cycle for `iin` a cycle, from rest, one cycle late |
+| `step_figures(parameters, step=2e-6)` | f3dB, DC gain and 200 kHz attenuation of a step on the settled graph, by `ganlet.step.figures` |
+| `offset(parameters)` | settled `iout` with the input at zero |
+| `thd_dbc(parameters, amplitude=2e-6, hz=10e3)` | THD of harmonics 2 to 9, from 1,000 coherent samples after 400 cycles |
+| `noise_rms(parameters, band_hz=50e3)` | in-band `iout` noise, each position's noise through its own transfer |
+| `largest_signal(parameters)` | largest peak input at -45 dBc THD, and whether the measured span ended the search |
+| `dynamic_range_db(parameters)` | that signal, as rms, over `noise_rms` |
+
+A missing, unknown or non-finite parameter raises `ModelError`.
+
+### Parameters from block runs
+
+The `model` bench (`benches/model.py`) takes every parameter that it does not leave ideal from
+runs at its own corner, through signoff's header and the netlists of `memory_cell`,
+`bias_generator` and `clock_generator` (`python/ganlet/blocks.py`):
+
+| Run | What it gives |
+|---|---|
+| One transient of 38 cycles with the three delays, each built as `spice/delay.spice` builds it with 36 (C0), 70 (L1) or 165 (C2) copy units of 0.3 x 12 um on both gates, and the output hold as `spice/wave_filter.spice` builds it with the ADC model at `iout`, all clocked by the clock generator | gain, pedestal, a2 and a3 of each delay and of the hold, with the fit residual and the span |
+| `.noise` of one memory cell in its sampling phase, in each of eight positions (both cells of each delay, both cells of the output hold) | rms current a sample at each position |
+
+A correction into each update node in every other cycle steps the held current through 17 levels
+from -4 to +4 uA. Each free cycle gives a pair (x_n, x_n+1), read from the holding cell's meter
+100 ns before phi1 ends, and a cubic least-squares fit gives the transfer. The hold takes one
+of the same levels a cycle, 34 in all, and is read at `iout` a cycle later. Other benches can
+call `delay_transfer(load_units, header, netlist, folder)` for one delay alone.
+
+The noise runs integrate the gate voltage noise from 1 kHz to 1 GHz, far beyond the sampling
+loop's crossover, and refer it to the held current by the transimpedance from `io` to the gate
+at 1 kHz. The holding partner is a live cell, so each sample carries the sampling cell's noise
+and its partner's. The channel noise of the cell that drives `iout` is counted once more, at the
+size of the partner's share in the second hold cell's run, because the ADC samples it. The bias
+generator's share is left out, the copies' channel noise is not simulated, and ngspice has no
+periodic noise analysis, so the noise figure is an estimate. The bench checks that every device
+of the sampling cell makes noise, its sampling switch included, and would add kT/C of the gate
+if the switch made none.
+
+The bench leaves the ratio errors and node offsets at zero, because the `adaptors` and `copies`
+benches measure those. The copies are linear in the model, so any distortion of the adaptors'
+mirrors is not counted in THD.
+
+Run the bench at one corner after `make cells layout`. It prints its progress and then its
+figures:
+
+    signoff sim signoff/ganlet.toml model --corner typical
+
+### Model results
+
+The figures below come from `signoff sim signoff/ganlet.toml model --corner CORNER` on revision
+1c65f7b, run one corner at a time with every block as its schematic. The gain errors and
+pedestals are those of one cycle of each two-cell delay.
+
+| Corner | THD at 2 uA (dBc) | THD at 4 uA (dBc) | Delay gain error, C0 / L1 / C2 (%) | Hold gain error (%) | Noise (nA rms, estimate) | Dynamic range (dB) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| typical | -90.5 | -82.8 | +0.020 / +0.007 / -0.007 | +0.095 | 35.2 | 38.2 | 43 |
+| slow_cold | -93.2 | -84.7 | +0.027 / +0.013 / -0.005 | +0.105 | 34.3 | 38.5 | 46 |
+| slow_hot | -86.8 | -78.8 | +0.008 / -0.001 / -0.009 | +0.068 | 34.0 | 38.6 | 61 |
+| fast_cold | -91.7 | -84.0 | +0.010 / -0.002 / -0.017 | +0.110 | 35.4 | 38.0 | 82 |
+
+The THD row (at most -45 dBc) holds at every corner. THD stays under -45 dBc up to the
+4 uA span over which the transfers were measured, so the search for the largest signal stops
+there (3.97 to 4.08 uA peak) and the dynamic range is a lower bound on that count. The noise
+estimate misses the 20 nA stretch row and the dynamic range misses the 45 dB stretch row. The
+pedestals lie between -0.7 and -6.0 nA a cycle, and every fit residual is under 0.32 nA rms. The
+slow_hot and fast_cold runs shared the machine with another simulation, which raised their
+CPU time; alone, each corner took 42 to 53 CPU-s. The model's own step figures at these
+parameters are 50.09 to 50.10 kHz and +0.004 to +0.016 dB.
+
+The planted fault `tests/faults/bias_vcn_diode_short.patch` draws the bias generator's vcn
+diode 0.63 um long in place of 6.3 um. It takes about 8.5 % of gain from every delay and raises
+THD to -41.7 to -42.8 dBc at the four corners, so the THD row fails. A memory cell cascode drawn
+0.45 um long in place of 2 um was tried first and left THD at -93.2 dBc at slow_cold, the same as
+the clean circuit.
+
 ## Set-up
 
 You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45, Magic,
 KLayout and the `signoff` command on the PATH, and Python 3 with its venv module. The first
 `make` target that needs Python creates `.venv` with the packages in `requirements.txt` (numpy,
-pytest and matplotlib; scipy, which the specification names, is not needed yet). `signoff` is the
+scipy, pytest and matplotlib). `signoff` is the
 project's sign-off tool and a required one: its last line decides, only `SIGNOFF PASS` is signed
 off, and `SIGNOFF OPEN` means that every failure is on the pending list.
 
@@ -195,7 +297,7 @@ bench at the crossings of the supply, temperature, process and passive ranges) a
 | `spice/` | hand-written levels above them: `delay`, `wave_filter` (with the load port), `ganlet` |
 | `layout/` | Magic script of adaptor P0, its merged extraction and its picture |
 | `benches/` | ngspice testbenches and the command benches |
-| `python/ganlet/` | coefficients, settled values, step, DAC and copy-ratio measurements, production trim, offset budget and drift |
+| `python/ganlet/` | coefficients, settled values, step, DAC and copy-ratio measurements, production trim, offset budget and drift, the behavioural model and its block runs |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | design review, design failures and plots |
