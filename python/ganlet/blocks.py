@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -218,8 +217,7 @@ def _output_hold(h1_phase, h2_phase, y_pass, y_steer, h_pass, out_pass, out_pass
 
 
 def run_ngspice(deck, log, seconds=600):
-    """Run a deck in batch mode on one thread; any error, failed measure or non-zero exit raises."""
-    begun = time.process_time()
+    """Run a deck in batch mode on one thread; any error or a non-zero exit raises."""
     try:
         done = subprocess.run(["ngspice", "-b", str(deck), "-o", str(log)], cwd=Path(deck).parent,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=seconds,
@@ -269,7 +267,8 @@ def _readings(times, values, cycles):
 
 
 def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=True, title=None):
-    """Write the deck of the delays' and the output hold's transfers. Returns the run's cycles and readings plan."""
+    """Write the deck of the delays' and the output hold's transfers. Returns its length in cycles and the
+    currents fed into y, one a cycle from START_CYCLES on."""
     targets = staircase(levels, span)
     # each level: a correction cycle, then a free cycle whose pair is read
     cycles = START_CYCLES + 2 * levels + 1
@@ -331,6 +330,7 @@ def transfers(header, netlist, folder, loads=None, levels=LEVELS, span=SPAN, hol
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     cycles, held = transfer_deck(deck, header, netlist, loads, levels, span, hold)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
     run_ngspice(deck, folder / f"{name}.log")
 
     columns = [f"i(vhold_{delay})" for delay in loads] + (["i(vadc)"] if hold else [])

@@ -134,7 +134,8 @@ class _Graph:
         return lambda i: sum(value * i ** power for power, value in used)
 
     def cycle(self, state, u, noise=None):
-        """(next state, iout during this cycle) for the state (x0, x1, x2, held output) and input u."""
+        """(next state, iout during this cycle, sampled inputs of C0, L1, C2 and the hold) for the state
+        (x0, x1, x2, held output), the input u and the noise currents injected at their positions."""
         c, d, e = self.c, self.delay, self.offset
         n = noise or {}
         x0, x1, x2, held = state
@@ -149,11 +150,14 @@ class _Graph:
         a2 = (x2 - c["s_c2"] * s + e["u2"] + n.get("c2_sample", 0)) / (1 + c["damping_c2"])
         y = c["x2_y"] * x2 - c["s_y"] * s + e["y"]
 
+        # delays and output hold
         # The graph inverts at DC, and the hold takes the current into node y, which is -y.
         out = held + n.get("out_drive", 0)
-        following = (d["c0"](a0) + n.get("c0_hold", 0), d["l1"](a1) + n.get("l1_hold", 0),
-                     d["c2"](a2) + n.get("c2_hold", 0), d["hold"](-y + n.get("out_sample", 0)) + n.get("out_hold", 0))
-        return following, out, (a0, a1, a2, -y)
+        x0 = d["c0"](a0) + n.get("c0_hold", 0)
+        x1 = d["l1"](a1) + n.get("l1_hold", 0)
+        x2 = d["c2"](a2) + n.get("c2_hold", 0)
+        held = d["hold"](-y + n.get("out_sample", 0)) + n.get("out_hold", 0)
+        return (x0, x1, x2, held), out, (a0, a1, a2, -y)
 
 
 def _run(graph, inputs, state=(0.0, 0.0, 0.0, 0.0), noise=None):
