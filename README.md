@@ -216,7 +216,10 @@ A correction into each update node in every other cycle steps the held current t
 from -4 to +4 uA. Each free cycle gives a pair (x_n, x_n+1), read from the holding cell's meter
 100 ns before phi1 ends, and a cubic least-squares fit gives the transfer. The hold takes one
 of the same levels a cycle, 34 in all, and is read at `iout` a cycle later. Other benches can
-call `delay_transfer(load_units, header, netlist, folder)` for one delay alone.
+call `delay_transfer(load_units, header, netlist, folder)` for one delay alone (about 27 CPU-s).
+The decks write out the delays and the hold after the SPICE levels, so a change to
+`spice/delay.spice` or to the hold in `spice/wave_filter.spice` must be made in
+`python/ganlet/blocks.py` too.
 
 The noise runs integrate the gate voltage noise from 1 kHz to 1 GHz, far beyond the sampling
 loop's crossover, and refer it to the held current by the transimpedance from `io` to the gate
@@ -224,9 +227,9 @@ at 1 kHz. The holding partner is a live cell, so each sample carries the samplin
 and its partner's. The channel noise of the cell that drives `iout` is counted once more, at the
 size of the partner's share in the second hold cell's run, because the ADC samples it. The bias
 generator's share is left out, the copies' channel noise is not simulated, and ngspice has no
-periodic noise analysis, so the noise figure is an estimate. The bench checks that every device
-of the sampling cell makes noise, its sampling switch included, and would add kT/C of the gate
-if the switch made none.
+periodic noise analysis, so the noise figure is an estimate. The bench checks that the memory
+transistor, both cascodes and the PMOS source of the sampling cell make noise, and adds kT/C of
+the gate if its sampling switch makes none (in the runs below it makes 4.7 to 34.7 uV rms).
 
 The bench leaves the ratio errors and node offsets at zero, because the `adaptors` and `copies`
 benches measure those. The copies are linear in the model, so any distortion of the adaptors'
