@@ -323,3 +323,38 @@ Cosimulation vectors handed over leftmost bit first
 With ``input [8:0] in`` in the ``d_cosim`` wrapper, the first node of the instance's list drove
 ``in[8]``, so the clock reached a code bit. The wrapper's vectors now ascend (``[0:8]`` and
 ``[0:5]``), so the instance lists clk, rst_n, trim_we and code bits 0 to 5 in index order.
+
+In-band noise over the stretch target
+-------------------------------------
+
+The first ``model`` runs estimated 34.0 to 35.4 nA rms of in-band noise at the four corners,
+against the 20 nA stretch row, and so a dynamic range of 38.0 to 38.6 dB against 45 dB. Each
+sample of a memory cell carries 7 to 14 nA rms: about 90 to 175 uV rms on a gate whose
+transimpedance is 12.5 kOhm. The gate noise comes mostly from the memory transistor (channel,
+induced gate and gate-resistance noise), the PMOS source of each cell of the pair and the gate
+side of the copies on that gate. Errors after the C0 and C2 delays reach ``iout`` with a gain of
+5.9, so those two delays give most of the total. The circuit was not changed. A cut needs more
+gate capacitance on the memory cells or less gm in the PMOS sources, and phi1's settling bounds
+the first.
+
+
+Icarus co-simulation lost after a reset
+---------------------------------------
+
+The register first ran in ngspice through ``d_cosim`` with Icarus (``ivlng``). Every whole-macro
+deck takes an operating point, sets its start values and resets the circuit, and after that reset
+the co-simulator came back with no ports ("mismatched XSPICE/co-simulator input counts: 9/0"),
+because Icarus's library starts once in a process. The trim bench, which loads three circuits in
+one ngspice session, failed the same way. The register now runs as a Verilator model
+(``make rtl``), built from the synthesised netlist with each kit cell written as its Liberty
+function, which survives a reset and a new circuit. A Verilator build of the kit's own cell
+models compiled, but its flip-flops never loaded a code, so the Liberty functions stand in for
+them.
+
+XSPICE bridges doubled the cost of a whole-macro run
+----------------------------------------------------
+
+With the register's bridges in the macro, ngspice cut the transient's trtol from 7 to 1 for the
+whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and the typical step run took 744 s
+of CPU against about 390 s before. ``set xtrtol=7`` in the sign-off configuration's start-up lines
+keeps the default, so the analog circuit runs with the same time-step control as before.
