@@ -16,6 +16,9 @@ from ganlet.blocks import LOADS, BlockError, memory_noise, transfers  # noqa: E4
 from ganlet.model import ModelError  # noqa: E402
 from ganlet.step import MeasurementError  # noqa: E402
 
+# THD against amplitude at 10 kHz, for the datasheet
+SWEEP_AMPS = (0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6)
+
 # noise runs: model position -> (memory_noise position, delay whose gate load it carries)
 NOISE_RUNS = {"c0_sample": ("sample", "c0"), "c0_hold": ("hold", "c0"), "l1_sample": ("sample", "l1"),
               "l1_hold": ("hold", "l1"), "c2_sample": ("sample", "c2"), "c2_hold": ("hold", "c2"),
@@ -87,6 +90,7 @@ def main():
         # model figures
         thd = model.thd_dbc(parameters, 2e-6, 10e3)
         thd_large = model.thd_dbc(parameters, 4e-6, 10e3)
+        sweep = {amplitude: model.thd_dbc(parameters, amplitude, 10e3) for amplitude in SWEEP_AMPS}
         noise_amps = model.noise_rms(parameters)
         largest, limited = model.largest_signal(parameters)
         dynamic_range = model.dynamic_range_db(parameters)
@@ -97,10 +101,10 @@ def main():
         return 1
 
     if limited:
-        say(f"THD stays below {model.THD_LIMIT_DBC:g} dBc up to {largest * 1e6:.2f} uA peak, where a delay's input "
+        say(f"distortion stays below {model.THD_LIMIT_DBC:g} dBc up to {largest * 1e6:.2f} uA peak, where a delay's input "
             f"reaches the range its transfer was measured over; the search went no further")
     else:
-        say(f"THD reaches {model.THD_LIMIT_DBC:g} dBc at {largest * 1e6:.2f} uA peak")
+        say(f"distortion reaches {model.THD_LIMIT_DBC:g} dBc at {largest * 1e6:.2f} uA peak")
     for name, transfer in found.items():
         print(f"{name}_gain_error_pct = {(transfer.gain - 1) * 100:.5f}")
         print(f"{name}_pedestal_na = {transfer.pedestal * 1e9:.3f}")
@@ -109,6 +113,8 @@ def main():
         print(f"{name}_fit_residual_na = {transfer.residual * 1e9:.4f}")
     for position, sigma in parameters.noise.items():
         print(f"noise_{position}_na = {sigma * 1e9:.3f}")
+    for amplitude, value in sweep.items():
+        say(f"THD {value:.2f} dBc at {amplitude * 1e6:.2f} uA peak")
     print(f"thd_dbc = {thd:.2f}")
     print(f"thd_4ua_dbc = {thd_large:.2f}")
     say("noise: estimate from .noise of the memory cells, folded by sampling; copies and the bias generator not "
