@@ -136,9 +136,9 @@ def filter_table(gains=None, offset=1e-8):
 
 def test_filter_plan_reads_each_adaptor():
     from ganlet.coefficient_bench import FILTER_PLAN
-    print("the three-adaptor plan reads zero on ideal ratios and catches a halved P2 copy")
+    print("the plan of the three adaptors and the load port reads zero on ideal ratios and catches a halved P2 copy")
     errors = copy_errors(filter_table(), FILTER_PLAN)
-    assert len(errors) == 14 and max(abs(value) for value in errors.values()) < 1e-9
+    assert len(errors) == 15 and max(abs(value) for value in errors.values()) < 1e-9
     errors = copy_errors(filter_table({"P2 MXL": 0.5}), FILTER_PLAN)
     assert worst(errors) == ("P2 MXL", pytest.approx(50.0, rel=1e-6))
 
