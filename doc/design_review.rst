@@ -128,10 +128,15 @@ Two more cases were found by reading the plan and the specification, without sim
      - serious
      - No planned run has the trim register driving the DAC. A register wired to the DAC in
        reverse bit order passes its own bench and the DAC bench, while trim fails on silicon.
-     - Not built yet. Once the register exists, the ``trim`` bench must run through ``rst_n``,
-       ``trim_we`` and ``trim_code`` with the synthesised register driving the DAC's level
-       shifters in the ``ganlet`` top level.
-     - pending: ``trim_register``
+     - The synthesised register sits in the ``ganlet`` top level (``spice/trim_register.spice``)
+       as a Verilator model of its gate netlist, between ``adc_bridge`` inputs and
+       ``dac_bridge`` outputs into the DAC's level shifters. The ``trim`` and ``trim_cases``
+       benches write every code through ``rst_n``, ``trim_we`` and ``trim_code`` as a tester
+       does, and every other whole-macro bench runs with the register in reset, then at code 0.
+     - ``trim``, ``trim_cases`` and ``offset_trimmed`` rows; planted fault
+       ``tests/faults/trim_register_reversed.patch`` (register wired in reverse bit order),
+       caught by ``trim_injected``; ``tests/test_trim.py`` (the trim bench on a stand-in macro
+       with the real register, and with it reversed)
 
 Review of the implementation's changes
 --------------------------------------

@@ -1,6 +1,7 @@
 """Block-run measurement tests"""
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -168,3 +169,32 @@ def test_ngspice_failure_raises(tmp_path):
         blocks.transfers(tmp_path / "none.spice", tmp_path / "none.spice", tmp_path)
     with pytest.raises(BlockError):
         blocks.transfers(deck, deck, tmp_path, {"c0": 3.5})
+
+
+# The block decks copy the delay and the output hold with meters added, so their devices must
+# follow the SPICE levels.
+_DEVICE = re.compile(r"^x\S+ .*?\b(sg13_hv_\w+ w=\S+ l=\S+|cparasitic c=\S+|memory_cell)", re.M)
+
+
+def _sizes(text):
+    return sorted(_DEVICE.findall(text))
+
+
+def test_delay_deck_follows_the_spice_level():
+    print("the block deck's delay has the devices of spice/delay.spice")
+
+    level = (Path(__file__).resolve().parent.parent / "spice" / "delay.spice").read_text()
+    deck = "\n".join(blocks._delay("d", 0, "phi1e phi1eb", "phi2e phi2eb", "phi1", "phi2"))
+    assert _sizes(deck) == _sizes(level)
+
+
+def test_output_hold_deck_follows_the_spice_level():
+    print("the block deck's output hold has the devices of the wave filter's hold")
+
+    root = Path(__file__).resolve().parent.parent
+    filter_text = (root / "spice" / "wave_filter.spice").read_text()
+    hold = [line for line in filter_text.split("\n")
+            if re.match(r"x(hold[12]|y_pass|y_steer|y_dump|h_pass|out_pass|out_pass_p|wire_(y|h1|h2|y_dump)) ", line)]
+    top = [line for line in (root / "spice" / "ganlet.spice").read_text().split("\n") if line.startswith("xwire_iout ")]
+    deck = "\n".join(blocks._output_hold("phi1e phi1eb", "phi2e phi2eb", "phi1", "phi2", "phi2", "phi1", "phi1eb"))
+    assert _sizes(deck) == _sizes("\n".join(hold + top))

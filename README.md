@@ -99,22 +99,14 @@ alone. It takes about 45 CPU-s.
 | Die | 42.9 x 42.9 um, 6 flip-flops, 6 multiplexers and 17 buffers |
 
 `make rtl` synthesises the register with Yosys (`flow/synth.tcl`) to
-`build/rtl/trim_register_synth.v`, and compiles it with the kit's cell models and the wrapper
-`spice/trim_register_cosim.v` into `build/rtl/trim_register_cosim.vvp` for ngspice's `d_cosim`.
-The wrapper's vectors ascend because `d_cosim` hands a vector over leftmost bit first. A deck
-uses it as follows:
-
-    .model reg d_cosim simulation="ivlng" sim_args=["/lower/case/path/trim_register_cosim.vvp"]
-    .model tobits adc_bridge(in_low={dvdd/2} in_high={dvdd/2})
-    .model tovolts dac_bridge(out_low=0 out_high={dvdd})
-    abridge [clk rst_n trim_we c0 c1 c2 c3 c4 c5] [clk_d rst_d we_d c0_d c1_d c2_d c3_d c4_d c5_d] tobits
-    areg [clk_d rst_d we_d c0_d c1_d c2_d c3_d c4_d c5_d] [q0 q1 q2 q3 q4 q5] reg
-    aout [q0 q1 q2 q3 q4 q5] [code0 code1 code2 code3 code4 code5] tovolts
-
-Give the path in full, with its `.vvp`, and in lower case (a link will do), because ngspice
-lowers the case of `sim_args`. Without the suffix Icarus can't open the file and ngspice runs on
-with only a warning about mismatched port counts. Keep one threshold on the input bridges, since
-the kit's flip-flop model turns unknown when its clock passes through the unknown state.
+`build/rtl/trim_register_synth.v`, writes each kit cell of that netlist as its Liberty function
+(`flow/gates.tcl`), and builds it with the wrapper `spice/trim_register_cosim.v` into a Verilator
+model, `build/rtl/trim_register_cosim.so`, for ngspice's `d_cosim`. The macro's top level
+(`spice/trim_register.spice`) runs it between `adc_bridge` inputs with one threshold at dvdd/2
+and `dac_bridge` outputs at dvdd levels, so every whole-macro bench and the trim bench act
+through the synthesised register. Icarus was tried first and can't serve, because its library
+starts once in a process and every whole-macro deck resets its circuit after an operating point.
+The wrapper's vectors ascend because `d_cosim` hands a vector over leftmost bit first.
 
 ## Results
 
@@ -373,8 +365,9 @@ bench at the crossings of the supply, temperature, process and passive ranges) a
 | `iout` | output | filtered current, positive out of the pin, valid during phi1 (clk high), compliance 1.0 to 2.0 V |
 | `iref` | input | 10 uA sunk by the bench |
 | `clk` | input | 1 MHz, dvdd levels |
-| `code0` to `code5` | input | trim DAC code at dvdd levels, `code5` is the sign (1 subtracts) |
-| `rst_n`, `trim_we`, `trim_code[5:0]` | input | trim register at dvdd levels, `trim_code[5]` is the sign |
+| `rst_n` | input | trim register reset, active low, dvdd levels |
+| `trim_we` | input | trim register write enable, sampled on the rising edge of `clk` |
+| `trim_code[5:0]` | input | code to write, sign-magnitude, `trim_code[5]` is the sign (1 subtracts) |
 
-The trim register is built and checked on its own (see Trim register), but the macro's SPICE
-levels do not contain it yet, so the DAC code still comes straight from `code0` to `code5`.
+The SPICE subcircuit `ganlet` lists the bus as `trim_code0` to `trim_code5`. `doc/datasheet.rst`
+is the user guide: pins, timing, the production trim and the results at every corner.
