@@ -283,6 +283,67 @@ DAC's 0.51 LSB comes from five samples of the ``dac`` bench at typical on revisi
        re-sized: non-overlap 6.50 to 14.12 ns, early lead 2.31 to 4.33 ns at the four corners.
      - ``clock`` rows; the crossed corners, run once outside CI
 
+Review of the model and the trim register
+-----------------------------------------
+
+The model, the trim register, its flow and the register's place in the top level were reviewed
+by reading the code and the decks, and by single-corner runs of the ``step``, ``model``,
+``trim_cases`` and ``idle`` benches at typical. Each finding has a fix or a stated reason and a
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - DR28
+     - serious
+     - The register first ran through ``d_cosim`` with Icarus. After the operating point and
+       reset that every whole-macro deck makes, and in the trim bench's second circuit, the
+       co-simulator came back with no ports, so the DAC code would have stayed at its reset value
+       whatever the tester wrote.
+     - A Verilator model of the synthesised netlist, with each kit cell written as its Liberty
+       function, survives a reset and a new circuit. A Verilator build of the kit's cell models
+       never loaded a code and was dropped.
+     - ``trim`` and ``trim_cases`` rows; ``tests/test_trim.py`` (the trim bench on a stand-in
+       macro with the real register finds its codes, and fails with the register reversed)
+   * - DR29
+     - serious
+     - With the register's bridges in the macro, ngspice cut trtol from 7 to 1 for the whole
+       circuit. The typical step run took 744 s of CPU against about 390 s, which would have
+       pushed CI past its budget.
+     - ``set xtrtol=7`` in the configuration's start-up lines keeps the time-step control that
+       every figure was made with.
+     - CI time in the README; run logs read "Override trtol to 7"
+   * - DR30
+     - minor
+     - The model's block decks copy the delay and the output hold with meters inserted, so a
+       change to ``spice/delay.spice`` or to the hold would leave the model's parameters stale.
+     - Kept, because a held current can only be read through a meter in series with its cell.
+       A test compares the copied devices with the SPICE levels.
+     - ``tests/test_blocks.py``
+   * - DR31
+     - minor
+     - The in-band noise estimate (about 35 nA rms) misses the 20 nA stretch row, and the
+       dynamic range (about 38 dB) the 45 dB one. The C0 and C2 cells set it, because their
+       errors reach ``iout`` with a gain of 5.9.
+     - Not fixed. More gate capacitance on the memory cells would cut it, and phi1's settling
+       bounds that. The estimate leaves out the copies and the bias generator.
+     - ``model`` bench, ``noise`` and ``dynamic_range`` stretch rows
+   * - DR32
+     - note
+     - A memory-cell cascode drawn short, the first candidate for the model's planted fault,
+       left THD unchanged (-93.2 dBc at slow_cold), so THD does not guard the cascodes.
+     - The planted fault is the bias generator's vcn diode drawn ten times short, which takes
+       about 8.5 % of gain from every delay and raises THD to about -42 dBc. A short cascode shows
+       as delay gain error instead (1 um cascodes gave -0.32 %, see the design failures), which
+       the ``delay_gain`` row bounds to 0.1 %.
+     - ``tests/faults/bias_vcn_diode_short.patch``, caught by ``thd``
+
 Offset sigma by term
 --------------------
 
