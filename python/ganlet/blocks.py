@@ -1,13 +1,13 @@
 """Block runs for the model"""
 
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from .deck import DeckError, run
 
 # copy units of 0.3 x 12 um on each gate of a delay, beyond the cell's own 70: the holding gate's
 # copies (spice/wave_filter.spice), matched on the sampling gate by its damping copy and dummies
@@ -34,11 +34,6 @@ NOISE_TO_HZ = 1e9
 # the transimpedance of the diode-connected cell is read well below its loop's bandwidth
 TRANSFER_HZ = 1e3
 BOLTZMANN = 1.380649e-23
-
-_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                      r"no such command|is not a valid|undefined parameter|unable to open|could not find|"
-                      r"unknown subckt|too (few|many) parameters", re.I)
-
 
 class BlockError(RuntimeError):
     pass
@@ -216,22 +211,13 @@ def _output_hold(h1_phase, h2_phase, y_pass, y_steer, h_pass, out_pass, out_pass
             "vadc adc 0 1.5"]
 
 
-def run_ngspice(deck, log, seconds=600):
+def run_ngspice(deck, log):
     """Run a deck in batch mode on one thread; any error or a non-zero exit raises."""
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck), "-o", str(log)], cwd=Path(deck).parent,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=seconds,
-                              env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise BlockError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BlockError(f"{deck} ran longer than {seconds} s") from None
-    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
-    problems = [line.strip() for line in (text + done.stdout + done.stderr).splitlines() if _FAILURE.search(line)]
-    if done.returncode or problems:
-        detail = "; ".join(problems[:3]) or f"exit status {done.returncode}"
-        raise BlockError(f"ngspice failed on {Path(deck).name}: {detail}")
-    return text
+        run(deck, log)
+    except DeckError as error:
+        raise BlockError(f"ngspice failed on {Path(deck).name}: {error}") from None
+    return Path(log).read_text(errors="replace")
 
 
 def _read_table(path, columns):
