@@ -293,3 +293,33 @@ def test_small_shallow_record_is_fitted_from_the_filter_poles():
     assert settled.residual < 0.2e-9
     # the constant lies among the record's last, slowly turning samples
     assert record[-8:].min() - 2e-9 < settled.value < record[-8:].max() + 2e-9
+
+
+def test_loose_modes_of_a_small_record_fall_back_to_the_filter_poles():
+    print("a 20 nA start transient whose free fit finds a growing mode is fitted on the filter's poles")
+    from pathlib import Path
+    from ganlet.settle import graph_poles, settle
+    path = Path(__file__).parent / "cases" / "settle_small_slow_cold.txt"
+    record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
+    settled = settle(record, 3)
+    assert settled.modes == pytest.approx(graph_poles())
+    assert settled.residual < 0.2e-9
+    assert record[-8:].min() - 2e-9 < settled.value < record[-8:].max() + 2e-9
+
+
+def test_small_record_with_a_wrong_pole_still_fails():
+    print("a 30 nA transient with a slow wrong pole misses the filter's poles and fails")
+    samples, _ = decay(100e-9, scale=30e-9, poles=[0.96 * np.exp(0.27j), 0.96 * np.exp(-0.27j), 0.8434])
+    with pytest.raises(SettleError):
+        settle(samples, FIRST)
+
+
+def test_powerup_record_of_slow_cold():
+    print("the slow_cold power-up record, whose swing at cycle 25 bent the real mode, fits from the window's start")
+    module = powerup_module()
+    path = ROOT / "tests" / "cases" / "powerup_slow_cold.txt"
+    samples = [float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")]
+    settle_us, settled, error, _ = module.figures(samples, 50)
+    assert settle_us == pytest.approx(60.4, abs=0.05)
+    assert abs(settled) < 10e-9
+    assert abs(error) < 2

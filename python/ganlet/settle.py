@@ -24,6 +24,8 @@ SPREAD = 4.0
 RESIDUAL_AMPS = 1e-9
 # A record that moves by less than this, in amps, has no mode left to find.
 FLAT_AMPS = 0.5e-9
+# A record that moves by less than this, in amps, may leave its modes too loose to find.
+LOOSE_AMPS = 50e-9
 
 
 class SettleError(ValueError):
@@ -140,12 +142,23 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
         modes, spread = _refine(record, poles)
 
     # check that they are the filter's and that they decay
+    problem = None
     if np.any(np.abs(modes) >= 1):
-        raise SettleError(f"a mode does not decay: |z| = {np.abs(modes).max():.4f}")
-    share = _matched(modes, spread, poles, tolerance)
-    if share > 1:
+        problem = f"a mode does not decay: |z| = {np.abs(modes).max():.4f}"
+    elif (share := _matched(modes, spread, poles, tolerance)) > 1:
         found = ", ".join(f"{z.real:.4f}{z.imag:+.4f}j" for z in modes)
-        raise SettleError(f"the record decays with a wrong pole ({found}; {share:.1f} times the tolerance from the filter's)")
+        problem = f"the record decays with a wrong pole ({found}; {share:.1f} times the tolerance from the filter's)"
+
+    # A transient of a few tens of nA can leave the modes loose, so fit it on the filter's own poles.
+    # It must then match the record as closely as a free fit must.
+    if problem and np.ptp(record) > LOOSE_AMPS:
+        raise SettleError(problem)
+    if problem:
+        weights, fitted = _fit(record, poles)
+        residual = float(np.sqrt(np.mean((record - fitted) ** 2)))
+        if residual > residual_limit:
+            raise SettleError(f"{problem}, and the filter's poles miss the record by {residual * 1e9:.3g} nA rms")
+        return Settled(float(weights[0].real), poles.astype(complex), weights[1:], residual, int(first))
 
     # fit y(n) = c + sum of a_k z_k^n
     weights, fitted = _fit(record, modes)
