@@ -295,11 +295,12 @@ def test_small_shallow_record_is_fitted_from_the_filter_poles():
     assert record[-8:].min() - 2e-9 < settled.value < record[-8:].max() + 2e-9
 
 
-def test_loose_modes_of_a_small_record_fall_back_to_the_filter_poles():
-    print("a 20 nA start transient whose free fit finds a growing mode is fitted on the filter's poles")
+@pytest.mark.parametrize("name", ["settle_small_slow_cold.txt", "settle_small_fast_cold.txt"])
+def test_loose_modes_of_a_small_record_fall_back_to_the_filter_poles(name):
+    print(f"{name}: a start transient of tens of nA whose free fit misses is fitted on the filter's poles")
     from pathlib import Path
     from ganlet.settle import graph_poles, settle
-    path = Path(__file__).parent / "cases" / "settle_small_slow_cold.txt"
+    path = Path(__file__).parent / "cases" / name
     record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
     settled = settle(record, 3)
     assert settled.modes == pytest.approx(graph_poles())

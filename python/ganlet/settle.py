@@ -24,8 +24,9 @@ SPREAD = 4.0
 RESIDUAL_AMPS = 1e-9
 # A record that moves by less than this, in amps, has no mode left to find.
 FLAT_AMPS = 0.5e-9
-# A record that moves by less than this, in amps, may leave its modes too loose to find.
-LOOSE_AMPS = 50e-9
+# Against samples that scatter by about 0.1 nA, a record that moves by less than this, in amps,
+# leaves its modes too loose to check against the filter's.
+LOOSE_AMPS = 100e-9
 
 
 class SettleError(ValueError):
