@@ -134,11 +134,11 @@ Trim register
        ``iout``
 
 To write a code, set ``trim_code`` and raise ``trim_we`` while ``clk`` is low, keep both through
-the next rising edge of ``clk``, and lower ``trim_we`` afterwards. The inputs must be stable
-200 ns before that edge. The register loads on the edge, and the DAC output follows within the
-high phase. ``rst_n`` low clears the code at once. The register is volatile: it loses the code
-when dvdd is removed or ``rst_n`` is asserted, so the system must write the code stored at
-production test after every power-up.
+the next rising edge of ``clk``, and lower ``trim_we`` afterwards. The inputs must be stable 200
+ns before that edge. The register loads on the edge. The trim bench writes every code this way
+and reads ``iout`` from 400 ns after that edge. ``rst_n`` low clears the code at once. The
+register is volatile: it loses the code when dvdd is removed or ``rst_n`` is asserted, so the
+system must write the code stored at production test after every power-up.
 
 Production trim
 ---------------
@@ -162,4 +162,218 @@ trimmed part at -40 C and 85 C.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The figures below come from the clean-clone CI run of revision 9434d11 (``bash .ci/run`` in a
+fresh clone, which runs ``signoff run`` on every configuration). Both configurations ended
+``SIGNOFF PASS``. Every transistor figure was simulated with adaptor P0 from its Magic extraction
+and every other block as its schematic with estimated wire loads, with the synthesised trim
+register in the run. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C),
+slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1.08, 1.08 and
+1.32 V. Where a row has mismatch samples, every fixed-seed sample is in the range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 20 14 16
+
+   * - Parameter
+     - Limit
+     - Result
+     - Source
+     - Bench
+   * - -3 dB frequency
+     - 48 to 52 kHz
+     - 50.19 to 50.24 kHz
+     - transistors
+     - ``step``
+   * - DC gain
+     - -0.3 to 0.3 dB
+     - -0.037 to -0.010 dB
+     - transistors
+     - ``step``
+   * - Attenuation at 200 kHz
+     - at least 35 dB
+     - 45.46 to 46.31 dB
+     - transistors
+     - ``step``
+   * - Output offset before trim, 5 samples a corner
+     - within ±0.99 uA
+     - +0.006 to +0.313 uA
+     - transistors
+     - ``offset``
+   * - Output offset after trim at 27 C, 2 samples a corner
+     - at most 25 nA
+     - 0.1 to 8.0 nA
+     - transistors
+     - ``trim``
+   * - Output offset after the 27 C trim, at -40 C and 85 C
+     - at most 150 nA
+     - 11.5 to 17.4 nA
+     - transistors
+     - ``trim``
+   * - Offset after trim with ±0.5 and ±0.95 uA injected, typical
+     - at most 25 nA
+     - 6.6 to 12.8 nA
+     - transistors
+     - ``trim_cases``
+   * - THD at 2 uA peak, 10 kHz
+     - at most -45 dBc
+     - -93.2 to -86.8 dBc
+     - model
+     - ``model``
+   * - Supply current from avdd, typical, input idle
+     - at most 900 uA
+     - 489.7 uA
+     - transistors
+     - ``idle``
+   * - Model against transistors on f3dB
+     - at most 2 %
+     - 0.24 to 0.32 %
+     - model and transistors
+     - ``step``
+   * - In-band output noise (estimate, stretch)
+     - at most 20 nA rms
+     - 34.0 to 35.4 nA rms, not met
+     - model
+     - ``model``
+   * - Dynamic range (stretch)
+     - at least 45 dB
+     - 38.0 to 38.6 dB, not met
+     - model
+     - ``model``
+   * - Smallest loop phase margin
+     - at least 45 deg
+     - 77.2 deg
+     - transistors
+     - ``loops``
+   * - Start-up, supplies at 90 % to within 100 nA
+     - at most 100 us
+     - 56.4 to 60.4 us
+     - transistors
+     - ``powerup``
+   * - ``iout`` change from 1.0 to 2.0 V at 3 uA
+     - at most 16 nA
+     - 1.7 to 4.8 nA
+     - transistors
+     - ``compliance``
+   * - Trim DAC DNL, 5 samples at typical process, 27 C, -40 C and 85 C
+     - at most 0.3 LSB
+     - at most 0.18 LSB
+     - transistors
+     - ``dac``
+   * - Trim DAC LSB against 32 nA, same samples
+     - within 5 %
+     - at most 2.1 %
+     - transistors
+     - ``dac``
+   * - Trim register testbench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     - RTL in Icarus
+     - ``logic``
+   * - Trim register route violations, worst setup and hold slack with 5 % derate
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 198.3 ns, 0.20 ns
+     - OpenROAD, slow and fast corners
+     - ``flow``
+
+Main figures at each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12 12 14 14
+
+   * - Corner
+     - f3dB (kHz)
+     - Model f3dB (kHz)
+     - DC gain (dB)
+     - 200 kHz (dB)
+     - THD, 2 / 4 uA (dBc)
+     - Offset before trim (uA)
+     - After trim, 27 C / ends (nA)
+   * - typical
+     - 50.21
+     - 50.08
+     - -0.021
+     - 46.10
+     - -90.5 / -82.8
+     - +0.023 to +0.297
+     - 3.7 / 15.0
+   * - slow_cold
+     - 50.23
+     - 50.09
+     - -0.010
+     - 45.46
+     - -93.2 / -84.7
+     - +0.027 to +0.313
+     - 1.6 / 14.7
+   * - slow_hot
+     - 50.19
+     - 50.07
+     - -0.037
+     - 46.31
+     - -86.8 / -78.8
+     - +0.030 to +0.292
+     - 1.6 / 14.7
+   * - fast_cold
+     - 50.24
+     - 50.08
+     - -0.018
+     - 46.20
+     - -91.7 / -84.0
+     - +0.006 to +0.298
+     - 8.0 / 17.4
+
+The trim bench trims at 27 C and reads -40 C and 85 C whatever the corner's own temperature, so
+the two slow corners give the same trim figures. The model's figures use parameters from block
+runs at the same corner: the copy ratios of every adaptor (P0 extracted), and the transfer of each
+delay with its filter loads and of the output hold. Its f3dB sits 0.2 to 0.3 % below the
+transistors'.
+
+Curves
+------
+
+The plots are made by ``make datasheet-plots`` from the runs of the same CI run, and the layout
+picture by ``make layout-plot``.
+
+.. figure:: plots/step_corners.png
+
+   Sampled step response of ``iout`` to a 2 uA step at ``iin``, every corner, with the ideal
+   realised graph.
+
+.. figure:: plots/frequency_corners.png
+
+   Magnitude response from the 128-cycle step records. Above about 300 kHz the curves turn ragged
+   below -55 dB because each record is 128 cycles long.
+
+.. figure:: plots/offset_spread.png
+
+   Untrimmed output offset of every mismatch sample at every corner.
+
+.. figure:: plots/dac_transfer.png
+
+   Trim DAC output against the signed code at typical, five mismatch samples, with the DNL of
+   each step.
+
+.. figure:: plots/thd_amplitude.png
+
+   THD of the model at 10 kHz against the input amplitude, every corner.
+
+.. figure:: plots/adaptor_layout.png
+
+   Layout of adaptor P0 (165 x 321 um): common-centroid NMOS and PMOS unit arrays with dummy
+   rings.
+
+Limits not met
+--------------
+
+- In-band noise is estimated at 34.0 to 35.4 nA rms against the 20 nA stretch row, and the
+  dynamic range at 38.0 to 38.6 dB against the 45 dB stretch row. The estimate comes from
+  ``.noise`` of the memory cells folded by sampling, leaves out the copies and the bias
+  generator, and is not a periodic noise analysis. THD stays under -45 dBc up to the 4 uA span
+  over which the model's transfers were measured, so the range is counted from that span.
+- The copies' error sigmas at the update nodes (30 samples at typical) exceed the plan's node
+  budgets: 30.9 nA (u0, budget 14 nA), 39.6 nA (u1, 25 nA), 39.9 nA (u2, 14 nA) and 106 nA (y,
+  40 nA). These are stretch rows. The untrimmed offset still lies well within its ±0.99 uA row.
+- The offset drift after trim is budgeted at 4 sigma. ``make drift`` (30 samples at typical, on
+  the circuit before the register was added) gives a residual of 154.5 nA at -40 C for a 4 sigma
+  part, against 150 nA. This is a budget of the design, not a row of the specification, and it
+  stays open in ``signoff/pending``. Every sample that CI runs reads 17.4 nA or less at the ends.

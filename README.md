@@ -110,52 +110,59 @@ The wrapper's vectors ascend because `d_cosim` hands a vector over leftmost bit 
 
 ## Results
 
-The figures below come from the clean-clone CI run of revision 7e1e268 (`bash .ci/run` in a
-fresh clone, which runs `signoff run` on every configuration), on this machine, with P0 extracted
-and every other block as its schematic with estimated wire loads. The range covers the four
-corners (typical, slow_cold, slow_hot, fast_cold) and, where a row has samples, every
-fixed-seed mismatch sample. `signoff/adaptor.toml` ended SIGNOFF PASS and `signoff/ganlet.toml`
-SIGNOFF OPEN, with every open item on the pending list, and both planted faults were caught.
+`doc/datasheet.rst` is the user guide, with the pins, the timing, the production trim, the
+results at every corner and the main curves. The figures below come from the clean-clone CI run
+of revision 9434d11 (`bash .ci/run` in a fresh clone, which runs `signoff run` on every
+configuration), on this machine, with P0 extracted, every other block as its schematic with
+estimated wire loads and the synthesised trim register in the run. The range covers the four
+corners (typical, slow_cold, slow_hot, fast_cold) and, where a row has samples, every fixed-seed
+mismatch sample. Both `signoff/adaptor.toml` and `signoff/ganlet.toml` ended SIGNOFF PASS, and
+all five planted faults were caught.
 
-| Figure | Limit | Result | Bench |
-|---|---|---|---|
-| -3 dB frequency | 48 to 52 kHz | 50.19 to 50.22 kHz | `step` |
-| DC gain | -0.3 to 0.3 dB | -0.037 to -0.007 dB | `step` |
-| Attenuation at 200 kHz | at least 35 dB | 46.17 to 46.29 dB | `step` |
-| Output offset before trim, 20 samples | within 0.99 uA | +0.006 to +0.313 uA | `offset` |
-| Offset after trim at 27 C, 8 runs | at most 25 nA | at most 8.2 nA | `trim` |
-| Offset after trim at -40 C and 85 C | at most 150 nA | at most 17.4 nA | `trim` |
-| Offset after trim with 0.5 and 0.95 uA injected, both signs | at most 25 nA | at most 14.2 nA | `trim_cases` at typical |
-| Supply current, typical, input idle | at most 900 uA | 489.7 uA | `idle` |
-| Smallest loop phase margin | at least 45 deg | 77.2 deg (slow_hot) | `loops` |
-| Settling after power-up | at most 100 us | 56.4 to 60.4 us | `powerup` |
-| Settled output after power-up | within 0.99 uA | -0.020 to +0.012 uA | `powerup` |
-| 2 uA step after power-up, against the graph | within 10 % | -1.2 to -0.9 % | `powerup` |
-| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 1.6 to 4.7 nA | `compliance` |
-| Hold cell change from 1.0 to 2.0 V at 3 uA | at most 8 nA | 5.8 to 6.8 nA | `hold` |
-| Copy ratios of P0 (extracted), P2 and S1 | within 0.3 % | at most 0.074 % | `adaptors` |
-| Delay gain error | within 0.1 % | -0.018 to +0.004 % | `delay` |
-| Trim DAC DNL, 5 samples, six conditions | at most 0.3 LSB | at most 0.18 LSB | `dac` |
-| Trim DAC LSB error, 5 samples | within 5 % | at most 2.1 % | `dac` |
-| Clock non-overlap | 5 to 20 ns | 6.50 to 14.12 ns | `clock` |
-| Early lead of the sampling phases | 2 to 5 ns | 2.31 to 4.33 ns | `clock` |
-| Node error sigma of the copies, 30 samples at typical | plan's budget (stretch) | 30.9 (u0), 39.6 (u1), 39.9 (u2), 106 (y) nA | `copies` |
+| Figure | Limit | Result | Source | Bench |
+|---|---|---|---|---|
+| -3 dB frequency | 48 to 52 kHz | 50.19 to 50.24 kHz | transistors | `step` |
+| DC gain | -0.3 to 0.3 dB | -0.037 to -0.010 dB | transistors | `step` |
+| Attenuation at 200 kHz | at least 35 dB | 45.46 to 46.31 dB | transistors | `step` |
+| Model against transistors on f3dB | at most 2 % | 0.24 to 0.32 % | model | `step` |
+| THD at 2 uA peak, 10 kHz | at most -45 dBc | -93.2 to -86.8 dBc | model | `model` |
+| In-band noise, estimate (stretch) | at most 20 nA rms | 34.0 to 35.4 nA rms, not met | model | `model` |
+| Dynamic range (stretch) | at least 45 dB | 38.0 to 38.6 dB, not met | model | `model` |
+| Output offset before trim, 20 samples | within 0.99 uA | +0.006 to +0.313 uA | transistors | `offset` |
+| Offset after trim at 27 C, 8 runs | at most 25 nA | at most 8.0 nA | transistors | `trim` |
+| Offset after trim at -40 C and 85 C | at most 150 nA | at most 17.4 nA | transistors | `trim` |
+| Offset after trim with 0.5 and 0.95 uA injected, both signs | at most 25 nA | at most 12.8 nA | transistors | `trim_cases` at typical |
+| Supply current, typical, input idle | at most 900 uA | 489.7 uA | transistors | `idle` |
+| Smallest loop phase margin | at least 45 deg | 77.2 deg (slow_hot) | transistors | `loops` |
+| Settling after power-up | at most 100 us | 56.4 to 60.4 us | transistors | `powerup` |
+| Settled output after power-up | within 0.99 uA | -0.023 to +0.011 uA | transistors | `powerup` |
+| 2 uA step after power-up, against the graph | within 10 % | -1.2 to -0.8 % | transistors | `powerup` |
+| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 1.7 to 4.8 nA | transistors | `compliance` |
+| Hold cell change from 1.0 to 2.0 V at 3 uA | at most 8 nA | 5.8 to 6.8 nA | transistors | `hold` |
+| Copy ratios of P0 (extracted), P2, S1 and the load port | within 0.3 % | at most 0.074 % | transistors | `adaptors` |
+| Delay gain error | within 0.1 % | -0.018 to +0.004 % | transistors | `delay` |
+| Trim DAC DNL, 5 samples at 27 C, -40 C and 85 C | at most 0.3 LSB | at most 0.18 LSB | transistors | `dac` |
+| Trim DAC LSB error, same samples | within 5 % | at most 2.1 % | transistors | `dac` |
+| Clock non-overlap | 5 to 20 ns | 6.50 to 14.12 ns | transistors | `clock` |
+| Early lead of the sampling phases | 2 to 5 ns | 2.31 to 4.33 ns | transistors | `clock` |
+| Trim register testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | `logic` |
+| Trim register route violations, setup and hold slack | 0, at least 0 ns | 0, 198.3 ns, 0.20 ns | OpenROAD | `flow` |
+| Node error sigma of the copies, 30 samples at typical | plan's budget (stretch) | 30.9 (u0), 39.6 (u1), 39.9 (u2), 106 (y) nA | transistors | `copies` |
 
 Main figures at each corner, from the same run (offset over its 5 samples, trim over its 2;
 the trim bench trims at 27 C and reads -40 C and 85 C whatever the corner's temperature, so the
 two slow corners give the same trim figures):
 
-| Corner | f3dB (kHz) | DC gain (dB) | 200 kHz (dB) | Offset before trim (uA) | After trim, 27 C / ends (nA) | Compliance (nA) | Power-up (us) |
-|---|---|---|---|---|---|---|---|
-| typical | 50.21 | -0.019 | 46.29 | +0.023 to +0.297 | 3.7 / 15.2 | 1.6 | 59.4 |
-| slow_cold | 50.20 | -0.007 | 46.17 | +0.027 to +0.313 | 1.4 / 14.5 | 3.0 | 60.4 |
-| slow_hot | 50.19 | -0.037 | 46.22 | +0.031 to +0.292 | 1.4 / 14.5 | 4.7 | 56.4 |
-| fast_cold | 50.22 | -0.018 | 46.23 | +0.006 to +0.298 | 8.2 / 17.4 | not a corner of the row | 59.4 |
+| Corner | f3dB (kHz) | Model f3dB (kHz) | DC gain (dB) | 200 kHz (dB) | THD at 2 uA (dBc) | Offset before trim (uA) | After trim, 27 C / ends (nA) | Power-up (us) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 50.21 | 50.08 | -0.021 | 46.10 | -90.5 | +0.023 to +0.297 | 3.7 / 15.0 | 59.4 |
+| slow_cold | 50.23 | 50.09 | -0.010 | 45.46 | -93.2 | +0.027 to +0.313 | 1.6 / 14.7 | 60.4 |
+| slow_hot | 50.19 | 50.07 | -0.037 | 46.31 | -86.8 | +0.030 to +0.292 | 1.6 / 14.7 | 56.4 |
+| fast_cold | 50.24 | 50.08 | -0.018 | 46.20 | -91.7 | +0.006 to +0.298 | 8.0 / 17.4 | 59.4 |
 
-The model's rows (THD, noise and dynamic range) are given under Behavioural model below. The
-model's agreement with the transistors, the trim register with its bench and flow, and the
-logic's planted fault are not built yet. They stand in `signoff/pending` with the drift budget,
-and CI prints that list.
+The stretch rows on noise, dynamic range and the node error sigmas are printed and not met. The
+drift budget of the trimmed offset stays open in `signoff/pending` with its figure, and CI
+prints that list.
 
 ### Coefficients of the drawn adaptor
 
@@ -204,12 +211,13 @@ offset bench for 100 cycles at every corner and compares: on revision a5469d5 th
 lay within 0.30 nA of the mean of cycles 92 to 99 in all eight runs. A whole `signoff run`
 simulates about 2,630 cycles of the macro, at 2.5 to 3 CPU-s a cycle.
 
-The clean-clone CI run of revision 7e1e268 on this machine's 8 cores took 1,247 s of wall time
-and 8,236 CPU-s (user plus system of everything it ran, as `.ci/run` prints them). Two earlier
-clean-clone runs of the same benches took 7,016 and 7,356 CPU-s, so the count varies by about
-15 % with the load on the machine. By that count a two-core machine needs 60 to 70 minutes; CI
-was not run on one. The longest single run, the step response, takes
-about 8 minutes of one core.
+The clean-clone CI run of revision 9434d11 on this machine's 8 cores took 1,469 s of wall time
+and 8,715 CPU-s (user plus system of everything it ran, as `.ci/run` prints them), with the
+model, the register's flow and five planted faults. The run before it, whose step runs at two
+corners failed in their fit after they had simulated (see the design failures), took 9,157
+CPU-s. Earlier runs varied by about 15 % with the load on the machine. By that count a two-core
+machine needs about 75 minutes; CI was not run on one. The longest single run, the step bench,
+took 386 to 436 s of one core for the whole macro plus about 40 s for its block runs.
 
 ## Behavioural model
 
@@ -317,13 +325,13 @@ the clean circuit.
 
 ## Set-up
 
-You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45, Magic,
-KLayout, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`)
-and the `signoff` command on the PATH, and Python 3 with its venv module. The first
-`make` target that needs Python creates `.venv` with the packages in `requirements.txt` (numpy,
-scipy, pytest and matplotlib). `signoff` is the
-project's sign-off tool and a required one: its last line decides, only `SIGNOFF PASS` is signed
-off, and `SIGNOFF OPEN` means that every failure is on the pending list.
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with its
+XSPICE code models, Magic, KLayout, Yosys, Icarus Verilog, Verilator, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), the `signoff` command on the
+PATH, and Python 3 with its venv module. The first `make` target that needs Python creates
+`.venv` with the packages in `requirements.txt` (numpy, scipy, pytest and matplotlib). `signoff`
+is the project's sign-off tool and a required one: its last line decides, only `SIGNOFF PASS` is
+signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Run the typical step response of the whole macro; it prints its progress every 20 cycles and its
 figures at the end, and takes about 8 minutes of one core:
