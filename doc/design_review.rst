@@ -343,6 +343,19 @@ test or run that covers it.
        as delay gain error instead (1 um cascodes gave -0.32 %, see the design failures), which
        the ``delay_gain`` row bounds to 0.1 %.
      - ``tests/faults/bias_vcn_diode_short.patch``, caught by ``thd``
+   * - DR33
+     - serious
+     - With the register in the macro, the start transients of the step runs at slow_cold and
+       fast_cold and of one trim sample moved by only 20 to 60 nA, and the free fit of their
+       modes failed (a growing mode, a real pole 1.4 times its allowance off), so the first CI
+       run gave those rows no value. The power-up record at slow_cold, still swinging by 5.9 uA
+       at cycle 25, missed its pole allowance by 10 %.
+     - A record that moves by less than 100 nA falls back to the filter's own poles when its
+       free modes fail, and must still fit within 1 nA rms (0.05 and 0.09 nA on the two
+       records). The power-up fit starts at cycle 27; windows from 26 to 28 fit every corner.
+     - ``tests/test_settle.py`` with both records and the power-up record as test cases, and a
+       small record with a wrong pole that must still fail; the clean-clone CI run of revision
+       9434d11, which gave every row a value (8,715 CPU-s, 1,469 s on eight cores)
 
 Offset sigma by term
 --------------------
