@@ -107,8 +107,8 @@ The macro samples its input and updates the filter once per clock period. While 
 cells take the new values. While ``clk`` is low (phase 2), the holding cells copy them. The
 output hold samples the output wave at the end of phase 1 and drives ``iout`` through the next
 phase 1, so ``iout`` lags the filter by one clock period. Sample ``iout`` late in the high phase
-of ``clk``; the results below were read 100 ns before ``clk`` falls. Between the phases
-``iout`` is not driven by the hold, and the ADC must not sample it there.
+of ``clk``. The results below were read 100 ns before ``clk`` falls. While ``clk`` is low the
+hold does not drive ``iout``, so the ADC must not sample it then.
 
 The DC gain is 1 from ``iin`` to ``iout`` with the same sign (current into ``iin`` comes out of
 ``iout``). The trim DAC's current adds at ``iout`` and acts at once, outside the filter.
