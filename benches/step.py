@@ -64,7 +64,8 @@ def main():
         parameters = model.ideal()
         parameters.ratio_error.update(ratio_errors(copies))
         parameters.source["ratio_error"] = "adaptor block run at this corner (P0 extracted)"
-        say("step: copy ratios read, worst " + max(((name, value) for name, value in copies.items()), key=lambda item: abs(item[1]))[0])
+        worst = max(copies, key=lambda name: abs(copies[name]))
+        say(f"step: copy ratios read, worst {worst} at {copies[worst]:+.4f} %")
 
         # transfer of each delay with its filter loads, and of the output hold
         for delay, transfer in blocks.transfers(header, netlist, folder).items():

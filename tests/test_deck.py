@@ -16,16 +16,16 @@ def project(tmp_path):
     (root / "benches").mkdir(parents=True)
     (root / "spice").mkdir()
     (root / "build").mkdir()
-    write(root / "spice" / "top.spice", "* top\n.include inner.spice\n.model reg d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/reg.vvp\"]\n")
+    write(root / "spice" / "top.spice", "* top\n.include inner.spice\n.model reg d_cosim simulation=\"$ROOT/build/reg.so\"\n")
     write(root / "spice" / "inner.spice", "* inner\n.subckt inner a b\nr1 a b 1k\n.ends inner\n")
-    write(root / "build" / "reg.vvp", "compiled\n")
+    write(root / "build" / "reg.so", "built\n")
     write(tmp_path / "header.spice", "* header\n")
     write(tmp_path / "cells.spice", "* cells\n")
     return root
 
 
-def test_deck_reads_includes_and_links_cosim(project, tmp_path):
-    print("a deck with nested includes, a kit .lib and a co-simulation")
+def test_deck_reads_includes_and_fills_root(project, tmp_path):
+    print("a deck with nested includes, a kit .lib and a co-simulation under $ROOT")
     source = write(project / "benches" / "bench.sp",
                    "* my bench\n.lib /kit/models.lib mos_tt\n.include ../spice/top.spice\n.param cycles=10 other=2\n.end\n")
     out = tmp_path / "run"
@@ -38,8 +38,7 @@ def test_deck_reads_includes_and_links_cosim(project, tmp_path):
     assert not any(line.startswith(".lib") for line in lines)
     assert "r1 a b 1k" in lines
     assert ".param cycles=33 other=2" in lines
-    assert 'sim_args=["./cosim0"]' in deck.read_text()
-    assert (out / "cosim0").resolve() == (project / "build" / "reg.vvp").resolve()
+    assert f'simulation="{project}/build/reg.so"' in deck.read_text()
 
 
 def test_missing_include_fails(project, tmp_path):
@@ -50,8 +49,8 @@ def test_missing_include_fails(project, tmp_path):
 
 
 def test_missing_cosim_file_fails(project, tmp_path):
-    print("a co-simulation that was never compiled must fail")
-    (project / "build" / "reg.vvp").unlink()
+    print("a co-simulation that was never built must fail")
+    (project / "build" / "reg.so").unlink()
     source = write(project / "benches" / "bench.sp", "* my bench\n.include ../spice/top.spice\n")
     with pytest.raises(DeckError):
         command_deck(source, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "deck.sp", root=project)
@@ -78,13 +77,3 @@ def test_failed_run_fails(tmp_path):
     with pytest.raises(DeckError):
         run(deck, tmp_path / "broken.log")
 
-
-def test_missing_cosim_library_fails(project, tmp_path):
-    print("a Verilator co-simulation library that was never built must fail")
-    write(project / "spice" / "top.spice", "* top\n.model reg d_cosim simulation=\"$ROOT/build/reg.so\"\n")
-    source = write(project / "benches" / "bench.sp", "* my bench\n.include ../spice/top.spice\n")
-    with pytest.raises(DeckError):
-        command_deck(source, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "deck.sp", root=project)
-    write(project / "build" / "reg.so", "built\n")
-    deck = command_deck(source, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "deck.sp", root=project)
-    assert f'simulation="{project}/build/reg.so"' in deck.read_text()

@@ -34,7 +34,6 @@ def signoff_inputs():
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 _ROOT_NAME = re.compile(r"\$ROOT\b|\$\{ROOT\}")
-_COSIM = re.compile(r'(?im)^(\.model\s.*\bivlng\b.*sim_args\s*=\s*\[\s*")([^"]+)')
 _COSIM_LIBRARY = re.compile(r'(?im)^\.model\s.*\bd_cosim\b.*\bsimulation\s*=\s*"([^"]+\.so)"')
 
 
@@ -61,25 +60,12 @@ def project_lines(path, root=ROOT, parents=()):
     return lines
 
 
-def link_cosim(text, folder):
-    """Check each co-simulation library, and point each Icarus one at a link in the run folder, because
-    ngspice lowers the case of sim_args."""
+def check_cosim(text):
+    """Fail early on a co-simulation library that was never built."""
     for library in _COSIM_LIBRARY.findall(text):
         if not Path(library).is_file():
             raise DeckError(f"the co-simulation library {library} does not exist: run make rtl")
-
-    def link(match):
-        target = Path(match[2]).resolve()
-        if not target.is_file():
-            raise DeckError(f"the co-simulation file {target} does not exist: run make rtl")
-        place = Path(folder) / f"cosim{link.count}"
-        link.count += 1
-        place.unlink(missing_ok=True)
-        place.symlink_to(target)
-        return f"{match[1]}./{place.name}"
-
-    link.count = 0
-    return _COSIM.sub(link, text)
+    return text
 
 
 def command_deck(source, header, netlist, path, params=None, root=ROOT):
@@ -87,7 +73,7 @@ def command_deck(source, header, netlist, path, params=None, root=ROOT):
 
     The deck's title is kept, the corner's header and the listed cells' netlist come first, its project
     includes are read in with $ROOT filled, a kit .lib line is dropped (the header loads the corner's
-    models), an Icarus co-simulation is linked into the deck's folder, and params replace the values of
+    models), a co-simulation library must exist, and params replace the values of
     matching .param lines.
     """
     source = Path(source)
@@ -108,7 +94,7 @@ def command_deck(source, header, netlist, path, params=None, root=ROOT):
         if any(character.isspace() for character in str(name)):
             raise DeckError(f"ngspice can't include a path with a space: {name}")
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *body])
-    text = link_cosim(text, Path(path).parent)
+    check_cosim(text)
     Path(path).write_text(text + ("" if text.endswith("\n") else "\n"))
     return Path(path)
 

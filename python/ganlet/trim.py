@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .deck import DeckError, link_cosim, project_lines
+from .deck import DeckError, check_cosim, project_lines
 from .settle import FIT_FIRST, FIT_LAST, settle
 
 LSB_AMPS = 32e-9
@@ -339,8 +339,8 @@ def fixed_code_run(spice, deck, code, high, start_node=None):
 def write_deck(path, title, header, netlist, macro, fixture, celsius, inject=None, start=None):
     """A deck of the macro in its fixture with iin open, at a temperature that overrides the header's.
 
-    The macro, fixture and start files are read in as signoff reads a deck, so that $ROOT is filled and the
-    trim register's model is linked into the deck's folder.
+    The macro, fixture and start files are read in as signoff reads a deck, so that $ROOT is filled, and the
+    trim register's model must exist.
     """
     for name in (header, netlist):
         if any(character.isspace() for character in str(name)):
@@ -359,7 +359,7 @@ def write_deck(path, title, header, netlist, macro, fixture, celsius, inject=Non
                   # positive current flows out of iout into the ADC
                   f"iinject 0 iout dc {inject or 0:.6e}",
                   ".end"]
-        text = link_cosim("\n".join(lines) + "\n", Path(path).resolve().parent)
+        text = check_cosim("\n".join(lines) + "\n")
     except DeckError as error:
         raise SimulationError(str(error)) from None
     Path(path).write_text(text)

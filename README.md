@@ -274,7 +274,7 @@ of the same levels a cycle, 34 in all, and is read at `iout` a cycle later. Othe
 call `delay_transfer(load_units, header, netlist, folder)` for one delay alone (about 27 CPU-s).
 The decks write out the delays and the hold after the SPICE levels, so a change to
 `spice/delay.spice` or to the hold in `spice/wave_filter.spice` must be made in
-`python/ganlet/blocks.py` too.
+`python/ganlet/blocks.py` too, and `tests/test_blocks.py` fails until it is.
 
 The noise runs integrate the gate voltage noise from 1 kHz to 1 GHz, far beyond the sampling
 loop's crossover, and refer it to the held current by the transimpedance from `io` to the gate
