@@ -357,6 +357,14 @@ test or run that covers it.
      - ``tests/test_settle.py`` with both records and the power-up record as test cases, and a
        small record with a wrong pole that must still fail; the clean-clone CI run of revision
        9434d11, which gave every row a value (8,715 CPU-s, 1,469 s on eight cores)
+   * - DR34
+     - serious
+     - In the stand-in trim tests, the co-simulated register once missed one input bit of a write
+       in some pytest orders, which would leave a wrong code on the DAC with no error.
+     - The trim bench reads the register's own outputs back after every write, writes again up
+       to three times, and fails if the register still differs. The tester's pins change 5 ns
+       apart. The cause inside the co-simulation is not known.
+     - ``tests/test_trim.py`` in the full test run; the trim logs report every repeated write
 
 Offset sigma by term
 --------------------

@@ -374,3 +374,27 @@ The same run lost the power-up figures at slow_cold: from cycle 25 the record st
 5.9 uA, and its real mode missed three times the offset bench's allowance by 10 %. Windows that
 start at cycles 26 to 28 fit every corner's record, and the fit now starts at cycle 27. The
 settling time read 60.4 us either way.
+
+A loosely fitted mode moved a settled value by 100 nA
+-----------------------------------------------------
+
+A later CI run of the same circuit gave slow_cold a step record within 0.3 nA of the earlier one,
+but its free fit found a real mode at |z| = 0.9993, which its wide standard error let pass, and
+put the constant at -113 nA against -12 nA. The DC gain read +0.030 dB and the model agreement
+0.07 %, where the run before had read -0.010 dB and 0.28 %. A record that moves by less than
+100 nA is now fitted on the filter's poles first, and the free fit is tried only if that misses
+the record by more than 1 nA rms. The record is a test case.
+
+Register input lost in the co-simulation
+----------------------------------------
+
+With that change, the trim bench on its stand-in macro failed in the full pytest run. Its first
+write, code +28, reached the register without bit 3, and writing it twice more did not help.
+It failed in some pytest orders and passed in others, and it passed whenever the bench printed
+or saved one more vector, so its cause is not known. It lies in the co-simulation's input path
+and not in the register. The trim bench now reads the register's own outputs back after every
+write, writes again up to three times, and fails with the code it read if the register still
+differs. The tester's pins now change 5 ns apart, as a tester's channels do, and after that change
+the stand-in tests passed in every order tried (eight runs). The register's outputs now reach
+the DAC through 1 kOhm, a small standard cell's output resistance, and the readback taps them
+ahead of that resistor, so a register wired to the DAC in reverse still fails on its figures.

@@ -21,9 +21,15 @@ aregister [clk_logic rst_n_logic trim_we_logic trim_code0_logic trim_code1_logic
 + trim_code4_logic trim_code5_logic] [code0_logic code1_logic code2_logic code3_logic code4_logic code5_logic]
 + register_logic
 
-* logic to the level shifters
-abridge_out [code0_logic code1_logic code2_logic code3_logic code4_logic code5_logic] [code0 code1 code2 code3 code4 code5]
-+ register_out
+* logic to the level shifters, through the output resistance of a small standard cell
+abridge_out [code0_logic code1_logic code2_logic code3_logic code4_logic code5_logic]
++ [held0 held1 held2 held3 held4 held5] register_out
+rheld0 held0 code0 1k
+rheld1 held1 code1 1k
+rheld2 held2 code2 1k
+rheld3 held3 code3 1k
+rheld4 held4 code4 1k
+rheld5 held5 code5 1k
 
 * input pins, about two standard-cell inputs each
 cclk clk avss 5f

@@ -295,7 +295,7 @@ def test_small_shallow_record_is_fitted_from_the_filter_poles():
     assert record[-8:].min() - 2e-9 < settled.value < record[-8:].max() + 2e-9
 
 
-@pytest.mark.parametrize("name", ["settle_small_slow_cold.txt", "settle_small_fast_cold.txt"])
+@pytest.mark.parametrize("name", ["settle_small_slow_cold.txt", "settle_small_fast_cold.txt", "settle_small_slow_cold_loose.txt"])
 def test_loose_modes_of_a_small_record_fall_back_to_the_filter_poles(name):
     print(f"{name}: a start transient of tens of nA whose free fit misses is fitted on the filter's poles")
     from pathlib import Path

@@ -126,6 +126,15 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
     if np.ptp(record) <= FLAT_AMPS:
         return Settled(float(record.mean()), np.zeros(0, complex), np.zeros(0, complex), float(record.std()), int(first))
 
+    # Fit a record of a few tens of nA on the filter's own poles first. Against samples that scatter
+    # by about 0.1 nA its free modes are loose, and one found near 1 once moved the constant by 100 nA.
+    small = np.ptp(record) <= LOOSE_AMPS
+    if small:
+        weights, fitted = _fit(record, poles)
+        residual = float(np.sqrt(np.mean((record - fitted) ** 2)))
+        if residual <= residual_limit:
+            return Settled(float(weights[0].real), poles.astype(complex), weights[1:], residual, int(first))
+
     # guess the modes from a recursion of the differences, d(n) = b1 d(n-1) + ... + bp d(n-p)
     d = np.diff(record)
     p = len(poles)
@@ -150,16 +159,9 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
         found = ", ".join(f"{z.real:.4f}{z.imag:+.4f}j" for z in modes)
         problem = f"the record decays with a wrong pole ({found}; {share:.1f} times the tolerance from the filter's)"
 
-    # A transient of a few tens of nA can leave the modes loose, so fit it on the filter's own poles.
-    # It must then match the record as closely as a free fit must.
-    if problem and np.ptp(record) > LOOSE_AMPS:
-        raise SettleError(problem)
     if problem:
-        weights, fitted = _fit(record, poles)
-        residual = float(np.sqrt(np.mean((record - fitted) ** 2)))
-        if residual > residual_limit:
-            raise SettleError(f"{problem}, and the filter's poles miss the record by {residual * 1e9:.3g} nA rms")
-        return Settled(float(weights[0].real), poles.astype(complex), weights[1:], residual, int(first))
+        raise SettleError(f"{problem}, and the filter's poles miss the record by {residual * 1e9:.3g} nA rms"
+                          if small else problem)
 
     # fit y(n) = c + sum of a_k z_k^n
     weights, fitted = _fit(record, modes)

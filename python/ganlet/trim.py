@@ -28,6 +28,11 @@ SAMPLE_AT = 0.4e-6
 # cycle after that edge, before the window's first sample.
 CHANGE_AT = 0.75e-6
 WRITE_END = 0.25e-6
+WRITE_TRIES = 3
+# the tester's pins change one after another, this far apart
+PIN_SKEW = 5e-9
+# the register's own outputs, ahead of the wiring to the DAC
+HELD_BITS = tuple(f"v(xdut.xregister.held{bit})" for bit in range(6))
 TIME_STEP = 5e-9
 # a reading beyond this is a broken run, not an offset
 PLAUSIBLE_AMPS = 100e-6
@@ -218,7 +223,7 @@ class Transient:
         if start_node:
             self._start_gates(start_node)
         spice.command("delete all")
-        spice.command(f"save {OUTPUT_CURRENT}")
+        spice.command(f"save {OUTPUT_CURRENT} {' '.join(HELD_BITS)}")
 
     def _start_gates(self, node):
         """Set the fixture's gate_start to the voltage of node in an operating point, then rebuild the circuit."""
@@ -250,14 +255,27 @@ class Transient:
         self.spice.command("remcirc")
         self.spice.command("destroy all")
 
-    def write_code(self, code, high):
-        """Write a code through the trim register: trim_code and trim_we now, trim_we low after the next clock edge."""
-        for bit, level in enumerate(code_bits(code)):
+    def write_code(self, code, high, report=None):
+        """Write a code through the trim register: trim_code and trim_we now, trim_we low after the next clock edge.
+
+        The register's own outputs are read back after each write. A write that the co-simulated register
+        missed is made again, at most WRITE_TRIES times in all, and reported.
+        """
+        wanted = code_bits(code)
+        for bit, level in enumerate(wanted):
             self.spice.command(f"alter vtrim_code{bit} dc={level * high:.6g}")
-        self.spice.command(f"alter vtrim_we dc={high:.6g}")
-        edge = (math.floor(self.reached / CYCLE + 1e-9) + 1) * CYCLE
-        self.run_to(edge + WRITE_END)
-        self.spice.command("alter vtrim_we dc=0")
+            self.run_to(self.reached + PIN_SKEW)
+        for attempt in range(1, WRITE_TRIES + 1):
+            self.spice.command(f"alter vtrim_we dc={high:.6g}")
+            edge = (math.floor(self.reached / CYCLE + 1e-9) + 1) * CYCLE
+            self.run_to(edge + WRITE_END)
+            self.spice.command("alter vtrim_we dc=0")
+            held = tuple(int(self.spice.vector(node)[-1] > high / 2) for node in HELD_BITS)
+            if held == wanted:
+                return attempt
+            if report:
+                report(f"trim: the register holds {held} after writing code {code:+d} {wanted}, write {attempt} of {WRITE_TRIES}")
+        raise SimulationError(f"the register did not take code {code:+d} in {WRITE_TRIES} writes")
 
     def samples(self, first_cycle, count):
         """Output current sampled in cycles first_cycle .. first_cycle + count - 1."""
@@ -294,7 +312,7 @@ def _windows(run, high, report):
                    f"fit {window['start'].residual * 1e9:.2f} nA rms)")
             return amps
         if code != window["code"]:
-            run.write_code(code, high)
+            run.write_code(code, high, report)
             window["code"] = code
         amps = run.average(window["next"], window["start"])
         report(f"trim: code {code:+d} reads {amps * 1e9:+.2f} nA (cycles {window['next']} to {window['next'] + AVERAGE_CYCLES - 1})")
