@@ -162,7 +162,7 @@ trimmed part at -40 C and 85 C.
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision 9434d11 (``bash .ci/run`` in a
+The figures below come from the clean-clone CI run of revision 375dbe9 (``bash .ci/run`` in a
 fresh clone, which runs ``signoff run`` on every configuration). Both configurations ended
 ``SIGNOFF PASS``. Every transistor figure was simulated with adaptor P0 from its Magic extraction
 and every other block as its schematic with estimated wire loads, with the synthesised trim
@@ -181,37 +181,37 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - Bench
    * - -3 dB frequency
      - 48 to 52 kHz
-     - 50.19 to 50.24 kHz
+     - 50.19 to 50.25 kHz
      - transistors
      - ``step``
    * - DC gain
      - -0.3 to 0.3 dB
-     - -0.037 to -0.010 dB
+     - -0.037 to -0.008 dB
      - transistors
      - ``step``
    * - Attenuation at 200 kHz
      - at least 35 dB
-     - 45.46 to 46.31 dB
+     - 46.05 to 46.27 dB
      - transistors
      - ``step``
    * - Output offset before trim, 5 samples a corner
      - within ±0.99 uA
-     - +0.006 to +0.313 uA
+     - +0.006 to +0.312 uA
      - transistors
      - ``offset``
    * - Output offset after trim at 27 C, 2 samples a corner
      - at most 25 nA
-     - 0.1 to 8.0 nA
+     - 0.2 to 8.4 nA
      - transistors
      - ``trim``
    * - Output offset after the 27 C trim, at -40 C and 85 C
      - at most 150 nA
-     - 11.5 to 17.4 nA
+     - 11.3 to 17.6 nA
      - transistors
      - ``trim``
    * - Offset after trim with ±0.5 and ±0.95 uA injected, typical
      - at most 25 nA
-     - 6.6 to 12.8 nA
+     - 6.5 to 12.9 nA
      - transistors
      - ``trim_cases``
    * - THD at 2 uA peak, 10 kHz
@@ -226,7 +226,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``idle``
    * - Model against transistors on f3dB
      - at most 2 %
-     - 0.24 to 0.32 %
+     - 0.24 to 0.33 %
      - model and transistors
      - ``step``
    * - In-band output noise (estimate, stretch)
@@ -251,7 +251,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``powerup``
    * - ``iout`` change from 1.0 to 2.0 V at 3 uA
      - at most 16 nA
-     - 1.7 to 4.8 nA
+     - 1.6 to 4.8 nA
      - transistors
      - ``compliance``
    * - Trim DAC DNL, 5 samples at typical process, 27 C, -40 C and 85 C
@@ -292,40 +292,40 @@ Main figures at each corner:
    * - typical
      - 50.21
      - 50.08
-     - -0.021
-     - 46.10
+     - -0.019
+     - 46.19
      - -90.5 / -82.8
      - +0.023 to +0.297
-     - 3.7 / 15.0
+     - 3.8 / 15.2
    * - slow_cold
      - 50.23
      - 50.09
-     - -0.010
-     - 45.46
+     - -0.008
+     - 46.05
      - -93.2 / -84.7
-     - +0.027 to +0.313
-     - 1.6 / 14.7
+     - +0.028 to +0.312
+     - 1.6 / 14.3
    * - slow_hot
      - 50.19
      - 50.07
      - -0.037
-     - 46.31
+     - 46.27
      - -86.8 / -78.8
      - +0.030 to +0.292
-     - 1.6 / 14.7
+     - 1.6 / 14.3
    * - fast_cold
-     - 50.24
+     - 50.25
      - 50.08
-     - -0.018
-     - 46.20
+     - -0.019
+     - 46.11
      - -91.7 / -84.0
      - +0.006 to +0.298
-     - 8.0 / 17.4
+     - 8.4 / 17.6
 
 The trim bench trims at 27 C and reads -40 C and 85 C whatever the corner's own temperature, so
 the two slow corners give the same trim figures. The model's figures use parameters from block
 runs at the same corner: the copy ratios of every adaptor (P0 extracted), and the transfer of each
-delay with its filter loads and of the output hold. Its f3dB sits 0.2 to 0.3 % below the
+delay with its filter loads and of the output hold. Its f3dB sits 0.24 to 0.33 % below the
 transistors'.
 
 Curves
@@ -376,4 +376,4 @@ Limits not met
 - The offset drift after trim is budgeted at 4 sigma. ``make drift`` (30 samples at typical, on
   the circuit before the register was added) gives a residual of 154.5 nA at -40 C for a 4 sigma
   part, against 150 nA. This is a budget of the design, not a row of the specification, and it
-  stays open in ``signoff/pending``. Every sample that CI runs reads 17.4 nA or less at the ends.
+  stays open in ``signoff/pending``. Every sample that CI runs reads 17.6 nA or less at the ends.

@@ -82,7 +82,7 @@ names the test or run that now covers the finding. A run named there is a bench 
      - 45 dB of range over 20 nA needs 5 uA peak, beyond the 4 uA full scale.
      - Noise budget of 15 nA in-band; THD stated at 4 uA peak as well.
      - ``model`` noise and dynamic_range stretch rows (34.0 to 35.4 nA and 38.0 to 38.6 dB in the
-       clean-clone CI run of revision 9434d11, not met)
+       clean-clone CI run of revision 375dbe9, not met)
    * - DR12
      - minor
      - The CI time rested on an unmeasured 1.5 s a cycle.
