@@ -22,13 +22,13 @@ vadc adc 0 1.5
 * trim register inputs through 1 kOhm: reset for the first 200 ns, then code 0 with the write
 * enable low; a trim bench alters the sources to write a code
 vrst_n rst_n_drive 0 pwl(0 0 200n 0 202n {dvdd})
-vtrim_we trim_we_drive 0 0
-vtrim_code0 trim_code0_drive 0 0
-vtrim_code1 trim_code1_drive 0 0
-vtrim_code2 trim_code2_drive 0 0
-vtrim_code3 trim_code3_drive 0 0
-vtrim_code4 trim_code4_drive 0 0
-vtrim_code5 trim_code5_drive 0 0
+vtrim_we trim_we_drive 0 pwl(0 0 1 0)
+vtrim_code0 trim_code0_drive 0 pwl(0 0 1 0)
+vtrim_code1 trim_code1_drive 0 pwl(0 0 1 0)
+vtrim_code2 trim_code2_drive 0 pwl(0 0 1 0)
+vtrim_code3 trim_code3_drive 0 pwl(0 0 1 0)
+vtrim_code4 trim_code4_drive 0 pwl(0 0 1 0)
+vtrim_code5 trim_code5_drive 0 pwl(0 0 1 0)
 rrst_n rst_n_drive rst_n 1k
 rtrim_we trim_we_drive trim_we 1k
 rtrim_code0 trim_code0_drive trim_code0 1k

@@ -7,12 +7,14 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
-import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from ganlet.tool import ToolError, run_logged  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "ihp-sg13g2" / "trim_register" / "base"
@@ -24,8 +26,6 @@ CORNERS = {
     "slow": LIBERTY / "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": LIBERTY / "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-FLOW_MINUTES = 20
-STA_MINUTES = 5
 
 # One corner's Liberty alone, the routed design and its extracted parasitics. check_setup
 # lists unclocked registers and unconstrained endpoints, which would leave paths untimed.
@@ -48,33 +48,12 @@ class FlowError(Exception):
     pass
 
 
-def run(command, log, minutes, progress=None, cwd=None):
+def run(command, log, progress=None, cwd=None):
     """Run a tool into its log and return its output; progress(line) may print a line as it comes."""
-    tool = shutil.which(command[0])
-    if tool is None:
-        raise FlowError(f"{command[0]} is not on the PATH")
-    lines = []
-    with open(log, "w") as record:
-        process = subprocess.Popen([tool, *command[1:]], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True, cwd=cwd, start_new_session=True)
-        # kill a hung tool and its children, which also ends the read below
-        timer = threading.Timer(minutes * 60, lambda: os.killpg(process.pid, 9))
-        timer.start()
-        try:
-            for line in process.stdout:
-                record.write(line)
-                lines.append(line)
-                if progress:
-                    progress(line)
-            process.wait()
-        finally:
-            timed_out = not timer.is_alive()
-            timer.cancel()
-    if timed_out:
-        raise FlowError(f"{command[0]} did not finish in {minutes} minutes; see {log}")
-    if process.returncode != 0:
-        raise FlowError(f"{command[0]} exited with code {process.returncode}; see {log}")
-    return "".join(lines)
+    try:
+        return run_logged(command, log, cwd=cwd, on_line=progress)
+    except ToolError as error:
+        raise FlowError(str(error)) from None
 
 
 def need(path, what, empty=False):
@@ -161,7 +140,7 @@ def main(argv=None):
         if not args.no_run:
             print(f"flow: running flow/run.sh into {WORK.relative_to(ROOT)}", flush=True)
             shutil.rmtree(WORK, ignore_errors=True)
-            run([str(ROOT / "flow" / "run.sh")], folder / "flow.log", FLOW_MINUTES, stage_progress, cwd=ROOT)
+            run([str(ROOT / "flow" / "run.sh")], folder / "flow.log", stage_progress, cwd=ROOT)
 
         # read the violations of the detailed route
         violations = parse_route_violations(read(LOGS / "5_2_route.json", "route metrics"),
@@ -175,8 +154,7 @@ def main(argv=None):
         for corner, liberty in CORNERS.items():
             script = folder / f"sta_{corner}.tcl"
             script.write_text(STA_SCRIPT.format(liberty=liberty, odb=odb, sdc=SDC, spef=spef))
-            output = run(["openroad", "-no_init", "-exit", "-threads", "1", str(script)], folder / f"sta_{corner}.log",
-                         STA_MINUTES)
+            output = run(["openroad", "-no_init", "-exit", "-threads", "1", str(script)], folder / f"sta_{corner}.log")
             setup, hold = parse_slacks(output)
             print(f"flow: {corner} corner, setup slack {setup:.4f} ns, hold slack {hold:.4f} ns", flush=True)
             setups.append(setup)

@@ -3,15 +3,15 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
-import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from ganlet.tool import ToolError, run_logged  # noqa: E402
+
 RTL = ROOT / "rtl" / "trim_register.sv"
-TIME_LIMIT = 300
 
 # testbench, its source and the figure it prints last
 BENCHES = [
@@ -39,30 +39,14 @@ def parse_figure(text, name):
 
 def run(command, log, echo=False):
     """Run a tool into its log, and return the output; echo shows each line as it comes."""
-    tool = shutil.which(command[0])
-    if tool is None:
-        raise LogicError(f"{command[0]} is not on the PATH")
-    lines = []
-    with open(log, "w") as record:
-        process = subprocess.Popen([tool, *command[1:]], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        # kill a hung tool, which also ends the read below
-        timer = threading.Timer(TIME_LIMIT, process.kill)
-        timer.start()
-        try:
-            for line in process.stdout:
-                record.write(line)
-                lines.append(line)
-                if echo and not re.match(r"\s*\w+\s*=", line):
-                    print(line.rstrip(), flush=True)
-            process.wait()
-        finally:
-            timed_out = not timer.is_alive()
-            timer.cancel()
-    if timed_out:
-        raise LogicError(f"{command[0]} did not finish in {TIME_LIMIT} s; see {log}")
-    if process.returncode != 0:
-        raise LogicError(f"{command[0]} exited with code {process.returncode}; see {log}")
-    return "".join(lines)
+    def show(line):
+        if echo and not re.match(r"\s*\w+\s*=", line):
+            print(line.rstrip(), flush=True)
+
+    try:
+        return run_logged(command, log, on_line=show)
+    except ToolError as error:
+        raise LogicError(str(error)) from None
 
 
 def main():

@@ -315,10 +315,11 @@ test or run that covers it.
    * - DR29
      - serious
      - With the register's bridges in the macro, ngspice cut trtol from 7 to 1 for the whole
-       circuit. The typical step run took 744 s of CPU against about 390 s, which would have
-       pushed CI past its budget.
+       circuit. The whole-macro step at typical took 744 s (``signoff sim`` of the step bench),
+       which would have pushed CI past its budget.
      - ``set xtrtol=7`` in the configuration's start-up lines keeps the time-step control that
-       every figure was made with.
+       every figure was made with. The same step took 409 s in the clean-clone CI of revision
+       e2661e3.
      - CI time in the README; run logs read "Override trtol to 7"
    * - DR30
      - minor
@@ -362,8 +363,9 @@ test or run that covers it.
      - In the stand-in trim tests, the co-simulated register once missed one input bit of a write
        in some pytest orders, which would leave a wrong code on the DAC with no error.
      - The trim bench reads the register's own outputs back after every write, writes again up
-       to three times, and fails if the register still differs. The tester's pins change 5 ns
-       apart. The cause inside the co-simulation is not known.
+       to three times, and fails if the register still differs. The tester's pins move with
+       2 ns edges, and trim_we follows the code by 20 ns. The cause inside the co-simulation is
+       not known.
      - ``tests/test_trim.py`` in the full test run; the trim logs report every repeated write
 
 Offset sigma by term

@@ -355,9 +355,10 @@ XSPICE bridges doubled the cost of a whole-macro run
 ----------------------------------------------------
 
 With the register's bridges in the macro, ngspice cut the transient's trtol from 7 to 1 for the
-whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and the typical step run took 744 s
-of CPU against about 390 s before. ``set xtrtol=7`` in the sign-off configuration's start-up lines
-keeps the default, so the analog circuit runs with the same time-step control as before.
+whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and the whole-macro step at typical
+took 744 s in a ``signoff sim`` run of the step bench. ``set xtrtol=7`` in the sign-off
+configuration's start-up lines keeps the default, so the analog circuit runs with the same
+time-step control as before. The same step took 409 s in the clean-clone CI of revision e2661e3.
 
 Start transients too small for a free fit of their modes
 --------------------------------------------------------
@@ -391,10 +392,14 @@ Register input lost in the co-simulation
 With that change, the trim bench on its stand-in macro failed in the full pytest run. Its first
 write, code +28, reached the register without bit 3, and writing it twice more did not help.
 It failed in some pytest orders and passed in others, and it passed whenever the bench printed
-or saved one more vector, so its cause is not known. It lies in the co-simulation's input path
-and not in the register. The trim bench now reads the register's own outputs back after every
+or saved one more vector. The trim bench now reads the register's own outputs back after every
 write, writes again up to three times, and fails with the code it read if the register still
-differs. The tester's pins now change 5 ns apart, as a tester's channels do, and after that change
-the stand-in tests passed in every order tried (eight runs). The register's outputs now reach
-the DAC through 1 kOhm, a small standard cell's output resistance, and the readback taps them
-ahead of that resistor, so a register wired to the DAC in reverse still fails on its figures.
+differs. Changing the pins 5 ns apart hid the loss in some orders but not in all: the reversed
+stand-in then lost a rising bit of code -10. The pins had been stepped by altering a source's DC
+value during a pause of the transient. They now move with 2 ns edges from the present time
+(a PWL altered in place), as the bench's codes are specified, and trim_we rises 20 ns after the
+code. With that, the full test run and the orders that failed before passed in eight runs, with
+no repeated write. The cause inside the co-simulation was not found, so the readback stays.
+The register's outputs reach the DAC through 4 kOhm, the flip-flop's output resistance from the
+kit's Liberty, and the readback taps them ahead of that resistor, so a register wired to the DAC
+in reverse still fails on its figures.

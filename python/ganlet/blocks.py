@@ -263,6 +263,8 @@ def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=T
     for name, units in loads.items():
         lines += _delay(name, units, "phi1e phi1eb", "phi2e phi2eb", "phi1", "phi2")
         # x' = x - i(u), since the holding cell's meter reads x and the correction enters w
+        # The ideal source stands for the adaptors' cascoded copy outputs, whose own output
+        # conductance and capacitance this deck leaves out; u keeps its 60 fF wire load.
         steps = np.diff(np.concatenate([[0.0], targets]))
         pattern = np.zeros(cycles - START_CYCLES)
         pattern[0::2][:levels] = -steps

@@ -3,8 +3,9 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
+
+from .tool import ToolError, run_logged
 
 # lines of an ngspice log that make its results worthless
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -102,26 +103,22 @@ def command_deck(source, header, netlist, path, params=None, root=ROOT):
 def run(deck, log, progress=None, prefix="step:"):
     """Run a deck in batch ngspice, write its output to log and pass lines starting with prefix to progress."""
     deck, log = Path(deck), Path(log)
+
+    def show(line):
+        if progress and line.startswith(prefix):
+            progress(line.rstrip())
+
+    # line-buffer ngspice's output, which a pipe would hold back until the run ends
+    command = ["ngspice", "-b", deck.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", *command]
     try:
-        with open(log, "w") as stream:
-            # line-buffer ngspice's output, which a pipe would hold back until the run ends
-            command = ["ngspice", "-b", deck.name]
-            if shutil.which("stdbuf"):
-                command = ["stdbuf", "-oL", *command]
-            process = subprocess.Popen(command, cwd=deck.parent, stdout=subprocess.PIPE,
-                                       stderr=subprocess.STDOUT, text=True, errors="replace")
-            for line in process.stdout:
-                stream.write(line)
-                if progress and line.startswith(prefix):
-                    progress(line.rstrip())
-            status = process.wait()
-    except OSError as error:
-        raise DeckError(f"ngspice did not run: {error}") from None
-    text = log.read_text(errors="replace")
+        text = run_logged(command, log, cwd=deck.parent, on_line=show)
+    except (ToolError, OSError) as error:
+        raise DeckError(f"{deck.name}: {error}") from None
     problems = [line.strip() for line in text.split("\n") if _ERROR.search(line)]
-    if status or problems:
-        detail = "; ".join(problems[:3]) or f"exit status {status}"
-        raise DeckError(f"{deck.name}: {detail}; see {log}")
+    if problems:
+        raise DeckError(f"{deck.name}: {'; '.join(problems[:3])}; see {log}")
     if "Doing analysis at TEMP" not in text and "Initial Transient Solution" not in text:
         raise DeckError(f"{deck.name} ran no analysis; see {log}")
     return log

@@ -29,8 +29,9 @@ SAMPLE_AT = 0.4e-6
 CHANGE_AT = 0.75e-6
 WRITE_END = 0.25e-6
 WRITE_TRIES = 3
-# the tester's pins change one after another, this far apart
-PIN_SKEW = 5e-9
+# tester pins move with 2 ns edges, as the bench's codes do, and trim_we follows the code
+PIN_EDGE = 2e-9
+PIN_SETTLE = 20e-9
 # the register's own outputs, ahead of the wiring to the DAC
 HELD_BITS = tuple(f"v(xdut.xregister.held{bit})" for bit in range(6))
 TIME_STEP = 5e-9
@@ -216,6 +217,7 @@ class Transient:
     def __init__(self, spice, deck, cycles, start_node=None):
         self.spice = spice
         self.started = False
+        self.pins = {}
         self.cycles = cycles
         self.seconds = 0.0
         self.reached = 0.0
@@ -255,6 +257,14 @@ class Transient:
         self.spice.command("remcirc")
         self.spice.command("destroy all")
 
+    def set_pin(self, source, volts):
+        """Move a tester pin to volts with a 2 ns edge from the present time."""
+        now = self.reached
+        before = self.pins.get(source, 0.0)
+        self.spice.command(f"alter @{source}[pwl] = [ 0 {before:.6g} {now:.9e} {before:.6g} "
+                           f"{now + PIN_EDGE:.9e} {volts:.6g} ]")
+        self.pins[source] = volts
+
     def write_code(self, code, high, report=None):
         """Write a code through the trim register: trim_code and trim_we now, trim_we low after the next clock edge.
 
@@ -263,13 +273,13 @@ class Transient:
         """
         wanted = code_bits(code)
         for bit, level in enumerate(wanted):
-            self.spice.command(f"alter vtrim_code{bit} dc={level * high:.6g}")
-            self.run_to(self.reached + PIN_SKEW)
+            self.set_pin(f"vtrim_code{bit}", level * high)
+        self.run_to(self.reached + PIN_SETTLE)
         for attempt in range(1, WRITE_TRIES + 1):
-            self.spice.command(f"alter vtrim_we dc={high:.6g}")
+            self.set_pin("vtrim_we", high)
             edge = (math.floor(self.reached / CYCLE + 1e-9) + 1) * CYCLE
             self.run_to(edge + WRITE_END)
-            self.spice.command("alter vtrim_we dc=0")
+            self.set_pin("vtrim_we", 0.0)
             held = tuple(int(self.spice.vector(node)[-1] > high / 2) for node in HELD_BITS)
             if held == wanted:
                 return attempt
