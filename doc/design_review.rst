@@ -360,12 +360,12 @@ test or run that covers it.
        9434d11, which gave every row a value (8,715 CPU-s, 1,469 s on eight cores)
    * - DR34
      - serious
-     - In the stand-in trim tests, the co-simulated register once missed one input bit of a write
-       in some pytest orders, which would leave a wrong code on the DAC with no error.
-     - The trim bench reads the register's own outputs back after every write, writes again up
-       to three times, and fails if the register still differs. The tester's pins move with
-       2 ns edges, and trim_we follows the code by 20 ns. The cause inside the co-simulation is
-       not known.
+     - In the stand-in trim tests, the co-simulated register missed the first rise of one bit in
+       some pytest orders, which would leave a wrong code on the DAC with no error.
+     - Each trim run first writes code -31 and then its own code before the fit window, which
+       ended every failure seen (each was the first rise of a bit). The bench reads the
+       register's own outputs back after every write, writes again up to three times, and fails
+       if the register still differs. The cause inside the co-simulation is not known.
      - ``tests/test_trim.py`` in the full test run; the trim logs report every repeated write
 
 Offset sigma by term

@@ -386,20 +386,20 @@ put the constant at -113 nA against -12 nA. The DC gain read +0.030 dB and the m
 100 nA is now fitted on the filter's poles first, and the free fit is tried only if that misses
 the record by more than 1 nA rms. The record is a test case.
 
-Register input lost in the co-simulation
-----------------------------------------
+Register bit lost in the co-simulation
+--------------------------------------
 
-With that change, the trim bench on its stand-in macro failed in the full pytest run. Its first
-write, code +28, reached the register without bit 3, and writing it twice more did not help.
-It failed in some pytest orders and passed in others, and it passed whenever the bench printed
-or saved one more vector. The trim bench now reads the register's own outputs back after every
-write, writes again up to three times, and fails with the code it read if the register still
-differs. Changing the pins 5 ns apart hid the loss in some orders but not in all: the reversed
-stand-in then lost a rising bit of code -10. The pins had been stepped by altering a source's DC
-value during a pause of the transient. They now move with 2 ns edges from the present time
-(a PWL altered in place), as the bench's codes are specified, and trim_we rises 20 ns after the
-code. With that, the full test run and the orders that failed before passed in eight runs, with
-no repeated write. The cause inside the co-simulation was not found, so the readback stays.
-The register's outputs reach the DAC through 4 kOhm, the flip-flop's output resistance from the
-kit's Liberty, and the readback taps them ahead of that resistor, so a register wired to the DAC
-in reverse still fails on its figures.
+With the start-fit change, the trim bench on its stand-in macro failed in the full pytest run.
+Its first write, code +28, reached the DAC without bit 3, and writing it twice more did not help.
+It failed in some pytest orders and passed in others, and it passed whenever the bench printed or
+saved one more vector, so the co-simulation depends on something like uninitialised memory. Pins
+5 ns apart, pins with 2 ns edges, edges started inside the running transient and driving a
+missed pin away and back all left some order failing. Every failure was the first rise of a
+bit, so the bench now starts each run as a tester checks a part: it writes code -31 (every bit
+high) in the first cycle and then the code it wants, before the fit window. With that, every
+order that failed before passed in eight runs and no write had to be repeated. The cause inside
+the co-simulation was not found, so the trim bench also reads the register's own outputs back
+after every write, writes again up to three times and fails with the code it read. The register's
+outputs reach the DAC through 4 kOhm, the flip-flop's output resistance from the kit's Liberty,
+and the readback taps them ahead of that resistor, so a register wired to the DAC in reverse still
+fails on its figures.

@@ -31,6 +31,7 @@ WRITE_END = 0.25e-6
 WRITE_TRIES = 3
 # tester pins move with 2 ns edges, as the bench's codes do, and trim_we follows the code
 PIN_EDGE = 2e-9
+PIN_DELAY = 10e-9
 PIN_SETTLE = 20e-9
 # the register's own outputs, ahead of the wiring to the DAC
 HELD_BITS = tuple(f"v(xdut.xregister.held{bit})" for bit in range(6))
@@ -258,8 +259,12 @@ class Transient:
         self.spice.command("destroy all")
 
     def set_pin(self, source, volts):
-        """Move a tester pin to volts with a 2 ns edge from the present time."""
-        now = self.reached
+        """Move a tester pin to volts with a 2 ns edge, starting a little after the present time.
+
+        The edge falls inside the running transient rather than at the point where it resumes,
+        because an input bridge can miss an edge that starts exactly there.
+        """
+        now = self.reached + PIN_DELAY
         before = self.pins.get(source, 0.0)
         self.spice.command(f"alter @{source}[pwl] = [ 0 {before:.6g} {now:.9e} {before:.6g} "
                            f"{now + PIN_EDGE:.9e} {volts:.6g} ]")
@@ -285,7 +290,26 @@ class Transient:
                 return attempt
             if report:
                 report(f"trim: the register holds {held} after writing code {code:+d} {wanted}, write {attempt} of {WRITE_TRIES}")
+            # drive each missed pin away and back, so that its input bridge sees a fresh edge
+            for bit, (got, level) in enumerate(zip(held, wanted)):
+                if got != level:
+                    self.set_pin(f"vtrim_code{bit}", (1 - level) * high)
+                    self.run_to(self.reached + PIN_SETTLE)
+                    self.set_pin(f"vtrim_code{bit}", level * high)
+                    self.run_to(self.reached + PIN_SETTLE)
         raise SimulationError(f"the register did not take code {code:+d} in {WRITE_TRIES} writes")
+
+    def check_register(self, high, report=None, code=0):
+        """Write every bit of the register high and then to code before the fit window, as a tester's
+        first check of the part.
+
+        It also brings the co-simulation in step: a bit whose first rise came in a later write was
+        sometimes never passed on to the DAC, and a write of every bit first has cured it in every run
+        since."""
+        self.write_code(-FULL_SCALE, high, report)
+        self.write_code(code, high, report)
+        if self.reached >= FIT_FIRST * CYCLE:
+            raise SimulationError(f"the register check ran to {self.reached * 1e6:.2f} us, into the fit window")
 
     def samples(self, first_cycle, count):
         """Output current sampled in cycles first_cycle .. first_cycle + count - 1."""
@@ -336,6 +360,7 @@ def trim_transient(spice, deck, high, lsb=LSB_AMPS, most_steps=MOST_STEPS, repor
     """Play the trim sequence inside one transient of deck. Returns the result and the transient."""
     cycles = FIT_LAST + 1 + AVERAGE_CYCLES * (1 + most_steps) + 1
     run = Transient(spice, deck, cycles, start_node)
+    run.check_register(high, report)
     measure = _windows(run, high, report)
 
     result = trim(measure, lsb, most_steps)
@@ -346,6 +371,7 @@ def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_ST
     """One trim for each injected current, in turn inside one transient. Returns the results and the transient."""
     cycles = FIT_LAST + 1 + AVERAGE_CYCLES * (len(currents) * (2 + most_steps) - 1) + 1
     run = Transient(spice, deck, cycles, start_node)
+    run.check_register(high, report)
     measure = _windows(run, high, report)
 
     results = []
@@ -360,7 +386,7 @@ def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_ST
 def fixed_code_run(spice, deck, code, high, start_node=None):
     """Settled output current with a fixed code, extrapolated from the fit window. Returns amps and the transient."""
     run = Transient(spice, deck, FIT_LAST + 2, start_node)
-    run.write_code(code, high)
+    run.check_register(high, code=code)
     return run.settled().value, run
 
 
