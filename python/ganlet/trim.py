@@ -270,45 +270,48 @@ class Transient:
                            f"{now + PIN_EDGE:.9e} {volts:.6g} ]")
         self.pins[source] = volts
 
-    def write_code(self, code, high, report=None):
-        """Write a code through the trim register: trim_code and trim_we now, trim_we low after the next clock edge.
-
-        The register's own outputs are read back after each write. A write that the co-simulated register
-        missed is made again, at most WRITE_TRIES times in all, and reported.
-        """
-        wanted = code_bits(code)
-        for bit, level in enumerate(wanted):
+    def _strobe(self, bits, high):
+        """Set trim_code to bits and strobe trim_we across the next rising clock edge."""
+        for bit, level in enumerate(bits):
             self.set_pin(f"vtrim_code{bit}", level * high)
         self.run_to(self.reached + PIN_SETTLE)
-        for attempt in range(1, WRITE_TRIES + 1):
-            self.set_pin("vtrim_we", high)
-            edge = (math.floor(self.reached / CYCLE + 1e-9) + 1) * CYCLE
-            self.run_to(edge + WRITE_END)
-            self.set_pin("vtrim_we", 0.0)
-            held = tuple(int(self.spice.vector(node)[-1] > high / 2) for node in HELD_BITS)
+        self.set_pin("vtrim_we", high)
+        edge = (math.floor(self.reached / CYCLE + 1e-9) + 1) * CYCLE
+        self.run_to(edge + WRITE_END)
+        self.set_pin("vtrim_we", 0.0)
+        return tuple(int(self.spice.vector(node)[-1] > high / 2) for node in HELD_BITS)
+
+    def write_code(self, code, high, report=None):
+        """Write a code through the trim register as a tester does, and read the register's own outputs back.
+
+        A write that the co-simulated register missed is made again, at most WRITE_TRIES times in all,
+        each time after a write of the missed bits at their other level, and reported.
+        """
+        wanted = code_bits(code)
+        held = self._strobe(wanted, high)
+        for attempt in range(2, WRITE_TRIES + 1):
             if held == wanted:
-                return attempt
+                return
             if report:
-                report(f"trim: the register holds {held} after writing code {code:+d} {wanted}, write {attempt} of {WRITE_TRIES}")
-            # drive each missed pin away and back, so that its input bridge sees a fresh edge
-            for bit, (got, level) in enumerate(zip(held, wanted)):
-                if got != level:
-                    self.set_pin(f"vtrim_code{bit}", (1 - level) * high)
-                    self.run_to(self.reached + PIN_SETTLE)
-                    self.set_pin(f"vtrim_code{bit}", level * high)
-                    self.run_to(self.reached + PIN_SETTLE)
-        raise SimulationError(f"the register did not take code {code:+d} in {WRITE_TRIES} writes")
+                report(f"trim: the register holds {held} after writing code {code:+d} {wanted}, writing it again")
+            self._strobe(tuple(1 - level if got != level else level for got, level in zip(held, wanted)), high)
+            held = self._strobe(wanted, high)
+        if held != wanted:
+            raise SimulationError(f"the register holds {held} after {WRITE_TRIES} writes of code {code:+d} {wanted}")
 
-    def check_register(self, high, report=None, code=0):
-        """Write every bit of the register high and then to code before the fit window, as a tester's
-        first check of the part.
+    def check_register(self, high, code=0):
+        """Write every bit of the register high and low before the fit window, as a tester's first check
+        of a part, and then code.
 
-        It also brings the co-simulation in step: a bit whose first rise came in a later write was
-        sometimes never passed on to the DAC, and a write of every bit first has cured it in every run
-        since."""
-        self.write_code(-FULL_SCALE, high, report)
-        self.write_code(code, high, report)
-        if self.reached >= FIT_FIRST * CYCLE:
+        It also brings the co-simulation in step. A bit whose first rise came later was at times never
+        passed on, in the stand-in trim tests, until it had been written low once after a missed rise.
+        """
+        self._strobe((1,) * 6, high)
+        self._strobe((0,) * 6, high)
+        self.write_code(code, high)
+        # the last write may land on the edge that starts the fit window, 400 ns before its first
+        # sample, as every trim reading allows
+        if self.reached >= FIT_FIRST * CYCLE + SAMPLE_AT:
             raise SimulationError(f"the register check ran to {self.reached * 1e6:.2f} us, into the fit window")
 
     def samples(self, first_cycle, count):
@@ -360,7 +363,7 @@ def trim_transient(spice, deck, high, lsb=LSB_AMPS, most_steps=MOST_STEPS, repor
     """Play the trim sequence inside one transient of deck. Returns the result and the transient."""
     cycles = FIT_LAST + 1 + AVERAGE_CYCLES * (1 + most_steps) + 1
     run = Transient(spice, deck, cycles, start_node)
-    run.check_register(high, report)
+    run.check_register(high)
     measure = _windows(run, high, report)
 
     result = trim(measure, lsb, most_steps)
@@ -371,7 +374,7 @@ def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_ST
     """One trim for each injected current, in turn inside one transient. Returns the results and the transient."""
     cycles = FIT_LAST + 1 + AVERAGE_CYCLES * (len(currents) * (2 + most_steps) - 1) + 1
     run = Transient(spice, deck, cycles, start_node)
-    run.check_register(high, report)
+    run.check_register(high)
     measure = _windows(run, high, report)
 
     results = []
