@@ -157,8 +157,8 @@ Trim each part at 27 C with the clock running and ``iin`` open:
 
 The ``trim`` bench plays this sequence through ``rst_n``, ``trim_we`` and ``trim_code`` against
 the transistor-level macro with its synthesised register, and reads the trimmed part at -40 C
-and 85 C. Before it measures, it writes code -31 and then code 0 in the first two clock periods,
-which sets every register bit once, and after every write it reads the register's outputs back.
+and 85 C. Before it measures, it writes every register bit high and then low in the first two
+clock periods, and after every write it reads the register's outputs back.
 
 Results
 -------

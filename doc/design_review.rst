@@ -362,10 +362,10 @@ test or run that covers it.
      - serious
      - In the stand-in trim tests, the co-simulated register missed the first rise of one bit in
        some pytest orders, which would leave a wrong code on the DAC with no error.
-     - Each trim run first writes code -31 and then its own code before the fit window, which
-       ended every failure seen (each was the first rise of a bit). The bench reads the
-       register's own outputs back after every write, writes again up to three times, and fails
-       if the register still differs. The cause inside the co-simulation is not known.
+     - Each trim run strobes every register bit high and then low, then writes its code, before
+       the fit window. The bench reads the register's own outputs back after every write, writes
+       a missed bit at its other level and then again (three writes at most), and fails if the
+       register still differs. The cause inside the co-simulation is not known.
      - ``tests/test_trim.py`` in the full test run; the trim logs report every repeated write
 
 Offset sigma by term

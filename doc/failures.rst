@@ -390,16 +390,18 @@ Register bit lost in the co-simulation
 --------------------------------------
 
 With the start-fit change, the trim bench on its stand-in macro failed in the full pytest run.
-Its first write, code +28, reached the DAC without bit 3, and writing it twice more did not help.
-It failed in some pytest orders and passed in others, and it passed whenever the bench printed or
-saved one more vector, so the co-simulation depends on something like uninitialised memory. Pins
-5 ns apart, pins with 2 ns edges, edges started inside the running transient and driving a
-missed pin away and back all left some order failing. Every failure was the first rise of a
-bit, so the bench now starts each run as a tester checks a part: it writes code -31 (every bit
-high) in the first cycle and then the code it wants, before the fit window. With that, every
-order that failed before passed in eight runs and no write had to be repeated. The cause inside
-the co-simulation was not found, so the trim bench also reads the register's own outputs back
-after every write, writes again up to three times and fails with the code it read. The register's
-outputs reach the DAC through 4 kOhm, the flip-flop's output resistance from the kit's Liberty,
-and the readback taps them ahead of that resistor, so a register wired to the DAC in reverse still
-fails on its figures.
+Its first write, code +28, reached the DAC without bit 3, and writing it twice more did not
+help. It failed in some pytest orders and on a fresh clone, passed in others, and passed
+whenever the bench printed or saved one more vector, so the co-simulation depends on something
+like uninitialised memory. Pins 5 ns apart, pins with 2 ns edges, edges started inside the
+running transient, driving a missed pin away and back, and a first write of code -31 all left
+some case failing. Every failure was a bit that never rose, and once missed it stayed low
+through further writes of 1. The bench now strobes every register bit high and then low in the
+first two clock periods, as a tester's first check of a part, and then writes its code before
+the fit window. A bit that still misses is written at its other level and then again, at most
+three writes in all, and the bench fails with the code it read if the register still differs.
+With that, the fresh clone and every order that failed before passed, with no write repeated.
+The cause inside the co-simulation was not found. The trim bench reads the register's own
+outputs back after every write. They reach the DAC through 4 kOhm, the flip-flop's output
+resistance from the kit's Liberty, and the readback taps them ahead of that resistor, so a
+register wired to the DAC in reverse still fails on its figures.
