@@ -12,10 +12,11 @@ from ganlet.coefficients import step_response  # noqa: E402
 from ganlet.step import MeasurementError, log_samples  # noqa: E402
 
 # The supplies reach 90 % at 9 us, and the fit starts once the macro has left its power-up swing.
-# From cycle 25 the slow_cold record still swung by 5.9 uA and its real mode missed the allowance;
-# windows from 26 to 28 fit every corner's record.
+# The real mode of a record that still swings by microamps sits near the edge of its allowance, and
+# windows from 25 to 27 each lost one corner in some run. Windows from 28 and 29 fit every record
+# kept, and give the same settling times.
 RAMP_90 = 9
-FIT_FIRST = 27
+FIT_FIRST = 29
 BAND_AMPS = 100e-9
 STEP_AMPS = 2e-6
 # cycles after the step whose mean is read: the top of the first overshoot, where the response hardly moves

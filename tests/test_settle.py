@@ -315,12 +315,13 @@ def test_small_record_with_a_wrong_pole_still_fails():
         settle(samples, FIRST)
 
 
-def test_powerup_record_of_slow_cold():
-    print("the slow_cold power-up record, whose swing at cycle 25 bent the real mode, fits from the window's start")
+@pytest.mark.parametrize("name, settles", [("powerup_slow_cold.txt", 60.4), ("powerup_slow_hot.txt", 56.4)])
+def test_powerup_records_that_missed_a_window(name, settles):
+    print(f"{name}: a power-up record whose real mode missed the allowance from an earlier window")
     module = powerup_module()
-    path = ROOT / "tests" / "cases" / "powerup_slow_cold.txt"
+    path = ROOT / "tests" / "cases" / name
     samples = [float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")]
     settle_us, settled, error, _ = module.figures(samples, 50)
-    assert settle_us == pytest.approx(60.4, abs=0.05)
+    assert settle_us == pytest.approx(settles, abs=0.05)
     assert abs(settled) < 10e-9
     assert abs(error) < 2
