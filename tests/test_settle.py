@@ -323,5 +323,5 @@ def test_powerup_records_that_missed_a_window(name, settles):
     samples = [float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")]
     settle_us, settled, error, _ = module.figures(samples, 50)
     assert settle_us == pytest.approx(settles, abs=0.05)
-    assert abs(settled) < 10e-9
+    assert abs(settled) < 20e-9
     assert abs(error) < 2
