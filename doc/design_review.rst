@@ -365,8 +365,10 @@ test or run that covers it.
      - Each trim run strobes every register bit high and then low, then writes its code, before
        the fit window. The bench reads the register's own outputs back after every write, writes
        a missed bit at its other level and then again (three writes at most), and fails if the
-       register still differs. The cause inside the co-simulation is not known.
-     - ``tests/test_trim.py`` in the full test run; the trim logs report every repeated write
+       register still differs. The cause inside the co-simulation is not known. The last write
+       lands on the edge of cycle 3, so the trim runs fit their start records from cycle 4.
+     - ``tests/test_trim.py`` in the full test run; the trim logs report every repeated write;
+       ``tests/test_settle.py`` with the -40 C record that a fit from cycle 3 lost
 
 Offset sigma by term
 --------------------

@@ -416,3 +416,19 @@ run and the earlier slow_cold one) each failed in some window from 25 to 27 or a
 passed from 28 and 29 with the same settling times. The fit now starts at cycle 29. The record is a
 test case. The post-processing was rerun on that CI's four records and gave 56.4 to 60.4 us; the
 whole CI was not rerun after this change.
+
+Trim fit bent by the register check's last write
+------------------------------------------------
+
+The clean-clone CI of revision 68933e5 lost offset_trimmed and offset_trimmed_ends at typical,
+mismatch sample 1: the -40 C run's start record, fitted from cycle 3, found its real mode at
+0.855 against the filter's 0.843, 1.2 times the allowance. The register check writes codes -31,
+0 and then the trim code (-6) on the edges of cycles 1, 2 and 3, and the sample of cycle 3, 400 ns
+after a 6 LSB step of the DAC, still held about 1 nA (0.6 % of the step) that the filter's modes
+cannot follow. Rerun on that CI's deck, the same record fitted from cycle 4 passes at 0.71 of the
+allowance and settles at +11.2 nA; with the trim code written on the edge of cycle 2 instead it
+settles at +10.6 nA from cycle 3. A first write of code -31 followed directly by the trim code
+left bits lost in the stand-in tests before (see above), so the check keeps its three writes and
+the trim runs fit from cycle 4 to 32. The record is a test case. The trim bench at typical then
+gave residuals of 0.32 and 3.71 nA at 27 C and at most 15.2 nA at the ends (``signoff sim
+signoff/ganlet.toml trim --corner typical`` on the working tree).

@@ -10,7 +10,7 @@ import pytest
 
 from ganlet.coefficients import step_response
 from ganlet.step import MeasurementError
-from ganlet.settle import SHORTEST, SettleError, built_ratios, graph_poles, pole_tolerance, settle
+from ganlet.settle import FIT_FIRST, FIT_LAST, SHORTEST, SettleError, built_ratios, graph_poles, pole_tolerance, settle
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST, LAST = 15, 45
@@ -325,3 +325,19 @@ def test_powerup_records_that_missed_a_window(name, settles):
     assert settle_us == pytest.approx(settles, abs=0.05)
     assert abs(settled) < 20e-9
     assert abs(error) < 2
+
+
+def test_trim_record_is_fitted_a_cycle_after_the_last_write():
+    print("a trim end record whose sample 400 ns after a 6 LSB write bends the real mode")
+    from ganlet.settle import settle
+    from ganlet.trim import FIT_START
+    path = ROOT / "tests" / "cases" / "trim_end_typical.txt"
+    record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
+    assert len(record) == FIT_LAST + 1
+    # from the write's own cycle the real mode misses its allowance
+    with pytest.raises(SettleError, match="wrong pole"):
+        settle(record[FIT_FIRST:], FIT_FIRST)
+    settled = settle(record[FIT_START:], FIT_START)
+    assert FIT_START == FIT_FIRST + 1
+    assert settled.residual < 0.1e-9
+    assert record[-8:].min() - 20e-9 < settled.value < record[-8:].max() + 20e-9

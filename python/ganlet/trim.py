@@ -36,6 +36,10 @@ PIN_SETTLE = 20e-9
 # the register's own outputs, ahead of the wiring to the DAC
 HELD_BITS = tuple(f"v(xdut.xregister.held{bit})" for bit in range(6))
 TIME_STEP = 5e-9
+# The register check's last write lands on the edge of cycle FIT_FIRST. A DAC step of 6 LSB left
+# about 1 nA (0.6 %) in that cycle's sample, 400 ns after the edge, and the off sample moved the
+# fit's real mode 1.2 times its allowance from the filter's, so the trim runs fit from a cycle later.
+FIT_START = FIT_FIRST + 1
 # a reading beyond this is a broken run, not an offset
 PLAUSIBLE_AMPS = 100e-6
 
@@ -309,9 +313,8 @@ class Transient:
         self._strobe((1,) * 6, high)
         self._strobe((0,) * 6, high)
         self.write_code(code, high)
-        # the last write may land on the edge that starts the fit window, 400 ns before its first
-        # sample, as every trim reading allows
-        if self.reached >= FIT_FIRST * CYCLE + SAMPLE_AT:
+        # the last write lands a whole cycle or more before the fit window's first sample
+        if self.reached >= (FIT_START - 1) * CYCLE + SAMPLE_AT:
             raise SimulationError(f"the register check ran to {self.reached * 1e6:.2f} us, into the fit window")
 
     def samples(self, first_cycle, count):
@@ -327,7 +330,7 @@ class Transient:
 
     def settled(self):
         """The settled output, extrapolated from the fit window."""
-        return settle(self.samples(FIT_FIRST, FIT_LAST + 1 - FIT_FIRST), FIT_FIRST)
+        return settle(self.samples(FIT_START, FIT_LAST + 1 - FIT_START), FIT_START)
 
     def average(self, first_cycle, start, count=AVERAGE_CYCLES):
         """Mean output current of cycles first_cycle .. first_cycle + count - 1, less what is left of the start transient."""
@@ -345,7 +348,7 @@ def _windows(run, high, report):
                 raise TrimError(f"the first reading is of code 0, not {code:+d}")
             window["start"] = run.settled()
             amps = window["start"].value
-            report(f"trim: code +0 reads {amps * 1e9:+.2f} nA (extrapolated from cycles {FIT_FIRST} to {FIT_LAST}, "
+            report(f"trim: code +0 reads {amps * 1e9:+.2f} nA (extrapolated from cycles {FIT_START} to {FIT_LAST}, "
                    f"fit {window['start'].residual * 1e9:.2f} nA rms)")
             return amps
         if code != window["code"]:
