@@ -34,7 +34,7 @@ rin iin 0 100meg
 
 * ADC model whose input moves from 1.0 V to 2.0 V in phi2 of the fit window's last cycle
 * the pin acts on the output alone, so offset_post.py compares the readings after it with the fit's continuation
-.param window_last=32
+.param window_last=26
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}
 .csparam record_cycles={window_last + 5}

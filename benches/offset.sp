@@ -7,7 +7,7 @@
 xdut avdd avss dvdd iin iout iref clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 ganlet
 
 * cycles recorded; offset_post.py extrapolates the settled value from its window, and 100 also gives cycles 92 to 99
-.param cycles=33
+.param cycles=27
 .csparam record_cycles={cycles}
 
 .control

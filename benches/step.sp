@@ -5,7 +5,7 @@
 
 * photodiode model: current source with 2 pF and 100 MOhm
 * the 2 uA step comes in phi2 of the fit window's last cycle, and step_post.py subtracts the start transient under it
-.param istep=2u window_last=32
+.param istep=2u window_last=26
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}
 .csparam record_cycles={window_last + 129}

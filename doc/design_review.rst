@@ -46,13 +46,13 @@ names the test or run that now covers the finding. A run named there is a bench 
      - A 150-cycle step run left 22 cycles before the record, and the start state biased DC
        gain by up to 0.28 dB.
      - First 90 cycles of settling before every measurement, now a settled baseline extrapolated
-       from cycles 3 to 32 and subtracted under the step (DR23). f3dB is taken 3 dB below the
+       from cycles 3 to 26 and subtracted under the step (DR23). f3dB is taken 3 dB below the
        measured DC gain.
      - ``tests/test_step.py`` (decaying baseline); ``tests/test_settle.py``; ``step``
    * - DR6
      - serious
      - Offset and trim readings after 60 cycles still carried 79 to 204 nA of start-up transient.
-     - Readings first after 90 cycles, now extrapolated from cycles 3 to 32 (DR23); trim codes
+     - Readings first after 90 cycles, now extrapolated from cycles 3 to 26 (DR23); trim codes
        change inside one running 27 C transient; one short run each at -40 C and 85 C.
      - ``trim``; ``tests/test_trim.py``
    * - DR7
@@ -242,12 +242,14 @@ DAC's 0.51 LSB comes from five samples of the ``dac`` bench at typical on revisi
      - serious
      - CI needed about 26,000 CPU-s, and every ``trim`` run passed signoff's 30-minute limit on a
        shared machine.
-     - Settled values extrapolated from cycles 3 to 32 with the filter's modes checked, and the
+     - Settled values extrapolated from cycles 3 to 26 (3 to 32 until revision 3a3a4aa) with the
+       filter's modes checked, and the
        start transient's continuation subtracted in later windows; a start state that holds (clock
        high at the operating point, gmin stepping); the planted circuit fault aimed at the
        ``adaptors`` bench; 14 devices fewer in the DAC and the clock generator, 10 in P2. A 50 ns
        largest step was tried and dropped, because it stopped runs with "Timestep too small".
-     - ``make settle-proof`` (worst 0.30 nA against cycles 92 to 99 at four corners);
+     - ``make settle-proof`` (worst 0.97 nA against cycles 92 to 99 at four corners from cycle
+       26, on the working tree of revision 3a3a4aa; 0.30 nA from cycle 32 on revision a5469d5);
        ``tests/test_settle.py``; the clean-clone CI run of revision 7e1e268, 8,236 CPU-s and
        1,247 s on eight cores (7,016 and 7,356 CPU-s in two earlier runs), longest run about 8
        minutes

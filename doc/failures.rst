@@ -429,6 +429,22 @@ cannot follow. Rerun on that CI's deck, the same record fitted from cycle 4 pass
 allowance and settles at +11.2 nA; with the trim code written on the edge of cycle 2 instead it
 settles at +10.6 nA from cycle 3. A first write of code -31 followed directly by the trim code
 left bits lost in the stand-in tests before (see above), so the check keeps its three writes and
-the trim runs fit from cycle 4 to 32. The record is a test case. The trim bench at typical then
+the trim runs fit from cycle 4 (to 32 then, to 26 since). The record is a test case. The trim bench at typical then
 gave residuals of 0.32 and 3.71 nA at 27 C and at most 15.2 nA at the ends (``signoff sim
 signoff/ganlet.toml trim --corner typical`` on the working tree).
+
+Loose free modes of large records, and a shorter window
+-------------------------------------------------------
+
+Three clean-clone CI runs each lost a row's value to a fit whose free real mode lay 1.2 times its
+allowance from the filter's (step at slow_cold, power-up at slow_hot, trim at typical), and each
+of those records fitted the filter's own poles within 1 nA rms. The last of them, with the two
+earlier fixes, took 9,812 CPU-s, under 2 % from the CI budget of 10,000. Refitted from cycles 3
+to 26 with free modes only, 3 of 90 offset records of the drift run failed the allowance. A
+record whose free modes miss the filter's poles by up to three times their allowance, or find a
+mode that does not decay, is now fitted on the filter's poles when those follow it within 1 nA
+rms; a mode further off still fails, and the cases are tests. With that the window ends at cycle
+26 instead of 32: refitted, the 90 drift records lay within 1.0 nA of their fits to cycle 32,
+and ``make settle-proof`` on the working tree of revision 3a3a4aa gave 0.97 nA at worst against
+cycles 92 to 99. Every whole-macro run but the power-up run is six cycles shorter.
+

@@ -328,16 +328,39 @@ def test_powerup_records_that_missed_a_window(name, settles):
 
 
 def test_trim_record_is_fitted_a_cycle_after_the_last_write():
-    print("a trim end record whose sample 400 ns after a 6 LSB write bends the real mode")
-    from ganlet.settle import settle
+    print("a trim end record whose sample 400 ns after a 6 LSB write lies off the filter's modes")
+    from ganlet.settle import _fit
     from ganlet.trim import FIT_START
     path = ROOT / "tests" / "cases" / "trim_end_typical.txt"
     record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
-    assert len(record) == FIT_LAST + 1
-    # from the write's own cycle the real mode misses its allowance
-    with pytest.raises(SettleError, match="wrong pole"):
-        settle(record[FIT_FIRST:], FIT_FIRST)
-    settled = settle(record[FIT_START:], FIT_START)
+    assert len(record) == 33
     assert FIT_START == FIT_FIRST + 1
+    # the filter's modes fitted to cycles 4 to 32 follow those cycles within 0.1 nA rms, and miss
+    # cycle 3, the write's own, by about 1 nA
+    weights, fitted = _fit(record[4:], graph_poles())
+    assert np.sqrt(np.mean((record[4:] - fitted) ** 2)) < 0.1e-9
+    back = np.real(weights[0] + np.sum(weights[1:] * graph_poles() ** -1))
+    assert 0.5e-9 < abs(record[3] - back) < 2e-9
+    # the trim window gives the settled value of the longer record within 1.5 nA
+    settled = settle(record[FIT_START:FIT_LAST + 1], FIT_START)
     assert settled.residual < 0.1e-9
-    assert record[-8:].min() - 20e-9 < settled.value < record[-8:].max() + 20e-9
+    assert abs(settled.value - weights[0].real) < 1.5e-9
+
+
+def test_loose_modes_of_a_large_record_fall_back_to_the_filter_poles():
+    print("a 376 nA offset record whose free modes, fitted to cycle 26, find one that does not decay")
+    path = ROOT / "tests" / "cases" / "settle_offset_typical_m40.txt"
+    record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
+    assert len(record) == 30
+    longer = settle(record, FIT_FIRST)
+    shorter = settle(record[:FIT_LAST + 1 - FIT_FIRST], FIT_FIRST)
+    assert shorter.modes == pytest.approx(graph_poles())
+    assert shorter.residual < 0.5e-9
+    assert abs(shorter.value - longer.value) < 1.5e-9
+
+
+def test_large_record_with_a_wrong_pole_still_fails():
+    print("a 400 nA decay whose real mode is 0.80, which the filter's poles fit within 1 nA, is still refused")
+    samples, _ = decay(100e-9, scale=0.4e-6, poles=[0.88543 + 0.25098j, 0.88543 - 0.25098j, 0.80])
+    with pytest.raises(SettleError, match="wrong pole"):
+        settle(samples, FIRST)

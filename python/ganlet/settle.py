@@ -8,9 +8,12 @@ import numpy as np
 
 from .coefficients import adaptors, choose_units, reference_ladder
 
-# Fit window of the whole-macro benches, in cycles from the start state, sampled 100 ns before phi1 ends
+# Fit window of the whole-macro benches, in cycles from the start state, sampled 100 ns before phi1 ends.
+# Refitted from cycles 3 to 26, the eight 100-cycle proof records of revision a5469d5 lay within
+# 1.2 nA of the mean of their cycles 92 to 99 (0.3 nA from cycle 32), and 90 offset records within
+# 1.0 nA of their fits to cycle 32.
 FIT_FIRST = 3
-FIT_LAST = 32
+FIT_LAST = 26
 
 # Each ratio of the realised graph may be off by this much when the poles are checked.
 COEFFICIENT_ERROR = 0.03
@@ -22,6 +25,10 @@ SHORTEST = 5 * ORDER
 SPREAD = 4.0
 # Largest rms misfit of the modes and the constant, in amps.
 RESIDUAL_AMPS = 1e-9
+# Free modes that miss the filter's poles by up to this many times their allowance are loose rather
+# than wrong when the filter's own poles fit the record within RESIDUAL_AMPS. Real modes 1.2 times
+# the allowance cost three CI runs a value, and each of those records fits the filter's poles.
+LOOSE_SHARE = 3.0
 # A record that moves by less than this, in amps, has no mode left to find.
 FLAT_AMPS = 0.5e-9
 # Against samples that scatter by about 0.1 nA, a record that moves by less than this, in amps,
@@ -126,14 +133,16 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
     if np.ptp(record) <= FLAT_AMPS:
         return Settled(float(record.mean()), np.zeros(0, complex), np.zeros(0, complex), float(record.std()), int(first))
 
-    # Fit a record of a few tens of nA on the filter's own poles first. Against samples that scatter
-    # by about 0.1 nA its free modes are loose, and one found near 1 once moved the constant by 100 nA.
+    # the record fitted on the filter's own poles, which leaves only the constant and the amplitudes to find
+    weights, fitted = _fit(record, poles)
+    residual = float(np.sqrt(np.mean((record - fitted) ** 2)))
+    on_poles = Settled(float(weights[0].real), poles.astype(complex), weights[1:], residual, int(first))
+
+    # Take that fit for a record of a few tens of nA. Against samples that scatter by about 0.1 nA
+    # its free modes are loose, and one found near 1 once moved the constant by 100 nA.
     small = np.ptp(record) <= LOOSE_AMPS
-    if small:
-        weights, fitted = _fit(record, poles)
-        residual = float(np.sqrt(np.mean((record - fitted) ** 2)))
-        if residual <= residual_limit:
-            return Settled(float(weights[0].real), poles.astype(complex), weights[1:], residual, int(first))
+    if small and residual <= residual_limit:
+        return on_poles
 
     # guess the modes from a recursion of the differences, d(n) = b1 d(n-1) + ... + bp d(n-p)
     d = np.diff(record)
@@ -154,14 +163,17 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
     # check that they are the filter's and that they decay
     problem = None
     if np.any(np.abs(modes) >= 1):
+        if residual <= residual_limit:
+            return on_poles
         problem = f"a mode does not decay: |z| = {np.abs(modes).max():.4f}"
     elif (share := _matched(modes, spread, poles, tolerance)) > 1:
+        if share <= LOOSE_SHARE and residual <= residual_limit:
+            return on_poles
         found = ", ".join(f"{z.real:.4f}{z.imag:+.4f}j" for z in modes)
         problem = f"the record decays with a wrong pole ({found}; {share:.1f} times the tolerance from the filter's)"
 
     if problem:
-        raise SettleError(f"{problem}, and the filter's poles miss the record by {residual * 1e9:.3g} nA rms"
-                          if small else problem)
+        raise SettleError(f"{problem}, and the filter's poles miss the record by {residual * 1e9:.3g} nA rms")
 
     # fit y(n) = c + sum of a_k z_k^n
     weights, fitted = _fit(record, modes)

@@ -205,11 +205,14 @@ binding rows on the trimmed offset hold with room in every sample that CI runs.
 
 ### Settled values and CI cost
 
-The whole-macro benches extrapolate the settled output from cycles 3 to 32 with the filter's own
+The whole-macro benches extrapolate the settled output from cycles 3 to 26 with the filter's own
 modes (`python/ganlet/settle.py`), instead of waiting 90 cycles. `make settle-proof` runs the
-offset bench for 100 cycles at every corner and compares: on revision a5469d5 the extrapolation
-lay within 0.30 nA of the mean of cycles 92 to 99 in all eight runs. A whole `signoff run`
-simulates about 2,630 cycles of the macro, at 2.5 to 3 CPU-s a cycle.
+offset bench for 100 cycles at every corner and compares: on the working tree of revision
+3a3a4aa with this window, the extrapolation lay within 0.97 nA of the mean of cycles 92 to 99 in
+all eight runs (the proof's bar is 2 nA). The window ended at cycle 32 until then, and the
+proof of revision a5469d5 gave 0.30 nA with it. A record whose free modes miss the filter's poles
+by up to three times their allowance, or find one that does not decay, is fitted on the filter's
+own poles if those follow it within 1 nA rms.
 
 The clean-clone CI run of revision 375dbe9 on this machine's 8 cores took 1,560 s of wall time
 and 9,207 CPU-s (user plus system of everything it ran, as `.ci/run` prints them), with the
