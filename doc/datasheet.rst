@@ -158,12 +158,14 @@ Trim each part at 27 C with the clock running and ``iin`` open:
 The ``trim`` bench plays this sequence through ``rst_n``, ``trim_we`` and ``trim_code`` against
 the transistor-level macro with its synthesised register, and reads the trimmed part at -40 C
 and 85 C. Before it measures, it writes every register bit high and then low in the first two
-clock periods, and after every write it reads the register's outputs back.
+clock periods and code 0 in the third, and after every write it reads the register's outputs
+back. In place of the wait of step 2 it extrapolates the settled output from cycles 4 to 26 with
+the filter's modes, and it takes that decay off every later reading.
 
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision 375dbe9 (``bash .ci/run`` in a
+The figures below come from the clean-clone CI run of revision e525f85 (``bash .ci/run`` in a
 fresh clone, which runs ``signoff run`` on every configuration). Both configurations ended
 ``SIGNOFF PASS``. Every transistor figure was simulated with adaptor P0 from its Magic extraction
 and every other block as its schematic with estimated wire loads, with the synthesised trim
@@ -182,32 +184,32 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - Bench
    * - -3 dB frequency
      - 48 to 52 kHz
-     - 50.19 to 50.25 kHz
+     - 50.20 to 50.23 kHz
      - transistors
      - ``step``
    * - DC gain
      - -0.3 to 0.3 dB
-     - -0.037 to -0.008 dB
+     - -0.037 to -0.010 dB
      - transistors
      - ``step``
    * - Attenuation at 200 kHz
      - at least 35 dB
-     - 46.05 to 46.27 dB
+     - 45.82 to 46.37 dB
      - transistors
      - ``step``
    * - Output offset before trim, 5 samples a corner
      - within ±0.99 uA
-     - +0.006 to +0.312 uA
+     - +0.007 to +0.315 uA
      - transistors
      - ``offset``
    * - Output offset after trim at 27 C, 2 samples a corner
      - at most 25 nA
-     - 0.2 to 8.4 nA
+     - 0.5 to 8.3 nA
      - transistors
      - ``trim``
    * - Output offset after the 27 C trim, at -40 C and 85 C
      - at most 150 nA
-     - 11.3 to 17.6 nA
+     - 11.2 to 17.5 nA
      - transistors
      - ``trim``
    * - Offset after trim with ±0.5 and ±0.95 uA injected, typical
@@ -227,7 +229,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``idle``
    * - Model against transistors on f3dB
      - at most 2 %
-     - 0.24 to 0.33 %
+     - 0.23 to 0.31 %
      - model and transistors
      - ``step``
    * - In-band output noise (estimate, stretch)
@@ -252,7 +254,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``powerup``
    * - ``iout`` change from 1.0 to 2.0 V at 3 uA
      - at most 16 nA
-     - 1.6 to 4.8 nA
+     - 1.8 to 4.9 nA
      - transistors
      - ``compliance``
    * - Trim DAC DNL, 5 samples at typical process, 27 C, -40 C and 85 C
@@ -293,40 +295,40 @@ Main figures at each corner:
    * - typical
      - 50.21
      - 50.08
-     - -0.019
-     - 46.19
+     - -0.020
+     - 46.22
      - -90.5 / -82.8
-     - +0.023 to +0.297
-     - 3.8 / 15.2
+     - +0.023 to +0.296
+     - 3.7 / 15.1
    * - slow_cold
-     - 50.23
+     - 50.20
      - 50.09
-     - -0.008
-     - 46.05
+     - -0.010
+     - 45.82
      - -93.2 / -84.7
-     - +0.028 to +0.312
-     - 1.6 / 14.3
+     - +0.026 to +0.315
+     - 1.9 / 16.1
    * - slow_hot
-     - 50.19
+     - 50.20
      - 50.07
      - -0.037
-     - 46.27
+     - 46.37
      - -86.8 / -78.8
      - +0.030 to +0.292
-     - 1.6 / 14.3
+     - 1.9 / 16.1
    * - fast_cold
-     - 50.25
+     - 50.23
      - 50.08
      - -0.019
-     - 46.11
+     - 46.02
      - -91.7 / -84.0
-     - +0.006 to +0.298
-     - 8.4 / 17.6
+     - +0.007 to +0.297
+     - 8.3 / 17.5
 
 The trim bench trims at 27 C and reads -40 C and 85 C whatever the corner's own temperature, so
 the two slow corners give the same trim figures. The model's figures use parameters from block
 runs at the same corner: the copy ratios of every adaptor (P0 extracted), and the transfer of each
-delay with its filter loads and of the output hold. Its f3dB sits 0.24 to 0.33 % below the
+delay with its filter loads and of the output hold. Its f3dB sits 0.23 to 0.31 % below the
 transistors'.
 
 Curves
