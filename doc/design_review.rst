@@ -122,8 +122,10 @@ Two more cases were found by reading the plan and the specification, without sim
        hold's 57 nA gives 172 nA, over the 150 nA ends row. Two samples a corner will rarely
        show it, and injected currents do not drift as mismatch does.
      - Not fixed yet. The rule is that the untrimmed sigma must be held to 85 nA (drift budgeted
-       at 4 sigma), or the DAC reference must follow gm over temperature. The case stands in
-       ``signoff/pending`` until the corners and mismatch are closed.
+       at 4 sigma), or the DAC reference must follow gm over temperature. ``make drift`` on
+       revision e525f85 gives 155.0 nA at 4 sigma. Its drift follows the offset (+11.4 % at -40 C,
+       -9.1 % at 85 C, correlation 0.94), so a DAC LSB that follows the copies' gm would leave
+       about 81 nA; that reference is not built. The case stands in ``signoff/pending``.
      - pending: ``drift_4sigma``
    * - DR16
      - serious

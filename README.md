@@ -189,19 +189,28 @@ them to the tolerance that their small share of the response allows.
 
 `make offset-budget` gives 254 nA of untrimmed sigma at `iout` at typical (243 nA of it from the
 threshold terms, 306 nA if every drawn unit draws its own W), and the `copies` bench checks its
-node errors. The drift after trim is budgeted at 4 sigma. `make drift` on revision a5469d5 ran the offset
-bench on 30 mismatch samples at 27 C, -40 C and 85 C (typical process). That revision differs
-from the final one only by 70 fF of estimated C0 gate wiring that P0's extraction replaced:
+node errors. The drift after trim is budgeted at 4 sigma. `make drift` on revision e525f85 ran
+the offset bench on 30 mismatch samples at 27 C, -40 C and 85 C (typical process), with the fit
+window to cycle 26:
 
 | Figure | Result |
 |---|---|
-| Untrimmed sigma at 27 C | 268 nA (worst sample -623 nA) |
-| Sigma of the drift from 27 C to -40 C | 32.4 nA (worst -93 nA) |
-| Sigma of the drift from 27 C to 85 C | 25.9 nA (worst +72 nA) |
-| Residual at 4 sigma of drift, 25 nA at 27 C | 154.5 nA, against 150 nA |
+| Untrimmed sigma at 27 C | 267.9 nA (worst sample -623 nA) |
+| Sigma of the drift from 27 C to -40 C | 32.5 nA (worst -93 nA) |
+| Sigma of the drift from 27 C to 85 C | 25.8 nA (worst +72 nA) |
+| Residual at 4 sigma of drift, 25 nA at 27 C | 155.0 nA, against 150 nA |
 
-The 4 sigma figure misses by 4.5 nA, so `drift_4sigma` stays in `signoff/pending` with it. The
-binding rows on the trimmed offset hold with room in every sample that CI runs.
+The same run on revision a5469d5 (window to cycle 32, 70 fF of estimated C0 gate wiring that P0's
+extraction replaced since) gave 268, 32.4, 25.9 and 154.5 nA. The 4 sigma figure misses by 5 nA,
+so `drift_4sigma` stays in `signoff/pending` with it. The binding rows on the trimmed offset hold
+with room in every sample that CI runs.
+
+Across the 30 samples the drift follows the untrimmed offset: a straight line through them gives
++11.4 % of the offset at -40 C and -9.1 % at 85 C (correlation 0.94 and -0.95), and leaves 10.7
+and 8.1 nA of sigma. A trim DAC whose LSB followed the copies' gm by those shares, about -0.16 %
+a kelvin, would bring the 4 sigma residual near 25 + 13 + 4 x 10.7, about 81 nA. That DAC
+reference is not built: the DAC's LSB rows hold it to 5 % of 32 nA at both ends, and the
+reference would need a gm-tracking source of its own.
 
 ### Settled values and CI cost
 
