@@ -373,6 +373,19 @@ test or run that covers it.
        lands on the edge of cycle 3, so the trim runs fit their start records from cycle 4.
      - ``tests/test_trim.py`` in the full test run; the trim logs report every repeated write;
        ``tests/test_settle.py`` with the -40 C record that a fit from cycle 3 lost
+   * - DR35
+     - serious
+     - A free fit's real mode at 1.2 times its allowance cost a row its value in three clean-clone
+       CI runs (step, power-up, trim), though the filter's own poles fitted each record within
+       1 nA rms; and CI ran 9,812 CPU-s, within 2 % of its budget.
+     - A record whose free modes miss by up to three times the allowance, or find one that does
+       not decay, is fitted on the filter's poles if those follow it within 1 nA rms; a mode
+       further off still fails. The fit window ends at cycle 26 instead of 32, which takes six
+       cycles off every whole-macro run but the power-up run.
+     - ``tests/test_settle.py`` (a 376 nA record with a non-decaying free mode, a large record
+       with a wrong real mode that must still fail); ``make settle-proof`` on the working tree
+       of revision 3a3a4aa (worst 0.97 nA against cycles 92 to 99); the clean-clone CI run of
+       revision e525f85, which gave every row a value (8,829 CPU-s, 1,467 s on eight cores)
 
 Offset sigma by term
 --------------------
