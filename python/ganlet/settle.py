@@ -9,9 +9,10 @@ import numpy as np
 from .coefficients import adaptors, choose_units, reference_ladder
 
 # Fit window of the whole-macro benches, in cycles from the start state, sampled 100 ns before phi1 ends.
-# Refitted from cycles 3 to 26, the eight 100-cycle proof records of revision a5469d5 lay within
-# 1.2 nA of the mean of their cycles 92 to 99 (0.3 nA from cycle 32), and 90 offset records within
-# 1.0 nA of their fits to cycle 32.
+# With the window to cycle 26, `make settle-proof` on revision e525f85's macro lay within 0.97 nA
+# of the mean of cycles 92 to 99 at every corner; refitted to cycle 26, the eight proof records of
+# revision a5469d5 lay within 1.2 nA of it (0.3 nA to cycle 32), and 90 offset records of its drift
+# run within 1.0 nA of their fits to cycle 32.
 FIT_FIRST = 3
 FIT_LAST = 26
 
