@@ -14,20 +14,7 @@ vadc adc 0 1.5
 * register held in reset until the supplies are up, then code 0
 vrst_n rst_n_drive 0 pwl(0 0 12u 0 12.002u {dvdd})
 rrst_n rst_n_drive rst_n 1k
-vtrim_we trim_we_drive 0 0
-rtrim_we trim_we_drive trim_we 1k
-vtrim_code0 trim_code0_drive 0 0
-rtrim_code0 trim_code0_drive trim_code0 1k
-vtrim_code1 trim_code1_drive 0 0
-rtrim_code1 trim_code1_drive trim_code1 1k
-vtrim_code2 trim_code2_drive 0 0
-rtrim_code2 trim_code2_drive trim_code2 1k
-vtrim_code3 trim_code3_drive 0 0
-rtrim_code3 trim_code3_drive trim_code3 1k
-vtrim_code4 trim_code4_drive 0 0
-rtrim_code4 trim_code4_drive trim_code4 1k
-vtrim_code5 trim_code5_drive 0 0
-rtrim_code5 trim_code5_drive trim_code5 1k
+.include register_pins.inc
 
 * iin is open while the macro settles
 * a photodiode model (2 uA behind 2 pF and 100 MOhm) is switched on in phi2 of the fit window's last cycle

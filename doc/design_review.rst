@@ -375,9 +375,9 @@ test or run that covers it.
        ``tests/test_settle.py`` with the -40 C record that a fit from cycle 3 lost
    * - DR35
      - serious
-     - A free fit's real mode at 1.2 times its allowance cost a row its value in three clean-clone
-       CI runs (step, power-up, trim), though the filter's own poles fitted each record within
-       1 nA rms; and CI ran 9,812 CPU-s, within 2 % of its budget.
+     - Free modes that grew or lay 1.2 to 1.4 times their allowance off cost the step and trim
+       rows their values in clean-clone CI runs, though the filter's own poles fitted each of
+       those records within 0.1 nA rms; and CI ran 9,812 CPU-s, within 2 % of its budget.
      - A record whose free modes miss by up to three times the allowance, or find one that does
        not decay, is fitted on the filter's poles if those follow it within 1 nA rms; a mode
        further off still fails. The fit window ends at cycle 26 instead of 32, which takes six

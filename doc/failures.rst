@@ -431,15 +431,18 @@ settles at +10.6 nA from cycle 3. A first write of code -31 followed directly by
 left bits lost in the stand-in tests before (see above), so the check keeps its three writes and
 the trim runs fit from cycle 4 (to 32 then, to 26 since). The record is a test case. The trim bench at typical then
 gave residuals of 0.32 and 3.71 nA at 27 C and at most 15.2 nA at the ends (``signoff sim
-signoff/ganlet.toml trim --corner typical`` on the working tree).
+signoff/ganlet.toml trim --corner typical`` on the working tree that became revision 3a3a4aa).
 
 Loose free modes of large records, and a shorter window
 -------------------------------------------------------
 
-Three clean-clone CI runs each lost a row's value to a fit whose free real mode lay 1.2 times its
-allowance from the filter's (step at slow_cold, power-up at slow_hot, trim at typical), and each
-of those records fitted the filter's own poles within 1 nA rms. The last of them, with the two
-earlier fixes, took 9,812 CPU-s, under 2 % from the CI budget of 10,000. Refitted from cycles 3
+Clean-clone CI runs lost row values to free modes that grew or lay 1.2 to 1.4 times their
+allowance from the filter's: the step at slow_cold and fast_cold (see above), and the trim at
+typical in the run of revision 68933e5. The filter's own poles fit those records within 0.1 nA
+rms. The power-up records that lost their values (slow_cold, and slow_hot in revision 042b6da)
+swing by microamps, miss the filter's poles by 3.5 to 5.9 nA rms, and are kept by the later start
+of their window, not by the fallback below. The run of 68933e5 took 9,812 CPU-s, under 2 % from
+the CI budget of 10,000. Refitted from cycles 3
 to 26 with free modes only, 3 of 90 offset records of the drift run failed the allowance. A
 record whose free modes miss the filter's poles by up to three times their allowance, or find a
 mode that does not decay, is now fitted on the filter's poles when those follow it within 1 nA

@@ -27,8 +27,11 @@ SPREAD = 4.0
 # Largest rms misfit of the modes and the constant, in amps.
 RESIDUAL_AMPS = 1e-9
 # Free modes that miss the filter's poles by up to this many times their allowance are loose rather
-# than wrong when the filter's own poles fit the record within RESIDUAL_AMPS. Real modes 1.2 times
-# the allowance cost three CI runs a value, and each of those records fits the filter's poles.
+# than wrong when the filter's own poles fit the record within RESIDUAL_AMPS. A growing mode and
+# real modes 1.2 and 1.4 times the allowance off cost clean-clone CI runs their step and trim
+# values, on records that the filter's poles fit within 0.1 nA rms (Design failures, "Start
+# transients too small for a free fit of their modes" and "Trim fit bent by the register check's
+# last write").
 LOOSE_SHARE = 3.0
 # A record that moves by less than this, in amps, has no mode left to find.
 FLAT_AMPS = 0.5e-9

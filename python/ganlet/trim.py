@@ -36,9 +36,10 @@ PIN_SETTLE = 20e-9
 # the register's own outputs, ahead of the wiring to the DAC
 HELD_BITS = tuple(f"v(xdut.xregister.held{bit})" for bit in range(6))
 TIME_STEP = 5e-9
-# The register check's last write lands on the edge of cycle FIT_FIRST. A DAC step of 6 LSB left
-# about 1 nA (0.6 %) in that cycle's sample, 400 ns after the edge, and the off sample moved the
-# fit's real mode 1.2 times its allowance from the filter's, so the trim runs fit from a cycle later.
+# The register check's last write lands on the edge of cycle FIT_FIRST. In the -40 C run of the
+# clean-clone CI of revision 68933e5 (typical, sample 1), a DAC step of 6 LSB left about 1 nA
+# (0.6 %) in that cycle's sample, 400 ns after the edge, and the off sample moved the fit's real
+# mode 1.2 times its allowance from the filter's, so the trim runs fit from a cycle later.
 FIT_START = FIT_FIRST + 1
 # a reading beyond this is a broken run, not an offset
 PLAUSIBLE_AMPS = 100e-6
