@@ -165,7 +165,7 @@ the filter's modes, and it takes that decay off every later reading.
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision e525f85 (``bash .ci/run`` in a
+The figures below come from the clean-clone CI run of revision 66a0f22 (``bash .ci/run`` in a
 fresh clone, which runs ``signoff run`` on every configuration). Both configurations ended
 ``SIGNOFF PASS``. Every transistor figure was simulated with adaptor P0 from its Magic extraction
 and every other block as its schematic with estimated wire loads, with the synthesised trim
@@ -184,22 +184,22 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - Bench
    * - -3 dB frequency
      - 48 to 52 kHz
-     - 50.20 to 50.23 kHz
+     - 50.20 to 50.24 kHz
      - transistors
      - ``step``
    * - DC gain
      - -0.3 to 0.3 dB
-     - -0.037 to -0.010 dB
+     - -0.037 to -0.009 dB
      - transistors
      - ``step``
    * - Attenuation at 200 kHz
      - at least 35 dB
-     - 45.82 to 46.37 dB
+     - 46.15 to 46.56 dB
      - transistors
      - ``step``
    * - Output offset before trim, 5 samples a corner
      - within ±0.99 uA
-     - +0.007 to +0.315 uA
+     - +0.005 to +0.313 uA
      - transistors
      - ``offset``
    * - Output offset after trim at 27 C, 2 samples a corner
@@ -209,7 +209,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``trim``
    * - Output offset after the 27 C trim, at -40 C and 85 C
      - at most 150 nA
-     - 11.2 to 17.5 nA
+     - 12.0 to 17.4 nA
      - transistors
      - ``trim``
    * - Offset after trim with ±0.5 and ±0.95 uA injected, typical
@@ -229,7 +229,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``idle``
    * - Model against transistors on f3dB
      - at most 2 %
-     - 0.23 to 0.31 %
+     - 0.25 to 0.32 %
      - model and transistors
      - ``step``
    * - In-band output noise (estimate, stretch)
@@ -254,7 +254,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``powerup``
    * - ``iout`` change from 1.0 to 2.0 V at 3 uA
      - at most 16 nA
-     - 1.8 to 4.9 nA
+     - 1.7 to 4.8 nA
      - transistors
      - ``compliance``
    * - Trim DAC DNL, 5 samples at typical process, 27 C, -40 C and 85 C
@@ -293,42 +293,42 @@ Main figures at each corner:
      - Offset before trim (uA)
      - After trim, 27 C / ends (nA)
    * - typical
-     - 50.21
+     - 50.22
      - 50.08
      - -0.020
-     - 46.22
+     - 46.15
      - -90.5 / -82.8
-     - +0.023 to +0.296
+     - +0.023 to +0.297
      - 3.7 / 15.1
    * - slow_cold
-     - 50.20
+     - 50.21
      - 50.09
-     - -0.010
-     - 45.82
+     - -0.009
+     - 46.56
      - -93.2 / -84.7
-     - +0.026 to +0.315
-     - 1.9 / 16.1
+     - +0.026 to +0.313
+     - 1.7 / 14.3
    * - slow_hot
      - 50.20
      - 50.07
      - -0.037
-     - 46.37
+     - 46.32
      - -86.8 / -78.8
      - +0.030 to +0.292
-     - 1.9 / 16.1
+     - 1.7 / 14.3
    * - fast_cold
-     - 50.23
+     - 50.24
      - 50.08
-     - -0.019
-     - 46.02
+     - -0.020
+     - 46.56
      - -91.7 / -84.0
-     - +0.007 to +0.297
-     - 8.3 / 17.5
+     - +0.005 to +0.298
+     - 8.3 / 17.4
 
 The trim bench trims at 27 C and reads -40 C and 85 C whatever the corner's own temperature, so
 the two slow corners give the same trim figures. The model's figures use parameters from block
 runs at the same corner: the copy ratios of every adaptor (P0 extracted), and the transfer of each
-delay with its filter loads and of the output hold. Its f3dB sits 0.23 to 0.31 % below the
+delay with its filter loads and of the output hold. Its f3dB sits 0.25 to 0.32 % below the
 transistors'.
 
 Curves

@@ -112,7 +112,7 @@ The wrapper's vectors ascend because `d_cosim` hands a vector over leftmost bit 
 
 `doc/datasheet.rst` is the user guide, with the pins, the timing, the production trim, the
 results at every corner and the main curves. The figures below come from the clean-clone CI run
-of revision e525f85 (`bash .ci/run` in a fresh clone, which runs `signoff run` on every
+of revision 66a0f22 (`bash .ci/run` in a fresh clone, which runs `signoff run` on every
 configuration), on this machine, with P0 extracted, every other block as its schematic with
 estimated wire loads and the synthesised trim register in the run. The range covers the four
 corners (typical, slow_cold, slow_hot, fast_cold) and, where a row has samples, every fixed-seed
@@ -121,23 +121,23 @@ all five planted faults were caught.
 
 | Figure | Limit | Result | Source | Bench |
 |---|---|---|---|---|
-| -3 dB frequency | 48 to 52 kHz | 50.20 to 50.23 kHz | transistors | `step` |
-| DC gain | -0.3 to 0.3 dB | -0.037 to -0.010 dB | transistors | `step` |
-| Attenuation at 200 kHz | at least 35 dB | 45.82 to 46.37 dB | transistors | `step` |
-| Model against transistors on f3dB | at most 2 % | 0.23 to 0.31 % | model | `step` |
+| -3 dB frequency | 48 to 52 kHz | 50.20 to 50.24 kHz | transistors | `step` |
+| DC gain | -0.3 to 0.3 dB | -0.037 to -0.009 dB | transistors | `step` |
+| Attenuation at 200 kHz | at least 35 dB | 46.15 to 46.56 dB | transistors | `step` |
+| Model against transistors on f3dB | at most 2 % | 0.25 to 0.32 % | model | `step` |
 | THD at 2 uA peak, 10 kHz | at most -45 dBc | -93.2 to -86.8 dBc | model | `model` |
 | In-band noise, estimate (stretch) | at most 20 nA rms | 34.0 to 35.4 nA rms, not met | model | `model` |
 | Dynamic range (stretch) | at least 45 dB | 38.0 to 38.6 dB, not met | model | `model` |
-| Output offset before trim, 20 samples | within 0.99 uA | +0.007 to +0.315 uA | transistors | `offset` |
+| Output offset before trim, 20 samples | within 0.99 uA | +0.005 to +0.313 uA | transistors | `offset` |
 | Offset after trim at 27 C, 8 runs | at most 25 nA | at most 8.3 nA | transistors | `trim` |
-| Offset after trim at -40 C and 85 C | at most 150 nA | at most 17.5 nA | transistors | `trim` |
+| Offset after trim at -40 C and 85 C | at most 150 nA | at most 17.4 nA | transistors | `trim` |
 | Offset after trim with 0.5 and 0.95 uA injected, both signs | at most 25 nA | at most 12.9 nA | transistors | `trim_cases` at typical |
 | Supply current, typical, input idle | at most 900 uA | 489.7 uA | transistors | `idle` |
 | Smallest loop phase margin | at least 45 deg | 77.2 deg (slow_hot) | transistors | `loops` |
 | Settling after power-up | at most 100 us | 56.4 to 60.4 us | transistors | `powerup` |
-| Settled output after power-up | within 0.99 uA | -0.026 to +0.013 uA | transistors | `powerup` |
-| 2 uA step after power-up, against the graph | within 10 % | -1.3 to -0.6 % | transistors | `powerup` |
-| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 1.8 to 4.9 nA | transistors | `compliance` |
+| Settled output after power-up | within 0.99 uA | -0.025 to +0.013 uA | transistors | `powerup` |
+| 2 uA step after power-up, against the graph | within 10 % | -1.3 to -0.7 % | transistors | `powerup` |
+| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 1.7 to 4.8 nA | transistors | `compliance` |
 | Hold cell change from 1.0 to 2.0 V at 3 uA | at most 8 nA | 5.8 to 6.8 nA | transistors | `hold` |
 | Copy ratios of P0 (extracted), P2, S1 and the load port | within 0.3 % | at most 0.074 % | transistors | `adaptors` |
 | Delay gain error | within 0.1 % | -0.018 to +0.004 % | transistors | `delay` |
@@ -155,10 +155,10 @@ two slow corners give the same trim figures):
 
 | Corner | f3dB (kHz) | Model f3dB (kHz) | DC gain (dB) | 200 kHz (dB) | THD at 2 uA (dBc) | Offset before trim (uA) | After trim, 27 C / ends (nA) | Power-up (us) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 50.21 | 50.08 | -0.020 | 46.22 | -90.5 | +0.023 to +0.296 | 3.7 / 15.1 | 59.4 |
-| slow_cold | 50.20 | 50.09 | -0.010 | 45.82 | -93.2 | +0.026 to +0.315 | 1.9 / 16.1 | 60.4 |
-| slow_hot | 50.20 | 50.07 | -0.037 | 46.37 | -86.8 | +0.030 to +0.292 | 1.9 / 16.1 | 56.4 |
-| fast_cold | 50.23 | 50.08 | -0.019 | 46.02 | -91.7 | +0.007 to +0.297 | 8.3 / 17.5 | 59.4 |
+| typical | 50.22 | 50.08 | -0.020 | 46.15 | -90.5 | +0.023 to +0.297 | 3.7 / 15.1 | 59.4 |
+| slow_cold | 50.21 | 50.09 | -0.009 | 46.56 | -93.2 | +0.026 to +0.313 | 1.7 / 14.3 | 60.4 |
+| slow_hot | 50.20 | 50.07 | -0.037 | 46.32 | -86.8 | +0.030 to +0.292 | 1.7 / 14.3 | 56.4 |
+| fast_cold | 50.24 | 50.08 | -0.020 | 46.56 | -91.7 | +0.005 to +0.298 | 8.3 / 17.4 | 59.4 |
 
 The stretch rows on noise, dynamic range and the node error sigmas are printed and not met. The
 drift budget of the trimmed offset stays open in `signoff/pending` with its figure, and CI
@@ -224,14 +224,14 @@ by up to three times their allowance, or find one that does not decay, is fitted
 own poles if those follow it within 1 nA rms.
 
 A whole `signoff run` simulates about 2,300 cycles of the macro, at 2.7 to 3.4 CPU-s a cycle.
-The clean-clone CI run of revision e525f85 on this machine's 8 cores took 1,467 s of wall time
-and 8,829 CPU-s (user plus system of everything it ran, as `.ci/run` prints them), with the
-model, the register's flow and five planted faults. The run of revision 68933e5 before it, the
-same macro with the window to cycle 32, took 9,812 CPU-s, and earlier clean-clone runs of
+The clean-clone CI run of revision 66a0f22 on this machine's 8 cores took 1,417 s of wall time
+and 8,375 CPU-s (user plus system of everything it ran, as `.ci/run` prints them), with the
+model, the register's flow and five planted faults; the run of revision e525f85 took 8,829. The
+run of revision 68933e5, the same macro with the window to cycle 32, took 9,812 CPU-s, and earlier clean-clone runs of
 nearly the same code took 9,904, 9,207, 9,157, 8,715 and 8,172 CPU-s. The headroom to 10,000
-CPU-s is now 12 %. By that count a two-core machine needs about 75 minutes; CI was not run on
-one. The longest single run, the step bench, took 497
-to 544 s of one core for the whole macro plus about 40 s for its block runs.
+CPU-s is now 12 to 16 %. By that count a two-core machine needs about 70 to 75 minutes; CI was not run on
+one. The longest single run, the step bench, took 436
+to 498 s of one core for the whole macro plus about 40 s for its block runs.
 
 ## Behavioural model
 
