@@ -138,7 +138,7 @@ $(LAYOUT_MERGED): $(LAYOUT_GDS) layout/extract_merged.tcl layout/merge_fingers.a
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract_merged.tcl >extract.log 2>&1 \
 	  || { tail -20 extract.log; exit 1; }
 	@grep -q '^\.subckt adaptor_parallel ' build/layout/adaptor_parallel_magic.spice || { tail -20 build/layout/extract.log; exit 1; }
-	awk -f layout/merge_fingers.awk build/layout/adaptor_parallel_magic.spice >$@.tmp && mv $@.tmp $@
+	LC_ALL=C awk -f layout/merge_fingers.awk build/layout/adaptor_parallel_magic.spice >$@.tmp && mv $@.tmp $@
 
 # picture of the drawn adaptor for the documentation
 KLAYOUT_TECH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout

@@ -90,7 +90,7 @@ def main(argv=None):
         except (OSError, MeasurementError, SettleError) as error:
             print(f"offset_post: {error}", file=sys.stderr)
             return 1
-        print(f"offset_post: {count} cycles after the pin step, fit {settled.residual * 1e9:.3f} nA rms")
+        print(f"offset_post: {count} cycles after the pin step, {settled.describe()}")
         print(f"iout_1v0_ua = {settled.value * 1e6:.5f}")
         print(f"iout_2v0_ua = {(settled.value + change) * 1e6:.5f}")
         print(f"compliance_error_na = {abs(change) * 1e9:.3f}")
@@ -104,7 +104,7 @@ def main(argv=None):
     except (OSError, MeasurementError, SettleError) as error:
         print(f"offset_post: {error}", file=sys.stderr)
         return 1
-    print(f"offset_post: modes at |z| " + ", ".join(f"{abs(z):.4f}" for z in settled.modes))
+    print(f"offset_post: {settled.describe()}, modes at |z| " + ", ".join(f"{abs(z):.4f}" for z in settled.modes))
     print(f"offset_ua = {settled.value * 1e6:.4f}")
     print(f"fit_rms_na = {settled.residual * 1e9:.3f}")
     if mean is not None:

@@ -82,7 +82,7 @@ def main():
     except (OSError, MeasurementError) as error:
         print(f"powerup_post: {error}", file=sys.stderr)
         return 1
-    print(f"powerup_post: fit of cycles {FIT_FIRST} to {step_cycle:.0f}, {start.residual * 1e9:.3f} nA rms, "
+    print(f"powerup_post: cycles {FIT_FIRST} to {step_cycle:.0f}, {start.describe()}, "
           f"modes at |z| " + ", ".join(f"{abs(z):.4f}" for z in start.modes))
     print(f"settle_us = {settle_us:.3f}")
     print(f"settled_ua = {settled * 1e6:.4f}")

@@ -55,7 +55,7 @@ def main():
         log = run(deck, folder / "step_macro.log", progress=say)
         say(f"step: whole macro took {time.perf_counter() - clock:.0f} s")
         samples, start = step_log(log, BEFORE)
-        say(f"step: start transient fitted with {start.residual * 1e9:.2f} nA rms, settled at {start.value * 1e9:+.1f} nA")
+        say(f"step: start transient {start.describe()}, settled at {start.value * 1e9:+.1f} nA")
         f3db, gain, attenuation = figures(samples, STEP_AMPS, BEFORE)
 
         # copy ratios of the three adaptors and the load port

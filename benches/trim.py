@@ -111,8 +111,10 @@ def main(argv=None):
             for celsius in END_CELSIUS:
                 deck = write_deck(f"trim_{celsius:+.0f}c.sp", f"ganlet trimmed at {celsius:g} C, {corner}", header, netlist,
                                   macro, fixture, celsius, args.inject, start)
-                ends[celsius], run = fixed_code_run(spice, deck, result.code, high, args.start_node or None)
-                print(f"trim: code {result.code:+d} reads {ends[celsius] * 1e9:+.2f} nA at {celsius:g} C", flush=True)
+                settled, run = fixed_code_run(spice, deck, result.code, high, args.start_node or None)
+                ends[celsius] = settled.value
+                print(f"trim: code {result.code:+d} reads {ends[celsius] * 1e9:+.2f} nA at {celsius:g} C ({settled.describe()})",
+                      flush=True)
                 run.close()
             print(f"trim: all runs took {time.perf_counter() - begun:.1f} s", flush=True)
     except (SimulationError, TrimError, SettleError, OSError) as error:

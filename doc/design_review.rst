@@ -386,6 +386,19 @@ test or run that covers it.
        with a wrong real mode that must still fail); ``make settle-proof`` on the working tree
        of revision 3a3a4aa (worst 0.97 nA against cycles 92 to 99); the clean-clone CI run of
        revision e525f85, which gave every row a value (8,829 CPU-s, 1,467 s on eight cores)
+   * - DR36
+     - serious
+     - The CI run of revision 1fe9f19 failed its spec section, though two clean-clone runs of
+       the same circuits passed here. Magic writes P0's coupling capacitors in an order that
+       changes from one extraction to the next, and with only that order changed one step deck
+       at typical moved by up to 0.15 nA a sample and from 46.31 to 46.48 dB at 200 kHz. No two
+       CI runs simulated the same netlist.
+     - The finger merge writes the capacitors in sorted order, so one GDS gives one netlist and
+       a CI run repeats the run made here. Each bench logs how near its fits' free modes came
+       to their allowance.
+     - two extractions of one GDS merged to identical files; ``tests/test_settle.py`` (the log
+       text of a free fit, a fallback and a flat record); the clean-clone CI run of the
+       revision that makes the order canonical
 
 Offset sigma by term
 --------------------

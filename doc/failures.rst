@@ -451,3 +451,21 @@ rms; a mode further off still fails, and the cases are tests. With that the wind
 and ``make settle-proof`` on the working tree of revision 3a3a4aa gave 0.97 nA at worst against
 cycles 92 to 99. Every whole-macro run but the power-up run is six cycles shorter.
 
+
+Extraction order moved the figures
+----------------------------------
+
+The CI run of revision 1fe9f19 ended ``SIGNOFF FAIL`` on its spec section, while clean-clone
+runs of the same circuits here (revisions 66a0f22 and 1fe9f19) passed. The part of that run's
+output on record shows only the closing notes, so which row lost its value is not known. The two
+passing runs disagreed too: 46.15 and 46.31 dB at 200 kHz at typical, and different trim residuals
+at the slow corners. Cause: Magic writes the coupling capacitors of P0's extraction in an order
+that changes from one extraction of the same GDS to the next (the same 131 capacitors, numbered
+differently), and ngspice's results move with the order of the elements. Two runs of one step deck
+at typical gave identical samples; with only the capacitors reordered, the samples moved by up to
+0.15 nA, f3dB from 50.2141 to 50.2136 kHz and the attenuation from 46.31 to 46.48 dB. Each CI run
+thus simulated a slightly different netlist, and a fit near its allowance could pass in one and
+fail in the next. Fix: the finger merge writes each capacitor with its nodes in sorted order and
+the capacitors sorted, so one GDS gives one netlist. The benches now log how near each fit's free
+modes came to their allowance (``free modes at 0.76 of their allowance``), so that a failed run
+shows which record was close.

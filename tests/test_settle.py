@@ -364,3 +364,32 @@ def test_large_record_with_a_wrong_pole_still_fails():
     samples, _ = decay(100e-9, scale=0.4e-6, poles=[0.88543 + 0.25098j, 0.88543 - 0.25098j, 0.80])
     with pytest.raises(SettleError, match="wrong pole"):
         settle(samples, FIRST)
+
+
+# What a bench's log says of a fit
+
+def test_describe_free_fit():
+    print("a record that decays with the filter's poles: free modes well inside their allowance")
+    samples, _ = decay(172e-9)
+    found = settle(samples, FIRST)
+    assert not found.on_poles
+    assert 0 <= found.share < 0.01
+    assert found.describe() == "fit 0.00 nA rms, free modes at 0.00 of their allowance"
+
+
+def test_describe_fallback():
+    print("the growing free mode of the large offset record: fitted on the filter's poles, and the log says so")
+    path = ROOT / "tests" / "cases" / "settle_offset_typical_m40.txt"
+    record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
+    found = settle(record[:FIT_LAST + 1 - FIT_FIRST], FIT_FIRST)
+    assert found.on_poles
+    assert found.share > 1
+    text = found.describe()
+    assert "on the filter's poles" in text
+    assert ("did not decay" in text) == math.isinf(found.share)
+
+
+def test_describe_flat():
+    found = settle(np.full(LAST - FIRST + 1, 42e-9), FIRST)
+    assert math.isnan(found.share)
+    assert found.describe() == "fit 0.00 nA rms, flat record"

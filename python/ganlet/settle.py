@@ -2,6 +2,7 @@
 
 import dataclasses
 import itertools
+import math
 import numbers
 
 import numpy as np
@@ -51,6 +52,21 @@ class Settled:
     amplitudes: np.ndarray      # complex amplitude of each mode at the record's first cycle
     residual: float             # rms misfit over the record
     first: int                  # cycle of the record's first sample
+    share: float = math.nan     # free modes' distance from the filter's poles over its allowance; nan if none were fitted
+    on_poles: bool = False      # the constant was fitted on the filter's own poles
+
+    def describe(self):
+        """The fit's misfit and how near its free modes came to their allowance, for a bench's log."""
+        text = f"fit {self.residual * 1e9:.2f} nA rms"
+        if self.on_poles:
+            text += " on the filter's poles"
+        if math.isinf(self.share):
+            text += ", a free mode did not decay"
+        elif not math.isnan(self.share):
+            text += f", free modes at {self.share:.2f} of their allowance"
+        elif not self.modes.size:
+            text += ", flat record"
+        return text
 
     def predict(self, cycles):
         """The fitted record at these cycles: the constant plus every mode."""
@@ -140,7 +156,7 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
     # the record fitted on the filter's own poles, which leaves only the constant and the amplitudes to find
     weights, fitted = _fit(record, poles)
     residual = float(np.sqrt(np.mean((record - fitted) ** 2)))
-    on_poles = Settled(float(weights[0].real), poles.astype(complex), weights[1:], residual, int(first))
+    on_poles = Settled(float(weights[0].real), poles.astype(complex), weights[1:], residual, int(first), on_poles=True)
 
     # Take that fit for a record of a few tens of nA. Against samples that scatter by about 0.1 nA
     # its free modes are loose, and one found near 1 once moved the constant by 100 nA.
@@ -168,11 +184,11 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
     problem = None
     if np.any(np.abs(modes) >= 1):
         if residual <= residual_limit:
-            return on_poles
+            return dataclasses.replace(on_poles, share=math.inf)
         problem = f"a mode does not decay: |z| = {np.abs(modes).max():.4f}"
     elif (share := _matched(modes, spread, poles, tolerance)) > 1:
         if share <= LOOSE_SHARE and residual <= residual_limit:
-            return on_poles
+            return dataclasses.replace(on_poles, share=float(share))
         found = ", ".join(f"{z.real:.4f}{z.imag:+.4f}j" for z in modes)
         problem = f"the record decays with a wrong pole ({found}; {share:.1f} times the tolerance from the filter's)"
 
@@ -184,7 +200,7 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
     residual = float(np.sqrt(np.mean((record - fitted) ** 2)))
     if residual > residual_limit:
         raise SettleError(f"the modes and the constant miss the record by {residual * 1e9:.3g} nA rms")
-    return Settled(float(weights[0].real), modes, weights[1:], residual, int(first))
+    return Settled(float(weights[0].real), modes, weights[1:], residual, int(first), float(share))
 
 
 def _fit(record, modes):

@@ -350,7 +350,7 @@ def _windows(run, high, report):
             window["start"] = run.settled()
             amps = window["start"].value
             report(f"trim: code +0 reads {amps * 1e9:+.2f} nA (extrapolated from cycles {FIT_START} to {FIT_LAST}, "
-                   f"fit {window['start'].residual * 1e9:.2f} nA rms)")
+                   f"{window['start'].describe()})")
             return amps
         if code != window["code"]:
             run.write_code(code, high, report)
@@ -391,10 +391,10 @@ def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_ST
 
 
 def fixed_code_run(spice, deck, code, high, start_node=None):
-    """Settled output current with a fixed code, extrapolated from the fit window. Returns amps and the transient."""
+    """Settled output current with a fixed code, extrapolated from the fit window. Returns the fit and the transient."""
     run = Transient(spice, deck, FIT_LAST + 2, start_node)
     run.check_register(high, code=code)
-    return run.settled().value, run
+    return run.settled(), run
 
 
 def write_deck(path, title, header, netlist, macro, fixture, celsius, inject=None, start=None):
