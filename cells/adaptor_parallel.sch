@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Parallel adaptor P0 / P2} -400 -700 0 0 0.5 0.5 {}
-T {Each wave leaves as a copy of a held gate, balanced by PMOS units of the same count, so only the signal reaches the update nodes. Units are the memory cell's (NMOS 0.3 x 12 um, PMOS 0.8 x 15 um), and a group of N units is one device of N fingers.} -400 -650 0 0 0.2 0.2 {}
+T {Each wave leaves as a copy of a held gate, balanced by PMOS units of the same count, so only the signal reaches the update nodes. Units are the memory cell's (NMOS 0.3 x 12 um, PMOS 0.4 x 7.5 um), and a group of N units is one device of N fingers.} -400 -650 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -600 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -380 -580 0 0 {name=p2 lab=avss}
 C {devices/iopin.sym} -380 -560 0 0 {name=p3 lab=in_term}
@@ -22,7 +22,7 @@ C {devices/ipin.sym} -380 -360 0 0 {name=p13 lab=vcn}
 T {termination port: cascoded diode} -140 -420 0 0 0.25 0.25 {}
 T {term_gate is wired to in_term one level up, so that a testbench can break the diode loop} -140 -390 0 0 0.18 0.18 {}
 T {P2 ties vbp_term to avdd and its termination port to avss, so that branch carries no current and adds no offset} -140 -370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -320 0 0 {name=MTP l=15u w=56u ng=70 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -320 0 0 {name=MTP l=7.5u w=28u ng=70 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -350 0 1 {name=p14 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -80 -290 0 1 {name=p15 sig_type=std_logic lab=term_p}
 C {devices/lab_pin.sym} -120 -320 0 0 {name=p16 sig_type=std_logic lab=vbp_term}
@@ -88,13 +88,13 @@ C {devices/lab_pin.sym} 170 -30 0 1 {name=p55 sig_type=std_logic lab=elem_n}
 C {devices/lab_pin.sym} 130 -60 0 0 {name=p56 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 170 -60 0 1 {name=p57 sig_type=std_logic lab=avss}
 T {cascode: 26/70 of the cell cascode} 130 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -320 0 0 {name=MBELEM l=15u w=10.4u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -320 0 0 {name=MBELEM l=7.5u w=5.2u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -350 0 1 {name=p58 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 170 -290 0 1 {name=p59 sig_type=std_logic lab=bal_elem}
 C {devices/lab_pin.sym} 130 -320 0 0 {name=p60 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 170 -320 0 1 {name=p61 sig_type=std_logic lab=avdd}
 T {balance: 13 units, the element copy's bias} 130 -275 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 330 -320 0 0 {name=MBUELEM l=15u w=10.4u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 -320 0 0 {name=MBUELEM l=7.5u w=5.2u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 350 -350 0 1 {name=p62 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 350 -290 0 1 {name=p63 sig_type=std_logic lab=bal_elem}
 C {devices/lab_pin.sym} 310 -320 0 0 {name=p64 sig_type=std_logic lab=vbp_term}
@@ -112,13 +112,13 @@ C {devices/lab_pin.sym} 530 -30 0 1 {name=p71 sig_type=std_logic lab=s_n}
 C {devices/lab_pin.sym} 490 -60 0 0 {name=p72 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 530 -60 0 1 {name=p73 sig_type=std_logic lab=avss}
 T {cascode: 13/70 of the cell cascode} 490 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 510 -320 0 0 {name=MBS l=15u w=9.6u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 510 -320 0 0 {name=MBS l=7.5u w=4.8u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 530 -350 0 1 {name=p74 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 530 -290 0 1 {name=p75 sig_type=std_logic lab=bal_s}
 C {devices/lab_pin.sym} 490 -320 0 0 {name=p76 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 530 -320 0 1 {name=p77 sig_type=std_logic lab=avdd}
 T {balance: 12 units, the element copy's bias} 490 -275 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 690 -320 0 0 {name=MBUS l=15u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 690 -320 0 0 {name=MBUS l=7.5u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 710 -350 0 1 {name=p78 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 710 -290 0 1 {name=p79 sig_type=std_logic lab=bal_s}
 C {devices/lab_pin.sym} 670 -320 0 0 {name=p80 sig_type=std_logic lab=vbp_term}
@@ -136,13 +136,13 @@ C {devices/lab_pin.sym} 890 -30 0 1 {name=p87 sig_type=std_logic lab=l1_n}
 C {devices/lab_pin.sym} 850 -60 0 0 {name=p88 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 890 -60 0 1 {name=p89 sig_type=std_logic lab=avss}
 T {cascode: 26/70 of the cell cascode} 850 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 870 -320 0 0 {name=MBL1 l=15u w=19.2u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 870 -320 0 0 {name=MBL1 l=7.5u w=9.6u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 890 -350 0 1 {name=p90 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 890 -290 0 1 {name=p91 sig_type=std_logic lab=bal_l1}
 C {devices/lab_pin.sym} 850 -320 0 0 {name=p92 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 890 -320 0 1 {name=p93 sig_type=std_logic lab=avdd}
 T {balance: 24 units, the element copy's bias} 850 -275 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -320 0 0 {name=MBUL1 l=15u w=1.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -320 0 0 {name=MBUL1 l=7.5u w=0.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -350 0 1 {name=p94 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1070 -290 0 1 {name=p95 sig_type=std_logic lab=bal_l1}
 C {devices/lab_pin.sym} 1030 -320 0 0 {name=p96 sig_type=std_logic lab=vbp_term}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Parallel adaptor P2, matched load} -400 -700 0 0 0.5 0.5 {}
-T {Each wave leaves as a copy of a held gate, balanced by PMOS units of the same count, so only the signal reaches the update nodes. Units are the memory cell's (NMOS 0.3 x 12 um, PMOS 0.8 x 15 um), and a group of N units is one device of N fingers. A matched load returns no wave, so this adaptor has no termination branch.} -400 -650 0 0 0.2 0.2 {}
+T {Each wave leaves as a copy of a held gate, balanced by PMOS units of the same count, so only the signal reaches the update nodes. Units are the memory cell's (NMOS 0.3 x 12 um, PMOS 0.4 x 7.5 um), and a group of N units is one device of N fingers. A matched load returns no wave, so this adaptor has no termination branch.} -400 -650 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -600 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -380 -580 0 0 {name=p2 lab=avss}
 C {devices/ipin.sym} -380 -520 0 0 {name=p3 lab=g_sample}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 170 -30 0 1 {name=p24 sig_type=std_logic lab=elem_n}
 C {devices/lab_pin.sym} 130 -60 0 0 {name=p25 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 170 -60 0 1 {name=p26 sig_type=std_logic lab=avss}
 T {cascode: 13/70 of the cell cascode} 130 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -320 0 0 {name=MBELEM l=15u w=10.4u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -320 0 0 {name=MBELEM l=7.5u w=5.2u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -350 0 1 {name=p27 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 170 -290 0 1 {name=p28 sig_type=std_logic lab=bal_elem}
 C {devices/lab_pin.sym} 130 -320 0 0 {name=p29 sig_type=std_logic lab=vbp}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 530 -30 0 1 {name=p36 sig_type=std_logic lab=s_n}
 C {devices/lab_pin.sym} 490 -60 0 0 {name=p37 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 530 -60 0 1 {name=p38 sig_type=std_logic lab=avss}
 T {cascode: 12/70 of the cell cascode} 490 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 510 -320 0 0 {name=MBS l=15u w=9.6u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 510 -320 0 0 {name=MBS l=7.5u w=4.8u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 530 -350 0 1 {name=p39 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 530 -290 0 1 {name=p40 sig_type=std_logic lab=bal_s}
 C {devices/lab_pin.sym} 490 -320 0 0 {name=p41 sig_type=std_logic lab=vbp}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 890 -30 0 1 {name=p48 sig_type=std_logic lab=l1_n}
 C {devices/lab_pin.sym} 850 -60 0 0 {name=p49 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 890 -60 0 1 {name=p50 sig_type=std_logic lab=avss}
 T {cascode: 24/70 of the cell cascode} 850 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 870 -320 0 0 {name=MBL1 l=15u w=19.2u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 870 -320 0 0 {name=MBL1 l=7.5u w=9.6u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 890 -350 0 1 {name=p51 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 890 -290 0 1 {name=p52 sig_type=std_logic lab=bal_l1}
 C {devices/lab_pin.sym} 850 -320 0 0 {name=p53 sig_type=std_logic lab=vbp}

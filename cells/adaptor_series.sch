@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Series adaptor S1} -400 -700 0 0 0.5 0.5 {}
-T {The S node sums the link copies and x1, and its cascoded diode hands S to the updates through copies that invert once. Units are the memory cell's (NMOS 0.3 x 12 um, PMOS 0.8 x 15 um), and a group of N units is one device of N fingers.} -400 -650 0 0 0.2 0.2 {}
+T {The S node sums the link copies and x1, and its cascoded diode hands S to the updates through copies that invert once. Units are the memory cell's (NMOS 0.3 x 12 um, PMOS 0.4 x 7.5 um), and a group of N units is one device of N fingers.} -400 -650 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -600 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -380 -580 0 0 {name=p2 lab=avss}
 C {devices/iopin.sym} -380 -560 0 0 {name=p3 lab=s_in}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} -80 -30 0 1 {name=p18 sig_type=std_logic lab=x1_n}
 C {devices/lab_pin.sym} -120 -60 0 0 {name=p19 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} -80 -60 0 1 {name=p20 sig_type=std_logic lab=avss}
 T {cascode: as the cell cascode} -120 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -320 0 0 {name=MX1B l=15u w=56u ng=70 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -320 0 0 {name=MX1B l=7.5u w=28u ng=70 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -350 0 1 {name=p21 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -80 -290 0 1 {name=p22 sig_type=std_logic lab=x1_p}
 C {devices/lab_pin.sym} -120 -320 0 0 {name=p23 sig_type=std_logic lab=vbp}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 140 -30 0 1 {name=p34 sig_type=std_logic lab=sum_n}
 C {devices/lab_pin.sym} 100 -60 0 0 {name=p35 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 140 -60 0 1 {name=p36 sig_type=std_logic lab=avss}
 T {cascode: 107/70 of the cell cascode} 100 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 -320 0 0 {name=MSB l=15u w=85.6u ng=107 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 -320 0 0 {name=MSB l=7.5u w=42.8u ng=107 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 140 -350 0 1 {name=p37 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 140 -290 0 1 {name=p38 sig_type=std_logic lab=sum_p}
 C {devices/lab_pin.sym} 100 -320 0 0 {name=p39 sig_type=std_logic lab=vbp}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 360 -30 0 1 {name=p50 sig_type=std_logic lab=n_c0}
 C {devices/lab_pin.sym} 320 -60 0 0 {name=p51 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 360 -60 0 1 {name=p52 sig_type=std_logic lab=avss}
 T {cascode: 13/70 of the cell cascode} 320 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -320 0 0 {name=MSBC0 l=15u w=10.4u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -320 0 0 {name=MSBC0 l=7.5u w=5.2u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 -350 0 1 {name=p53 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 360 -290 0 1 {name=p54 sig_type=std_logic lab=p_c0}
 C {devices/lab_pin.sym} 320 -320 0 0 {name=p55 sig_type=std_logic lab=vbp}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 580 -30 0 1 {name=p66 sig_type=std_logic lab=n_c2}
 C {devices/lab_pin.sym} 540 -60 0 0 {name=p67 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 580 -60 0 1 {name=p68 sig_type=std_logic lab=avss}
 T {cascode: 13/70 of the cell cascode} 540 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -320 0 0 {name=MSBC2 l=15u w=10.4u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -320 0 0 {name=MSBC2 l=7.5u w=5.2u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -350 0 1 {name=p69 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 580 -290 0 1 {name=p70 sig_type=std_logic lab=p_c2}
 C {devices/lab_pin.sym} 540 -320 0 0 {name=p71 sig_type=std_logic lab=vbp}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 800 -30 0 1 {name=p82 sig_type=std_logic lab=n_l1}
 C {devices/lab_pin.sym} 760 -60 0 0 {name=p83 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 800 -60 0 1 {name=p84 sig_type=std_logic lab=avss}
 T {cascode: 4/70 of the cell cascode} 760 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -320 0 0 {name=MSBL1 l=15u w=3.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -320 0 0 {name=MSBL1 l=7.5u w=1.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -350 0 1 {name=p85 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 800 -290 0 1 {name=p86 sig_type=std_logic lab=p_l1}
 C {devices/lab_pin.sym} 760 -320 0 0 {name=p87 sig_type=std_logic lab=vbp}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=p98 sig_type=std_logic lab=n_y}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=p99 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=p100 sig_type=std_logic lab=avss}
 T {cascode: 11/70 of the cell cascode} 980 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -320 0 0 {name=MSBY l=15u w=8.8u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -320 0 0 {name=MSBY l=7.5u w=4.4u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=p101 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1020 -290 0 1 {name=p102 sig_type=std_logic lab=p_y}
 C {devices/lab_pin.sym} 980 -320 0 0 {name=p103 sig_type=std_logic lab=vbp}

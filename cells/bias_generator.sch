@@ -11,7 +11,7 @@ C {devices/opin.sym} -600 -340 0 0 {name=p4 lab=vbp}
 C {devices/opin.sym} -600 -320 0 0 {name=p5 lab=vcp}
 C {devices/opin.sym} -600 -300 0 0 {name=p6 lab=vcn}
 C {devices/opin.sym} -600 -280 0 0 {name=p7 lab=idac}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=15u w=28u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=7.5u w=14u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 sig_type=std_logic lab=reference}
@@ -27,7 +27,7 @@ C {sg13g2_pr/rsil.sym} 0 -100 0 0 {name=R1 w=0.5e-6 l=0.5e-6 model=rsil body=avs
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l9 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 0 -70 0 1 {name=l10 sig_type=std_logic lab=vbp}
 T {tie: joins iref to vbp, carries gate current only} 90 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M3 l=15u w=8u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M3 l=7.5u w=4u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l11 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l12 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l13 sig_type=std_logic lab=vcn}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 1180 -400 0 0 {name=l24 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l25 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l26 sig_type=std_logic lab=avdd}
 T {vcp diode: long L, Vsg is the cascode Vsg plus 0.51 to 0.70 V across the PMOS sources, 0.18 V or more above their Vdsat at every corner} 1290 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=M7 l=15u w=5.6u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -400 0 0 {name=M7 l=7.5u w=2.8u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -430 0 1 {name=l27 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l28 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l29 sig_type=std_logic lab=dac}

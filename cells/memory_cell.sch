@@ -13,12 +13,12 @@ C {devices/ipin.sym} -600 -300 0 0 {name=p6 lab=phi_sb}
 C {devices/ipin.sym} -600 -280 0 0 {name=p7 lab=vbp}
 C {devices/ipin.sym} -600 -260 0 0 {name=p8 lab=vcp}
 C {devices/ipin.sym} -600 -240 0 0 {name=p9 lab=vcn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=15u w=56u ng=70 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=7.5u w=28u ng=70 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=avdd}
-T {source: 70 PMOS units of 0.8 x 15 um at vbp, 20 uA at gm/Id 3.3, one device of 70 fingers; the W/L of 0.4 x 7.5 um at four times its area, because the threshold term of every PMOS balance drifts with temperature after trim, and a gate that only carries DC costs no settling} 90 -420 0 0 0.2 0.2 {}
+T {source: 70 PMOS units of 0.4 x 7.5 um at vbp, 20 uA at gm/Id 3.3, one device of 70 fingers} 90 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=M4 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l5 sig_type=std_logic lab=source}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l6 sig_type=std_logic lab=vcp}

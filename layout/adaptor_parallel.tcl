@@ -64,7 +64,7 @@ proc diffusion_length {name} {
 }
 
 device_cell nunit sg13_hv_nmos 0.3 12
-device_cell punit sg13_hv_pmos 0.8 15
+device_cell punit sg13_hv_pmos 0.4 7.5
 foreach width {20 7.43 3.71} {
     set tag [string map {. p} $width]
     device_cell ncas$tag sg13_hv_nmos $width 2

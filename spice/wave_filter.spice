@@ -12,7 +12,7 @@
 .subckt load_port avdd avss g_hold out vbp vcp vcn
 xcopy copy_n g_hold avss avss sg13_hv_nmos w=38.7u l=12u ng=129 m=1 $ 2ge = 129/70, 0.03 % low
 xcascode out vcn copy_n avss sg13_hv_nmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode, same Vds on the copy
-xbalance balance_p vbp avdd avdd sg13_hv_pmos w=103.2u l=15u ng=129 m=1 $ 129 PMOS units cancel the copy's bias
+xbalance balance_p vbp avdd avdd sg13_hv_pmos w=51.6u l=7.5u ng=129 m=1 $ 129 PMOS units cancel the copy's bias
 xbalance_cascode out vcp balance_p avdd sg13_hv_pmos w=36.86u l=2u ng=1 m=1 $ 129/70 of the cell cascode
 .ends load_port
 

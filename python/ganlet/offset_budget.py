@@ -14,11 +14,10 @@ FACTOR = {"n": 0.005, "p": 0.004}
 EDGE = 3e-9
 
 # units of the memory cell, 20 uA over 70 units
-UNIT = {"n": (0.3e-6, 12e-6), "p": (0.8e-6, 15e-6)}
+UNIT = {"n": (0.3e-6, 12e-6), "p": (0.4e-6, 7.5e-6)}
 UNIT_AMPS = 20e-6 / 70
-# gm/Id of the units at typical, from an operating point of the memory cell (NMOS) and a 1 mV
-# step of Vsg on 70 PMOS units at 20 uA and 2 V of drain (PMOS; 3.35 at 0.4 x 7.5 um)
-GM_ID = {"n": 4.02, "p": 3.22}
+# gm/Id of the units at typical, from an operating point of the memory cell
+GM_ID = {"n": 4.02, "p": 3.34}
 # threshold terms grow with gm/Id at -40 C
 COLD_DRIFT = 0.21
 
