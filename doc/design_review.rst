@@ -125,8 +125,11 @@ Two more cases were found by reading the plan and the specification, without sim
        at 4 sigma), or the DAC reference must follow gm over temperature. ``make drift`` on
        revision e525f85 gives 155.0 nA at 4 sigma. Its drift follows the offset (+11.4 % at -40 C,
        -9.1 % at 85 C, correlation 0.94), so a DAC LSB that follows the copies' gm would leave
-       about 81 nA; that reference is not built. The case stands in ``signoff/pending``.
-     - pending: ``drift_4sigma``
+       about 81 nA; that reference is not built, and it would break the DAC's 5 % LSB rows.
+       A second attempt, PMOS units of four times the area, met the row at 143.0 nA and was
+       reverted because the bias lines then settled too slowly (DR37). The case stands in
+       ``signoff/pending``.
+     - pending: ``drift_4sigma``; ``make drift``
    * - DR16
      - serious
      - No planned run has the trim register driving the DAC. A register wired to the DAC in
@@ -399,6 +402,18 @@ test or run that covers it.
      - two extractions of one GDS merged to identical files; ``tests/test_settle.py`` (the log
        text of a free fit, a fallback and a flat record); the clean-clone CI run of the
        revision that makes the order canonical
+   * - DR37
+     - serious
+     - PMOS units of 0.8 x 15 um (the same W/L at four times the area) cut the threshold terms
+       from 243 to 217 nA and met the drift row at 143.0 nA, but the 10 uA reference then
+       charged four times the gate area on vbp. The bias lines settled near cycle 25 instead of
+       10, the power-up fits failed at three corners, and two runs stopped with "Timestep too
+       small" (the block transfer deck at fast_cold, a power-up run at slow_cold).
+     - Reverted. A power-up fit from cycle 34 was tried and still failed at fast_cold. A third
+       attempt needs a vbp driver as fast as before for four times the
+       gate area, with its stability, start-up and offset shown.
+     - ``make drift`` and the clean-clone CI run of revision 951ff2b; Design failures, "Bias
+       lines slowed by larger PMOS units"
 
 Offset sigma by term
 --------------------

@@ -469,3 +469,39 @@ fail in the next. Fix: the finger merge writes each capacitor with its nodes in 
 the capacitors sorted, so one GDS gives one netlist. The benches now log how near each fit's free
 modes came to their allowance (``free modes at 0.76 of their allowance``), so that a failed run
 shows which record was close.
+
+Bias lines slowed by larger PMOS units (drift, second attempt)
+--------------------------------------------------------------
+
+The drift row (``drift_4sigma``) missed by 5 nA on the units of the offset work, its first
+attempt (155.0 nA at 4 sigma against 150 nA, ``make drift`` on revision e525f85). The PMOS units
+carry only DC, so their gate area costs no settling of a held gate, and ``make offset-budget``
+put about a quarter of the threshold variance on them. Second attempt, revision 951ff2b: every
+PMOS unit at vbp (memory-cell sources, balances, the load port, the bias generator's reference,
+vcn branch and DAC reference) went from 0.4 x 7.5 um to 0.8 x 15 um, the same W/L at four times
+the area. A 1 mV step of Vsg on 70 units at 20 uA gave gm/Id 3.22 against 3.35. The budget's
+threshold terms fell from 243 to 217 nA. P0 was redrawn with the new unit and passed DRC, LVS
+and its coefficient row (at most 0.016 %), at 293 x 322 um with a 15 x 9 PMOS array, or 195 x
+376 um with 9 x 15. ``make drift`` on 951ff2b (30 samples, the 15 x 9 array) met the row:
+untrimmed sigma 249.1 nA, drift sigma 29.5 nA to -40 C and 24.0 nA to 85 C, 143.0 nA at 4 sigma.
+
+The clean-clone CI run of 951ff2b failed. (1) Power-up at three corners: the fit from cycle 29
+found a real mode of 0.86 to 0.89, 1.1 to 1.9 times its allowance (three times the offset
+bench's), and the filter's poles missed the records by 3.3 to 4.7 nA rms. A rerun of the typical
+power-up deck that also recorded the bias lines showed why. The 10 uA reference now charges four
+times the gate area on vbp. vbp came within 30 mV of its final value at cycle 17 instead of 10,
+and still moved 0.03 mV a cycle at cycle 29. vcp settled near cycle 25 instead of 10. (2) At
+fast_cold, the block transfer deck of the step and model benches stopped with "Timestep too
+small" at a clock edge (34.5 us, node iref) under its 50 ns maximum step. It ran through without
+that maximum, and stopped at 31.5 us (node xbias.dac) with 1 pF on iref. (3) The planted fault
+bias_vcn_diode_short could catch nothing, because thd had no value at fast_cold.
+
+Fixes tried on the same design: a power-up fit from cycle 34 with the step moved to cycle 56.
+Refitted offline, the four records of that run fitted from cycles 32 to 36. Rerun with the 9 x
+15 array, typical fitted at 0.99 of its allowance and fast_cold failed at 1.2 times. The
+slow_cold run stopped with "Timestep too small" at 4.67 us, on the source node of C0's sampling
+cell. The change was reverted (revision 896b0a0); the macro keeps the units of the first
+attempt, and the row stays pending with both figures. A third attempt needs a vbp driver that
+charges four times the gate area as fast as the reference did before, for instance a larger
+reference current or a buffer of the reference gate. Its stability and start-up must be shown,
+and its offset must stay inside the DAC's 5 % LSB rows.

@@ -212,6 +212,13 @@ a kelvin, would bring the 4 sigma residual near 25 + 13 + 4 x 10.7, about 81 nA.
 reference is not built: the DAC's LSB rows hold it to 5 % of 32 nA at both ends, and the
 reference would need a gm-tracking source of its own.
 
+A second attempt (revision 951ff2b) gave every PMOS unit at vbp four times the area at the same
+W/L (0.8 x 15 um). `make drift` on it met the row: untrimmed sigma 249.1 nA, drift sigma 29.5 and
+24.0 nA, and 143.0 nA at 4 sigma. The 10 uA reference then had four times the gate area to
+charge on vbp. The bias lines settled near cycle 25 instead of 10, the power-up fits failed at
+three corners, and two runs stopped with "Timestep too small". The change was reverted; the
+record is in `doc/failures.rst`, and `drift_4sigma` stays pending with both figures.
+
 ### Settled values and CI cost
 
 The whole-macro benches extrapolate the settled output from cycles 3 to 26 with the filter's own
