@@ -165,7 +165,7 @@ the filter's modes, and it takes that decay off every later reading.
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision 66a0f22 (``bash .ci/run`` in a
+The figures below come from the clean-clone CI run of revision d418b53 (``bash .ci/run`` in a
 fresh clone, which runs ``signoff run`` on every configuration). Both configurations ended
 ``SIGNOFF PASS``. Every transistor figure was simulated with adaptor P0 from its Magic extraction
 and every other block as its schematic with estimated wire loads, with the synthesised trim
@@ -184,7 +184,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - Bench
    * - -3 dB frequency
      - 48 to 52 kHz
-     - 50.20 to 50.24 kHz
+     - 50.19 to 50.24 kHz
      - transistors
      - ``step``
    * - DC gain
@@ -194,22 +194,22 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``step``
    * - Attenuation at 200 kHz
      - at least 35 dB
-     - 46.15 to 46.56 dB
+     - 45.97 to 46.48 dB
      - transistors
      - ``step``
    * - Output offset before trim, 5 samples a corner
      - within ±0.99 uA
-     - +0.005 to +0.313 uA
+     - +0.007 to +0.313 uA
      - transistors
      - ``offset``
    * - Output offset after trim at 27 C, 2 samples a corner
      - at most 25 nA
-     - 0.5 to 8.3 nA
+     - 0.04 to 8.4 nA
      - transistors
      - ``trim``
    * - Output offset after the 27 C trim, at -40 C and 85 C
      - at most 150 nA
-     - 12.0 to 17.4 nA
+     - 11.6 to 17.4 nA
      - transistors
      - ``trim``
    * - Offset after trim with ±0.5 and ±0.95 uA injected, typical
@@ -229,7 +229,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``idle``
    * - Model against transistors on f3dB
      - at most 2 %
-     - 0.25 to 0.32 %
+     - 0.20 to 0.31 %
      - model and transistors
      - ``step``
    * - In-band output noise (estimate, stretch)
@@ -254,7 +254,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``powerup``
    * - ``iout`` change from 1.0 to 2.0 V at 3 uA
      - at most 16 nA
-     - 1.7 to 4.8 nA
+     - 1.7 to 4.9 nA
      - transistors
      - ``compliance``
    * - Trim DAC DNL, 5 samples at typical process, 27 C, -40 C and 85 C
@@ -293,42 +293,42 @@ Main figures at each corner:
      - Offset before trim (uA)
      - After trim, 27 C / ends (nA)
    * - typical
-     - 50.22
+     - 50.21
      - 50.08
-     - -0.020
-     - 46.15
+     - -0.019
+     - 46.48
      - -90.5 / -82.8
      - +0.023 to +0.297
      - 3.7 / 15.1
    * - slow_cold
-     - 50.21
+     - 50.19
      - 50.09
      - -0.009
-     - 46.56
+     - 45.97
      - -93.2 / -84.7
-     - +0.026 to +0.313
-     - 1.7 / 14.3
+     - +0.028 to +0.313
+     - 1.5 / 14.3
    * - slow_hot
      - 50.20
      - 50.07
      - -0.037
-     - 46.32
+     - 46.16
      - -86.8 / -78.8
-     - +0.030 to +0.292
-     - 1.7 / 14.3
+     - +0.031 to +0.292
+     - 1.5 / 14.3
    * - fast_cold
      - 50.24
      - 50.08
-     - -0.020
-     - 46.56
+     - -0.018
+     - 46.43
      - -91.7 / -84.0
-     - +0.005 to +0.298
-     - 8.3 / 17.4
+     - +0.007 to +0.298
+     - 8.4 / 17.4
 
 The trim bench trims at 27 C and reads -40 C and 85 C whatever the corner's own temperature, so
 the two slow corners give the same trim figures. The model's figures use parameters from block
 runs at the same corner: the copy ratios of every adaptor (P0 extracted), and the transfer of each
-delay with its filter loads and of the output hold. Its f3dB sits 0.25 to 0.32 % below the
+delay with its filter loads and of the output hold. Its f3dB sits 0.20 to 0.31 % below the
 transistors'.
 
 Curves
@@ -377,6 +377,8 @@ Limits not met
   budgets: 30.9 nA (u0, budget 14 nA), 39.6 nA (u1, 25 nA), 39.9 nA (u2, 14 nA) and 106 nA (y,
   40 nA). These are stretch rows. The untrimmed offset still lies well within its ±0.99 uA row.
 - The offset drift after trim is budgeted at 4 sigma. ``make drift`` (30 samples at typical, on
-  the circuit before the register was added) gives a residual of 154.5 nA at -40 C for a 4 sigma
-  part, against 150 nA. This is a budget of the design, not a row of the specification, and it
-  stays open in ``signoff/pending``. Every sample that CI runs reads 17.6 nA or less at the ends.
+  revision d418b53) gives a residual of 154.8 nA at -40 C for a 4 sigma part, against 150 nA.
+  This is a budget of the design, not a row of the specification, and it stays open in
+  ``signoff/pending``. A second attempt with PMOS units of four times the area met it at
+  143.0 nA but slowed the bias lines, and was reverted (Design failures). Every sample that CI
+  runs reads 17.4 nA or less at the ends.

@@ -123,7 +123,7 @@ Two more cases were found by reading the plan and the specification, without sim
        show it, and injected currents do not drift as mismatch does.
      - Not fixed yet. The rule is that the untrimmed sigma must be held to 85 nA (drift budgeted
        at 4 sigma), or the DAC reference must follow gm over temperature. ``make drift`` on
-       revision e525f85 gives 155.0 nA at 4 sigma. Its drift follows the offset (+11.4 % at -40 C,
+       revision d418b53 gives 154.8 nA at 4 sigma (155.0 nA on e525f85). On e525f85 the drift followed the offset (+11.4 % at -40 C,
        -9.1 % at 85 C, correlation 0.94), so a DAC LSB that follows the copies' gm would leave
        about 81 nA; that reference is not built, and it would break the DAC's 5 % LSB rows.
        A second attempt, PMOS units of four times the area, met the row at 143.0 nA and was
@@ -400,8 +400,9 @@ test or run that covers it.
        a CI run repeats the run made here. Each bench logs how near its fits' free modes came
        to their allowance.
      - two extractions of one GDS merged to identical files; ``tests/test_settle.py`` (the log
-       text of a free fit, a fallback and a flat record); the clean-clone CI run of the
-       revision that makes the order canonical
+       text of a free fit, a fallback and a flat record); the clean-clone CI runs of revisions
+       607d9fb and d418b53 (``SIGNOFF PASS``; the typical step read 46.478 dB at 200 kHz, as
+       the hand run of the sorted netlist did)
    * - DR37
      - serious
      - PMOS units of 0.8 x 15 um (the same W/L at four times the area) cut the threshold terms

@@ -468,7 +468,9 @@ thus simulated a slightly different netlist, and a fit near its allowance could 
 fail in the next. Fix: the finger merge writes each capacitor with its nodes in sorted order and
 the capacitors sorted, so one GDS gives one netlist. The benches now log how near each fit's free
 modes came to their allowance (``free modes at 0.76 of their allowance``), so that a failed run
-shows which record was close.
+shows which record was close. The clean-clone CI run of revision d418b53 read 46.478 dB at typical,
+as the hand run of the sorted netlist had, and its closest fit came to 0.83 of its allowance (an
+offset record at fast_cold).
 
 Bias lines slowed by larger PMOS units (drift, second attempt)
 --------------------------------------------------------------

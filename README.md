@@ -112,7 +112,7 @@ The wrapper's vectors ascend because `d_cosim` hands a vector over leftmost bit 
 
 `doc/datasheet.rst` is the user guide, with the pins, the timing, the production trim, the
 results at every corner and the main curves. The figures below come from the clean-clone CI run
-of revision 66a0f22 (`bash .ci/run` in a fresh clone, which runs `signoff run` on every
+of revision d418b53 (`bash .ci/run` in a fresh clone, which runs `signoff run` on every
 configuration), on this machine, with P0 extracted, every other block as its schematic with
 estimated wire loads and the synthesised trim register in the run. The range covers the four
 corners (typical, slow_cold, slow_hot, fast_cold) and, where a row has samples, every fixed-seed
@@ -121,23 +121,23 @@ all five planted faults were caught.
 
 | Figure | Limit | Result | Source | Bench |
 |---|---|---|---|---|
-| -3 dB frequency | 48 to 52 kHz | 50.20 to 50.24 kHz | transistors | `step` |
+| -3 dB frequency | 48 to 52 kHz | 50.19 to 50.24 kHz | transistors | `step` |
 | DC gain | -0.3 to 0.3 dB | -0.037 to -0.009 dB | transistors | `step` |
-| Attenuation at 200 kHz | at least 35 dB | 46.15 to 46.56 dB | transistors | `step` |
-| Model against transistors on f3dB | at most 2 % | 0.25 to 0.32 % | model | `step` |
+| Attenuation at 200 kHz | at least 35 dB | 45.97 to 46.48 dB | transistors | `step` |
+| Model against transistors on f3dB | at most 2 % | 0.20 to 0.31 % | model | `step` |
 | THD at 2 uA peak, 10 kHz | at most -45 dBc | -93.2 to -86.8 dBc | model | `model` |
 | In-band noise, estimate (stretch) | at most 20 nA rms | 34.0 to 35.4 nA rms, not met | model | `model` |
 | Dynamic range (stretch) | at least 45 dB | 38.0 to 38.6 dB, not met | model | `model` |
-| Output offset before trim, 20 samples | within 0.99 uA | +0.005 to +0.313 uA | transistors | `offset` |
-| Offset after trim at 27 C, 8 runs | at most 25 nA | at most 8.3 nA | transistors | `trim` |
+| Output offset before trim, 20 samples | within 0.99 uA | +0.007 to +0.313 uA | transistors | `offset` |
+| Offset after trim at 27 C, 8 runs | at most 25 nA | at most 8.4 nA | transistors | `trim` |
 | Offset after trim at -40 C and 85 C | at most 150 nA | at most 17.4 nA | transistors | `trim` |
 | Offset after trim with 0.5 and 0.95 uA injected, both signs | at most 25 nA | at most 12.9 nA | transistors | `trim_cases` at typical |
 | Supply current, typical, input idle | at most 900 uA | 489.7 uA | transistors | `idle` |
 | Smallest loop phase margin | at least 45 deg | 77.2 deg (slow_hot) | transistors | `loops` |
 | Settling after power-up | at most 100 us | 56.4 to 60.4 us | transistors | `powerup` |
-| Settled output after power-up | within 0.99 uA | -0.025 to +0.013 uA | transistors | `powerup` |
+| Settled output after power-up | within 0.99 uA | -0.025 to +0.012 uA | transistors | `powerup` |
 | 2 uA step after power-up, against the graph | within 10 % | -1.3 to -0.7 % | transistors | `powerup` |
-| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 1.7 to 4.8 nA | transistors | `compliance` |
+| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 1.7 to 4.9 nA | transistors | `compliance` |
 | Hold cell change from 1.0 to 2.0 V at 3 uA | at most 8 nA | 5.8 to 6.8 nA | transistors | `hold` |
 | Copy ratios of P0 (extracted), P2, S1 and the load port | within 0.3 % | at most 0.074 % | transistors | `adaptors` |
 | Delay gain error | within 0.1 % | -0.018 to +0.004 % | transistors | `delay` |
@@ -155,10 +155,10 @@ two slow corners give the same trim figures):
 
 | Corner | f3dB (kHz) | Model f3dB (kHz) | DC gain (dB) | 200 kHz (dB) | THD at 2 uA (dBc) | Offset before trim (uA) | After trim, 27 C / ends (nA) | Power-up (us) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 50.22 | 50.08 | -0.020 | 46.15 | -90.5 | +0.023 to +0.297 | 3.7 / 15.1 | 59.4 |
-| slow_cold | 50.21 | 50.09 | -0.009 | 46.56 | -93.2 | +0.026 to +0.313 | 1.7 / 14.3 | 60.4 |
-| slow_hot | 50.20 | 50.07 | -0.037 | 46.32 | -86.8 | +0.030 to +0.292 | 1.7 / 14.3 | 56.4 |
-| fast_cold | 50.24 | 50.08 | -0.020 | 46.56 | -91.7 | +0.005 to +0.298 | 8.3 / 17.4 | 59.4 |
+| typical | 50.21 | 50.08 | -0.019 | 46.48 | -90.5 | +0.023 to +0.297 | 3.7 / 15.1 | 59.4 |
+| slow_cold | 50.19 | 50.09 | -0.009 | 45.97 | -93.2 | +0.028 to +0.313 | 1.5 / 14.3 | 60.4 |
+| slow_hot | 50.20 | 50.07 | -0.037 | 46.16 | -86.8 | +0.031 to +0.292 | 1.5 / 14.3 | 56.4 |
+| fast_cold | 50.24 | 50.08 | -0.018 | 46.43 | -91.7 | +0.007 to +0.298 | 8.4 / 17.4 | 59.4 |
 
 The stretch rows on noise, dynamic range and the node error sigmas are printed and not met. The
 drift budget of the trimmed offset stays open in `signoff/pending` with its figure, and CI
@@ -189,23 +189,25 @@ them to the tolerance that their small share of the response allows.
 
 `make offset-budget` gives 254 nA of untrimmed sigma at `iout` at typical (243 nA of it from the
 threshold terms, 306 nA if every drawn unit draws its own W), and the `copies` bench checks its
-node errors. The drift after trim is budgeted at 4 sigma. `make drift` on revision e525f85 ran
+node errors. The drift after trim is budgeted at 4 sigma. `make drift` on revision d418b53 ran
 the offset bench on 30 mismatch samples at 27 C, -40 C and 85 C (typical process), with the fit
 window to cycle 26:
 
 | Figure | Result |
 |---|---|
-| Untrimmed sigma at 27 C | 267.9 nA (worst sample -623 nA) |
+| Untrimmed sigma at 27 C | 268.0 nA (worst sample -623 nA) |
 | Sigma of the drift from 27 C to -40 C | 32.5 nA (worst -93 nA) |
-| Sigma of the drift from 27 C to 85 C | 25.8 nA (worst +72 nA) |
-| Residual at 4 sigma of drift, 25 nA at 27 C | 155.0 nA, against 150 nA |
+| Sigma of the drift from 27 C to 85 C | 25.9 nA (worst +72 nA) |
+| Residual at 4 sigma of drift, 25 nA at 27 C | 154.8 nA, against 150 nA |
 
-The same run on revision a5469d5 (window to cycle 32, 70 fF of estimated C0 gate wiring that P0's
-extraction replaced since) gave 268, 32.4, 25.9 and 154.5 nA. The 4 sigma figure misses by 5 nA,
+The same run on revision e525f85 (the same circuits, with P0's capacitors in Magic's order of
+that extraction) gave 267.9, 32.5, 25.8 and 155.0 nA, and on revision a5469d5 (window to cycle
+32, 70 fF of estimated C0 gate wiring that P0's extraction replaced since) 268, 32.4, 25.9 and
+154.5 nA. The 4 sigma figure misses by 5 nA,
 so `drift_4sigma` stays in `signoff/pending` with it. The binding rows on the trimmed offset hold
 with room in every sample that CI runs.
 
-Across the 30 samples the drift follows the untrimmed offset: a straight line through them gives
+Across the 30 samples of revision e525f85 the drift follows the untrimmed offset: a straight line through them gives
 +11.4 % of the offset at -40 C and -9.1 % at 85 C (correlation 0.94 and -0.95), and leaves 10.7
 and 8.1 nA of sigma. A trim DAC whose LSB followed the copies' gm by those shares, about -0.16 %
 a kelvin, would bring the 4 sigma residual near 25 + 13 + 4 x 10.7, about 81 nA. That DAC
@@ -231,14 +233,17 @@ by up to three times their allowance, or find one that does not decay, is fitted
 own poles if those follow it within 1 nA rms.
 
 A whole `signoff run` simulates about 2,300 cycles of the macro, at 2.7 to 3.4 CPU-s a cycle.
-The clean-clone CI run of revision 66a0f22 on this machine's 8 cores took 1,417 s of wall time
-and 8,375 CPU-s (user plus system of everything it ran, as `.ci/run` prints them), with the
-model, the register's flow and five planted faults; the run of revision e525f85 took 8,829. The
+The clean-clone CI run of revision 607d9fb on this machine's 8 cores, alone, took 1,480 s of wall
+time and 8,626 CPU-s (user plus system of everything it ran, as `.ci/run` prints them), with the
+model, the register's flow and five planted faults. Revision d418b53 simulates the same circuits
+with the same benches; its run, with `make drift` on four more cores beside it, took 2,147 s and
+9,494 CPU-s. The runs of revisions 66a0f22 and e525f85 took 8,375 and 8,829. The
 run of revision 68933e5, the same macro with the window to cycle 32, took 9,812 CPU-s, and earlier clean-clone runs of
 nearly the same code took 9,904, 9,207, 9,157, 8,715 and 8,172 CPU-s. The headroom to 10,000
-CPU-s is now 12 to 16 %. By that count a two-core machine needs about 70 to 75 minutes; CI was not run on
-one. The longest single run, the step bench, took 436
-to 498 s of one core for the whole macro plus about 40 s for its block runs.
+CPU-s is 5 to 16 %, the least with another job sharing the cores. By that count a two-core machine needs about 72 to 79 minutes; CI was not run on
+one. The longest single run, the step bench's whole-macro transient, took 672 to 824 s of wall
+time in the run of d418b53 (with the drift run beside it), against signoff's 30-minute limit for
+one run, plus its block runs.
 
 ## Behavioural model
 
