@@ -6,8 +6,8 @@
 #
 # Magic lists the coupling capacitors in an order that changes from one extraction of the same
 # layout to the next, and ngspice's results move with the order of the elements: two clean-clone
-# CI runs of one revision read 46.15 and 46.31 dB at 200 kHz at typical (Design failures,
-# "Extraction order moved the figures"). Each capacitor is written with its two nodes in sorted
+# CI runs of the same circuits (revisions 66a0f22 and 1fe9f19) read 46.15 and 46.31 dB at 200 kHz
+# at typical (Design failures, "Extraction order moved the figures"). Each capacitor is written with its two nodes in sorted
 # order, and the capacitors in sorted order, numbered anew, before the subcircuit ends.
 /^X/ {
     count = 1
