@@ -394,8 +394,8 @@ test or run that covers it.
      - The CI run of revision 1fe9f19 failed its spec section, though two clean-clone runs of
        the same circuits passed here. Magic writes P0's coupling capacitors in an order that
        changes from one extraction to the next, and with only that order changed one step deck
-       at typical moved by up to 0.15 nA a sample and from 46.31 to 46.48 dB at 200 kHz. No two
-       CI runs simulated the same netlist.
+       at typical moved by up to 0.15 nA a sample and from 46.31 to 46.48 dB at 200 kHz. No CI
+       run was sure to simulate the netlist of the run before it.
      - The finger merge writes the capacitors in sorted order, so one GDS gives one netlist and
        a CI run repeats the run made here. Each bench logs how near its fits' free modes came
        to their allowance.

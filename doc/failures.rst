@@ -467,8 +467,8 @@ at typical gave identical samples; with only the capacitors reordered, the sampl
 thus simulated a slightly different netlist, and a fit near its allowance could pass in one and
 fail in the next. Fix: the finger merge writes each capacitor with its nodes in sorted order and
 the capacitors sorted, so one GDS gives one netlist. The benches now log how near each fit's free
-modes came to their allowance (``free modes at 0.76 of their allowance``), so that a failed run
-shows which record was close. The clean-clone CI run of revision d418b53 read 46.478 dB at typical,
+modes came to their allowance (for example ``free modes at 0.83 of their allowance``), so that a
+failed run shows which record was close. The clean-clone CI run of revision d418b53 read 46.478 dB at typical,
 as the hand run of the sorted netlist had, and its closest fit came to 0.83 of its allowance (an
 offset record at fast_cold).
 
