@@ -21,7 +21,7 @@ rin iin 0 100meg
 
 * ADC model whose input moves from 1.0 V to 2.0 V in phi2 of the fit window's last cycle
 * the pin acts on the output alone, so offset_post.py compares the readings after it with the fit's continuation
-.param window_last=26
+.param window_last=11
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}
 .csparam record_cycles={window_last + 5}
@@ -49,4 +49,9 @@ while n < record_cycles
   meas tran sample find i(vadc) at=$&t
   let n = n + 1
 end
+
+* cycles simulated, and ngspice's own count of the transient's work
+let macro_cycles = time[length(time) - 1] / 1u
+print macro_cycles
+rusage tranpoints traniter
 .endc

@@ -40,4 +40,9 @@ while n < average_last
   print cycle_ua
   let n = n + 1
 end
+
+* cycles simulated, and ngspice's own count of the transient's work
+let macro_cycles = time[length(time) - 1] / 1u
+print macro_cycles
+rusage tranpoints traniter
 .endc

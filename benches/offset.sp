@@ -7,7 +7,7 @@
 xdut avdd avss dvdd iin iout iref clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 ganlet
 
 * cycles recorded; offset_post.py extrapolates the settled value from its window, and 100 also gives cycles 92 to 99
-.param cycles=27
+.param cycles=12
 .csparam record_cycles={cycles}
 
 .control
@@ -28,4 +28,9 @@ while n < record_cycles
   meas tran sample find i(vadc) at=$&t
   let n = n + 1
 end
+
+* cycles simulated, and ngspice's own count of the transient's work
+let macro_cycles = time[length(time) - 1] / 1u
+print macro_cycles
+rusage tranpoints traniter
 .endc

@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+from ganlet.cost import CostError, deck_cost  # noqa: E402
 from ganlet.settle import FIT_FIRST, FIT_LAST, SettleError, settle  # noqa: E402
 from ganlet.step import MeasurementError, log_samples  # noqa: E402
+from ganlet.trim import FIT_START  # noqa: E402
 
 # a full-length run also gives the mean of these cycles, which the extrapolation is proved against
 SETTLED = range(92, 100)
@@ -34,28 +36,32 @@ def figures(samples):
 
 
 def proof(folder):
-    """Extrapolated against settled for every run under folder; fails if any is further apart than PROOF_AMPS."""
+    """Each bench window's extrapolation against settled for every run under folder; fails if any is further apart
+    than PROOF_AMPS."""
     runs = sorted(path.parent for path in Path(folder).glob("*/run.log"))
     if not runs:
         print(f"offset_post: no runs under {folder}", file=sys.stderr)
         return 1
-    print(f"window: cycles {FIT_FIRST} to {FIT_LAST}, against the mean of cycles {SETTLED.start} to {SETTLED.stop - 1}")
-    print(f"{'run':40} {'extrapolated nA':>16} {'mean nA':>9} {'error nA':>9} {'fit rms nA':>11} {'fit of 92-99 nA':>16}")
+    windows = {"offset, step, compliance": FIT_FIRST, "trim": FIT_START}
+    print(f"windows: cycles {FIT_FIRST} to {FIT_LAST} and {FIT_START} to {FIT_LAST}, "
+          f"against the mean of cycles {SETTLED.start} to {SETTLED.stop - 1}")
+    print(f"{'run':40} {'from':>4} {'extrapolated nA':>16} {'mean nA':>9} {'error nA':>9} {'fit rms nA':>11} {'fit of 92-99 nA':>16}")
     worst = None
     for run in runs:
-        try:
-            settled, mean = figures(read(run / "run.log", SETTLED.stop))
-            if mean is None:
-                raise MeasurementError("the record ends before cycle 99")
-        except (OSError, MeasurementError, SettleError) as error:
-            print(f"{run.name:40} failed: {error}")
-            worst = np.inf
-            continue
-        error = settled.value - mean
-        worst = abs(error) if worst is None else max(worst, abs(error))
-        late = settled.predict(np.arange(SETTLED.start, SETTLED.stop)).mean()
-        print(f"{run.name:40} {settled.value * 1e9:16.2f} {mean * 1e9:9.2f} {error * 1e9:+9.2f} {settled.residual * 1e9:11.3f} "
-              f"{late * 1e9:16.2f}")
+        for first in sorted(set(windows.values())):
+            try:
+                samples = read(run / "run.log", SETTLED.stop)
+                settled = settle(samples[first:FIT_LAST + 1], first)
+            except (OSError, MeasurementError, SettleError) as error:
+                print(f"{run.name:40} {first:4d} failed: {error}")
+                worst = np.inf
+                continue
+            mean = float(samples[SETTLED.start:SETTLED.stop].mean())
+            error = settled.value - mean
+            worst = abs(error) if worst is None else max(worst, abs(error))
+            late = settled.predict(np.arange(SETTLED.start, SETTLED.stop)).mean()
+            print(f"{run.name:40} {first:4d} {settled.value * 1e9:16.2f} {mean * 1e9:9.2f} {error * 1e9:+9.2f} "
+                  f"{settled.residual * 1e9:11.3f} {late * 1e9:16.2f}")
     print(f"worst error {worst * 1e9:.2f} nA against {PROOF_AMPS * 1e9:g} nA")
     return 0 if worst <= PROOF_AMPS else 1
 
@@ -87,13 +93,15 @@ def main(argv=None):
     if args.compliance:
         try:
             settled, change, count = compliance(os.path.join(folder, "run.log"))
-        except (OSError, MeasurementError, SettleError) as error:
+            cost = deck_cost(os.path.join(folder, "run.log"))
+        except (OSError, MeasurementError, SettleError, CostError) as error:
             print(f"offset_post: {error}", file=sys.stderr)
             return 1
         print(f"offset_post: {count} cycles after the pin step, {settled.describe()}")
         print(f"iout_1v0_ua = {settled.value * 1e6:.5f}")
         print(f"iout_2v0_ua = {(settled.value + change) * 1e6:.5f}")
         print(f"compliance_error_na = {abs(change) * 1e9:.3f}")
+        print("\n".join(cost.figures(cycles=False)))
         return 0
 
     # read the deck's samples from its log
@@ -101,7 +109,8 @@ def main(argv=None):
         samples = read(os.path.join(folder, "run.log"))
         print(f"offset_post: {len(samples)} samples read")
         settled, mean = figures(samples)
-    except (OSError, MeasurementError, SettleError) as error:
+        cost = deck_cost(os.path.join(folder, "run.log"))
+    except (OSError, MeasurementError, SettleError, CostError) as error:
         print(f"offset_post: {error}", file=sys.stderr)
         return 1
     print(f"offset_post: {settled.describe()}, modes at |z| " + ", ".join(f"{abs(z):.4f}" for z in settled.modes))
@@ -110,6 +119,7 @@ def main(argv=None):
     if mean is not None:
         print(f"settled_ua = {mean * 1e6:.4f}")
         print(f"extrapolation_error_na = {(settled.value - mean) * 1e9:.3f}")
+    print("\n".join(cost.figures(cycles=False)))
     return 0
 
 

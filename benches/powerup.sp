@@ -45,4 +45,9 @@ while n < record_cycles
   meas tran sample find i(vadc) at=$&t
   let n = n + 1
 end
+
+* cycles simulated, and ngspice's own count of the transient's work
+let macro_cycles = time[length(time) - 1] / 1u
+print macro_cycles
+rusage tranpoints traniter
 .endc

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+from ganlet.cost import CostError, deck_cost  # noqa: E402
 from ganlet.settle import SettleError, built_ratios, pole_tolerance, settle  # noqa: E402
 from ganlet.coefficients import step_response  # noqa: E402
 from ganlet.step import MeasurementError, log_samples  # noqa: E402
@@ -79,7 +80,8 @@ def main():
         samples = log_samples(log, "sample", int(cycles))
         print(f"powerup_post: {len(samples)} samples read, step in cycle {step_cycle:.0f}")
         settle_us, settled, error, start = figures(samples, int(step_cycle))
-    except (OSError, MeasurementError) as error:
+        cost = deck_cost(log)
+    except (OSError, MeasurementError, CostError) as error:
         print(f"powerup_post: {error}", file=sys.stderr)
         return 1
     print(f"powerup_post: cycles {FIT_FIRST} to {step_cycle:.0f}, {start.describe()}, "
@@ -87,6 +89,7 @@ def main():
     print(f"settle_us = {settle_us:.3f}")
     print(f"settled_ua = {settled * 1e6:.4f}")
     print(f"step_error_pct = {error:.3f}")
+    print("\n".join(cost.figures(cycles=False)))
     return 0
 
 

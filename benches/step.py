@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from ganlet import blocks, model  # noqa: E402
 from ganlet.coefficient_bench import FILTER_PLAN, copy_errors, log_readings  # noqa: E402
+from ganlet.cost import CostError, deck_cost  # noqa: E402
 from ganlet.deck import DeckError, command_deck, run, signoff_inputs  # noqa: E402
 from ganlet.settle import SettleError  # noqa: E402
 from ganlet.step import MeasurementError, figures, step_log  # noqa: E402
@@ -53,7 +54,10 @@ def main():
         deck = command_deck(ROOT / "benches" / "step.sp", header, netlist, folder / "step_macro.sp")
         clock = time.perf_counter()
         log = run(deck, folder / "step_macro.log", progress=say)
-        say(f"step: whole macro took {time.perf_counter() - clock:.0f} s")
+        cost = deck_cost(log)
+        timepoints, iterations = cost.per_cycle()
+        say(f"step: whole macro took {time.perf_counter() - clock:.0f} s for {cost.cycles:.0f} cycles, "
+            f"{timepoints:.0f} timepoints and {iterations:.0f} iterations a cycle")
         samples, start = step_log(log, BEFORE)
         say(f"step: start transient {start.describe()}, settled at {start.value * 1e9:+.1f} nA")
         f3db, gain, attenuation = figures(samples, STEP_AMPS, BEFORE)
@@ -78,7 +82,7 @@ def main():
         model_f3db, model_gain, model_attenuation = model.step_figures(parameters, STEP_AMPS)
         spent = os.times()
         say(f"step: the runs took {spent.children_user + spent.children_system:.0f} s of CPU")
-    except (DeckError, MeasurementError, SettleError, model.ModelError, blocks.BlockError, OSError) as error:
+    except (DeckError, MeasurementError, SettleError, CostError, model.ModelError, blocks.BlockError, OSError) as error:
         print(f"step: {error}", file=sys.stderr, flush=True)
         return 1
 
@@ -91,6 +95,7 @@ def main():
     print(f"model_dc_gain_db = {model_gain:.4f}")
     print(f"model_atten_200k_db = {model_attenuation:.3f}")
     print(f"model_f3db_error_pct = {abs(model_f3db - f3db) / f3db * 100:.4f}")
+    print("\n".join(cost.figures()))
     return 0
 
 

@@ -5,7 +5,7 @@
 
 * photodiode model: current source with 2 pF and 100 MOhm
 * the 2 uA step comes in phi2 of the fit window's last cycle, and step_post.py subtracts the start transient under it
-.param istep=2u window_last=26
+.param istep=2u window_last=11
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}
 .csparam record_cycles={window_last + 129}
@@ -50,4 +50,9 @@ while n < record_cycles
   meas tran sample find i(vadc) at=$&t
   let n = n + 1
 end
+
+* cycles simulated, and ngspice's own count of the transient's work
+let macro_cycles = time[length(time) - 1] / 1u
+print macro_cycles
+rusage tranpoints traniter
 .endc

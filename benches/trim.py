@@ -32,6 +32,17 @@ def logic_high(header):
     return level
 
 
+def ends_read(temperature):
+    """The ends read after the trim: a corner at an end reads that end, and any other corner both."""
+    if temperature is None:
+        return END_CELSIUS
+    try:
+        celsius = float(temperature)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_TEMP of {temperature!r} is not a temperature") from None
+    return (celsius,) if celsius in END_CELSIUS else END_CELSIUS
+
+
 def required(name):
     value = os.environ.get(name)
     if not value:
@@ -40,7 +51,8 @@ def required(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim the macro's output offset at 27 C and read it at -40 C and 85 C.")
+    parser = argparse.ArgumentParser(description="Trim the macro's output offset at 27 C and read it at the corner's end of the "
+                                                 "temperature range, or at both ends from a corner between them.")
     parser.add_argument("--inject", type=float, default=0.0, metavar="AMPS",
                         help="extra current at iout, positive out of the pin into the ADC")
     parser.add_argument("--macro", type=Path, default=ROOT / "spice" / "ganlet.spice", help="SPICE file with subcircuit ganlet")
@@ -69,10 +81,12 @@ def main(argv=None):
         if not math.isfinite(args.inject):
             raise SimulationError(f"the injected current {args.inject} is not a number")
         high = logic_high(header)
+        ends_wanted = ends_read(os.environ.get("SIGNOFF_TEMP"))
         os.chdir(folder)
         # the header's temperature is the corner's, and every deck overrides it
         own = f" instead of {os.environ['SIGNOFF_TEMP']} C" if "SIGNOFF_TEMP" in os.environ else ""
-        print(f"trim: corner {corner}, trimmed at {TRIM_CELSIUS:g} C{own}, codes at {high:g} V, "
+        print(f"trim: corner {corner}, trimmed at {TRIM_CELSIUS:g} C{own}, read at "
+              f"{' and '.join(f'{celsius:g} C' for celsius in ends_wanted)}, codes at {high:g} V, "
               f"{args.inject * 1e9:+.1f} nA injected", flush=True)
 
         cases = [float(word) for word in args.cases.split(",")] if args.cases else []
@@ -88,12 +102,14 @@ def main(argv=None):
                                   macro, fixture, TRIM_CELSIUS, 0.0, start)
                 results, run = injected_trims(spice, deck, high, cases, report=lambda text: print(text, flush=True),
                                               start_node=args.start_node or None)
+                cost = run.cost()
                 run.close()
                 for current, result in zip(cases, results):
                     name = f"{'p' if current >= 0 else 'm'}{abs(current) * 1e9:04.0f}"
                     print(f"code_{name} = {result.code:d}")
                     print(f"residual_{name}_na = {abs(result.residual) * 1e9:.3f}")
                 print(f"residual_cases_na = {max(abs(result.residual) for result in results) * 1e9:.3f}")
+                print("\n".join(cost.figures()))
                 return 0
 
             # trim inside one transient at 27 C
@@ -102,17 +118,19 @@ def main(argv=None):
             begun = time.perf_counter()
             result, run = trim_transient(spice, deck, high, report=lambda text: print(text, flush=True),
                                          start_node=args.start_node or None)
-            cycles = run.reached / 1e-6
-            print(f"trim: {cycles:.0f} cycles in {run.seconds:.2f} s, {1e3 * run.seconds / cycles:.1f} ms a cycle", flush=True)
+            cost = run.cost()
+            print(f"trim: {cost.cycles:.2f} cycles in {run.seconds:.2f} s, {1e3 * run.seconds / cost.cycles:.1f} ms, "
+                  f"{cost.per_cycle()[0]:.0f} timepoints and {cost.per_cycle()[1]:.0f} iterations a cycle", flush=True)
             run.close()
 
-            # read both ends with the chosen code
+            # read the ends with the chosen code
             ends = {}
-            for celsius in END_CELSIUS:
+            for celsius in ends_wanted:
                 deck = write_deck(f"trim_{celsius:+.0f}c.sp", f"ganlet trimmed at {celsius:g} C, {corner}", header, netlist,
                                   macro, fixture, celsius, args.inject, start)
                 settled, run = fixed_code_run(spice, deck, result.code, high, args.start_node or None)
                 ends[celsius] = settled.value
+                cost = cost + run.cost()
                 print(f"trim: code {result.code:+d} reads {ends[celsius] * 1e9:+.2f} nA at {celsius:g} C ({settled.describe()})",
                       flush=True)
                 run.close()
@@ -124,9 +142,10 @@ def main(argv=None):
     print(f"untrimmed_na = {result.untrimmed * 1e9:.3f}")
     print(f"trim_code = {result.code:d}")
     print(f"residual_27c_na = {abs(result.residual) * 1e9:.3f}")
-    print(f"residual_m40c_na = {ends[-40.0] * 1e9:.3f}")
-    print(f"residual_85c_na = {ends[85.0] * 1e9:.3f}")
+    for celsius, amps in ends.items():
+        print(f"residual_{'m' if celsius < 0 else ''}{abs(celsius):.0f}c_na = {amps * 1e9:.3f}")
     print(f"residual_ends_na = {abs(worst_end(*ends.values())) * 1e9:.3f}")
+    print("\n".join(cost.figures()))
     return 0
 
 

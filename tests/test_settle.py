@@ -10,7 +10,8 @@ import pytest
 
 from ganlet.coefficients import step_response
 from ganlet.step import MeasurementError
-from ganlet.settle import FIT_FIRST, FIT_LAST, SHORTEST, SettleError, built_ratios, graph_poles, pole_tolerance, settle
+from ganlet.settle import (FEWEST, FIT_FIRST, FIT_LAST, SHORTEST, SettleError, built_ratios, graph_poles, pole_tolerance,
+                           settle)
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST, LAST = 15, 45
@@ -127,9 +128,28 @@ def test_growing_mode():
 
 def test_too_short():
     print("too short a record")
-    samples, _ = decay(100e-9, last=FIRST + SHORTEST - 2)
+    samples, _ = decay(100e-9, last=FIRST + FEWEST - 2)
     with pytest.raises(SettleError, match="too few"):
         settle(samples, FIRST)
+
+
+@pytest.mark.parametrize("value", [172e-9, -906e-9])
+def test_short_record_on_the_filter_poles(value):
+    print(f"the fit window's {FIT_LAST - FIT_FIRST + 1} samples of a decay to {value * 1e9:+.0f} nA from about 1 uA")
+    samples, record = decay(value, first=FIT_FIRST, last=FIT_LAST)
+    assert len(samples) < SHORTEST
+    found = settle(samples, FIT_FIRST)
+    assert found.on_poles
+    assert found.value == pytest.approx(value, abs=1e-12)
+    later = np.arange(FIT_LAST + 1, FIT_LAST + 129)
+    assert found.predict(later) == pytest.approx(record(later), abs=1e-13)
+
+
+def test_short_record_the_filter_poles_miss():
+    print("a short record with a slow wrong pair, which the filter's poles miss, has no free fit to fall back on")
+    samples, _ = decay(100e-9, first=FIT_FIRST, last=FIT_LAST, poles=[0.96 * np.exp(0.27j), 0.96 * np.exp(-0.27j), 0.8434])
+    with pytest.raises(SettleError, match="too few for a free fit"):
+        settle(samples, FIT_FIRST)
 
 
 def test_residual_too_large():
@@ -347,13 +367,17 @@ def test_trim_record_is_fitted_a_cycle_after_the_last_write():
     assert abs(settled.value - weights[0].real) < 1.5e-9
 
 
+# the window that the benches used before the fit on the filter's poles, long enough for a free fit
+FREE_WINDOW_LAST = 26
+
+
 def test_loose_modes_of_a_large_record_fall_back_to_the_filter_poles():
     print("a 376 nA offset record whose free modes, fitted to cycle 26, find one that does not decay")
     path = ROOT / "tests" / "cases" / "settle_offset_typical_m40.txt"
     record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
     assert len(record) == 30
     longer = settle(record, FIT_FIRST)
-    shorter = settle(record[:FIT_LAST + 1 - FIT_FIRST], FIT_FIRST)
+    shorter = settle(record[:FREE_WINDOW_LAST + 1 - FIT_FIRST], FIT_FIRST)
     assert shorter.modes == pytest.approx(graph_poles())
     assert shorter.residual < 0.5e-9
     assert abs(shorter.value - longer.value) < 1.5e-9
@@ -381,7 +405,7 @@ def test_describe_fallback():
     print("the growing free mode of the large offset record: fitted on the filter's poles, and the log says so")
     path = ROOT / "tests" / "cases" / "settle_offset_typical_m40.txt"
     record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
-    found = settle(record[:FIT_LAST + 1 - FIT_FIRST], FIT_FIRST)
+    found = settle(record[:FREE_WINDOW_LAST + 1 - FIT_FIRST], FIT_FIRST)
     assert found.on_poles
     assert found.share > 1
     text = found.describe()

@@ -208,7 +208,32 @@ def test_bench_finds_code(tmp_path, offset, code, residual):
     assert figures["untrimmed_na"] == pytest.approx(offset * 1e9 / 1.001, abs=0.05)
     assert figures["residual_27c_na"] == pytest.approx(residual * 1e9, abs=0.5)
     assert set(figures) == {"untrimmed_na", "trim_code", "residual_27c_na", "residual_m40c_na", "residual_85c_na",
-                            "residual_ends_na"}
+                            "residual_ends_na", "macro_cycles", "timepoints_per_cycle", "iterations_per_cycle"}
+    # one 27 C run to the fit window and two readings (the code and one step past it), and two end runs
+    from ganlet.settle import FIT_LAST
+    from ganlet.trim import AVERAGE_CYCLES
+    assert figures["macro_cycles"] == pytest.approx(3 * (FIT_LAST + 0.75) + 2 * AVERAGE_CYCLES, abs=0.01)
+    assert figures["timepoints_per_cycle"] > 100
+    assert figures["iterations_per_cycle"] > figures["timepoints_per_cycle"]
+
+
+@pytest.mark.parametrize("celsius, read, other", [("-40", "residual_m40c_na", "residual_85c_na"),
+                                                  ("85", "residual_85c_na", "residual_m40c_na")])
+def test_bench_reads_the_corners_end(tmp_path, celsius, read, other):
+    print(f"bench at a {celsius} C corner: that end alone is read")
+    status, figures = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, environment={"SIGNOFF_TEMP": celsius})
+    assert status == 0
+    assert read in figures and other not in figures
+    assert figures["residual_ends_na"] == pytest.approx(abs(figures[read]), abs=1e-3)
+    # and the end reads as it does from a corner between the ends
+    status, both = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3)
+    assert both[read] == pytest.approx(figures[read], abs=1e-3)
+    assert figures["macro_cycles"] < both["macro_cycles"]
+
+
+def test_bench_garbled_temperature(tmp_path):
+    print("bench with a garbled corner temperature")
+    assert bench(tmp_path, "100n", environment={"SIGNOFF_TEMP": "cold"})[0] != 0
 
 
 @pytest.mark.parametrize("tc", [2e-3, -2e-3])

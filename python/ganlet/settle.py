@@ -10,19 +10,20 @@ import numpy as np
 from .coefficients import adaptors, choose_units, reference_ladder
 
 # Fit window of the whole-macro benches, in cycles from the start state, sampled 100 ns before phi1 ends.
-# With the window to cycle 26, `make settle-proof` on revision e525f85's macro lay within 0.97 nA
-# of the mean of cycles 92 to 99 at every corner; refitted to cycle 26, the eight proof records of
-# revision a5469d5 lay within 1.2 nA of it (0.3 nA to cycle 32), and 90 offset records of its drift
-# run within 1.0 nA of their fits to cycle 32.
+# The filter's own poles fit these ten samples, and `make settle-proof` holds the constant of every
+# proof record within 2 nA of the mean of its cycles 92 to 99 (Design failures, "Free fits that
+# needed long windows").
 FIT_FIRST = 3
-FIT_LAST = 26
+FIT_LAST = 11
 
 # Each ratio of the realised graph may be off by this much when the poles are checked.
 COEFFICIENT_ERROR = 0.03
 # The filter's three poles are the modes.
 ORDER = 3
-# A record of fewer samples leaves too few equations for the recursion and the amplitudes.
+# A free fit of the modes needs this many samples for the recursion and the amplitudes.
 SHORTEST = 5 * ORDER
+# A fit on the filter's own poles leaves the constant and three amplitudes to find.
+FEWEST = 2 * (ORDER + 1)
 # A mode may also lie this many of its own standard errors from the filter's pole.
 SPREAD = 4.0
 # Largest rms misfit of the modes and the constant, in amps.
@@ -140,12 +141,16 @@ def _matched(found, spread, poles, tolerance):
 
 
 def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL_AMPS):
-    """Settled value of a record, one sample a cycle from cycle first, that decays with the filter's poles."""
+    """Settled value of a record, one sample a cycle from cycle first, that decays with the filter's poles.
+
+    A record of fewer than SHORTEST samples is fitted on the filter's poles alone, because a free fit of
+    its modes is too loose to check them; `make settle-proof` covers such windows.
+    """
     record = _record(samples)
     if isinstance(first, bool) or not isinstance(first, numbers.Integral):
         raise SettleError(f"the first cycle must be a whole number, not {first!r}")
-    if len(record) < SHORTEST:
-        raise SettleError(f"{len(record)} samples are too few for {ORDER} modes and a constant (at least {SHORTEST})")
+    if len(record) < FEWEST:
+        raise SettleError(f"{len(record)} samples are too few for {ORDER} modes and a constant (at least {FEWEST})")
     poles = graph_poles() if poles is None else np.asarray(poles, dtype=complex)
     tolerance = pole_tolerance() if tolerance is None else np.broadcast_to(np.asarray(tolerance, dtype=float), poles.shape)
 
@@ -158,11 +163,16 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
     residual = float(np.sqrt(np.mean((record - fitted) ** 2)))
     on_poles = Settled(float(weights[0].real), poles.astype(complex), weights[1:], residual, int(first), on_poles=True)
 
-    # Take that fit for a record of a few tens of nA. Against samples that scatter by about 0.1 nA
-    # its free modes are loose, and one found near 1 once moved the constant by 100 nA.
+    # Take that fit for a record of a few tens of nA, or one too short for a free fit. Against samples
+    # that scatter by about 0.1 nA the free modes of either are loose, and one found near 1 once
+    # moved the constant by 100 nA.
     small = np.ptp(record) <= LOOSE_AMPS
-    if small and residual <= residual_limit:
+    short = len(record) < SHORTEST
+    if (small or short) and residual <= residual_limit:
         return on_poles
+    if short:
+        raise SettleError(f"the filter's poles miss the record by {residual * 1e9:.3g} nA rms, and {len(record)} samples "
+                          f"are too few for a free fit of the modes (at least {SHORTEST})")
 
     # guess the modes from a recursion of the differences, d(n) = b1 d(n-1) + ... + bp d(n-p)
     d = np.diff(record)

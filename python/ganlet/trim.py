@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .cost import Cost, CostError, statistics
 from .deck import DeckError, check_cosim, project_lines
 from .settle import FIT_FIRST, FIT_LAST, settle
 
@@ -20,7 +21,9 @@ FULL_SCALE = 31
 MOST_STEPS = 8
 
 CYCLE = 1e-6
-AVERAGE_CYCLES = 4
+# Each reading averages two cycles after a write. The samples carry no noise, so a longer mean only
+# thins the DAC's settling tail in the first of them (about 1 nA after a 6 LSB step).
+AVERAGE_CYCLES = 2
 # the bench samples iout 100 ns before phi1 ends
 SAMPLE_AT = 0.4e-6
 # The tester sets trim_code and raises trim_we in the middle of phi2, after the last sample of a
@@ -257,6 +260,13 @@ class Transient:
         if times[-1] < when:
             raise SimulationError(f"the transient stopped at {times[-1] * 1e6:.3f} us, before {when * 1e6:.3f} us")
         self.reached = times[-1]
+
+    def cost(self):
+        """Cycles simulated so far, and ngspice's count of timepoints and Newton iterations."""
+        try:
+            return Cost(self.reached / CYCLE, *statistics(self.spice.command("rusage tranpoints traniter")))
+        except CostError as error:
+            raise SimulationError(str(error)) from None
 
     def close(self):
         self.spice.command("delete all")
