@@ -32,15 +32,16 @@ def logic_high(header):
     return level
 
 
-def ends_read(temperature):
-    """The ends read after the trim: a corner at an end reads that end, and any other corner both."""
+def ends_read(temperature, process, split):
+    """The ends read after the trim. A corner of a process in split sits at an end, and another corner of that
+    process at the other, so it reads its own end alone; every other corner reads both."""
     if temperature is None:
         return END_CELSIUS
     try:
         celsius = float(temperature)
     except ValueError:
         raise SimulationError(f"SIGNOFF_TEMP of {temperature!r} is not a temperature") from None
-    return (celsius,) if celsius in END_CELSIUS else END_CELSIUS
+    return (celsius,) if process in split and celsius in END_CELSIUS else END_CELSIUS
 
 
 def required(name):
@@ -51,14 +52,15 @@ def required(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim the macro's output offset at 27 C and read it at the corner's end of the "
-                                                 "temperature range, or at both ends from a corner between them.")
+    parser = argparse.ArgumentParser(description="Trim the macro's output offset at 27 C and read it at -40 C and 85 C.")
     parser.add_argument("--inject", type=float, default=0.0, metavar="AMPS",
                         help="extra current at iout, positive out of the pin into the ADC")
     parser.add_argument("--macro", type=Path, default=ROOT / "spice" / "ganlet.spice", help="SPICE file with subcircuit ganlet")
     parser.add_argument("--fixture", type=Path, default=ROOT / "benches" / "fixture.inc")
     parser.add_argument("--cases", default="", metavar="AMPS,AMPS",
                         help="trim once for each of these injected currents inside one 27 C transient, and skip the ends")
+    parser.add_argument("--split-ends", default="", type=lambda text: set(filter(None, text.split(","))), metavar="PROCESS,PROCESS",
+                        help="processes with a corner at each end of the temperature range, whose corners read their own end alone")
     parser.add_argument("--start-node", default="xdut.xfilter.xc0.dump_gate",
                         help="node whose operating-point voltage starts every memory gate (empty: none)")
     # join "--inject -5e-07", which argparse would read as two options
@@ -81,7 +83,7 @@ def main(argv=None):
         if not math.isfinite(args.inject):
             raise SimulationError(f"the injected current {args.inject} is not a number")
         high = logic_high(header)
-        ends_wanted = ends_read(os.environ.get("SIGNOFF_TEMP"))
+        ends_wanted = ends_read(os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_PROCESS"), args.split_ends)
         os.chdir(folder)
         # the header's temperature is the corner's, and every deck overrides it
         own = f" instead of {os.environ['SIGNOFF_TEMP']} C" if "SIGNOFF_TEMP" in os.environ else ""

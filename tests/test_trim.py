@@ -219,16 +219,21 @@ def test_bench_finds_code(tmp_path, offset, code, residual):
 
 @pytest.mark.parametrize("celsius, read, other", [("-40", "residual_m40c_na", "residual_85c_na"),
                                                   ("85", "residual_85c_na", "residual_m40c_na")])
-def test_bench_reads_the_corners_end(tmp_path, celsius, read, other):
-    print(f"bench at a {celsius} C corner: that end alone is read")
-    status, figures = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, environment={"SIGNOFF_TEMP": celsius})
+def test_bench_split_ends(tmp_path, celsius, read, other):
+    print(f"bench at a {celsius} C corner of a process with a corner at each end: that end alone is read")
+    split = {"SIGNOFF_TEMP": celsius, "SIGNOFF_PROCESS": "ss"}
+    status, figures = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, extra=("--split-ends", "ss"), environment=split)
     assert status == 0
     assert read in figures and other not in figures
     assert figures["residual_ends_na"] == pytest.approx(abs(figures[read]), abs=1e-3)
-    # and the end reads as it does from a corner between the ends
-    status, both = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3)
+    # the same end from a corner between the ends, and both ends from another process's corner at this end
+    status, both = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, extra=("--split-ends", "ss"))
     assert both[read] == pytest.approx(figures[read], abs=1e-3)
     assert figures["macro_cycles"] < both["macro_cycles"]
+    status, fast = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, extra=("--split-ends", "ss"),
+                         environment={"SIGNOFF_TEMP": celsius, "SIGNOFF_PROCESS": "ff"})
+    assert status == 0
+    assert read in fast and other in fast
 
 
 def test_bench_garbled_temperature(tmp_path):
