@@ -157,15 +157,16 @@ Trim each part at 27 C with the clock running and ``iin`` open:
 
 The ``trim`` bench plays this sequence through ``rst_n``, ``trim_we`` and ``trim_code`` against
 the transistor-level macro with its synthesised register, and reads the trimmed part at -40 C
-and 85 C. Before it measures, it writes every register bit high and then low in the first two
-clock periods and code 0 in the third, and after every write it reads the register's outputs
-back. In place of the wait of step 2 it extrapolates the settled output from cycles 4 to 26 with
-the filter's modes, and it takes that decay off every later reading.
+and 85 C. The two slow corners trim the same part at 27 C, so each reads its own end. Before it
+measures, it writes every register bit high and then low in the first two clock periods and
+code 0 in the third, and after every write it reads the register's outputs back. In place of the
+wait of step 2 it extrapolates the settled output from cycles 4 to 11 with the filter's poles,
+takes that decay off every later reading, and reads each code as the mean of two cycles.
 
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision d418b53 (``bash .ci/run`` in a
+The figures below come from the clean-clone CI run of revision 912a425 (``bash .ci/run`` in a
 fresh clone, which runs ``signoff run`` on every configuration). Both configurations ended
 ``SIGNOFF PASS``. Every transistor figure was simulated with adaptor P0 from its Magic extraction
 and every other block as its schematic with estimated wire loads, with the synthesised trim
@@ -184,37 +185,37 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - Bench
    * - -3 dB frequency
      - 48 to 52 kHz
-     - 50.19 to 50.24 kHz
+     - 50.21 to 50.25 kHz
      - transistors
      - ``step``
    * - DC gain
      - -0.3 to 0.3 dB
-     - -0.037 to -0.009 dB
+     - -0.039 to -0.010 dB
      - transistors
      - ``step``
    * - Attenuation at 200 kHz
      - at least 35 dB
-     - 45.97 to 46.48 dB
+     - 45.98 to 46.54 dB
      - transistors
      - ``step``
    * - Output offset before trim, 5 samples a corner
      - within ±0.99 uA
-     - +0.007 to +0.313 uA
+     - +0.005 to +0.311 uA
      - transistors
      - ``offset``
    * - Output offset after trim at 27 C, 2 samples a corner
      - at most 25 nA
-     - 0.04 to 8.4 nA
+     - 0.90 to 8.4 nA
      - transistors
      - ``trim``
    * - Output offset after the 27 C trim, at -40 C and 85 C
      - at most 150 nA
-     - 11.6 to 17.4 nA
+     - 11.8 to 18.4 nA
      - transistors
      - ``trim``
    * - Offset after trim with ±0.5 and ±0.95 uA injected, typical
      - at most 25 nA
-     - 6.5 to 12.9 nA
+     - 1.1 to 12.5 nA
      - transistors
      - ``trim_cases``
    * - THD at 2 uA peak, 10 kHz
@@ -229,7 +230,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``idle``
    * - Model against transistors on f3dB
      - at most 2 %
-     - 0.20 to 0.31 %
+     - 0.27 to 0.33 %
      - model and transistors
      - ``step``
    * - In-band output noise (estimate, stretch)
@@ -254,7 +255,7 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``powerup``
    * - ``iout`` change from 1.0 to 2.0 V at 3 uA
      - at most 16 nA
-     - 1.7 to 4.9 nA
+     - 2.6 to 5.8 nA
      - transistors
      - ``compliance``
    * - Trim DAC DNL, 5 samples at typical process, 27 C, -40 C and 85 C
@@ -293,42 +294,42 @@ Main figures at each corner:
      - Offset before trim (uA)
      - After trim, 27 C / ends (nA)
    * - typical
-     - 50.21
+     - 50.22
      - 50.08
      - -0.019
-     - 46.48
+     - 46.54
      - -90.5 / -82.8
-     - +0.023 to +0.297
-     - 3.7 / 15.1
+     - +0.022 to +0.295
+     - 3.8 / 15.5
    * - slow_cold
-     - 50.19
+     - 50.25
      - 50.09
-     - -0.009
-     - 45.97
+     - -0.010
+     - 45.98
      - -93.2 / -84.7
-     - +0.028 to +0.313
-     - 1.5 / 14.3
+     - +0.029 to +0.311
+     - 1.8 / 13.8
    * - slow_hot
-     - 50.20
+     - 50.21
      - 50.07
-     - -0.037
-     - 46.16
+     - -0.039
+     - 46.31
      - -86.8 / -78.8
-     - +0.031 to +0.292
-     - 1.5 / 14.3
+     - +0.031 to +0.291
+     - 1.8 / 14.5
    * - fast_cold
-     - 50.24
+     - 50.25
      - 50.08
-     - -0.018
-     - 46.43
+     - -0.022
+     - 45.99
      - -91.7 / -84.0
-     - +0.007 to +0.298
-     - 8.4 / 17.4
+     - +0.005 to +0.296
+     - 8.4 / 18.4
 
-The trim bench trims at 27 C and reads -40 C and 85 C whatever the corner's own temperature, so
-the two slow corners give the same trim figures. The model's figures use parameters from block
+The trim bench trims at 27 C whatever the corner's own temperature, so the two slow corners give
+the same 27 C figures, and slow_cold reads its part at -40 C and slow_hot at 85 C. The model's figures use parameters from block
 runs at the same corner: the copy ratios of every adaptor (P0 extracted), and the transfer of each
-delay with its filter loads and of the output hold. Its f3dB sits 0.20 to 0.31 % below the
+delay with its filter loads and of the output hold. Its f3dB sits 0.27 to 0.33 % below the
 transistors'.
 
 Curves
@@ -381,4 +382,4 @@ Limits not met
   This is a budget of the design, not a row of the specification, and it stays open in
   ``signoff/pending``. A second attempt with PMOS units of four times the area met it at
   143.0 nA but slowed the bias lines, and was reverted (Design failures). Every sample that CI
-  runs reads 17.4 nA or less at the ends.
+  runs reads 18.4 nA or less at the ends.

@@ -415,6 +415,24 @@ test or run that covers it.
        gate area, with its stability, start-up and offset shown.
      - ``make drift`` and the clean-clone CI run of revision 951ff2b; Design failures, "Bias
        lines slowed by larger PMOS units"
+   * - DR45
+     - serious
+     - CI was budgeted in CPU seconds, which move twofold between machines of one kind. A
+       clean-clone ``.ci/run`` of revision 9fae3f7 took 8,714 CPU-s on one machine, and 18,895
+       CPU-s and 3,322 s on another eight-core machine of this kind (2.0 GHz), where a
+       whole-macro cycle cost 6.1 to 6.9 s against 2.7 to 3.4 s. Its 2,420 whole-macro cycles need
+       about 160 minutes on two such cores, against CI's 120.
+     - The budget is a count of at most 1,500 whole-macro cycles a CI run with the planted
+       faults, which ``.ci/run`` adds up from what every run prints, with ngspice's timepoints and
+       Newton iterations a cycle beside it. The start records are fitted on the filter's poles to
+       cycle 11 instead of freely to cycle 26, trim readings average two cycles, and each slow
+       corner reads its trimmed part at its own end. Left open: that run took 15,097 CPU-s, a
+       quarter of them outside the cycles, so a two-core machine of this kind still needs about
+       126 minutes.
+     - ``.ci/run``'s count (``python/ganlet/cost.py``, ``tests/test_cost.py``); the clean-clone
+       CI run of revision 912a425 (1,472 cycles, 724 timepoints and 2,167 iterations a cycle,
+       2,426 s and 15,097 CPU-s on eight cores); ``make settle-proof`` on revision 912a425
+       (worst 1.11 nA); README, "CI cost"
 
 Offset sigma by term
 --------------------
