@@ -4,7 +4,7 @@
 .include start.inc
 
 * photodiode model: current source with 2 pF and 100 MOhm
-* the 2 uA step comes in phi2 of the fit window's last cycle, and step_post.py subtracts the start transient under it
+* the 2 uA step comes in phi2 of the fit window's last cycle, and python/ganlet/step.py subtracts the start transient under it
 .param istep=2u window_last=11
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}

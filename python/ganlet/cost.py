@@ -7,8 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-CYCLE = 1e-6
-# A CI run may simulate this many cycles of the whole macro, faults included, to finish on two cores.
+# most cycles of the whole macro in one CI run, faults included
 BUDGET_CYCLES = 1500
 # Benches that simulate the whole macro; every run of one must print its cycles.
 WHOLE_MACRO = ("step", "offset", "idle", "powerup", "compliance", "trim", "trim_cases")
