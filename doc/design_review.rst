@@ -426,9 +426,9 @@ test or run that covers it.
        faults, which ``.ci/run`` adds up from what every run prints, with ngspice's timepoints and
        Newton iterations a cycle beside it. The start records are fitted on the filter's poles to
        cycle 11 instead of freely to cycle 26, trim readings average two cycles, and each slow
-       corner reads its trimmed part at its own end. Left open: that run took 15,097 CPU-s, a
-       quarter of them outside the cycles, so a two-core machine of this kind still needs about
-       126 minutes.
+       corner reads its trimmed part at its own end. Left open: that run took 15,097 CPU-s and
+       a rerun of the same circuits 14,100, a quarter of them outside the cycles, so a two-core
+       machine of this kind still needs about 118 to 126 minutes.
      - ``.ci/run``'s count (``python/ganlet/cost.py``, ``tests/test_cost.py``); the clean-clone
        CI run of revision 912a425 (1,472 cycles, 724 timepoints and 2,167 iterations a cycle,
        2,426 s and 15,097 CPU-s on eight cores); ``make settle-proof`` on revision 912a425

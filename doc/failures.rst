@@ -511,9 +511,10 @@ and its offset must stay inside the DAC's 5 % LSB rows.
 CI budget in CPU seconds
 ------------------------
 
-CI was held to 10,000 CPU-s, and revision 9fae3f7 passed it here with 8,714 CPU-s. A clean-clone
-run of the same revision on another eight-core machine of this kind (2.0 GHz) took 18,895 CPU-s
-and 3,322 s, because a whole-macro cycle cost 6.1 to 6.9 CPU-s there against 2.7 to 3.4 s here.
+CI was held to 10,000 CPU-s, which revision 9fae3f7 met with 8,714 CPU-s on one machine of this
+kind. A clean-clone run of the same revision on another eight-core machine of this kind (2.0 GHz)
+took 18,895 CPU-s and 3,322 s, because a whole-macro cycle cost 6.1 to 6.9 CPU-s there against
+2.7 to 3.4 s on the first.
 The run simulated about 2,420 whole-macro cycles, which on two such cores need about 160 minutes
 against CI's 120. The budget is now a count of whole-macro cycles, at most 1,500 a run with the
 planted faults, which ``.ci/run`` adds up from what every bench prints about its own runs
@@ -521,18 +522,18 @@ planted faults, which ``.ci/run`` adds up from what every bench prints about its
 beside it, so a dearer cycle shows. The count came down through a shorter fit window (next
 note), two-cycle trim readings, and one end run at each slow corner. Both slow corners trim the
 same part at 27 C, so slow_cold reads it at -40 C and slow_hot at 85 C, where both read both
-ends before. The clean-clone CI run of revision 912a425 simulated 1,472 cycles and took 15,097
-CPU-s on eight cores of this kind. A quarter of that lies outside the cycles, so a two-core
-machine of this kind would still need about 126 minutes, and the count alone does not bring CI
-under 120 minutes there.
+ends before. The clean-clone CI runs of revisions 912a425 and 5e2f6cb simulated 1,472 cycles and
+took 15,097 and 14,100 CPU-s on eight cores of this kind. A quarter of that lies outside the
+cycles, so a two-core machine of this kind would still need about 118 to 126 minutes, and the
+count alone does not bring CI safely under 120 minutes there.
 
 Free fits that needed long windows
 ----------------------------------
 
 The whole-macro benches fitted the modes of their start records freely and checked them against
 the filter's poles, which needed the window to run to cycle 26. Refitted offline, the eight
-100-cycle proof records of this macro (the offset bench at the four corners, two mismatch samples
-each) lay up to 25.8 nA from the mean of their cycles 92 to 99 with a free fit to cycle 17, and up
+100-cycle proof records of revision 9fae3f7 (the offset bench at the four corners, two mismatch
+samples each) lay up to 25.8 nA from the mean of their cycles 92 to 99 with a free fit to cycle 17, and up
 to 8.7 nA with one to cycle 20. The filter's own poles fitted to cycle 11 left at most 1.11 nA on
 the same records, because the macro's poles lie very near the realised graph's. A window shorter
 than the 15 samples of a free fit is now fitted on the filter's poles alone, and ``make

@@ -251,8 +251,10 @@ The clean-clone CI run of revision 912a425 ran on this machine, 8 cores of an In
 timepoints and 2,167 Newton iterations a cycle, and took 2,426 s of wall time and 15,097 CPU-s
 (user plus system of everything it ran, as `.ci/run` prints them). A whole-macro cycle cost 7.2
 to 7.9 CPU-s, so the cycles took 10,600 to 11,600 CPU-s, and the block benches, the model, the
-flow, the planted faults' other reruns, pytest and the build the rest. At that CPU time a two-core
-machine of this kind needs about 126 minutes, over CI's 120. CI was not run on one. The longest
+flow, the planted faults' other reruns, pytest and the build the rest. The clean-clone run of
+revision 5e2f6cb, whose changes from 912a425 are in comments and documents, gave identical
+figures in 2,276 s and 14,100 CPU-s. At 14,100 to 15,097 CPU-s a two-core machine of this kind
+needs about 118 to 126 minutes, against CI's 120. CI was not run on one. The longest
 single run is the step bench, 1,114 to 1,248 CPU-s with its block runs, against signoff's
 30-minute limit.
 
