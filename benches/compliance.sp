@@ -19,12 +19,13 @@ iin 0 iin 3u
 cin iin 0 2p
 rin iin 0 100meg
 
-* ADC model whose input moves from 1.0 V to 2.0 V in phi2 of the fit window's last cycle
-* the pin acts on the output alone, so offset_post.py compares the readings after it with the fit's continuation
-.param window_last=11
-.param tstep={window_last * 1u + 0.6u}
-.csparam step_cycle={window_last}
-.csparam record_cycles={window_last + 5}
+* ADC model whose input moves from 1.0 V to 2.0 V in phi2 of cycle 30, the end of a record long enough
+* for a free fit of the start transient. The pin acts on the output alone, so offset_post.py compares
+* the two readings after it with that fit's continuation, and checks the fit window against the fit.
+.param long_last=30
+.param tstep={long_last * 1u + 0.6u}
+.csparam step_cycle={long_last}
+.csparam record_cycles={long_last + 3}
 cadc iout 0 2p
 radc iout adc 1k
 vadc adc 0 pwl(0 1.0 {tstep} 1.0 {tstep + 0.1u} 2.0)
@@ -38,10 +39,10 @@ let start = v(xdut.xfilter.xc0.dump_gate)
 alterparam gate_start = $&start
 reset
 save i(vadc)
-let stop = record_cycles * 1u
+let stop = record_cycles * 1u - 0.55u
 tran 5n $&stop
 
-* sample every cycle 100 ns before phi1 ends, four cycles at 2.0 V at the end
+* sample every cycle 100 ns before phi1 ends, up to the last sample
 print step_cycle record_cycles
 let n = 0
 while n < record_cycles

@@ -17,10 +17,10 @@ let start = v(xdut.xfilter.xc0.dump_gate)
 alterparam gate_start = $&start
 reset
 save i(vadc)
-let stop = record_cycles * 1u
+let stop = record_cycles * 1u - 0.55u
 tran 5n $&stop
 
-* sample every cycle 100 ns before phi1 ends
+* sample every cycle 100 ns before phi1 ends, up to the last sample
 print record_cycles
 let n = 0
 while n < record_cycles

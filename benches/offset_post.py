@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 from ganlet.cost import CostError, deck_cost  # noqa: E402
-from ganlet.settle import FIT_FIRST, FIT_LAST, SettleError, settle  # noqa: E402
+from ganlet.settle import FIT_FIRST, FIT_LAST, LONG_LAST, SettleError, free_fit, settle  # noqa: E402
 from ganlet.step import MeasurementError, log_samples  # noqa: E402
 from ganlet.trim import FIT_START  # noqa: E402
 
@@ -67,39 +67,54 @@ def proof(folder):
 
 
 def compliance(log):
-    """Output before and after the pin step, and their difference, from the settled value and the fit's continuation."""
+    """The fit window against a free fit of the long record, and the output's change after the pin step.
+
+    The pin steps after cycle LONG_LAST. Returns the window's fit, the free fit of cycles FIT_FIRST to LONG_LAST, and
+    the mean change of the readings after the step against the free fit's continuation, with their count.
+    """
     step_cycle = log_samples(log, "step_cycle", 1)[0]
-    if step_cycle != FIT_LAST:
-        raise MeasurementError(f"{log}: the pin steps in cycle {step_cycle:g}, but the fit window ends at cycle {FIT_LAST}")
+    if step_cycle != LONG_LAST:
+        raise MeasurementError(f"{log}: the pin steps in cycle {step_cycle:g}, but the long record ends at cycle {LONG_LAST}")
     samples = read(log)
-    after = np.arange(FIT_LAST + 1, len(samples))
+    after = np.arange(LONG_LAST + 1, len(samples))
     if len(after) < 1:
         raise MeasurementError(f"{log}: no sample after the pin step")
-    settled = settle(samples[FIT_FIRST:FIT_LAST + 1], FIT_FIRST)
-    change = float(np.mean(samples[after] - settled.predict(after)))
-    return settled, change, len(after)
+    window = settle(samples[FIT_FIRST:FIT_LAST + 1], FIT_FIRST)
+    long = free_fit(samples[FIT_FIRST:LONG_LAST + 1], FIT_FIRST)
+    change = float(np.mean(samples[after] - long.predict(after)))
+    return window, long, change, len(after)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the extrapolated offset of a run, or prove it against full-length runs.")
     parser.add_argument("--proof", metavar="FOLDER", help="folder of full-length offset runs, one subfolder each")
-    parser.add_argument("--compliance", action="store_true", help="the compliance deck's run: the pin steps after the fit window")
+    parser.add_argument("--compliance", action="store_true", help="the compliance deck's run: the pin steps after the long record")
     args = parser.parse_args(argv)
     if args.proof:
         return proof(args.proof)
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
-    # compare the readings after the pin step with the fit's continuation
+    # check the fit window against the long record's free fit, then read the pin step against its continuation
     if args.compliance:
+        log = os.path.join(folder, "run.log")
         try:
-            settled, change, count = compliance(os.path.join(folder, "run.log"))
-            cost = deck_cost(os.path.join(folder, "run.log"))
+            window, long, change, count = compliance(log)
+            samples = read(log)
+            cost = deck_cost(log)
         except (OSError, MeasurementError, SettleError, CostError) as error:
             print(f"offset_post: {error}", file=sys.stderr)
             return 1
-        print(f"offset_post: {count} cycles after the pin step, {settled.describe()}")
-        print(f"iout_1v0_ua = {settled.value * 1e6:.5f}")
-        print(f"iout_2v0_ua = {(settled.value + change) * 1e6:.5f}")
+        between = np.arange(FIT_LAST + 1, LONG_LAST + 1)
+        drift = np.abs(window.predict(between) - samples[between]).max()
+        print(f"offset_post: cycles {FIT_FIRST} to {FIT_LAST}, {window.describe()}")
+        print(f"offset_post: cycles {FIT_FIRST} to {LONG_LAST}, {long.describe()}, modes at "
+              + ", ".join(f"{z.real:.4f}{z.imag:+.4f}j" for z in long.modes))
+        print(f"offset_post: {count} cycles after the pin step")
+        print(f"settle_window_na = {abs(window.value - long.value) * 1e9:.3f}")
+        print(f"settle_continuation_na = {drift * 1e9:.3f}")
+        print(f"settle_pole_share = {long.share:.3f}")
+        print(f"iout_1v0_ua = {long.value * 1e6:.5f}")
+        print(f"iout_2v0_ua = {(long.value + change) * 1e6:.5f}")
         print(f"compliance_error_na = {abs(change) * 1e9:.3f}")
         print("\n".join(cost.figures(cycles=False)))
         return 0

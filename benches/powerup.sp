@@ -11,14 +11,17 @@ rclk clk_drive clk 1k
 cadc iout 0 2p
 radc iout adc 1k
 vadc adc 0 1.5
-* register held in reset until the supplies are up, then code 0
-vrst_n rst_n_drive 0 pwl(0 0 12u 0 12.002u {dvdd})
+* reset held until the supplies are up, then released in phi1; it clears the register and the delays
+.param release_cycle=10
+.param trelease={release_cycle * 1u + 0.2u}
+.csparam release={release_cycle}
+vrst_n rst_n_drive 0 pwl(0 0 {trelease} 0 {trelease + 2n} {dvdd})
 rrst_n rst_n_drive rst_n 1k
 .include register_pins.inc
 
 * iin is open while the macro settles
 * a photodiode model (2 uA behind 2 pF and 100 MOhm) is switched on in phi2 of the fit window's last cycle
-.param window_last=50 after=20
+.param window_last={release_cycle + 11} after=10
 .param tstep={window_last * 1u + 0.6u}
 .csparam step_cycle={window_last}
 .csparam record_cycles={window_last + after + 1}
@@ -34,11 +37,11 @@ xdut avdd avss dvdd iin iout iref clk rst_n trim_we trim_code0 trim_code1 trim_c
 
 .control
 save i(vadc)
-let stop = record_cycles * 1u
+let stop = record_cycles * 1u - 0.55u
 tran 5n $&stop
 
-* sample every cycle 100 ns before phi1 ends
-print step_cycle record_cycles
+* sample every cycle 100 ns before phi1 ends, up to the last sample
+print release step_cycle record_cycles
 let n = 0
 while n < record_cycles
   let t = n * 1u + 0.4u

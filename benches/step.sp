@@ -4,11 +4,12 @@
 .include start.inc
 
 * photodiode model: current source with 2 pF and 100 MOhm
-* the 2 uA step comes in phi2 of the fit window's last cycle, and python/ganlet/step.py subtracts the start transient under it
-.param istep=2u window_last=11
-.param tstep={window_last * 1u + 0.6u}
-.csparam step_cycle={window_last}
-.csparam record_cycles={window_last + 129}
+* The 2 uA step comes in phi2 of cycle 13, two cycles after the fit window, and python/ganlet/step.py
+* subtracts the start transient under it.
+.param istep=2u step_at=13
+.param tstep={step_at * 1u + 0.6u}
+.csparam step_cycle={step_at}
+.csparam record_cycles={step_at + 129}
 iin 0 iin pwl(0 0 {tstep} 0 {tstep+5n} {istep})
 cin iin 0 2p
 rin iin 0 100meg
@@ -22,14 +23,14 @@ let start = v(xdut.xfilter.xc0.dump_gate)
 alterparam gate_start = $&start
 reset
 save i(vadc)
-let stop = record_cycles * 1u
+let stop = record_cycles * 1u - 0.55u
 
 * Simulate in chunks of 20 cycles and report each, which leaves the result unchanged. The
 * counters are made after the transient starts, because its plot hides earlier vectors.
 stop when time > 20u
 tran 5n $&stop
 let mark = 20u
-let last = record_cycles * 1u
+let last = stop
 while mark < last
   let done = mark / 1u
   echo "step: $&done of $&record_cycles cycles simulated"

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from ganlet.settle import SettleError  # noqa: E402
 from ganlet.trim import (END_CELSIUS, TRIM_CELSIUS, Ngspice, SimulationError, TrimError,  # noqa: E402
-                         fixed_code_run, injected_trims, trim_transient, worst_end, write_deck)
+                         fixed_code_run, injected_trims, split_processes, trim_transient, worst_end, write_deck)
 
 
 def logic_high(header):
@@ -59,8 +59,9 @@ def main(argv=None):
     parser.add_argument("--fixture", type=Path, default=ROOT / "benches" / "fixture.inc")
     parser.add_argument("--cases", default="", metavar="AMPS,AMPS",
                         help="trim once for each of these injected currents inside one 27 C transient, and skip the ends")
-    parser.add_argument("--split-ends", default="", type=lambda text: set(filter(None, text.split(","))), metavar="PROCESS,PROCESS",
-                        help="processes with a corner at each end of the temperature range, whose corners read their own end alone")
+    parser.add_argument("--corners", type=Path, metavar="CONFIG",
+                        help="sign-off configuration whose corners are read: a process with a corner at each end of the "
+                             "temperature range has its corners read their own end alone")
     parser.add_argument("--start-node", default="xdut.xfilter.xc0.dump_gate",
                         help="node whose operating-point voltage starts every memory gate (empty: none)")
     # join "--inject -5e-07", which argparse would read as two options
@@ -83,7 +84,8 @@ def main(argv=None):
         if not math.isfinite(args.inject):
             raise SimulationError(f"the injected current {args.inject} is not a number")
         high = logic_high(header)
-        ends_wanted = ends_read(os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_PROCESS"), args.split_ends)
+        split = split_processes(args.corners) if args.corners else set()
+        ends_wanted = ends_read(os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_PROCESS"), split)
         os.chdir(folder)
         # the header's temperature is the corner's, and every deck overrides it
         own = f" instead of {os.environ['SIGNOFF_TEMP']} C" if "SIGNOFF_TEMP" in os.environ else ""

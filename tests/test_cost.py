@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ganlet.cost import BUDGET_CYCLES, WHOLE_MACRO, Cost, CostError, deck_cost, main, run_cost, statistics, tally
+from ganlet.cost import (BUDGET_CYCLES, LANDED_ITERATIONS, LANDED_TIMEPOINTS, WHOLE_MACRO, Cost, CostError, deck_cost,
+                         main, run_cost, statistics, tally)
 
 ROOT = Path(__file__).resolve().parent.parent
 RUSAGE = ["Transient timepoints = 8808", "", "Transient iterations = 26424"]
@@ -73,11 +74,11 @@ def command_run(folder, cycles, timepoints, iterations):
     write(folder / "step_macro.log", [f"macro_cycles = {cycles}"])
 
 
-def signoff_tree(root):
+def signoff_tree(root, dearer=1.0):
     deck_run(root / "spec" / "offset" / "typical_sample_1", 12, 700, 2000)
-    deck_run(root / "spec" / "offset" / "slow_hot_sample_1", 12, 900, 3000)
-    command_run(root / "spec" / "trim" / "typical_sample_1", 40, 800, 2600)
-    command_run(root / "faults" / "trim_register_reversed" / "spec" / "trim_cases" / "typical", 36, 750, 2400)
+    deck_run(root / "spec" / "offset" / "slow_hot_sample_1", 12, 800, 2400)
+    command_run(root / "spec" / "trim" / "typical_sample_1", 40, 720 * dearer, 2150 * dearer)
+    command_run(root / "faults" / "vcn_wire_load_picofarads" / "spec" / "compliance" / "typical", 36, 730, 2200)
     # a block bench prints no count
     write(root / "spec" / "delay" / "typical" / "run.log", ["delay_gain_error_pct = 0.01"])
     return root
@@ -88,8 +89,8 @@ def test_tally(tmp_path):
     total, rows = tally([signoff_tree(tmp_path / "ganlet")])
     assert len(rows) == 4
     assert total.cycles == pytest.approx(100)
-    assert total.per_cycle() == pytest.approx(((12 * 700 + 12 * 900 + 40 * 800 + 36 * 750) / 100,
-                                               (12 * 2000 + 12 * 3000 + 40 * 2600 + 36 * 2400) / 100))
+    assert total.per_cycle() == pytest.approx(((12 * 700 + 12 * 800 + 40 * 720 + 36 * 730) / 100,
+                                               (12 * 2000 + 12 * 2400 + 40 * 2150 + 36 * 2200) / 100))
 
 
 def test_run_cost_refuses(tmp_path):
@@ -118,6 +119,16 @@ def test_main(tmp_path, capsys):
     (tmp_path / "blocks" / "spec" / "delay" / "typical").mkdir(parents=True)
     assert main([str(tmp_path / "blocks")]) == 1
     assert BUDGET_CYCLES == 1500
+
+
+@pytest.mark.parametrize("dearer, status", [(1.0, 0), (1.08, 0), (1.14, 1)])
+def test_main_cost_of_a_cycle(tmp_path, capsys, dearer, status):
+    print(f"the CI's gate on the cost of a cycle, with 40 of 100 cycles {dearer:.2f} times as dear")
+    root = signoff_tree(tmp_path / "ganlet", dearer)
+    timepoints, iterations = tally([root])[0].per_cycle()
+    assert main([str(root)]) == status
+    assert (timepoints > 1.05 * LANDED_TIMEPOINTS or iterations > 1.05 * LANDED_ITERATIONS) == bool(status)
+    assert (LANDED_TIMEPOINTS, LANDED_ITERATIONS) == (724, 2167)
 
 
 def test_whole_macro_benches_are_listed():

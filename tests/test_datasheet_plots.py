@@ -7,8 +7,7 @@ import pytest
 
 from ganlet import dac
 from ganlet.datasheet_plots import PlotError, ideal_step, main, read_thd
-from ganlet.settle import FIT_LAST
-from ganlet.step import RECORD
+from ganlet.step import RECORD, STEP_CYCLE
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 PNG = b"\x89PNG\r\n\x1a\n"
@@ -16,8 +15,8 @@ PNG = b"\x89PNG\r\n\x1a\n"
 
 def step_lines(corrupt=False):
     ideal, _ = ideal_step()
-    samples = np.concatenate([np.full(FIT_LAST + 1, 12e-9), 12e-9 + 2e-6 * ideal[:RECORD]])
-    lines = [f"step_cycle = {FIT_LAST:.6e}"] + [f"sample = {value:.9e}" for value in samples]
+    samples = np.concatenate([np.full(STEP_CYCLE + 1, 12e-9), 12e-9 + 2e-6 * ideal[:RECORD]])
+    lines = [f"step_cycle = {STEP_CYCLE:.6e}"] + [f"sample = {value:.9e}" for value in samples]
     if corrupt:
         lines[50] = "sample = failed"
     return "\n".join(lines) + "\n"

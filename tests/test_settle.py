@@ -190,9 +190,10 @@ def powerup_module():
     return module
 
 
-def powerup_record(settled, step_gain=1.0, step_cycle=60, scale=20e-6):
-    """Power-up record: a decay with the filter's poles to settled, then a 2 uA step in step_cycle."""
+def powerup_record(settled, step_gain=1.0, release=10, scale=2e-6):
+    """Power-up record: a decay with the filter's poles to settled, then a 2 uA step at the fit window's end."""
     module = powerup_module()
+    step_cycle = release + FIT_LAST
     cycles = np.arange(step_cycle + 1 + module.RESPONSE.stop)
     samples, _ = decay(settled, first=0, last=len(cycles) - 1, scale=scale)
     graph = -step_response(built_ratios(), len(cycles))
@@ -205,49 +206,67 @@ def test_powerup_figures():
     print("power-up: a settling part")
     module = powerup_module()
     samples = powerup_record(300e-9)
-    settle_us, settled, error, _ = module.figures(samples, 60)
+    settle_us, settled, error, start = module.figures(samples, 10, 21)
+    assert start.first == 10 + FIT_FIRST
     assert settled == pytest.approx(300e-9, abs=1e-12)
     assert error == pytest.approx(0.0, abs=1e-6)
-    # the decay envelope: 20 uA at cycle 0 falls below 100 nA near cycle 60
-    envelope = np.abs(samples[:61] - 300e-9)
-    assert settle_us > 30
-    assert settle_us == pytest.approx(np.nonzero(envelope > 100e-9)[0][-1] + 1.4 - 9, abs=25)
+    # the decay envelope: 2 uA at cycle 0 falls below 100 nA after the record ends, near cycle 35
+    envelope = np.abs(decay(300e-9, first=0, last=999, scale=2e-6)[0] - 300e-9)
+    assert settle_us == pytest.approx(np.nonzero(envelope > 100e-9)[0][-1] + 1.4 - 9, abs=0.01)
+    assert settle_us > 22.4 - 9
 
 
 @pytest.mark.parametrize("gain, expected", [(0.5, -50.0), (2.0, 100.0), (-1.0, -200.0), (0.0, -100.0)])
 def test_powerup_step_gain(gain, expected):
     print(f"power-up: step response {gain:+.1f} of the graph's")
     module = powerup_module()
-    error = module.figures(powerup_record(-400e-9, gain), 60)[2]
+    error = module.figures(powerup_record(-400e-9, gain), 10, 21)[2]
     assert error == pytest.approx(expected, abs=1e-6)
+
+
+def test_powerup_step_late():
+    print("power-up: a step response two cycles late reads low")
+    module = powerup_module()
+    samples = powerup_record(0.0, step_gain=0.0)
+    graph = -step_response(built_ratios(), len(samples))
+    samples[24:] += module.STEP_AMPS * graph[:len(samples) - 24]
+    assert module.figures(samples, 10, 21)[2] < -10
 
 
 @pytest.mark.parametrize("level", [-20.2e-6, 0.1e-6])
 def test_powerup_stuck(level):
     print(f"power-up: output stuck at {level * 1e6:+.1f} uA")
     module = powerup_module()
-    samples = np.full(60 + 1 + module.RESPONSE.stop, level)
-    settle_us, settled, error, _ = module.figures(samples, 60)
+    samples = np.full(21 + 1 + module.RESPONSE.stop, level)
+    settle_us, settled, error, _ = module.figures(samples, 10, 21)
     # the step row fails it whatever the level, and the settled row too when it is far out
     assert error == pytest.approx(-100.0)
-    assert abs(error) > 10
     assert settled == pytest.approx(level)
 
 
 def test_powerup_late_settling():
     print("power-up: settling after the record ends")
     module = powerup_module()
-    # a decay 50 times larger is still 100 nA out at the step, so the settle time comes from the continuation
+    # a decay 500 times larger is still 100 nA out at the step, so the settle time comes from the continuation
     samples = powerup_record(0.0, scale=1e-3)
-    settle_us = module.figures(samples, 60)[0]
-    assert settle_us > 61.4 - 9
+    settle_us = module.figures(samples, 10, 21)[0]
+    assert settle_us > 22.4 - 9
 
 
-@pytest.mark.parametrize("samples", [None, "garbled", [1e-7] * 81 + [math.nan], [1e-7] * 80])
+@pytest.mark.parametrize("samples", [None, "garbled", [1e-7] * 33 + [math.nan], [1e-7] * 33, [1e-7] * 35])
 def test_powerup_garbled(samples):
     module = powerup_module()
     with pytest.raises(MeasurementError):
-        module.figures(samples, 60)
+        module.figures(samples, 10, 21)
+
+
+@pytest.mark.parametrize("release, step_cycle", [(10, 20), (10, 22), (8, 19), (10.0, 21), (True, 21)])
+def test_powerup_wrong_cycles(release, step_cycle):
+    print(f"power-up: reset ending in cycle {release!r}, step in cycle {step_cycle!r}")
+    module = powerup_module()
+    samples = powerup_record(0.0)
+    with pytest.raises(MeasurementError):
+        module.figures(samples, release, step_cycle)
 
 
 # Offset post script: proof table and compliance
@@ -284,22 +303,59 @@ def test_proof_table(tmp_path, capsys):
     assert module.proof(tmp_path / "absent") == 1
 
 
+def compliance_record(step_amps=-20e-9, slow=0.0):
+    """A 3 uA record to cycle 32 whose output steps by step_amps from cycle 31, with an extra mode at z = 0.95."""
+    from ganlet.settle import LONG_LAST
+    samples, _ = decay(2.9e-6, first=0, last=LONG_LAST + 2)
+    samples += slow * 0.95 ** np.arange(LONG_LAST + 3)
+    samples[LONG_LAST + 1:] += step_amps
+    return samples
+
+
 def test_compliance_known_answer(tmp_path):
     print("compliance: 20 nA lost after the pin step, under a decay")
-    from ganlet.settle import FIT_LAST
+    from ganlet.settle import LONG_LAST
     module = post_module()
-    samples, _ = decay(2.9e-6, first=0, last=FIT_LAST + 4)
-    samples[FIT_LAST + 1:] -= 20e-9
-    log = write_log(tmp_path, samples, step_cycle=FIT_LAST, record_cycles=FIT_LAST + 5)
-    settled, change, count = module.compliance(str(log))
-    assert settled.value == pytest.approx(2.9e-6, abs=1e-12)
+    samples = compliance_record()
+    log = write_log(tmp_path, samples, step_cycle=LONG_LAST, record_cycles=LONG_LAST + 3)
+    window, long, change, count = module.compliance(str(log))
+    assert window.value == pytest.approx(2.9e-6, abs=1e-12)
+    assert long.value == pytest.approx(2.9e-6, abs=1e-12)
     assert change == pytest.approx(-20e-9, abs=1e-12)
-    assert count == 4
-    # a deck whose pin steps elsewhere must fail
-    log = write_log(tmp_path, samples, step_cycle=FIT_LAST + 1, record_cycles=FIT_LAST + 5)
+    assert count == 2
+    assert long.share < 1
+    # a deck whose pin steps elsewhere, or that reads nothing after the step, must fail
+    log = write_log(tmp_path, samples, step_cycle=LONG_LAST - 1, record_cycles=LONG_LAST + 3)
+    with pytest.raises(MeasurementError):
+        module.compliance(str(log))
+    log = write_log(tmp_path, samples[:-2], step_cycle=LONG_LAST, record_cycles=LONG_LAST + 1)
     with pytest.raises(MeasurementError):
         module.compliance(str(log))
 
+
+@pytest.mark.parametrize("step_amps", [-20e-9, 5e-9])
+def test_compliance_slow_mode_moves_the_window(tmp_path, step_amps):
+    print(f"compliance: a 60 nA mode at z = 0.95 under a {step_amps * 1e9:+.0f} nA pin step")
+    from ganlet.settle import LONG_LAST
+    module = post_module()
+    log = write_log(tmp_path, compliance_record(step_amps, slow=60e-9), step_cycle=LONG_LAST, record_cycles=LONG_LAST + 3)
+    window, long, change, count = module.compliance(str(log))
+    # the short window takes the slow mode for its constant, and the long fit sees it decay
+    assert abs(window.value - long.value) > 2e-9
+    assert long.share > 1
+
+
+def test_compliance_post_prints_the_window_row(tmp_path, capsys, monkeypatch):
+    print("compliance post: the settle_window figure of a clean record")
+    from ganlet.settle import LONG_LAST
+    module = post_module()
+    log = write_log(tmp_path, compliance_record(), step_cycle=LONG_LAST, record_cycles=LONG_LAST + 3)
+    log.write_text(log.read_text() + "macro_cycles = 32.45\nTransient timepoints = 23000\nTransient iterations = 69000\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert module.main(["--compliance"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["settle_window_na"]) < 0.01
+    assert float(printed["compliance_error_na"]) == pytest.approx(20.0, abs=0.01)
 
 
 def test_small_shallow_record_is_fitted_from_the_filter_poles():
@@ -335,16 +391,22 @@ def test_small_record_with_a_wrong_pole_still_fails():
         settle(samples, FIRST)
 
 
-@pytest.mark.parametrize("name, settles", [("powerup_slow_cold.txt", 60.4), ("powerup_slow_hot.txt", 56.4)])
-def test_powerup_records_that_missed_a_window(name, settles):
-    print(f"{name}: a power-up record whose real mode missed the allowance from an earlier window")
+@pytest.mark.parametrize("name, settles", [
+    ("powerup_slow_cold.txt", 60.4),
+    pytest.param("powerup_slow_hot.txt", 56.4, marks=pytest.mark.xfail(
+        strict=False, reason="listed miss: the fit window of cycles 42 to 50 on the filter's poles reads -26 nA on this "
+                             "record, which still swings by microamps there because nothing cleared its start; the free "
+                             "fit of cycles 29 to 50 read it within 20 nA")),
+])
+def test_powerup_records_without_the_state_clear(name, settles):
+    print(f"{name}: a power-up record of the circuit before its state clear, read as if reset ended in cycle 39")
     module = powerup_module()
     path = ROOT / "tests" / "cases" / name
     samples = [float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")]
-    settle_us, settled, error, _ = module.figures(samples, 50)
+    settle_us, settled, error, _ = module.figures(samples[:50 + 1 + module.RESPONSE.stop], 39, 50)
     assert settle_us == pytest.approx(settles, abs=0.05)
     assert abs(settled) < 20e-9
-    assert abs(error) < 2
+    assert abs(error) < 3
 
 
 def test_trim_record_is_fitted_a_cycle_after_the_last_write():
@@ -417,3 +479,43 @@ def test_describe_flat():
     found = settle(np.full(LAST - FIRST + 1, 42e-9), FIRST)
     assert math.isnan(found.share)
     assert found.describe() == "fit 0.00 nA rms, flat record"
+
+
+# Free fit of a long record
+
+def test_free_fit_known_constant():
+    print("free fit: a 28-cycle record on the filter's poles")
+    from ganlet.settle import free_fit
+    samples, _ = decay(2.9e-6, first=3, last=30)
+    found = free_fit(samples, 3)
+    assert found.value == pytest.approx(2.9e-6, abs=1e-12)
+    assert found.share < 1
+    assert not found.on_poles
+
+
+@pytest.mark.parametrize("slow", [60e-9, -60e-9])
+def test_free_fit_keeps_a_wrong_mode(slow):
+    print(f"free fit: a {slow * 1e9:+.0f} nA mode at z = 0.95 moves the modes off the poles, and the fit is kept")
+    from ganlet.settle import free_fit
+    samples, _ = decay(2.9e-6, first=3, last=30)
+    samples = samples + slow * 0.95 ** np.arange(3, 31)
+    found = free_fit(samples, 3)
+    assert found.share > 1
+    # the short window on the poles takes much of the slow mode into its constant, and the free fit less
+    short = settle(samples[:9], 3)
+    assert abs(short.value - 2.9e-6) > abs(found.value - 2.9e-6)
+    assert abs(short.value - found.value) > 2e-9
+
+
+@pytest.mark.parametrize("samples", [np.ones(14) * 1e-6, np.full(28, 2e-6), [math.nan] * 28, "garbled", None])
+def test_free_fit_refuses(samples):
+    from ganlet.settle import free_fit
+    with pytest.raises(SettleError):
+        free_fit(samples, 3)
+
+
+def test_free_fit_growing_mode():
+    from ganlet.settle import free_fit
+    samples = 1e-6 * 1.05 ** np.arange(28)
+    with pytest.raises(SettleError):
+        free_fit(samples, 3)

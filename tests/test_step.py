@@ -271,8 +271,11 @@ def test_start_transient_bad():
     from ganlet.step import after_start
     cycles = np.arange(45 + 1 + RECORD)
     wrong = 1e-6 * 0.97 ** cycles
+    # the short window's fit on the filter's poles takes it, but its continuation leaves the baseline moving
+    samples, start = after_start(wrong, 45)
+    assert start.on_poles
     with pytest.raises(MeasurementError):
-        after_start(wrong, 45)
+        figures(samples, 2e-6, before=8)
     with pytest.raises(MeasurementError):
         after_start(with_start()[:-1], 45)
     with pytest.raises(MeasurementError):

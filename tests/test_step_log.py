@@ -49,17 +49,19 @@ def step_deck_log(tmp_path, step_cycle, count):
 
 def test_step_log_reads_deck(tmp_path):
     print("a step deck's log with its step cycle")
-    from ganlet.settle import FIT_LAST
-    samples, start = step_log(step_deck_log(tmp_path, FIT_LAST, FIT_LAST + 129))
+    from ganlet.step import STEP_CYCLE
+    samples, start = step_log(step_deck_log(tmp_path, STEP_CYCLE, STEP_CYCLE + 129))
     assert len(samples) == 8 + 128
     assert start.value == pytest.approx(1e-7, abs=1e-12)
     assert samples == pytest.approx(np.full(136, 1e-7), abs=1e-12)
 
 
 def test_step_log_other_cycle_fails(tmp_path):
-    print("a deck that steps in another cycle than the fit window's last must fail")
+    print("a deck that steps in another cycle than two after the fit window, or logs too few cycles, must fail")
     from ganlet.settle import FIT_LAST
+    from ganlet.step import STEP_CYCLE
+    for cycle in (FIT_LAST, STEP_CYCLE + 1):
+        with pytest.raises(MeasurementError):
+            step_log(step_deck_log(tmp_path, cycle, cycle + 129))
     with pytest.raises(MeasurementError):
-        step_log(step_deck_log(tmp_path, FIT_LAST + 1, FIT_LAST + 130))
-    with pytest.raises(MeasurementError):
-        step_log(step_deck_log(tmp_path, FIT_LAST, FIT_LAST + 128))
+        step_log(step_deck_log(tmp_path, STEP_CYCLE, STEP_CYCLE + 128))

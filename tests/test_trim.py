@@ -210,30 +210,56 @@ def test_bench_finds_code(tmp_path, offset, code, residual):
     assert set(figures) == {"untrimmed_na", "trim_code", "residual_27c_na", "residual_m40c_na", "residual_85c_na",
                             "residual_ends_na", "macro_cycles", "timepoints_per_cycle", "iterations_per_cycle"}
     # one 27 C run to the fit window and two readings (the code and one step past it), and two end runs
+    # that stop just after their last sample
     from ganlet.settle import FIT_LAST
     from ganlet.trim import AVERAGE_CYCLES
-    assert figures["macro_cycles"] == pytest.approx(3 * (FIT_LAST + 0.75) + 2 * AVERAGE_CYCLES, abs=0.01)
+    assert figures["macro_cycles"] == pytest.approx(FIT_LAST + 0.75 + 2 * AVERAGE_CYCLES + 2 * (FIT_LAST + 0.45), abs=0.01)
     assert figures["timepoints_per_cycle"] > 100
     assert figures["iterations_per_cycle"] > figures["timepoints_per_cycle"]
+
+
+def corners_config(tmp_path, corners):
+    """A sign-off configuration that includes a file of corners, each (process, temperature)."""
+    (tmp_path / "corners.toml").write_text("".join(f'[[corner]]\nname = "c{index}"\nprocess = "{process}"\ntemp = {celsius}\n'
+                                                   for index, (process, celsius) in enumerate(corners)))
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "corners.toml"}"\n')
+    return tmp_path / "config.toml"
 
 
 @pytest.mark.parametrize("celsius, read, other", [("-40", "residual_m40c_na", "residual_85c_na"),
                                                   ("85", "residual_85c_na", "residual_m40c_na")])
 def test_bench_split_ends(tmp_path, celsius, read, other):
     print(f"bench at a {celsius} C corner of a process with a corner at each end: that end alone is read")
+    config = corners_config(tmp_path, [("tt", 27), ("ss", -40), ("ss", 85), ("ff", -40)])
     split = {"SIGNOFF_TEMP": celsius, "SIGNOFF_PROCESS": "ss"}
-    status, figures = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, extra=("--split-ends", "ss"), environment=split)
+    status, figures = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, extra=("--corners", str(config)), environment=split)
     assert status == 0
     assert read in figures and other not in figures
     assert figures["residual_ends_na"] == pytest.approx(abs(figures[read]), abs=1e-3)
     # the same end from a corner between the ends, and both ends from another process's corner at this end
-    status, both = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, extra=("--split-ends", "ss"))
+    status, both = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, extra=("--corners", str(config)))
     assert both[read] == pytest.approx(figures[read], abs=1e-3)
     assert figures["macro_cycles"] < both["macro_cycles"]
-    status, fast = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, extra=("--split-ends", "ss"),
+    status, fast = bench(tmp_path, "-900n", lsb="30.4n", tc=2e-3, extra=("--corners", str(config)),
                          environment={"SIGNOFF_TEMP": celsius, "SIGNOFF_PROCESS": "ff"})
     assert status == 0
     assert read in fast and other in fast
+
+
+def test_split_processes(tmp_path):
+    print("processes split by the configuration's corners, and the project's own")
+    from ganlet.trim import SimulationError, split_processes
+    assert split_processes(corners_config(tmp_path, [("tt", 27), ("ss", -40), ("ss", 85), ("ff", -40)])) == {"ss"}
+    assert split_processes(corners_config(tmp_path, [("ss", 85), ("ff", -40), ("ff", 85.0), ("ss", 27)])) == {"ff"}
+    assert split_processes(corners_config(tmp_path, [("ss", -40), ("ff", 85)])) == set()
+    assert split_processes(ROOT / "signoff" / "ganlet.toml", ROOT) == {"ss"}
+    for corners in ([], [("ss", "cold")]):
+        with pytest.raises(SimulationError):
+            split_processes(corners_config(tmp_path, corners))
+    (tmp_path / "garbled.toml").write_text("[[corner]\n")
+    for path in (tmp_path / "absent.toml", tmp_path / "garbled.toml"):
+        with pytest.raises(SimulationError):
+            split_processes(path)
 
 
 def test_bench_garbled_temperature(tmp_path):

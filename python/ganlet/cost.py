@@ -9,6 +9,12 @@ from pathlib import Path
 
 # most cycles of the whole macro in one CI run, faults included
 BUDGET_CYCLES = 1500
+# The cost of a cycle as landed with the 1,500-cycle budget, from the clean-clone CI run of revision
+# 912a425. A cycle made dearer would pass a count of cycles, so its timepoints and Newton iterations
+# may rise by RISE at most.
+LANDED_TIMEPOINTS = 724
+LANDED_ITERATIONS = 2167
+RISE = 0.05
 # Benches that simulate the whole macro; every run of one must print its cycles.
 WHOLE_MACRO = ("step", "offset", "idle", "powerup", "compliance", "trim", "trim_cases")
 # what a deck, its post script and a command bench print; a command's own decks keep other logs
@@ -141,10 +147,15 @@ def main(argv=None):
         print(f"cost: {key:22} {number:3d} runs {count:8.1f} cycles")
     print(f"cost: whole-macro cycles {total.cycles:.0f} of {args.budget}, "
           f"{timepoints:.0f} timepoints and {iterations:.0f} Newton iterations a cycle")
+    status = 0
     if total.cycles > args.budget:
         print(f"cost: {total.cycles:.0f} whole-macro cycles are over the budget of {args.budget}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    for name, value, landed in (("timepoints", timepoints, LANDED_TIMEPOINTS), ("Newton iterations", iterations, LANDED_ITERATIONS)):
+        if value > landed * (1 + RISE):
+            print(f"cost: {value:.0f} {name} a cycle are more than {RISE:.0%} over the landed {landed}", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -15,6 +15,8 @@ from .coefficients import adaptors, choose_units, reference_ladder
 # 1.11 nA from cycle 4 as the trim runs fit (Design failures, "Free fits that needed long windows").
 FIT_FIRST = 3
 FIT_LAST = 11
+# One record at every corner runs to this cycle, so that a free fit of its modes checks the window.
+LONG_LAST = 30
 
 # Each ratio of the realised graph may be off by this much when the poles are checked.
 COEFFICIENT_ERROR = 0.03
@@ -174,21 +176,7 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
         raise SettleError(f"the filter's poles miss the record by {residual * 1e9:.3g} nA rms, and {len(record)} samples "
                           f"are too few for a free fit of the modes (at least {SHORTEST})")
 
-    # guess the modes from a recursion of the differences, d(n) = b1 d(n-1) + ... + bp d(n-p)
-    d = np.diff(record)
-    p = len(poles)
-    earlier = np.column_stack([d[p - j:len(d) - j] for j in range(1, p + 1)])
-    b = np.linalg.lstsq(earlier, d[p:], rcond=None)[0]
-    guess = np.roots(np.concatenate([[1.0], -b]))
-
-    # refine them on the record itself, from the guess if it has the filter's shape, else from the filter's poles
-    shaped = len(guess) == p and np.sum(np.abs(guess.imag) > 1e-12) == np.sum(np.abs(poles.imag) > 1e-12)
-    modes, spread = _refine(record, guess if shaped and np.all(np.abs(guess) < 1) else poles)
-
-    # A guess from a small, shallow record can lead the refinement astray, so start it again from
-    # the filter's poles. The checks below judge whichever start is kept.
-    if np.any(np.abs(modes) >= 1) or _matched(modes, spread, poles, tolerance) > 1:
-        modes, spread = _refine(record, poles)
+    modes, spread = _free_modes(record, poles, tolerance)
 
     # check that they are the filter's and that they decay
     problem = None
@@ -211,6 +199,50 @@ def settle(samples, first=0, poles=None, tolerance=None, residual_limit=RESIDUAL
     if residual > residual_limit:
         raise SettleError(f"the modes and the constant miss the record by {residual * 1e9:.3g} nA rms")
     return Settled(float(weights[0].real), modes, weights[1:], residual, int(first), float(share))
+
+
+def _free_modes(record, poles, tolerance):
+    """Modes that fit the record freely, with their standard errors, started where they have the filter's shape."""
+    # guess the modes from a recursion of the differences, d(n) = b1 d(n-1) + ... + bp d(n-p)
+    d = np.diff(record)
+    p = len(poles)
+    earlier = np.column_stack([d[p - j:len(d) - j] for j in range(1, p + 1)])
+    b = np.linalg.lstsq(earlier, d[p:], rcond=None)[0]
+    guess = np.roots(np.concatenate([[1.0], -b]))
+
+    # refine them on the record itself, from the guess if it has the filter's shape, else from the filter's poles
+    shaped = len(guess) == p and np.sum(np.abs(guess.imag) > 1e-12) == np.sum(np.abs(poles.imag) > 1e-12)
+    modes, spread = _refine(record, guess if shaped and np.all(np.abs(guess) < 1) else poles)
+
+    # A guess from a small, shallow record can lead the refinement astray, so start it again from
+    # the filter's poles. The caller judges whichever start is kept.
+    if np.any(np.abs(modes) >= 1) or _matched(modes, spread, poles, tolerance) > 1:
+        modes, spread = _refine(record, poles)
+    return modes, spread
+
+
+def free_fit(samples, first=0, poles=None, tolerance=None):
+    """The record fitted with free modes and a constant, whatever its modes' distance from the filter's poles.
+
+    It serves a long record that checks a short window: the constant is kept even where the modes miss the
+    filter's poles, and share says by how much they miss. A record of fewer than SHORTEST samples, or one with
+    a mode that does not decay, fails.
+    """
+    record = _record(samples)
+    if isinstance(first, bool) or not isinstance(first, numbers.Integral):
+        raise SettleError(f"the first cycle must be a whole number, not {first!r}")
+    if len(record) < SHORTEST:
+        raise SettleError(f"{len(record)} samples are too few for a free fit of the modes (at least {SHORTEST})")
+    if np.ptp(record) <= FLAT_AMPS:
+        raise SettleError("the record does not move, so it has no modes to fit")
+    poles = graph_poles() if poles is None else np.asarray(poles, dtype=complex)
+    tolerance = pole_tolerance() if tolerance is None else np.broadcast_to(np.asarray(tolerance, dtype=float), poles.shape)
+    modes, spread = _free_modes(record, poles, tolerance)
+    if np.any(np.abs(modes) >= 1):
+        raise SettleError(f"a mode does not decay: |z| = {np.abs(modes).max():.4f}")
+    weights, fitted = _fit(record, modes)
+    residual = float(np.sqrt(np.mean((record - fitted) ** 2)))
+    return Settled(float(weights[0].real), modes, weights[1:], residual, int(first), float(_matched(modes, spread, poles, tolerance)))
 
 
 def _fit(record, modes):

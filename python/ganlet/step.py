@@ -12,6 +12,8 @@ from .settle import FIT_FIRST, FIT_LAST, SettleError, settle
 
 CLOCK_HZ = 1e6
 RECORD = 128
+# The step comes two cycles after the fit window, so that the baseline check also reads samples that the fit never saw.
+STEP_CYCLE = FIT_LAST + 2
 ATTENUATION_HZ = 200e3
 # Pre-step samples may move by this share of the step before the start state counts as unsettled.
 # A baseline off by 0.5 % of the step moves the DC gain by 0.04 dB.
@@ -77,23 +79,23 @@ def figures(samples, step, before=1, clock_hz=CLOCK_HZ):
     return f3db / 1e3, 20 * math.log10(dc), attenuation
 
 
-def after_start(samples, step_cycle, before=8, first=FIT_FIRST):
-    """Samples around a step applied in the fit window's last cycle, with the start transient subtracted.
+def after_start(samples, step_cycle, before=8, first=FIT_FIRST, last=FIT_LAST):
+    """Samples around a step applied after the fit window, with the start transient subtracted.
 
     samples runs from cycle 0 to 128 cycles after step_cycle. The settled value is extrapolated from cycles first to
-    step_cycle, and what is left of the decay is taken off every sample. Returns `before` samples up to the step, then
+    last, and what is left of the decay is taken off every sample. Returns `before` samples up to the step, then
     RECORD after it, and the fit.
     """
     try:
         samples = np.asarray(samples, dtype=float)
     except (TypeError, ValueError) as error:
         raise MeasurementError(f"the samples are not numbers: {error}") from None
-    if isinstance(step_cycle, bool) or not isinstance(step_cycle, numbers.Integral) or not first < step_cycle:
-        raise MeasurementError(f"the step must come after cycle {first}, not at {step_cycle!r}")
+    if isinstance(step_cycle, bool) or not isinstance(step_cycle, numbers.Integral) or not first < last <= step_cycle:
+        raise MeasurementError(f"the step must come after cycle {last}, not at {step_cycle!r}")
     if samples.ndim != 1 or len(samples) != step_cycle + 1 + RECORD:
         raise MeasurementError(f"expected {step_cycle + 1 + RECORD} samples, got {samples.size}")
     try:
-        start = settle(samples[first:step_cycle + 1], first)
+        start = settle(samples[first:last + 1], first)
     except SettleError as error:
         raise MeasurementError(f"the start transient: {error}") from None
     cleared = samples - start.transient(np.arange(len(samples)))
@@ -103,9 +105,9 @@ def after_start(samples, step_cycle, before=8, first=FIT_FIRST):
 def step_log(path, before=8):
     """The step deck's samples with the start transient subtracted, as after_start gives them."""
     step_cycle = log_samples(path, "step_cycle", 1)[0]
-    if step_cycle != FIT_LAST:
-        raise MeasurementError(f"{path}: the step comes in cycle {step_cycle:g}, but the fit window ends at cycle {FIT_LAST}")
-    return after_start(log_samples(path, "sample", FIT_LAST + 1 + RECORD), FIT_LAST, before)
+    if step_cycle != STEP_CYCLE:
+        raise MeasurementError(f"{path}: the step comes in cycle {step_cycle:g}, not in cycle {STEP_CYCLE}, two after the fit window")
+    return after_start(log_samples(path, "sample", STEP_CYCLE + 1 + RECORD), STEP_CYCLE, before)
 
 
 def read_samples(path):

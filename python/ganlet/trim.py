@@ -7,6 +7,7 @@ import numbers
 import os
 import re
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -30,6 +31,8 @@ SAMPLE_AT = 0.4e-6
 # window. The register takes the code on the next rising clk edge, and trim_we falls a quarter
 # cycle after that edge, before the window's first sample.
 CHANGE_AT = 0.75e-6
+# a run that writes nothing after its last reading stops this long after it
+LAST_MARGIN = 0.05e-6
 WRITE_END = 0.25e-6
 WRITE_TRIES = 3
 # tester pins move with 2 ns edges, as the bench's codes do, and trim_we follows the code
@@ -37,7 +40,7 @@ PIN_EDGE = 2e-9
 PIN_DELAY = 10e-9
 PIN_SETTLE = 20e-9
 # the register's own outputs, ahead of the wiring to the DAC
-HELD_BITS = tuple(f"v(xdut.xregister.held{bit})" for bit in range(6))
+HELD_BITS = tuple(f"v(xdut.xtrim.xregister.held{bit})" for bit in range(6))
 TIME_STEP = 5e-9
 # The register check's last write lands on the edge of cycle FIT_FIRST. In the -40 C run of the
 # clean-clone CI of revision 68933e5 (typical, sample 1), a DAC step of 6 LSB left about 1 nA
@@ -328,9 +331,9 @@ class Transient:
         if self.reached >= (FIT_START - 1) * CYCLE + SAMPLE_AT:
             raise SimulationError(f"the register check ran to {self.reached * 1e6:.2f} us, into the fit window")
 
-    def samples(self, first_cycle, count):
-        """Output current sampled in cycles first_cycle .. first_cycle + count - 1."""
-        self.run_to((first_cycle + count - 1) * CYCLE + CHANGE_AT)
+    def samples(self, first_cycle, count, last=False):
+        """Output current sampled in cycles first_cycle .. first_cycle + count - 1; a last reading is followed by no write."""
+        self.run_to((first_cycle + count - 1) * CYCLE + (SAMPLE_AT + LAST_MARGIN if last else CHANGE_AT))
         times, amps = self.spice.vector("time"), self.spice.vector(OUTPUT_CURRENT)
         if len(times) != len(amps) or len(times) < 2:
             raise SimulationError("the time and output current vectors do not match")
@@ -339,9 +342,9 @@ class Transient:
             raise SimulationError(f"the output current reads {samples.mean():.4g} A, which no working macro gives")
         return samples
 
-    def settled(self):
+    def settled(self, last=False):
         """The settled output, extrapolated from the fit window."""
-        return settle(self.samples(FIT_START, FIT_LAST + 1 - FIT_START), FIT_START)
+        return settle(self.samples(FIT_START, FIT_LAST + 1 - FIT_START, last), FIT_START)
 
     def average(self, first_cycle, start, count=AVERAGE_CYCLES):
         """Mean output current of cycles first_cycle .. first_cycle + count - 1, less what is left of the start transient."""
@@ -404,7 +407,39 @@ def fixed_code_run(spice, deck, code, high, start_node=None):
     """Settled output current with a fixed code, extrapolated from the fit window. Returns the fit and the transient."""
     run = Transient(spice, deck, FIT_LAST + 2, start_node)
     run.check_register(high, code=code)
-    return run.settled(), run
+    return run.settled(last=True), run
+
+
+def split_processes(config, root="."):
+    """Processes with a corner at each end of the temperature range, from a sign-off configuration.
+
+    The configuration's [[corner]] entries are read together with those of every file that it includes, whose
+    paths are relative to root, the project's root.
+    """
+    corners, waiting, seen = [], [Path(config)], set()
+    while waiting:
+        path = waiting.pop()
+        path = path if path.is_absolute() else Path(root) / path
+        if path.resolve() in seen:
+            continue
+        seen.add(path.resolve())
+        try:
+            table = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SimulationError(f"can't read the corners of {path}: {error}") from None
+        included = table.get("include", [])
+        waiting += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        corners += table.get("corner", [])
+    ends = {}
+    for corner in corners:
+        try:
+            process, celsius = str(corner["process"]), float(corner["temp"])
+        except (KeyError, TypeError, ValueError):
+            raise SimulationError(f"a corner of {config} has no process or temperature: {corner!r}") from None
+        ends.setdefault(process, set()).add(celsius)
+    if not ends:
+        raise SimulationError(f"{config} and the files it includes list no corner")
+    return {process for process, temperatures in ends.items() if set(END_CELSIUS) <= temperatures}
 
 
 def write_deck(path, title, header, netlist, macro, fixture, celsius, inject=None, start=None):
