@@ -8,7 +8,7 @@ VENV := .venv
 # post scripts and command benches find the venv's python3 first
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH PYTHONPATH=python
 
-CELLS := memory_cell bias_generator clock_generator trim_dac reset_shifter adaptor_parallel adaptor_parallel_matched adaptor_series
+CELLS := memory_cell bias_generator clock_generator trim_dac filter_reset adaptor_parallel adaptor_parallel_matched adaptor_series
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells venv coefficients rtl test signoff check step plots datasheet-plots layout layout-plot drift offset-budget crossed settle-proof clean

@@ -10,7 +10,7 @@ vavss avss 0 0
 vclk clksrc 0 pulse(0 {dvdd} 500n 2n 2n 498n 1u)
 rclk clksrc clk 1k
 
-xdut avdd dvdd avss clk phi1 phi2 phi1e phi1eb phi2e phi2eb clock_generator
+xdut avdd dvdd avss clk phi1 phi2 phi1e phi1eb phi2e phi2eb dvdd avss clock_generator
 
 * switch gates and wiring
 cphi1 phi1 0 0.5p

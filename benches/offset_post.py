@@ -66,56 +66,43 @@ def proof(folder):
     return 0 if worst <= PROOF_AMPS else 1
 
 
-def compliance(log):
-    """The fit window against a free fit of the long record, and the output's change after the pin step.
-
-    The pin steps after cycle LONG_LAST. Returns the window's fit, the free fit of cycles FIT_FIRST to LONG_LAST, and
-    the mean change of the readings after the step against the free fit's continuation, with their count.
-    """
-    step_cycle = log_samples(log, "step_cycle", 1)[0]
-    if step_cycle != LONG_LAST:
-        raise MeasurementError(f"{log}: the pin steps in cycle {step_cycle:g}, but the long record ends at cycle {LONG_LAST}")
-    samples = read(log)
-    after = np.arange(LONG_LAST + 1, len(samples))
-    if len(after) < 1:
-        raise MeasurementError(f"{log}: no sample after the pin step")
+def window_check(samples):
+    """The fit window's fit, the free fit of cycles FIT_FIRST to LONG_LAST, and the window's worst miss of the record
+    between them."""
+    if len(samples) < LONG_LAST + 1:
+        raise MeasurementError(f"a record of {len(samples)} cycles does not reach cycle {LONG_LAST}")
     window = settle(samples[FIT_FIRST:FIT_LAST + 1], FIT_FIRST)
     long = free_fit(samples[FIT_FIRST:LONG_LAST + 1], FIT_FIRST)
-    change = float(np.mean(samples[after] - long.predict(after)))
-    return window, long, change, len(after)
+    between = np.arange(FIT_LAST + 1, LONG_LAST + 1)
+    return window, long, float(np.abs(window.predict(between) - samples[between]).max())
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the extrapolated offset of a run, or prove it against full-length runs.")
+    parser = argparse.ArgumentParser(description="Print the extrapolated offset of a run, check the fit window on a long run, "
+                                                 "or prove it against full-length runs.")
     parser.add_argument("--proof", metavar="FOLDER", help="folder of full-length offset runs, one subfolder each")
-    parser.add_argument("--compliance", action="store_true", help="the compliance deck's run: the pin steps after the long record")
+    parser.add_argument("--settle", action="store_true", help="a record to cycle 30: the fit window against a free fit of it")
     args = parser.parse_args(argv)
     if args.proof:
         return proof(args.proof)
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
-    # check the fit window against the long record's free fit, then read the pin step against its continuation
-    if args.compliance:
+    # check the fit window against the long record's free fit
+    if args.settle:
         log = os.path.join(folder, "run.log")
         try:
-            window, long, change, count = compliance(log)
-            samples = read(log)
+            window, long, drift = window_check(read(log))
             cost = deck_cost(log)
         except (OSError, MeasurementError, SettleError, CostError) as error:
             print(f"offset_post: {error}", file=sys.stderr)
             return 1
-        between = np.arange(FIT_LAST + 1, LONG_LAST + 1)
-        drift = np.abs(window.predict(between) - samples[between]).max()
         print(f"offset_post: cycles {FIT_FIRST} to {FIT_LAST}, {window.describe()}")
         print(f"offset_post: cycles {FIT_FIRST} to {LONG_LAST}, {long.describe()}, modes at "
               + ", ".join(f"{z.real:.4f}{z.imag:+.4f}j" for z in long.modes))
-        print(f"offset_post: {count} cycles after the pin step")
         print(f"settle_window_na = {abs(window.value - long.value) * 1e9:.3f}")
         print(f"settle_continuation_na = {drift * 1e9:.3f}")
         print(f"settle_pole_share = {long.share:.3f}")
-        print(f"iout_1v0_ua = {long.value * 1e6:.5f}")
-        print(f"iout_2v0_ua = {(long.value + change) * 1e6:.5f}")
-        print(f"compliance_error_na = {abs(change) * 1e9:.3f}")
+        print(f"settled_long_ua = {long.value * 1e6:.5f}")
         print("\n".join(cost.figures(cycles=False)))
         return 0
 

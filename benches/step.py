@@ -14,10 +14,10 @@ from ganlet.coefficient_bench import FILTER_PLAN, copy_errors, log_readings  # n
 from ganlet.cost import CostError, deck_cost  # noqa: E402
 from ganlet.deck import DeckError, command_deck, run, signoff_inputs  # noqa: E402
 from ganlet.settle import SettleError  # noqa: E402
-from ganlet.step import MeasurementError, figures, step_log  # noqa: E402
+from ganlet.step import RECORD, STEP_CYCLE, MeasurementError, figures, log_samples, pin_change, step_log  # noqa: E402
 
 BEFORE = 8
-STEP_AMPS = 2e-6
+STEP_AMPS = 3e-6
 
 # model term: (copy of the adaptor bench, copy whose error it carries as well)
 RATIO_COPIES = {
@@ -62,6 +62,13 @@ def main():
         say(f"step: start transient {start.describe()}, settled at {start.value * 1e9:+.1f} nA")
         f3db, gain, attenuation = figures(samples, STEP_AMPS, BEFORE)
 
+        # output compliance at the end of the record
+        record = log_samples(log, "sample", STEP_CYCLE + 1 + RECORD)
+        pins = log_samples(log, "pin_sample", 2)
+        compliance, end = pin_change(record, pins)
+        say(f"step: output {end.value * 1e6:.4f} uA at the record's end ({end.describe()}), "
+            f"{compliance * 1e9:+.3f} nA from 1.0 V to 2.0 V at the pin")
+
         # copy ratios of the three adaptors and the load port
         deck = command_deck(ROOT / "benches" / "adaptors.sp", header, netlist, folder / "adaptors.sp")
         copies = copy_errors(log_readings(run(deck, folder / "adaptors.log"), FILTER_PLAN), FILTER_PLAN)
@@ -95,6 +102,9 @@ def main():
     print(f"model_dc_gain_db = {model_gain:.4f}")
     print(f"model_atten_200k_db = {model_attenuation:.3f}")
     print(f"model_f3db_error_pct = {abs(model_f3db - f3db) / f3db * 100:.4f}")
+    print(f"iout_1v0_ua = {pins[0] * 1e6:.5f}")
+    print(f"iout_2v0_ua = {pins[1] * 1e6:.5f}")
+    print(f"compliance_error_na = {abs(compliance) * 1e9:.3f}")
     print("\n".join(cost.figures()))
     return 0
 

@@ -14,6 +14,8 @@ C {devices/opin.sym} -400 -20 0 0 {name=p7 lab=phi1e}
 C {devices/opin.sym} -400 10 0 0 {name=p8 lab=phi1eb}
 C {devices/opin.sym} -400 40 0 0 {name=p9 lab=phi2e}
 C {devices/opin.sym} -400 70 0 0 {name=p10 lab=phi2eb}
+C {devices/ipin.sym} -400 100 0 0 {name=p11 lab=rst_n}
+C {devices/ipin.sym} -400 130 0 0 {name=p12 lab=rst}
 T {dvdd inverter: 2x PMOS for Vsg 1.08 V at ss -40 C} 60 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPI l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=clkb}
@@ -36,7 +38,7 @@ T {shifter pull-down: beats the load about 3:1 at dvdd 1.08 V, ss -40 C} 1560 14
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MNLB l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l23 sig_type=std_logic lab=ls}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l24 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l25 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l25 sig_type=std_logic lab=ls_run}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l26 sig_type=std_logic lab=avss}
 T {weak cross-coupled load: long L limits contention} 2060 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=MPLA l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -194,3 +196,15 @@ C {devices/lab_pin.sym} 2520 1370 0 1 {name=l127 sig_type=std_logic lab=phi2}
 C {devices/lab_pin.sym} 2480 1400 0 0 {name=l128 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 2520 1430 0 1 {name=l129 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 2520 1400 0 1 {name=l130 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 400 0 0 {name=MNLR l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l131 sig_type=std_logic lab=ls_run}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l132 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l133 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l134 sig_type=std_logic lab=avss}
+T {reset hold: cuts ls's pull-down while rst_n is low; 4x MNLB, so in series it slows ls's fall by about a quarter} 1560 340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=MNLH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 370 0 1 {name=l135 sig_type=std_logic lab=lsb}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l136 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1020 430 0 1 {name=l137 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1020 400 0 1 {name=l138 sig_type=std_logic lab=avss}
+T {reset hold: pulls lsb low beside MNLA, so phi1 stays on while reset holds the core and no holding cell samples} 1060 340 0 0 0.15 0.15 {}

@@ -17,6 +17,8 @@ B 5 57.5 -12.5 62.5 -7.5 {name=phi1e dir=out}
 B 5 57.5 7.5 62.5 12.5 {name=phi1eb dir=out}
 B 5 57.5 27.5 62.5 32.5 {name=phi2e dir=out}
 B 5 57.5 47.5 62.5 52.5 {name=phi2eb dir=out}
+B 5 -62.5 27.5 -57.5 32.5 {name=rst_n dir=in}
+B 5 -62.5 47.5 -57.5 52.5 {name=rst dir=in}
 L 4 -60 -50 -40 -50 {}
 T {avdd} -35 -58 0 0 0.2 0.2 {}
 L 4 -60 -30 -40 -30 {}
@@ -25,6 +27,10 @@ L 4 -60 -10 -40 -10 {}
 T {avss} -35 -18 0 0 0.2 0.2 {}
 L 4 -60 10 -40 10 {}
 T {clk} -35 2 0 0 0.2 0.2 {}
+L 4 -60 30 -40 30 {}
+T {rst_n} -35 22 0 0 0.2 0.2 {}
+L 4 -60 50 -40 50 {}
+T {rst} -35 42 0 0 0.2 0.2 {}
 L 4 40 -50 60 -50 {}
 T {phi1} 35 -58 0 1 0.2 0.2 {}
 L 4 40 -30 60 -30 {}

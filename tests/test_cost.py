@@ -78,7 +78,7 @@ def signoff_tree(root, dearer=1.0):
     deck_run(root / "spec" / "offset" / "typical_sample_1", 12, 700, 2000)
     deck_run(root / "spec" / "offset" / "slow_hot_sample_1", 12, 800, 2400)
     command_run(root / "spec" / "trim" / "typical_sample_1", 40, 720 * dearer, 2150 * dearer)
-    command_run(root / "faults" / "vcn_wire_load_picofarads" / "spec" / "compliance" / "typical", 36, 730, 2200)
+    deck_run(root / "faults" / "vcn_wire_load_picofarads" / "spec" / "idle" / "typical", 36, 730, 2200)
     # a block bench prints no count
     write(root / "spec" / "delay" / "typical" / "run.log", ["delay_gain_error_pct = 0.01"])
     return root

@@ -269,7 +269,7 @@ def test_powerup_wrong_cycles(release, step_cycle):
         module.figures(samples, release, step_cycle)
 
 
-# Offset post script: proof table and compliance
+# Offset post script: proof table and the window check
 
 def post_module():
     spec = importlib.util.spec_from_file_location("offset_post", ROOT / "benches" / "offset_post.py")
@@ -303,59 +303,50 @@ def test_proof_table(tmp_path, capsys):
     assert module.proof(tmp_path / "absent") == 1
 
 
-def compliance_record(step_amps=-20e-9, slow=0.0):
-    """A 3 uA record to cycle 32 whose output steps by step_amps from cycle 31, with an extra mode at z = 0.95."""
+def idle_record(slow=0.0):
+    """An open-input record to cycle 30 that decays to -150 nA, with an extra mode at z = 0.95."""
     from ganlet.settle import LONG_LAST
-    samples, _ = decay(2.9e-6, first=0, last=LONG_LAST + 2)
-    samples += slow * 0.95 ** np.arange(LONG_LAST + 3)
-    samples[LONG_LAST + 1:] += step_amps
-    return samples
+    samples, _ = decay(-150e-9, first=0, last=LONG_LAST, scale=0.3e-6)
+    return samples + slow * 0.95 ** np.arange(LONG_LAST + 1)
 
 
-def test_compliance_known_answer(tmp_path):
-    print("compliance: 20 nA lost after the pin step, under a decay")
-    from ganlet.settle import LONG_LAST
+def test_window_check_known_answer():
+    print("window check: a record on the filter's poles")
     module = post_module()
-    samples = compliance_record()
-    log = write_log(tmp_path, samples, step_cycle=LONG_LAST, record_cycles=LONG_LAST + 3)
-    window, long, change, count = module.compliance(str(log))
-    assert window.value == pytest.approx(2.9e-6, abs=1e-12)
-    assert long.value == pytest.approx(2.9e-6, abs=1e-12)
-    assert change == pytest.approx(-20e-9, abs=1e-12)
-    assert count == 2
+    window, long, drift = module.window_check(idle_record())
+    assert window.value == pytest.approx(-150e-9, abs=1e-12)
+    assert long.value == pytest.approx(-150e-9, abs=1e-12)
+    assert drift < 1e-12
     assert long.share < 1
-    # a deck whose pin steps elsewhere, or that reads nothing after the step, must fail
-    log = write_log(tmp_path, samples, step_cycle=LONG_LAST - 1, record_cycles=LONG_LAST + 3)
     with pytest.raises(MeasurementError):
-        module.compliance(str(log))
-    log = write_log(tmp_path, samples[:-2], step_cycle=LONG_LAST, record_cycles=LONG_LAST + 1)
-    with pytest.raises(MeasurementError):
-        module.compliance(str(log))
+        module.window_check(idle_record()[:-1])
 
 
-@pytest.mark.parametrize("step_amps", [-20e-9, 5e-9])
-def test_compliance_slow_mode_moves_the_window(tmp_path, step_amps):
-    print(f"compliance: a 60 nA mode at z = 0.95 under a {step_amps * 1e9:+.0f} nA pin step")
-    from ganlet.settle import LONG_LAST
+@pytest.mark.parametrize("slow", [40e-9, -40e-9])
+def test_window_check_slow_mode(slow):
+    print(f"window check: a {slow * 1e9:+.0f} nA mode at z = 0.95")
     module = post_module()
-    log = write_log(tmp_path, compliance_record(step_amps, slow=60e-9), step_cycle=LONG_LAST, record_cycles=LONG_LAST + 3)
-    window, long, change, count = module.compliance(str(log))
+    window, long, drift = module.window_check(idle_record(slow))
     # the short window takes the slow mode for its constant, and the long fit sees it decay
     assert abs(window.value - long.value) > 2e-9
+    assert drift > 1e-9
     assert long.share > 1
 
 
-def test_compliance_post_prints_the_window_row(tmp_path, capsys, monkeypatch):
-    print("compliance post: the settle_window figure of a clean record")
+def test_window_check_post_prints_the_row(tmp_path, capsys, monkeypatch):
+    print("settle post: the settle_window figure of a clean record, and a record too short for it")
     from ganlet.settle import LONG_LAST
     module = post_module()
-    log = write_log(tmp_path, compliance_record(), step_cycle=LONG_LAST, record_cycles=LONG_LAST + 3)
-    log.write_text(log.read_text() + "macro_cycles = 32.45\nTransient timepoints = 23000\nTransient iterations = 69000\n")
+    log = write_log(tmp_path, idle_record(), record_cycles=LONG_LAST + 1)
+    log.write_text(log.read_text() + "macro_cycles = 30.45\nTransient timepoints = 22000\nTransient iterations = 66000\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert module.main(["--compliance"]) == 0
+    assert module.main(["--settle"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["settle_window_na"]) < 0.01
-    assert float(printed["compliance_error_na"]) == pytest.approx(20.0, abs=0.01)
+    assert float(printed["settled_long_ua"]) == pytest.approx(-0.15, abs=1e-5)
+    log = write_log(tmp_path, idle_record()[:20], record_cycles=20)
+    log.write_text(log.read_text() + "macro_cycles = 19.45\nTransient timepoints = 22000\nTransient iterations = 66000\n")
+    assert module.main(["--settle"]) == 1
 
 
 def test_small_shallow_record_is_fitted_from_the_filter_poles():

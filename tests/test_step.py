@@ -282,3 +282,28 @@ def test_start_transient_bad():
         after_start(with_start(), 10)
     with pytest.raises(MeasurementError):
         after_start(with_start(), 45.0)
+
+
+# Output compliance after the record
+
+def test_pin_change_known_answer():
+    print("pin change: 7 nA lost from 1.0 V to 2.0 V after a record that still decays a little")
+    from ganlet.settle import graph_poles
+    from ganlet.step import pin_change
+    cycles = np.arange(142 + 2)
+    amplitudes = 3e-8 * np.array([0.8 * np.exp(0.6j), 0.8 * np.exp(-0.6j), -0.5])
+    whole = 3e-6 + np.real(np.power.outer(graph_poles(), (cycles - 100).astype(float)).T @ amplitudes)
+    for change in (-7e-9, 4e-9):
+        pins = whole[142:] + np.array([2e-9, 2e-9 + change])
+        found, end = pin_change(whole[:142], pins)
+        assert found == pytest.approx(change, abs=1e-13)
+        assert end.value == pytest.approx(3e-6, abs=1e-13)
+
+
+@pytest.mark.parametrize("record, pins", [(np.full(10, 3e-6), [3e-6, 3e-6]), (np.full(20, 3e-6), [3e-6]),
+                                          (np.full(20, 3e-6), [3e-6, math.nan]), ("garbled", [1, 2]),
+                                          (3e-6 + 1e-6 * 0.97 ** np.arange(20), [3e-6, 3e-6])])
+def test_pin_change_refuses(record, pins):
+    from ganlet.step import pin_change
+    with pytest.raises(MeasurementError):
+        pin_change(record, pins)

@@ -155,7 +155,7 @@ def _clocks():
             "* 1 MHz clock through 1 kOhm, high (phi1) for the first half, into the macro's clock generator",
             "vclk clk_drive 0 pulse({dvdd} 0 500n 2n 2n 498n 1u)",
             "rclk clk_drive clk 1k",
-            "xclock avdd dvdd avss clk phi1 phi2 phi1e phi1eb phi2e phi2eb clock_generator",
+            "xclock avdd dvdd avss clk phi1 phi2 phi1e phi1eb phi2e phi2eb dvdd avss clock_generator",
             "xwire_phi1 phi1 avss cparasitic c=150f",
             "xwire_phi2 phi2 avss cparasitic c=150f",
             "xwire_phi1e phi1e avss cparasitic c=100f",

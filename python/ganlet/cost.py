@@ -16,7 +16,7 @@ LANDED_TIMEPOINTS = 724
 LANDED_ITERATIONS = 2167
 RISE = 0.05
 # Benches that simulate the whole macro; every run of one must print its cycles.
-WHOLE_MACRO = ("step", "offset", "idle", "powerup", "compliance", "trim", "trim_cases")
+WHOLE_MACRO = ("step", "offset", "idle", "powerup", "trim", "trim_cases")
 # what a deck, its post script and a command bench print; a command's own decks keep other logs
 LOGS = ("run.log", "post.log", "command.log")
 

@@ -110,6 +110,30 @@ def step_log(path, before=8):
     return after_start(log_samples(path, "sample", STEP_CYCLE + 1 + RECORD), STEP_CYCLE, before)
 
 
+def pin_change(record, pins, tail=16):
+    """Output change from the pin at 1.0 V to the pin at 2.0 V, read in the two cycles after a settled record.
+
+    record ends settled, and what is left of its decay is extrapolated from its last `tail` samples on the filter's
+    poles and taken off each pin reading.
+    """
+    try:
+        record = np.asarray(record, dtype=float)
+        pins = np.asarray(pins, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"the samples are not numbers: {error}") from None
+    if record.ndim != 1 or len(record) < tail or pins.shape != (2,):
+        raise MeasurementError(f"expected at least {tail} settled samples and two pin readings")
+    if not (np.all(np.isfinite(record)) and np.all(np.isfinite(pins))):
+        raise MeasurementError("a sample or pin reading is not a finite number")
+    first = len(record) - tail
+    try:
+        end = settle(record[first:], first)
+    except SettleError as error:
+        raise MeasurementError(f"the record's end: {error}") from None
+    low, high = pins - end.predict(np.arange(len(record), len(record) + 2))
+    return float(high - low), end
+
+
 def read_samples(path):
     """Numbers of a file, one a line, each alone or as 'name = number'; anything else fails."""
     values = []

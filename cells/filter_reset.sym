@@ -19,6 +19,9 @@ T {avss} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=rst_n dir=in}
 L 4 -80 20 -60 20 {}
 T {rst_n} -55 14 0 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=rst dir=out}
+L 4 60 -20 80 -20 {}
+T {rst} 35 -26 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=clear dir=out}
 L 4 60 0 80 0 {}
 T {clear} 25 -6 0 0 0.15 0.15 {}
