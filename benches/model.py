@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ganlet model bench"""
 
+import dataclasses
 import math
 import os
 import resource
@@ -12,17 +13,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from ganlet import model  # noqa: E402
-from ganlet.blocks import LOADS, BlockError, memory_noise, transfers  # noqa: E402
+from ganlet.blocks import LOADS, NODES, BlockError, copy_branches, memory_noise, noise_sources, transfers  # noqa: E402
 from ganlet.model import ModelError  # noqa: E402
 from ganlet.step import MeasurementError  # noqa: E402
 
 # THD against amplitude at 10 kHz, for the datasheet
 SWEEP_AMPS = (0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6)
 
-# noise runs: model position -> (memory_noise position, delay whose gate load it carries)
-NOISE_RUNS = {"c0_sample": ("sample", "c0"), "c0_hold": ("hold", "c0"), "l1_sample": ("sample", "l1"),
-              "l1_hold": ("hold", "l1"), "c2_sample": ("sample", "c2"), "c2_hold": ("hold", "c2"),
-              "out_sample": ("out_sample", None), "out_hold": ("out_hold", None)}
+# noise runs: model position -> (memory_noise position, delay whose gate load it carries, node whose copies it samples)
+NOISE_RUNS = {"c0_sample": ("sample", "c0", "u0"), "c0_hold": ("hold", "c0", None), "l1_sample": ("sample", "l1", "u1"),
+              "l1_hold": ("hold", "l1", None), "c2_sample": ("sample", "c2", "u2"), "c2_hold": ("hold", "c2", None),
+              "out_sample": ("out_sample", None, NODES["out"]), "out_hold": ("out_hold", None, None)}
 
 
 def required(name):
@@ -41,7 +42,7 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
-def parameters_from_runs(found, noise, corner):
+def parameters_from_runs(found, sources, corner):
     run = f"model bench at {corner}"
     return model.Parameters(
         gain={name: found[name].gain for name in model.DELAYS},
@@ -49,13 +50,11 @@ def parameters_from_runs(found, noise, corner):
         a2={name: found[name].a2 for name in model.DELAYS},
         a3={name: found[name].a3 for name in model.DELAYS},
         span={name: found[name].span for name in model.DELAYS},
-        # The cell that drives iout is held, and the ADC samples its channel noise as a cell samples a
-        # holding partner's, so the partner's share of the out_hold run stands in for it.
-        noise={**{position: cell.amps for position, cell in noise.items()}, "out_drive": noise["out_hold"].partner_amps},
+        noise=model.merged_noise(sources),
         source={"ratio_error": "built unit ratios, no error: this bench does not measure the copies",
                 "node_offset": "none: this bench does not measure the copies' offsets",
                 "gain, pedestal, a2, a3, span": f"{run}, delay and output-hold transfers",
-                "noise": f"{run}, .noise of the memory cells"})
+                "noise": f"{run}, .noise of the memory cells with their copies and the bias generator"})
 
 
 def main():
@@ -74,24 +73,36 @@ def main():
                 f"a3 {transfer.a3:.4g} /A2, fit {transfer.residual * 1e9:.3f} nA rms over {transfer.points} points")
         say(f"transfers took {time.perf_counter() - begun:.1f} s")
 
-        # sampled noise of each cell position
+        # sampled noise of each cell position, with the copies on the node that it samples
         noise = {}
-        for position, (kind, delay) in NOISE_RUNS.items():
-            cell = memory_noise(kind, header, netlist, folder, LOADS.get(delay, 0), celsius)
+        branches = copy_branches()
+        for position, (kind, delay, node) in NOISE_RUNS.items():
+            cell = memory_noise(kind, header, netlist, folder, LOADS.get(delay, 0), celsius, branches.get(node))
             noise[position] = cell
             switch = max((volts for device, volts in cell.contributions.items() if device.endswith(".xm5.nsg13_hv_nmos")
                           and volts > 0), default=0.0)
-            say(f"{position}: {cell.amps * 1e9:.2f} nA rms a sample ({cell.gate_volts * 1e6:.1f} uV at the gate over "
-                f"{cell.ohms / 1e3:.2f} kOhm, partner {cell.partner_amps * 1e9:.2f} nA, bias generator's "
-                f"{cell.left_out_volts * 1e6:.1f} uV left out, sampling switch {switch * 1e6:.1f} uV"
-                f"{', kT/C added' if cell.kt_c_added else ''})")
-        parameters = parameters_from_runs(found, noise, corner)
+            say(f"{position}: {cell.amps * 1e9:.2f} nA rms a sample from the cells ({cell.gate_volts * 1e6:.1f} uV at "
+                f"the gate over {cell.ohms / 1e3:.2f} kOhm, partner {cell.partner_amps * 1e9:.2f} nA), flicker "
+                f"{cell.flicker_amps * 1e9:.2f} nA, copies on {node or 'no node'} {cell.copies_amps * 1e9:.2f} nA, "
+                f"bias generator {cell.left_out_volts * 1e6:.1f} uV at the gate, sampling switch {switch * 1e6:.1f} uV"
+                f"{', kT/C added' if cell.kt_c_added else ''}")
+        sources, bias, before = noise_sources(noise)
+        parameters = parameters_from_runs(found, sources, corner)
+
+        # bias lines: one noise at every position, summed with its phases, then as its white equivalent at out_hold
+        bias_amps = model.correlated_noise_rms(parameters, noise["c0_sample"].frequencies, bias)
+        sources["bias"] = {"out_hold": model.white_equivalent(parameters, bias_amps)}
+        parameters = parameters_from_runs(found, sources, corner)
 
         # model figures
         thd = model.thd_dbc(parameters, 2e-6, 10e3)
         thd_large = model.thd_dbc(parameters, 4e-6, 10e3)
         sweep = {amplitude: model.thd_dbc(parameters, amplitude, 10e3) for amplitude in SWEEP_AMPS}
         noise_amps = model.noise_rms(parameters)
+        noise_total, noise_share = model.noise_shares(parameters, sources)
+        if abs(noise_total - noise_amps) > 1e-6 * noise_amps or abs(noise_share["bias"] - bias_amps) > 1e-6 * bias_amps:
+            raise ModelError("the noise shares do not add up to the estimate")
+        noise_before = model.noise_rms(dataclasses.replace(parameters, noise=model.merged_noise({"before": before})))
         largest, limited = model.largest_signal(parameters)
         dynamic_range = model.dynamic_range_db(parameters)
         f3db, gain, attenuation = model.step_figures(parameters)
@@ -117,9 +128,15 @@ def main():
         say(f"THD {value:.2f} dBc at {amplitude * 1e6:.2f} uA peak")
     print(f"thd_dbc = {thd:.2f}")
     print(f"thd_4ua_dbc = {thd_large:.2f}")
-    say("noise: estimate from .noise of the memory cells, folded by sampling; copies and the bias generator not "
-        "counted; each sample carries the sampling cell's noise and its holding partner's")
+    say("noise: an estimate from .noise of the memory cells in their sampling phase, the cells, flicker and copies "
+        "white per sample, the bias lines summed over every alias with the phases of their samples: " + ", ".join(f"{source} {share * 1e9:.2f} nA ({100 * (share / noise_amps) ** 2:.1f} %)"
+                                               for source, share in noise_share.items())
+        + f"; {noise_before * 1e9:.2f} nA as counted before the copies, the bias generator and sampled flicker")
     print(f"noise_na = {noise_amps * 1e9:.3f}")
+    for source, share in noise_share.items():
+        print(f"noise_{source}_na = {share * 1e9:.3f}")
+        print(f"noise_{source}_pct = {100 * (share / noise_amps) ** 2:.2f}")
+    print(f"noise_before_na = {noise_before * 1e9:.3f}")
     print(f"largest_signal_ua = {largest * 1e6:.3f}")
     print(f"dynamic_range_db = {dynamic_range:.2f}")
     print(f"model_f3db_khz = {f3db:.4f}")

@@ -6,7 +6,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import trapezoid
 
+from .coefficients import adaptors, choose_units, reference_ladder
 from .deck import DeckError, run
 
 # copy units of 0.3 x 12 um on each gate of a delay, beyond the cell's own 70: the holding gate's
@@ -31,6 +33,7 @@ PLAUSIBLE_AMPS = 50e-6
 # noise integration, far beyond the sampling loop's 3.5 to 13.6 MHz crossover
 NOISE_FROM_HZ = 1e3
 NOISE_TO_HZ = 1e9
+NOISE_POINTS_PER_DECADE = 20
 # the transimpedance of the diode-connected cell is read well below its loop's bandwidth
 TRANSFER_HZ = 1e3
 BOLTZMANN = 1.380649e-23
@@ -60,14 +63,24 @@ class Transfer:
 
 @dataclass(frozen=True)
 class CellNoise:
-    """Sampled noise of one transfer: the held current's rms error per sample and how it was found."""
-    amps: float                 # rms current per sample
-    gate_volts: float           # rms gate voltage, integrated NOISE_FROM_HZ to NOISE_TO_HZ, bias generator left out
+    """Sampled noise of one transfer: the held current's rms error per sample by source, and how it was found.
+
+    Each figure is one sample's rms current (A), white over the band of the run unless it says otherwise."""
+    amps: float                 # thermal noise of the cells and every device but the copies and the bias generator
+    gate_volts: float           # the same as rms gate voltage
     ohms: float                 # io current to gate voltage at TRANSFER_HZ
-    partner_amps: float         # share of the holding partner's devices, as current
-    left_out_volts: float       # the bias generator's share, not counted
+    partner_amps: float         # share of the holding partner's thermal noise
+    left_out_volts: float       # the bias generator's rms gate voltage, integrated as white
     kt_c_added: bool            # the switch made no noise, so kT/C of the gate was added
     contributions: dict = field(default_factory=dict)   # device -> rms gate volts
+    flicker_amps: float = 0.0           # flicker noise of the cells, as the pair samples it
+    partner_flicker_amps: float = 0.0   # the partner's share of it
+    copies_amps: float = 0.0            # thermal noise of the copies on the update node
+    copies_flicker_amps: float = 0.0    # their flicker noise, sampled once
+    before_amps: float = 0.0            # every device but the copies and the bias generator, all white
+    partner_before_amps: float = 0.0    # the partner's share of it
+    frequencies: np.ndarray = None      # the run's frequencies (Hz)
+    bias_density: np.ndarray = None     # the bias generator's density as held current (A/sqrt(Hz))
 
 
 def fit_transfer(inputs, outputs):
@@ -347,8 +360,42 @@ def delay_transfer(load_units, header, netlist, folder, levels=LEVELS, span=SPAN
 
 # Noise
 
-def noise_deck(path, header, netlist, position, units):
-    """Write a .noise deck of one sampling cell. Returns the sampling gate and the holding cell's name."""
+# copy units of one branch: NMOS 0.3 x 12 um and PMOS 0.4 x 7.5 um, each cascode 20 um wide for 70 units
+CASCODE_UM_PER_UNIT = 20 / 70
+# the update node that each delay's sampling cell takes in phi1, and the output hold's
+NODES = {"c0": "u0", "l1": "u1", "c2": "u2", "out": "y"}
+
+
+def copy_branches():
+    """{node: {branch: units}} of the copies that sum into u0, u1, u2 and y, each with a balance of its own count.
+    Copies that share one drain and one cascode are one branch."""
+    units = choose_units(adaptors(reference_ladder()))[1]
+    return {"u0": {"p0_elem": units.u_elem + units.damping, "s1_c0": units.s_elem},
+            "u1": {"p0_l1": units.u_l1 + units.x_l1, "p2_l1": units.x_l1, "s1_l1": units.s_l1},
+            "u2": {"p2_elem": units.damping, "s1_c2": units.s_elem},
+            "y": {"s1_y": units.s_y, "load": units.x2_y}}
+
+
+def _copies(node, branches):
+    # The copies' gates sit on a bench source at the zero-signal gate voltage, because the noise of
+    # the gates they copy is counted where those gates are sampled.
+    if not branches:
+        return []
+    lines = ["", f"* copies into {node} with their balances"]
+    for name, units in branches.items():
+        if not isinstance(units, int) or isinstance(units, bool) or not 0 < units <= 400:
+            raise BlockError(f"copy {name} must be a whole number of units, not {units!r}")
+        cascode = units * CASCODE_UM_PER_UNIT
+        lines += [f"xcopy_{name} copy_{name} copy_gate avss avss sg13_hv_nmos w={units * UNIT_WIDTH_UM:.4g}u l=12u ng={units} m=1",
+                  f"xcopy_cascode_{name} {node} vcn copy_{name} avss sg13_hv_nmos w={cascode:.4g}u l=2u ng=1 m=1",
+                  f"xbalance_{name} balance_{name} vbp avdd avdd sg13_hv_pmos w={units * 0.4:.4g}u l=7.5u ng={units} m=1",
+                  f"xbalance_cascode_{name} {node} vcp balance_{name} avdd sg13_hv_pmos w={cascode:.4g}u l=2u ng=1 m=1"]
+    return lines + ["vcopy copy_gate 0 0.9"]
+
+
+def noise_deck(path, header, netlist, position, units, copies=None):
+    """Write a .noise deck of one sampling cell, with the copies (branch -> units) on its update node.
+    Returns the sampling gate and the holding cell's gate."""
     lines = _fixture(header, netlist, f"Ganlet memory noise, {position}")
     lines += ["",
               "* static phases: the sampling cell's switch is on, its partner's is off",
@@ -358,35 +405,44 @@ def noise_deck(path, header, netlist, position, units):
         sampling, holding = ("on off", "off on") if position == "sample" else ("off on", "on off")
         lines += _delay("d", units, sampling, holding, *(("on", "off") if position == "sample" else ("off", "on")))
         gate, partner, node = ("gs_d", "gh_d", "w_d") if position == "sample" else ("gh_d", "gs_d", "w_d")
-        reference = "dump_gate_d"
+        reference, update = "dump_gate_d", "u_d"
     elif position == "out_sample":
         lines += _output_hold("on off", "off on", "on", "off", "off", "off", "on")
-        gate, partner, node, reference = "gout1", None, "h1", "y_dump_gate"
+        gate, partner, node, reference, update = "gout1", None, "h1", "y_dump_gate", "y"
     elif position == "out_hold":
         lines += _output_hold("off on", "on off", "off", "on", "on", "off", "on")
-        gate, partner, node, reference = "gout2", "gout1", "h2", "y_dump_gate"
+        gate, partner, node, reference, update = "gout2", "gout1", "h2", "y_dump_gate", None
     else:
         raise BlockError(f"no noise position {position!r}")
+    if copies and position not in ("sample", "out_sample"):
+        raise BlockError(f"the update node is not sampled in position {position!r}, so it takes no copies")
+    lines += _copies(update, copies or {})
 
     # The holding gate is held by a bench source at the zero-signal gate voltage, read from the
     # dump cell, because an open gate has no operating point.
     if partner:
         lines.append(f"vheld {partner} 0 0.9")
+    held = (["vheld"] if partner else []) + (["vcopy"] if copies else [])
     lines += ["", f"iprobe 0 {node} dc 0 ac 1",
               "",
               ".control",
               "set num_threads=1",
               "op"]
-    if partner:
-        lines += [f"let held = v({reference})", "alter vheld dc = $&held", "op"]
+    if held:
+        lines += [f"let held = v({reference})", *(f"alter {source} dc = $&held" for source in held), "op"]
     cell = CELLS[gate]
+    name = Path(path).stem
     lines += [f"let cgg = @n.{cell}.xm1.nsg13_hv_nmos[cgg]",
               "echo \"gate_capacitance = $&cgg\"",
               f"ac lin 1 {TRANSFER_HZ:g} {TRANSFER_HZ:g}",
               f"let ohms = mag(v({gate}))",
               "echo \"transimpedance = $&ohms\"",
-              f"noise v({gate}) iprobe dec 20 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g} 1",
+              f"noise v({gate}) iprobe dec {NOISE_POINTS_PER_DECADE} {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g} 1",
               "print all",
+              "* the densities are in the plot before the integrated one",
+              "setplot previous",
+              "set filetype=ascii",
+              f"write {name}.raw",
               ".endc",
               ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -395,6 +451,8 @@ def noise_deck(path, header, netlist, position, units):
 
 # the memory cell behind each gate of the noise decks
 CELLS = {"gs_d": "xsample_d", "gh_d": "xhold_d", "gout1": "xhold1", "gout2": "xhold2"}
+# the series switch that each sampling cell takes its input through
+PASS_SWITCHES = {"gs_d": "xpass_d", "gh_d": None, "gout1": "xy_pass", "gout2": "xh_pass"}
 
 _NOISE_LINE = re.compile(r"^\s*onoise_total(?:_(?P<device>n\.\S+?))?\s*=\s*(?P<value>\S+)\s*$")
 
@@ -432,15 +490,103 @@ def _echoed(text, name):
     return value
 
 
-def memory_noise(position, header, netlist, folder, units=0, celsius=27.0):
+def read_spectrum(path):
+    """(frequencies, [(name, density)]) of an ASCII raw file of ngspice's noise densities, in file order.
+    Names may repeat, because the kit's MOS models name two flicker parts alike."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BlockError(f"{path}: {error}") from None
+    try:
+        heading = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in lines[:8] if ":" in line}
+        count, points = int(heading["No. Variables"]), int(heading["No. Points"])
+        start, values = lines.index("Variables:"), lines.index("Values:")
+    except (KeyError, ValueError):
+        raise BlockError(f"{path} is not an ASCII raw file of noise densities") from None
+    if heading.get("Plotname") != "Noise Spectral Density Curves":
+        raise BlockError(f"{path} holds the plot {heading.get('Plotname')!r}, not the noise densities")
+    names = [line.split("\t")[2] if line.count("\t") >= 3 else "" for line in lines[start + 1:start + 1 + count]]
+    if len(names) != count or names[0] != "frequency" or not all(names) or values != start + 1 + count:
+        raise BlockError(f"{path} has a garbled list of vectors")
+
+    # every point is its index, then one value a line
+    words = " ".join(lines[values + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise BlockError(f"{path} holds {len(words)} numbers, not {points} points of {count} vectors")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise BlockError(f"{path} holds a value that is not a number") from None
+    if points < 10 or not np.all(np.isfinite(table)):
+        raise BlockError(f"{path} holds a density that is not finite, or too few points")
+    if np.any(table[:, 1:] < 0):
+        raise BlockError(f"{path} holds a negative noise density")
+    frequencies = table[:, 0]
+    if not np.all(np.diff(frequencies) > 0) or frequencies[0] <= 0:
+        raise BlockError(f"{path} has no rising frequency scale")
+    return frequencies, list(zip(names[1:], table[:, 1:].T))
+
+
+def _is_flicker(part):
+    return part.endswith("flicker") or "1/f" in part
+
+
+def device_densities(frequencies, vectors, tolerance=0.02):
+    """({device: (total, flicker)} as squared densities (V^2/Hz), total squared density) of one run.
+
+    A device's vector is its total, and its parts follow its name after an underscore. The flicker parts
+    are told apart by name, and everything else of a device is white or rises with frequency. Parts that
+    don't add up to their device's total, within tolerance of its integral, fail the run."""
+    named = [(name[len("onoise_"):], density) for name, density in vectors if name.startswith("onoise_n.")]
+    totals = {name: density ** 2 for name, density in named}
+    devices = [name for name in totals if not any(name.startswith(other + "_") for other in totals if other != name)]
+    spectrum = [density ** 2 for name, density in vectors if name == "onoise_spectrum"]
+    if len(spectrum) != 1:
+        raise BlockError("the noise densities hold no single onoise_spectrum")
+    if not devices:
+        raise BlockError("the noise densities hold no device")
+    found = {}
+    for device in devices:
+        parts = [(name[len(device) + 1:], density ** 2) for name, density in named if name.startswith(device + "_")]
+        total = totals[device]
+        flicker = sum((square for part, square in parts if _is_flicker(part)), np.zeros_like(frequencies))
+        whole = trapezoid(total, frequencies)
+        if parts and abs(trapezoid(sum(square for _, square in parts), frequencies) - whole) > tolerance * whole + 1e-30:
+            raise BlockError(f"the parts of {device} do not add up to its total noise")
+        found[device] = (total, np.minimum(flicker, total))
+    whole = trapezoid(spectrum[0], frequencies)
+    if abs(trapezoid(sum(total for total, _ in found.values()), frequencies) - whole) > tolerance * whole:
+        raise BlockError("the device densities do not add up to the total noise")
+    return found, spectrum[0]
+
+
+def sampled_variance(frequencies, terms, clock_hz=1 / CYCLE):
+    """Variance of one sample of sum_k a_k x(t - k T/2), where x has unit density and each a_k(f) is an
+    amplitude density (A/sqrt(Hz)), integrated over the frequencies given.
+
+    terms are (a_k, k) pairs. One term at k = 0 is the sample of a white-per-sample value; a and -a at
+    k = 0 and 1 are one noise read twice, half a cycle apart, which leaves |1 - exp(-j pi f / fs)|^2 of it."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not terms:
+        return 0.0
+    step = np.exp(-1j * np.pi * frequencies / clock_hz)
+    combined = sum(np.asarray(amplitude, dtype=float) * step ** delay for amplitude, delay in terms)
+    value = float(trapezoid(np.abs(combined) ** 2, frequencies))
+    if not math.isfinite(value):
+        raise BlockError("a sampled noise variance is not finite")
+    return value
+
+
+def memory_noise(position, header, netlist, folder, units=0, celsius=27.0, copies=None):
     """Sampled noise of one memory cell in its sampling phase, as held current per sample.
 
     position is "sample" (a delay's first cell, with its pass switch on), "hold" (its second cell, copying
     the first), "out_sample" (the output hold's first cell on y) or "out_hold" (its second cell). The
     sampling cell is diode-connected through its switch, its io fed by a bias current source that also
-    carries the .ac probe, with its partner holding and units copy units on each delay gate. The gate
-    voltage noise of every device but the bias generator is integrated from NOISE_FROM_HZ to NOISE_TO_HZ and
-    referred to the held current by the io-to-gate transimpedance at TRANSFER_HZ. The run uses no KLU.
+    carries the .ac probe, with its partner holding, units copy units on each delay gate and copies
+    (branch -> units) on the update node that it samples. Each device's gate voltage density is split into
+    its flicker and its other parts, referred to the held current by the io-to-gate transimpedance at
+    TRANSFER_HZ and integrated from NOISE_FROM_HZ to NOISE_TO_HZ. The run uses no KLU.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -449,39 +595,151 @@ def memory_noise(position, header, netlist, folder, units=0, celsius=27.0):
         raise BlockError("the header sets KLU, which breaks .noise")
     name = f"noise_{position}_{units}"
     deck = folder / f"{name}.sp"
-    gate, partner = noise_deck(deck, header, netlist, position, units)
+    gate, partner = noise_deck(deck, header, netlist, position, units, copies)
+    (folder / f"{name}.raw").unlink(missing_ok=True)
     text = run_ngspice(deck, folder / f"{name}.log")
-
+    ohms = _echoed(text, "transimpedance")
+    capacitance = _echoed(text, "gate_capacitance")
     totals = _noise_totals(text)
     if "" not in totals:
         raise BlockError(f"{name}: the noise run printed no integrated total")
-    devices = {device: volts for device, volts in totals.items() if device}
-    if not devices:
-        raise BlockError(f"{name}: the noise run printed no device's share")
-    ohms = _echoed(text, "transimpedance")
-    capacitance = _echoed(text, "gate_capacitance")
+    frequencies, vectors = read_spectrum(folder / f"{name}.raw")
+    return cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vectors, celsius, copies)
 
-    # every device of the sampling cell must make noise
+
+def cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vectors, celsius=27.0, copies=None):
+    """CellNoise of one run from its printed totals and its densities; see memory_noise."""
+    try:
+        devices, spectrum = device_densities(frequencies, vectors)
+    except BlockError as error:
+        raise BlockError(f"{name}: {error}") from None
+    whole = trapezoid(spectrum, frequencies)
+    if abs(whole - totals[""] ** 2) > 0.02 * totals[""] ** 2:
+        raise BlockError(f"{name}: the densities integrate to {math.sqrt(whole) * 1e6:.1f} uV, "
+                         f"not the printed {totals[''] * 1e6:.1f} uV")
+
+    def volts(device):
+        return math.sqrt(trapezoid(devices[device][0], frequencies)) if device in devices else 0.0
+
+    # every device of the sampling cell, its copies and the bias generator must make noise
     cell = CELLS[gate]
-    for device in ("xm1", "xm2", "xm3", "xm4"):
-        key = f"n.{cell}.{device}.nsg13_hv_{'p' if device in ('xm3', 'xm4') else 'n'}mos"
-        if not devices.get(key, 0) > 0:
-            raise BlockError(f"{name}: {key} makes no noise at the gate")
-    switch = devices.get(f"n.{cell}.xm5.nsg13_hv_nmos", 0.0)
+    needed = [f"n.{cell}.{device}.nsg13_hv_{'p' if device in ('xm3', 'xm4') else 'n'}mos"
+              for device in ("xm1", "xm2", "xm3", "xm4")]
+    if PASS_SWITCHES[gate]:
+        needed.append(f"n.{PASS_SWITCHES[gate]}.nsg13_hv_nmos")
+    for branch in copies or {}:
+        needed += [f"n.xcopy_{branch}.nsg13_hv_nmos", f"n.xcopy_cascode_{branch}.nsg13_hv_nmos",
+                   f"n.xbalance_{branch}.nsg13_hv_pmos", f"n.xbalance_cascode_{branch}.nsg13_hv_pmos"]
+    needed += [device for device in devices if device.startswith("n.xbias.")]
+    if not any(device.startswith("n.xbias.") for device in devices):
+        raise BlockError(f"{name}: the bias generator makes no noise at the gate")
+    for device in needed:
+        if not volts(device) > 0:
+            raise BlockError(f"{name}: {device} makes no noise at the gate")
+    switch = volts(f"n.{cell}.xm5.nsg13_hv_nmos")
 
-    # leave the bias generator out, as it is common to every cell
-    left_out = math.sqrt(sum(volts ** 2 for device, volts in devices.items() if device.startswith("n.xbias.")))
-    counted = sum(volts ** 2 for device, volts in devices.items() if not device.startswith("n.xbias."))
-    total = totals[""] ** 2
-    if abs(counted + left_out ** 2 - total) > 0.02 * total:
-        raise BlockError(f"{name}: the device shares do not add up to the total noise")
+    # group the devices: the bias generator, the copies, and the cells with every other device
+    def group(device):
+        if device.startswith("n.xbias."):
+            return "bias"
+        if device.startswith(("n.xcopy_", "n.xbalance_")):
+            return "copies"
+        return "cells"
+
+    def summed(chosen, part):
+        return sum((devices[device][part] for device in devices if chosen(device)), np.zeros_like(frequencies))
+
+    def white(chosen):
+        return summed(chosen, 0) - summed(chosen, 1)
+
+    partner_cell = CELLS.get(partner)
+    in_partner = lambda device: bool(partner_cell) and device.startswith(f"n.{partner_cell}.")  # noqa: E731
+    in_cells = lambda device: group(device) == "cells"  # noqa: E731
+    in_copies = lambda device: group(device) == "copies"  # noqa: E731
+
+    # Every cell device is sampled twice half a cycle apart, once by its own cell and once by its partner,
+    # so its flicker noise is counted with half the transfer that the pair leaves in each run.
+    def twice(density):
+        root = np.sqrt(density / 2) / ohms
+        return sampled_variance(frequencies, [(root, 0), (-root, 1)])
+
+    def once(density):
+        return sampled_variance(frequencies, [(np.sqrt(density) / ohms, 0)])
+
+    cells_white = once(white(in_cells))
     kt_c = False
     if not switch > 0:
         # the kit's model gives this switch no thermal noise, so its kT/C on the gate is added
-        counted += BOLTZMANN * (celsius + 273.15) / capacitance
+        cells_white += BOLTZMANN * (celsius + 273.15) / capacitance / ohms ** 2
         kt_c = True
-    partner_cell = CELLS.get(partner)
-    partner_volts = math.sqrt(sum(volts ** 2 for device, volts in devices.items()
-                                  if partner_cell and device.startswith(f"n.{partner_cell}.")))
-    volts = math.sqrt(counted)
-    return CellNoise(volts / ohms, volts, ohms, partner_volts / ohms, left_out, kt_c, devices)
+    before = math.sqrt(once(summed(in_cells, 0)) + (BOLTZMANN * (celsius + 273.15) / capacitance / ohms ** 2 if kt_c else 0))
+    bias = summed(lambda device: group(device) == "bias", 0)
+    contributions = {device: volts(device) for device in devices}
+    return CellNoise(
+        amps=math.sqrt(cells_white),
+        gate_volts=math.sqrt(cells_white) * ohms,
+        ohms=ohms,
+        partner_amps=math.sqrt(once(white(in_partner))),
+        left_out_volts=math.sqrt(trapezoid(bias, frequencies)),
+        kt_c_added=kt_c,
+        contributions=contributions,
+        flicker_amps=math.sqrt(twice(summed(in_cells, 1))),
+        partner_flicker_amps=math.sqrt(twice(summed(in_partner, 1))),
+        copies_amps=math.sqrt(once(white(in_copies))),
+        copies_flicker_amps=math.sqrt(once(summed(in_copies, 1))),
+        before_amps=before,
+        partner_before_amps=math.sqrt(once(summed(in_partner, 0))),
+        frequencies=frequencies,
+        bias_density=np.sqrt(bias) / ohms)
+
+
+# the model's position of each cell: a delay's sampling and holding cells and the output hold's two
+SAMPLED = {"c0": ("c0_sample", "c0_hold"), "l1": ("l1_sample", "l1_hold"), "c2": ("c2_sample", "c2_hold"),
+           "out": ("out_sample", "out_hold")}
+
+
+def noise_sources(cells):
+    """(white, bias, before) from the runs {model position: CellNoise}.
+
+    white is {source: {model position: rms current a sample}} of the cells' thermal noise, the flicker noise
+    and the copies' thermal noise, each white per sample and independent of the others. before is the same
+    for the figure as counted before the copies, the bias generator and the sampling of flicker noise.
+
+    bias is {model position: [(amplitude density, delay in half cycles)]} of the one bias line that drives
+    every PMOS source and balance. A current that this line adds in a cell or at a node counts with the
+    sign it takes in the model (a held cell emits -x, so it enters a delay negated). It enters a delay
+    twice: with the sampling cell's run's share b_s at the end of phi1, and with the holding cell's run's
+    share b_h at the end of phi2, which the holding cell subtracts. The output hold takes b_1 and -b_2 the
+    same way, and its second cell drives iout with its own PMOS source's share (half of b_2) when the ADC
+    samples, a whole cycle after b_1.
+    """
+    missing = [position for pair in SAMPLED.values() for position in pair if position not in cells]
+    if missing:
+        raise BlockError(f"no noise run for {', '.join(missing)}")
+    frequencies = cells["c0_sample"].frequencies
+    for position, cell in cells.items():
+        if cell.frequencies is None or cell.bias_density is None or not np.array_equal(cell.frequencies, frequencies):
+            raise BlockError(f"the noise run of {position} has no densities on the common frequencies")
+
+    drive = cells["out_hold"]
+    white = {"cells": {position: cell.amps for position, cell in cells.items()},
+             "flicker": {position: math.hypot(cell.flicker_amps, cell.copies_flicker_amps)
+                         for position, cell in cells.items()},
+             "copies": {position: cell.copies_amps for position, cell in cells.items()}}
+    # The cell that drives iout is held, and the ADC samples its channel noise as a cell samples a
+    # holding partner's, so the partner's share of the out_hold run stands in for it.
+    white["cells"]["out_drive"] = drive.partner_amps
+    white["flicker"]["out_drive"] = drive.partner_flicker_amps
+
+    bias = {}
+    for delay, (sample, hold) in SAMPLED.items():
+        first, second = cells[sample].bias_density, cells[hold].bias_density
+        if delay == "out":
+            bias[sample] = [(first, 0)]
+            bias[hold] = [(-second, 1), (second / 2, 2)]
+        else:
+            bias[sample] = [(-first, 0)]
+            bias[hold] = [(second, 1)]
+    before = {position: cell.before_amps for position, cell in cells.items()}
+    before["out_drive"] = drive.partner_before_amps
+    return white, bias, before

@@ -283,6 +283,82 @@ def noise_rms(parameters, band_hz=50e3, points=2001):
     return math.sqrt(total)
 
 
+def merged_noise(sources):
+    """{position: rms current a sample} of independent sources, each {position: rms current a sample}."""
+    if not isinstance(sources, dict) or not sources:
+        raise ModelError("the noise sources must be a non-empty dict of {position: current}")
+    squares = {position: 0.0 for position in NOISE}
+    for source, positions in sources.items():
+        if not isinstance(positions, dict):
+            raise ModelError(f"noise source {source!r} must map positions to currents")
+        for position, sigma in positions.items():
+            if position not in NOISE:
+                raise ModelError(f"noise source {source!r} has no position {position!r}")
+            if isinstance(sigma, bool) or not isinstance(sigma, numbers.Real) or not math.isfinite(sigma) or sigma < 0:
+                raise ModelError(f"noise source {source!r} at {position} is not a current: {sigma!r}")
+            squares[position] += sigma ** 2
+    return {position: math.sqrt(square) for position, square in squares.items()}
+
+
+def noise_shares(parameters, sources, band_hz=50e3):
+    """(total, {source: in-band rms}) of iout (A) for independent sources, each {position: rms current a
+    sample}. The sources add in power, so the total is the root sum of squares of the shares."""
+    checked(parameters)
+    merged_noise(sources)
+    shares = {source: noise_rms(dataclasses.replace(parameters, noise=merged_noise({source: positions})), band_hz)
+              for source, positions in sources.items()}
+    total = noise_rms(dataclasses.replace(parameters, noise=merged_noise(sources)), band_hz)
+    return total, shares
+
+
+def correlated_noise_rms(parameters, frequencies, terms, band_hz=50e3, points=501):
+    """In-band iout noise (A rms) of one continuous noise x(t) that several positions sample.
+
+    terms maps positions to [(a, k)]: the position takes a(f) x(t - k T/2) at each cycle's sampling edge,
+    with a(f) an amplitude density (A/sqrt(Hz)) on frequencies, signed, and taken as a[0] below the first
+    frequency and zero above the last. Every alias of the band is summed with its own phase, so a noise
+    that two positions sample half a cycle apart cancels where its transfers allow.
+    """
+    checked(parameters)
+    if not 0 < band_hz <= CLOCK_HZ / 2:
+        raise ModelError(f"the band must lie between 0 and {CLOCK_HZ / 2:g} Hz")
+    try:
+        scale = np.asarray(frequencies, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the frequencies are not numbers") from None
+    if scale.ndim != 1 or scale.size < 2 or not np.all(np.isfinite(scale)) or scale[0] <= 0 or np.any(np.diff(scale) <= 0):
+        raise ModelError("the frequencies must be a rising row of positive numbers")
+    if not isinstance(terms, dict) or not terms:
+        raise ModelError("the terms must map positions to (density, delay) pairs")
+
+    hz = np.linspace(0, band_hz, points)
+    aliases = np.arange(-math.ceil(scale[-1] / CLOCK_HZ) - 1, math.ceil(scale[-1] / CLOCK_HZ) + 2)
+    grid = hz[:, None] + aliases[None, :] * CLOCK_HZ
+    where = np.log(np.maximum(np.abs(grid), scale[0]))
+    total = np.zeros(grid.shape, complex)
+    for position, pairs in terms.items():
+        if position not in NOISE:
+            raise ModelError(f"no noise position {position!r}")
+        inner = np.zeros(grid.shape, complex)
+        for amplitude, delay in pairs:
+            values = np.asarray(amplitude, dtype=float)
+            if values.shape != scale.shape or not np.all(np.isfinite(values)):
+                raise ModelError(f"a density at {position} is not a finite row on the frequencies")
+            if delay not in (0, 1, 2):
+                raise ModelError(f"a delay at {position} must be 0, 1 or 2 half cycles, not {delay!r}")
+            inner += np.interp(where, np.log(scale), values, right=0.0) * np.exp(-1j * np.pi * grid * delay / CLOCK_HZ)
+        total += transfer_to_output(parameters, position, hz)[:, None] * inner
+    return math.sqrt(simpson((np.abs(total) ** 2).sum(axis=1), x=hz))
+
+
+def white_equivalent(parameters, rms, position="out_hold", band_hz=50e3):
+    """The white current a sample at position that gives rms (A) of in-band iout noise."""
+    unit = noise_rms(dataclasses.replace(parameters, noise={**_zeros(NOISE)(), position: 1.0}), band_hz)
+    if not unit > 0 or not math.isfinite(rms) or rms < 0:
+        raise ModelError(f"no white current at {position} gives {rms!r} A")
+    return rms / unit
+
+
 def sampled_peaks(parameters, amplitude, hz=10e3):
     """Largest |input| of each delay and of the output hold over a settled sine, in DELAYS order."""
     _, sampled, _ = _sine_run(parameters, amplitude, hz)
