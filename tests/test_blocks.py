@@ -1,10 +1,13 @@
 """Block-run measurement tests"""
 
+import dataclasses
+import math
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import quad
 
 from ganlet import blocks
 from ganlet.blocks import BlockError
@@ -198,3 +201,305 @@ def test_output_hold_deck_follows_the_spice_level():
     top = [line for line in (root / "spice" / "ganlet.spice").read_text().split("\n") if line.startswith("xwire_iout ")]
     deck = "\n".join(blocks._output_hold("phi1e phi1eb", "phi2e phi2eb", "phi1", "phi2", "phi2", "phi1", "phi1eb"))
     assert _sizes(deck) == _sizes("\n".join(hold + top))
+
+
+# Noise densities
+
+FREQUENCIES = np.logspace(3, 9, 121)
+
+
+def raw_text(vectors, frequencies=FREQUENCIES, plot="Noise Spectral Density Curves"):
+    """An ngspice ASCII raw file of these (name, density) vectors."""
+    names = ["frequency", *(name for name, _ in vectors)]
+    lines = ["Title: * test", "Date: today", f"Plotname: {plot}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequencies)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, frequency in enumerate(frequencies):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{density[point]:.15e}" for _, density in vectors]
+    return "\n".join(lines) + "\n"
+
+
+def device(name, white, flicker=None):
+    """A device's total and its parts, as the kit's MOS models print them (two flicker parts, one zero)."""
+    flicker = np.zeros_like(FREQUENCIES) if flicker is None else flicker
+    return [(f"onoise_{name}", np.sqrt(white ** 2 + flicker ** 2)), (f"onoise_{name}_flicker", 0 * white),
+            (f"onoise_{name}_flicker", flicker), (f"onoise_{name}_idid", white)]
+
+
+def flat(value, below=np.inf):
+    return np.where(FREQUENCIES < below, value, 0.0)
+
+
+def test_read_spectrum(tmp_path):
+    print("a raw file of densities, with repeated names, and its garbled forms")
+    vectors = [("onoise_spectrum", flat(2e-8)), *device("n.x1.nsg13_hv_nmos", flat(1e-8), flat(1e-9))]
+    path = tmp_path / "n.raw"
+    path.write_text(raw_text(vectors))
+    frequencies, found = blocks.read_spectrum(path)
+    assert np.allclose(frequencies, FREQUENCIES)
+    assert [name for name, _ in found].count("onoise_n.x1.nsg13_hv_nmos_flicker") == 2
+    assert np.allclose(found[3][1], 1e-9)
+
+    good = raw_text(vectors)
+    broken = [raw_text(vectors, plot="Integrated Noise"),
+              good.replace("\t1.000000000000000e-09", "\tnan", 1),
+              good.replace("\t1.000000000000000e-09", "\t-1.000000000000000e-09", 1),
+              good.replace("\t1.000000000000000e-09", "\tgarbled", 1),
+              good.replace("No. Points: 121", "No. Points: 122"),
+              good[:len(good) // 2],
+              good.replace("Values:", "Numbers:")]
+    for text in broken:
+        path.write_text(text)
+        with pytest.raises(BlockError):
+            blocks.read_spectrum(path)
+    with pytest.raises(BlockError):
+        blocks.read_spectrum(tmp_path / "missing.raw")
+
+
+def test_device_densities_split_flicker():
+    print("each device's flicker parts apart from the rest; parts that don't add up fail")
+    vectors = [("onoise_spectrum", np.sqrt(flat(1e-16) + flat(4e-16) + flat(1e-18))),
+               *device("n.x1.nsg13_hv_nmos", flat(1e-8), flat(1e-9)), *device("n.x2.nsg13_hv_pmos", flat(2e-8))]
+    found, total = blocks.device_densities(FREQUENCIES, vectors)
+    assert set(found) == {"n.x1.nsg13_hv_nmos", "n.x2.nsg13_hv_pmos"}
+    assert np.allclose(found["n.x1.nsg13_hv_nmos"][1], 1e-18)
+    assert np.allclose(found["n.x1.nsg13_hv_nmos"][0], 1.01e-16)
+    assert np.allclose(found["n.x2.nsg13_hv_pmos"][1], 0.0)
+    assert np.allclose(total, 5.01e-16)
+
+    wrong_part = [(name, value * (1.5 if name.endswith("_idid") else 1)) for name, value in vectors]
+    with pytest.raises(BlockError, match="parts"):
+        blocks.device_densities(FREQUENCIES, wrong_part)
+    wrong_total = [(name, value * (2 if name == "onoise_spectrum" else 1)) for name, value in vectors]
+    with pytest.raises(BlockError, match="add up"):
+        blocks.device_densities(FREQUENCIES, wrong_total)
+    with pytest.raises(BlockError):
+        blocks.device_densities(FREQUENCIES, vectors[1:])
+
+
+# Sampled variances
+
+def test_sampled_variance_of_white_noise():
+    print("a white density read once gives its integral")
+    assert blocks.sampled_variance(FREQUENCIES, [(flat(2e-12), 0)]) == pytest.approx(4e-24 * (1e9 - 1e3), rel=1e-9)
+    assert blocks.sampled_variance(FREQUENCIES, [(flat(2e-12), 0), (flat(1e-12), 0)]) == pytest.approx(9e-24 * (1e9 - 1e3), rel=1e-9)
+    assert blocks.sampled_variance(FREQUENCIES, []) == 0.0
+
+
+def test_sampled_variance_cancels_slow_noise():
+    print("one noise read twice half a cycle apart: cancelled at low frequency, doubled or more at high")
+    slow = np.sqrt(1e-20 * 1e3 / FREQUENCIES)
+    single = blocks.sampled_variance(FREQUENCIES, [(slow, 0)])
+    assert single == pytest.approx(1e-17 * math.log(1e6), rel=0.01)
+    # below 100 kHz the pair leaves 2 (1 - cos(pi f / fs)) of 1/f noise, about (pi f / fs)^2
+    below = np.logspace(3, 5, 41)
+    pink = np.sqrt(1e-14 / below)
+    pair = blocks.sampled_variance(below, [(pink, 0), (-pink, 1)])
+    expected = quad(lambda f: 1e-14 / f * 2 * (1 - math.cos(math.pi * f / 1e6)), 1e3, 1e5)[0]
+    assert pair == pytest.approx(expected, rel=0.01)
+    assert pair < 0.02 * blocks.sampled_variance(below, [(pink, 0)])
+    # over the whole band 1/f noise keeps more than a single read, because every decade above the clock doubles
+    assert 1.1 * single < blocks.sampled_variance(FREQUENCIES, [(slow, 0), (-slow, 1)]) < 1.5 * single
+
+    # a single tone at the clock frequency: the two reads are in opposite phase and add, |1 - exp(-j pi)|^2 = 4
+    tone = np.array([1e6 * (1 - 1e-4), 1e6, 1e6 * (1 + 1e-4)])
+    peak = np.array([0.0, 1e-12, 0.0])
+    ratio = blocks.sampled_variance(tone, [(peak, 0), (-peak, 1)]) / blocks.sampled_variance(tone, [(peak, 0)])
+    assert ratio == pytest.approx(4.0, rel=1e-3)
+    # and at half the clock frequency, |1 + j|^2 = 2
+    half = tone / 2
+    assert (blocks.sampled_variance(half, [(peak, 0), (-peak, 1)])
+            / blocks.sampled_variance(half, [(peak, 0)])) == pytest.approx(2.0, rel=1e-3)
+
+    # over a wide white band the pair averages twice the single read
+    wide = blocks.sampled_variance(FREQUENCIES, [(flat(1e-12), 0), (-flat(1e-12), 1)])
+    assert wide / blocks.sampled_variance(FREQUENCIES, [(flat(1e-12), 0)]) == pytest.approx(2.0, rel=1e-3)
+
+    # with the same sign the reads add, four times a single read at low frequency
+    low = np.where(FREQUENCIES < 1e4, 1e-12, 0.0)
+    assert (blocks.sampled_variance(FREQUENCIES, [(low, 0), (low, 1)])
+            / blocks.sampled_variance(FREQUENCIES, [(low, 0)])) == pytest.approx(4.0, rel=1e-3)
+
+
+# One noise run from its densities
+
+OHMS = 1e4
+# a flicker density of 1e-17 V^2/Hz at 1 kHz integrates to 1e-14 ln(1e6) V^2 over the runs' band
+PINK = np.sqrt(1e-17 * 1e3 / FREQUENCIES)
+BAND = 1e9 - 1e3
+
+
+def sample_run(switch=1e-9, copy_noise=1e-9, scale_total=1.0):
+    """Densities of a sample run: cell, partner, copies and bias generator, each white over the band."""
+    cell = [device(f"n.xsample_d.xm{index}.nsg13_hv_{'p' if index in (3, 4) else 'n'}mos", flat(1e-8), PINK)
+            for index in (1, 2, 3, 4)]
+    parts = [*sum(cell, []),
+             *device("n.xsample_d.xm5.nsg13_hv_nmos", flat(switch)),
+             *device("n.xpass_d.nsg13_hv_nmos", flat(1e-9)),
+             *device("n.xhold_d.xm1.nsg13_hv_nmos", flat(2e-8), 2 * PINK),
+             *device("n.xbias.xm1.nsg13_hv_pmos", flat(1.5e-8)),
+             *device("n.xbias.xm4.nsg13_hv_nmos", flat(0.5e-8))]
+    for name in ("xcopy_a.nsg13_hv_nmos", "xcopy_cascode_a.nsg13_hv_nmos", "xbalance_a.nsg13_hv_pmos",
+                 "xbalance_cascode_a.nsg13_hv_pmos"):
+        parts += device(f"n.{name}", flat(copy_noise), PINK * copy_noise / 1e-9)
+    total = np.sqrt(sum(value ** 2 for name, value in parts
+                        if not any(name.endswith(part) for part in ("_flicker", "_idid"))))
+    printed = {"": math.sqrt(np.trapezoid(total ** 2, FREQUENCIES)) * scale_total}
+    return [("onoise_spectrum", total), *parts], printed
+
+
+def test_cell_noise_by_source():
+    print("a sample run's sources, each against its own integral")
+    vectors, printed = sample_run()
+    cell = blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, vectors, copies={"a": 3})
+    white = (4 * 1e-16 + 1e-18 + 1e-18 + 4e-16) * BAND
+    flicker = 1e-14 * math.log(1e6)
+    assert cell.amps == pytest.approx(math.sqrt(white) / OHMS, rel=1e-3)
+    assert cell.partner_amps == pytest.approx(math.sqrt(4e-16 * BAND) / OHMS, rel=1e-3)
+    assert cell.copies_amps == pytest.approx(math.sqrt(4e-18 * BAND) / OHMS, rel=1e-3)
+    # the copies' flicker noise is read once, the cells' through the pair's transfer
+    assert cell.copies_flicker_amps == pytest.approx(math.sqrt(4 * flicker) / OHMS, rel=0.01)
+    pair = blocks.sampled_variance(FREQUENCIES, [(PINK, 0), (-PINK, 1)]) / 2
+    assert cell.flicker_amps == pytest.approx(math.sqrt(8 * pair) / OHMS, rel=1e-3)
+    assert cell.partner_flicker_amps == pytest.approx(math.sqrt(4 * pair) / OHMS, rel=1e-3)
+    assert cell.before_amps == pytest.approx(math.sqrt(white + 8 * flicker) / OHMS, rel=0.01)
+    assert np.allclose(cell.bias_density ** 2, 2.5e-16 / OHMS ** 2)
+    assert not cell.kt_c_added
+
+
+def test_cell_noise_adds_kt_c_for_a_silent_switch():
+    print("a sampling switch without noise gets kT/C of the gate")
+    vectors, printed = sample_run(switch=0.0)
+    cell = blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, vectors, copies={"a": 3})
+    white = (4 * 1e-16 + 1e-18 + 4e-16) * BAND
+    kt_c = blocks.BOLTZMANN * 300.15 / 1e-12
+    assert cell.kt_c_added
+    assert cell.amps == pytest.approx(math.sqrt(white + kt_c) / OHMS, rel=1e-3)
+
+
+def test_cell_noise_refuses_a_silent_or_garbled_run():
+    print("a copy without noise, a missing copy and a total that the densities miss all fail")
+    vectors, printed = sample_run(copy_noise=0.0)
+    with pytest.raises(BlockError, match="xcopy_a"):
+        blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, vectors, copies={"a": 3})
+    vectors, printed = sample_run()
+    with pytest.raises(BlockError, match="xcopy_b"):
+        blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, vectors, copies={"a": 3, "b": 5})
+    vectors, printed = sample_run(scale_total=1.1)
+    with pytest.raises(BlockError, match="printed"):
+        blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, vectors, copies={"a": 3})
+    vectors, printed = sample_run()
+    no_bias = [(name, value) for name, value in vectors if ".xbias." not in name]
+    no_bias[0] = ("onoise_spectrum", np.sqrt(vectors[0][1] ** 2 - 2.5e-16))
+    printed = {"": math.sqrt(np.trapezoid(no_bias[0][1] ** 2, FREQUENCIES))}
+    with pytest.raises(BlockError, match="bias generator"):
+        blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, no_bias, copies={"a": 3})
+
+
+# Sources of the estimate
+
+def runs(bias=1e-12):
+    def cell(index, density=bias):
+        return blocks.CellNoise(amps=index * 1e-9, gate_volts=0.0, ohms=OHMS, partner_amps=index * 0.5e-9,
+                                left_out_volts=0.0, kt_c_added=False, flicker_amps=index * 0.1e-9,
+                                partner_flicker_amps=index * 0.05e-9, copies_amps=index * 0.2e-9,
+                                copies_flicker_amps=index * 0.01e-9, before_amps=index * 1.1e-9,
+                                partner_before_amps=index * 0.6e-9, frequencies=FREQUENCIES,
+                                bias_density=flat(density))
+    return {position: cell(index + 1) for index, position in enumerate(
+        ["c0_sample", "c0_hold", "l1_sample", "l1_hold", "c2_sample", "c2_hold", "out_sample", "out_hold"])}
+
+
+def test_noise_sources():
+    print("the runs as white sources and one bias line with its signs and half-cycle delays")
+    cells = runs()
+    white, bias, before = blocks.noise_sources(cells)
+    assert set(white) == {"cells", "flicker", "copies"}
+    assert white["cells"]["c2_hold"] == pytest.approx(6e-9) and white["cells"]["out_drive"] == pytest.approx(4e-9)
+    assert white["flicker"]["l1_sample"] == pytest.approx(math.hypot(0.3e-9, 0.03e-9))
+    assert white["flicker"]["out_drive"] == pytest.approx(0.4e-9)
+    assert white["copies"]["out_sample"] == pytest.approx(1.4e-9)
+    assert before["c0_sample"] == pytest.approx(1.1e-9) and before["out_drive"] == pytest.approx(4.8e-9)
+
+    # a delay takes the line negated at its sampling edge and back half a cycle later
+    assert [delay for _, delay in bias["c0_sample"]] == [0] and np.allclose(bias["c0_sample"][0][0], -1e-12)
+    assert [delay for _, delay in bias["c0_hold"]] == [1] and np.allclose(bias["c0_hold"][0][0], 1e-12)
+    # the output hold: +b_1, then -b_2 half a cycle later and +b_2 / 2 when the ADC samples
+    assert np.allclose(bias["out_sample"][0][0], 1e-12)
+    assert [delay for _, delay in bias["out_hold"]] == [1, 2]
+    assert np.allclose(bias["out_hold"][0][0], -1e-12) and np.allclose(bias["out_hold"][1][0], 0.5e-12)
+
+    del cells["l1_hold"]
+    with pytest.raises(BlockError, match="l1_hold"):
+        blocks.noise_sources(cells)
+    cells = runs()
+    cells["c2_sample"] = dataclasses.replace(cells["c2_sample"], frequencies=FREQUENCIES * 2)
+    with pytest.raises(BlockError):
+        blocks.noise_sources(cells)
+
+
+def test_noise_deck_with_copies(tmp_path):
+    print("the copies sit on the sampled node with their balances, cascodes and a held gate")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    blocks.noise_deck(tmp_path / "noise_sample_36.sp", header, netlist, "sample", 36, {"s1_c0": 13})
+    text = (tmp_path / "noise_sample_36.sp").read_text()
+    assert "xcopy_s1_c0 copy_s1_c0 copy_gate avss avss sg13_hv_nmos w=3.9u l=12u ng=13 m=1" in text
+    assert "xcopy_cascode_s1_c0 u_d vcn copy_s1_c0 avss sg13_hv_nmos w=3.714u l=2u ng=1 m=1" in text
+    assert "xbalance_s1_c0 balance_s1_c0 vbp avdd avdd sg13_hv_pmos w=5.2u l=7.5u ng=13 m=1" in text
+    assert "xbalance_cascode_s1_c0 u_d vcp balance_s1_c0 avdd sg13_hv_pmos w=3.714u l=2u ng=1 m=1" in text
+    assert "alter vcopy dc = $&held" in text and "alter vheld dc = $&held" in text
+    assert "write noise_sample_36.raw" in text and "klu" not in text.lower()
+    blocks.noise_deck(tmp_path / "noise_out_sample_0.sp", header, netlist, "out_sample", 0, {"load": 129})
+    assert "xcopy_cascode_load y vcn" in (tmp_path / "noise_out_sample_0.sp").read_text()
+    with pytest.raises(BlockError):
+        blocks.noise_deck(tmp_path / "noise_hold_36.sp", header, netlist, "hold", 36, {"s1_c0": 13})
+    with pytest.raises(BlockError):
+        blocks.noise_deck(tmp_path / "noise_sample_36.sp", header, netlist, "sample", 36, {"s1_c0": 2.5})
+
+
+def test_copy_branches_follow_the_netlists():
+    print("the copies of each node, as the adaptors and the wave filter wire them")
+    root = Path(__file__).resolve().parent.parent
+    cells = {}
+    for name in ("adaptor_parallel", "adaptor_parallel_matched", "adaptor_series"):
+        path = root / "build" / "cells" / f"{name}.spice"
+        if not path.exists():
+            pytest.fail(f"{path} is missing: run make cells first")
+        cells[name] = path.read_text()
+
+    def outputs(text):
+        """{output port: NMOS copy units behind its cascode} of one adaptor."""
+        devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
+        found = {}
+        for words in devices:
+            drain, gate, source = words[1:4]
+            if gate == "vcn" and source not in ("avss", "avdd"):
+                units = sum(int(re.search(r"ng=(\d+)", " ".join(other))[1]) for other in devices
+                            if other[1] == source and other[5] == "sg13_hv_nmos")
+                found[drain] = found.get(drain, 0) + units
+        return found
+
+    # the wave filter's instances name each adaptor's output node
+    wave = (root / "spice" / "wave_filter.spice").read_text()
+    ports = {"adaptor_parallel": "avdd avss in_term term_gate g_sample g_hold out_elem out_s out_l1 vbp vbp_term vcp vcn",
+             "adaptor_parallel_matched": "avdd avss g_sample g_hold out_elem out_s out_l1 vbp vcp vcn",
+             "adaptor_series": "avdd avss s_in sum_gate g_x1 out_c0 out_c2 out_l1 out_y vbp vcp vcn"}
+    nodes = {}
+    for line in wave.splitlines():
+        words = line.split()
+        if words and words[-1] in ports:
+            wiring = dict(zip(ports[words[-1]].split(), words[1:-1]))
+            for port, units in outputs(cells[words[-1]]).items():
+                if port in wiring:
+                    nodes.setdefault(wiring[port], []).append(units)
+    load = re.search(r"^xcopy copy_n g_hold .*ng=(\d+)", wave, re.M)
+    nodes.setdefault("y", []).append(int(load[1]))
+
+    expected = blocks.copy_branches()
+    for node, branches in expected.items():
+        print(f"  {node}: netlists {sorted(nodes[node])}, noise runs {sorted(branches.values())}")
+        assert sorted(nodes[node]) == sorted(branches.values())

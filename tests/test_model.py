@@ -220,3 +220,103 @@ def test_garbled_calls_fail():
         model.thd_dbc(model.ideal(), hz=13e3)
     with pytest.raises(ModelError):
         model.step_figures("typical")
+
+
+# Noise sources
+
+SOURCES = {"cells": {"c0_sample": 10e-9, "c0_hold": 11e-9, "out_hold": 14e-9, "out_drive": 8e-9},
+           "copies": {"c0_sample": 4e-9, "out_sample": 12e-9},
+           "flicker": {"l1_hold": 0.5e-9},
+           "bias": {"out_hold": 50e-9}}
+
+
+def test_merged_noise():
+    print("sources add in power at each position")
+    merged = model.merged_noise(SOURCES)
+    assert set(merged) == set(model.NOISE)
+    assert merged["c0_sample"] == pytest.approx(math.hypot(10e-9, 4e-9))
+    assert merged["out_hold"] == pytest.approx(math.hypot(14e-9, 50e-9))
+    assert merged["c2_hold"] == 0.0
+    for broken in ({}, {"cells": {"nowhere": 1e-9}}, {"cells": {"c0_hold": -1e-9}}, {"cells": {"c0_hold": float("nan")}},
+                   {"cells": {"c0_hold": True}}, {"cells": [1e-9]}, {"cells": {"c0_hold": "1e-9"}}):
+        with pytest.raises(ModelError):
+            model.merged_noise(broken)
+
+
+def test_each_share_is_what_its_removal_takes():
+    print("removing a source lowers the estimate by exactly its printed share, in power")
+    total, shares = model.noise_shares(model.ideal(), SOURCES)
+    print(f"total {total * 1e9:.3f} nA, " + ", ".join(f"{name} {share * 1e9:.3f} nA" for name, share in shares.items()))
+    assert total ** 2 == pytest.approx(sum(share ** 2 for share in shares.values()), rel=1e-9)
+    for name in SOURCES:
+        rest = {other: positions for other, positions in SOURCES.items() if other != name}
+        without = model.noise_rms(dataclasses.replace(model.ideal(), noise=model.merged_noise(rest)))
+        assert total ** 2 - without ** 2 == pytest.approx(shares[name] ** 2, rel=1e-6)
+    # white noise after the hold keeps band / Nyquist of its variance
+    assert shares["bias"] == pytest.approx(50e-9 * math.sqrt(0.1), rel=1e-4)
+    # the unequal shares keep their order whichever way the sources are listed
+    reordered = model.noise_shares(model.ideal(), dict(reversed(list(SOURCES.items()))))[1]
+    assert reordered == pytest.approx(shares)
+    assert shares["cells"] > shares["bias"] > shares["copies"] > shares["flicker"] > 0
+
+
+NOISE_HZ = np.logspace(3, 9, 121)
+
+
+def test_correlated_noise_of_white_density():
+    print("a white density sampled at one position equals a white current a sample of the same variance")
+    density = np.full(NOISE_HZ.size, 1e-12)
+    found = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(density, 0)]})
+    white = model.noise_rms(model.ideal().with_values(noise={"c0_hold": 1e-12 * math.sqrt(1e9)}))
+    assert found == pytest.approx(white, rel=1e-3)
+    # twice the density is twice the noise, and the same density negated in the same sample is none
+    assert model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(density, 0), (density, 0)]}) \
+        == pytest.approx(2 * found, rel=1e-9)
+    assert model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(density, 0), (-density, 0)]}) < 1e-6 * found
+
+
+def test_correlated_noise_cancels_with_its_phase():
+    print("one slow noise at two positions half a cycle apart cancels; a fast one does not")
+    slow = np.where(NOISE_HZ < 2e4, 1e-12, 0.0)
+    once = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"out_hold": [(slow, 0)]})
+    pair = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"out_hold": [(slow, 0), (-slow, 1)]})
+    assert pair < 0.1 * once
+    # near the clock frequency the two reads are in opposite phase: four times the power
+    fast = np.where(np.abs(NOISE_HZ - 1e6) < 6e4, 1e-12, 0.0)
+    once = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"out_hold": [(fast, 0)]})
+    pair = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"out_hold": [(fast, 0), (-fast, 1)]})
+    assert pair == pytest.approx(2 * once, rel=0.03)
+
+
+def test_correlated_noise_follows_the_positions_transfers():
+    print("a common slow noise into C0 and C2, whose DC gains are opposite, cancels; one sign flipped adds")
+    slow = np.where(NOISE_HZ < 2e3, 1e-12, 0.0)
+    alone = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(slow, 0)]})
+    opposite = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(slow, 0)], "c2_hold": [(slow, 0)]})
+    alike = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(slow, 0)], "c2_hold": [(-slow, 0)]})
+    print(f"alone {alone:.3e}, both {opposite:.3e}, one negated {alike:.3e}")
+    assert opposite < 0.1 * alone
+    assert alike == pytest.approx(2 * alone, rel=0.05)
+
+
+def test_correlated_noise_refuses_garbled_input():
+    print("a garbled density, delay, position or scale fails")
+    good = np.full(NOISE_HZ.size, 1e-12)
+    for hz, terms in ((NOISE_HZ, {"c0_hold": [(good[:-1], 0)]}),
+                      (NOISE_HZ, {"c0_hold": [(np.r_[good[:-1], np.nan], 0)]}),
+                      (NOISE_HZ, {"c0_hold": [(good, 3)]}),
+                      (NOISE_HZ, {"nowhere": [(good, 0)]}),
+                      (NOISE_HZ, {}),
+                      (NOISE_HZ[::-1], {"c0_hold": [(good, 0)]}),
+                      (np.r_[0.0, NOISE_HZ[1:]], {"c0_hold": [(good, 0)]})):
+        with pytest.raises(ModelError):
+            model.correlated_noise_rms(model.ideal(), hz, terms)
+
+
+def test_white_equivalent():
+    print("the white current at out_hold that gives a chosen in-band noise")
+    sigma = model.white_equivalent(model.ideal(), 7e-9)
+    assert sigma == pytest.approx(7e-9 / math.sqrt(0.1), rel=1e-4)
+    assert model.noise_rms(model.ideal().with_values(noise={"out_hold": sigma})) == pytest.approx(7e-9, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.white_equivalent(model.ideal(), float("nan"))

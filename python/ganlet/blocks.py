@@ -569,9 +569,14 @@ def sampled_variance(frequencies, terms, clock_hz=1 / CYCLE):
     frequencies = np.asarray(frequencies, dtype=float)
     if not terms:
         return 0.0
-    step = np.exp(-1j * np.pi * frequencies / clock_hz)
-    combined = sum(np.asarray(amplitude, dtype=float) * step ** delay for amplitude, delay in terms)
-    value = float(trapezoid(np.abs(combined) ** 2, frequencies))
+
+    # The run's grid is far coarser than the phase's period above a few MHz, so each density is
+    # interpolated onto a grid of 32 points a clock period before the phases are applied.
+    dense = np.union1d(frequencies, np.arange(frequencies[0], frequencies[-1], clock_hz / 32))
+    where, scale = np.log(dense), np.log(frequencies)
+    step = np.exp(-1j * np.pi * dense / clock_hz)
+    combined = sum(np.interp(where, scale, np.asarray(amplitude, dtype=float)) * step ** delay for amplitude, delay in terms)
+    value = float(trapezoid(np.abs(combined) ** 2, dense))
     if not math.isfinite(value):
         raise BlockError("a sampled noise variance is not finite")
     return value
