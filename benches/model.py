@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from ganlet import model  # noqa: E402
-from ganlet.blocks import LOADS, NODES, BlockError, copy_branches, memory_noise, noise_sources, transfers  # noqa: E402
+from ganlet.blocks import LOADS, BlockError, memory_noise, transfers  # noqa: E402
+from ganlet.blocks import NODES, copy_branches, noise_sources  # noqa: E402
 from ganlet.model import ModelError  # noqa: E402
 from ganlet.step import MeasurementError  # noqa: E402
 
@@ -98,11 +99,12 @@ def main():
         thd = model.thd_dbc(parameters, 2e-6, 10e3)
         thd_large = model.thd_dbc(parameters, 4e-6, 10e3)
         sweep = {amplitude: model.thd_dbc(parameters, amplitude, 10e3) for amplitude in SWEEP_AMPS}
-        noise_amps = model.noise_rms(parameters)
         noise_total, noise_share = model.noise_shares(parameters, sources)
-        if abs(noise_total - noise_amps) > 1e-6 * noise_amps or abs(noise_share["bias"] - bias_amps) > 1e-6 * bias_amps:
+        if (abs(noise_total - model.noise_rms(parameters)) > 1e-6 * noise_total
+                or abs(noise_share["bias"] - bias_amps) > 1e-6 * bias_amps):
             raise ModelError("the noise shares do not add up to the estimate")
         noise_before = model.noise_rms(dataclasses.replace(parameters, noise=model.merged_noise({"before": before})))
+        noise_amps = model.noise_rms(parameters)
         largest, limited = model.largest_signal(parameters)
         dynamic_range = model.dynamic_range_db(parameters)
         f3db, gain, attenuation = model.step_figures(parameters)
@@ -128,15 +130,16 @@ def main():
         say(f"THD {value:.2f} dBc at {amplitude * 1e6:.2f} uA peak")
     print(f"thd_dbc = {thd:.2f}")
     print(f"thd_4ua_dbc = {thd_large:.2f}")
+    shares = ", ".join(f"{source} {share * 1e9:.2f} nA ({100 * (share / noise_amps) ** 2:.1f} %)"
+                       for source, share in noise_share.items())
     say("noise: an estimate from .noise of the memory cells in their sampling phase, the cells, flicker and copies "
-        "white per sample, the bias lines summed over every alias with the phases of their samples: " + ", ".join(f"{source} {share * 1e9:.2f} nA ({100 * (share / noise_amps) ** 2:.1f} %)"
-                                               for source, share in noise_share.items())
-        + f"; {noise_before * 1e9:.2f} nA as counted before the copies, the bias generator and sampled flicker")
-    print(f"noise_na = {noise_amps * 1e9:.3f}")
+        f"white per sample, the bias lines summed over every alias with the phases of their samples: {shares}; "
+        f"{noise_before * 1e9:.2f} nA as counted before the copies, the bias generator and sampled flicker")
     for source, share in noise_share.items():
         print(f"noise_{source}_na = {share * 1e9:.3f}")
         print(f"noise_{source}_pct = {100 * (share / noise_amps) ** 2:.2f}")
     print(f"noise_before_na = {noise_before * 1e9:.3f}")
+    print(f"noise_na = {noise_amps * 1e9:.3f}")
     print(f"largest_signal_ua = {largest * 1e6:.3f}")
     print(f"dynamic_range_db = {dynamic_range:.2f}")
     print(f"model_f3db_khz = {f3db:.4f}")

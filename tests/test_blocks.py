@@ -284,7 +284,8 @@ def test_device_densities_split_flicker():
 def test_sampled_variance_of_white_noise():
     print("a white density read once gives its integral")
     assert blocks.sampled_variance(FREQUENCIES, [(flat(2e-12), 0)]) == pytest.approx(4e-24 * (1e9 - 1e3), rel=1e-9)
-    assert blocks.sampled_variance(FREQUENCIES, [(flat(2e-12), 0), (flat(1e-12), 0)]) == pytest.approx(9e-24 * (1e9 - 1e3), rel=1e-9)
+    both = blocks.sampled_variance(FREQUENCIES, [(flat(2e-12), 0), (flat(1e-12), 0)])
+    assert both == pytest.approx(9e-24 * (1e9 - 1e3), rel=1e-9)
     assert blocks.sampled_variance(FREQUENCIES, []) == 0.0
 
 

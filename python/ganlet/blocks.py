@@ -385,10 +385,10 @@ def _copies(node, branches):
     for name, units in branches.items():
         if not isinstance(units, int) or isinstance(units, bool) or not 0 < units <= 400:
             raise BlockError(f"copy {name} must be a whole number of units, not {units!r}")
-        cascode = units * CASCODE_UM_PER_UNIT
-        lines += [f"xcopy_{name} copy_{name} copy_gate avss avss sg13_hv_nmos w={units * UNIT_WIDTH_UM:.4g}u l=12u ng={units} m=1",
+        copy, balance, cascode = units * UNIT_WIDTH_UM, units * 0.4, units * CASCODE_UM_PER_UNIT
+        lines += [f"xcopy_{name} copy_{name} copy_gate avss avss sg13_hv_nmos w={copy:.4g}u l=12u ng={units} m=1",
                   f"xcopy_cascode_{name} {node} vcn copy_{name} avss sg13_hv_nmos w={cascode:.4g}u l=2u ng=1 m=1",
-                  f"xbalance_{name} balance_{name} vbp avdd avdd sg13_hv_pmos w={units * 0.4:.4g}u l=7.5u ng={units} m=1",
+                  f"xbalance_{name} balance_{name} vbp avdd avdd sg13_hv_pmos w={balance:.4g}u l=7.5u ng={units} m=1",
                   f"xbalance_cascode_{name} {node} vcp balance_{name} avdd sg13_hv_pmos w={cascode:.4g}u l=2u ng=1 m=1"]
     return lines + ["vcopy copy_gate 0 0.9"]
 

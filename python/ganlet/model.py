@@ -267,22 +267,6 @@ def transfer_to_output(parameters, position, hz):
     return np.array([c @ np.linalg.solve(point * np.eye(4) - a, b) + d for point in z])
 
 
-def noise_rms(parameters, band_hz=50e3, points=2001):
-    """In-band iout noise (A rms): each position's per-sample noise, white up to half the clock, through its
-    transfer to iout, integrated from 0 to band_hz."""
-    checked(parameters)
-    if not 0 < band_hz <= CLOCK_HZ / 2:
-        raise ModelError(f"the band must lie between 0 and {CLOCK_HZ / 2:g} Hz")
-    hz = np.linspace(0, band_hz, points)
-    total = 0.0
-    for position, sigma in parameters.noise.items():
-        if sigma:
-            # one-sided density of a white sequence: 2 sigma^2 / fs
-            density = 2 * sigma ** 2 / CLOCK_HZ * np.abs(transfer_to_output(parameters, position, hz)) ** 2
-            total += simpson(density, x=hz)
-    return math.sqrt(total)
-
-
 def merged_noise(sources):
     """{position: rms current a sample} of independent sources, each {position: rms current a sample}."""
     if not isinstance(sources, dict) or not sources:
@@ -357,6 +341,22 @@ def white_equivalent(parameters, rms, position="out_hold", band_hz=50e3):
     if not unit > 0 or not math.isfinite(rms) or rms < 0:
         raise ModelError(f"no white current at {position} gives {rms!r} A")
     return rms / unit
+
+
+def noise_rms(parameters, band_hz=50e3, points=2001):
+    """In-band iout noise (A rms): each position's per-sample noise, white up to half the clock, through its
+    transfer to iout, integrated from 0 to band_hz."""
+    checked(parameters)
+    if not 0 < band_hz <= CLOCK_HZ / 2:
+        raise ModelError(f"the band must lie between 0 and {CLOCK_HZ / 2:g} Hz")
+    hz = np.linspace(0, band_hz, points)
+    total = 0.0
+    for position, sigma in parameters.noise.items():
+        if sigma:
+            # one-sided density of a white sequence: 2 sigma^2 / fs
+            density = 2 * sigma ** 2 / CLOCK_HZ * np.abs(transfer_to_output(parameters, position, hz)) ** 2
+            total += simpson(density, x=hz)
+    return math.sqrt(total)
 
 
 def sampled_peaks(parameters, amplitude, hz=10e3):
