@@ -65,7 +65,8 @@ class Transfer:
 class CellNoise:
     """Sampled noise of one transfer: the held current's rms error per sample by source, and how it was found.
 
-    Each figure is one sample's rms current (A), white over the band of the run unless it says otherwise."""
+    Each figure is one sample's rms current (A). Thermal noise is every part of a device's noise but its
+    flicker parts: channel, induced gate, junction and parasitic resistance noise."""
     amps: float                 # thermal noise of the cells and every device but the copies and the bias generator
     gate_volts: float           # the same as rms gate voltage
     ohms: float                 # io current to gate voltage at TRANSFER_HZ
@@ -643,24 +644,24 @@ def cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vect
             raise BlockError(f"{name}: {device} makes no noise at the gate")
     switch = volts(f"n.{cell}.xm5.nsg13_hv_nmos")
 
-    # group the devices: the bias generator, the copies, and the cells with every other device
-    def group(device):
-        if device.startswith("n.xbias."):
-            return "bias"
-        if device.startswith(("n.xcopy_", "n.xbalance_")):
-            return "copies"
-        return "cells"
+    # device groups
+    def in_bias(device):
+        return device.startswith("n.xbias.")
+
+    def in_copies(device):
+        return device.startswith(("n.xcopy_", "n.xbalance_"))
+
+    def in_cells(device):
+        return not in_bias(device) and not in_copies(device)
+
+    def in_partner(device):
+        return partner in CELLS and device.startswith(f"n.{CELLS[partner]}.")
 
     def summed(chosen, part):
         return sum((devices[device][part] for device in devices if chosen(device)), np.zeros_like(frequencies))
 
-    def white(chosen):
+    def rest(chosen):
         return summed(chosen, 0) - summed(chosen, 1)
-
-    partner_cell = CELLS.get(partner)
-    in_partner = lambda device: bool(partner_cell) and device.startswith(f"n.{partner_cell}.")  # noqa: E731
-    in_cells = lambda device: group(device) == "cells"  # noqa: E731
-    in_copies = lambda device: group(device) == "copies"  # noqa: E731
 
     # Every cell device is sampled twice half a cycle apart, once by its own cell and once by its partner,
     # so its flicker noise is counted with half the transfer that the pair leaves in each run.
@@ -671,28 +672,24 @@ def cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vect
     def once(density):
         return sampled_variance(frequencies, [(np.sqrt(density) / ohms, 0)])
 
-    cells_white = once(white(in_cells))
-    kt_c = False
-    if not switch > 0:
-        # the kit's model gives this switch no thermal noise, so its kT/C on the gate is added
-        cells_white += BOLTZMANN * (celsius + 273.15) / capacitance / ohms ** 2
-        kt_c = True
-    before = math.sqrt(once(summed(in_cells, 0)) + (BOLTZMANN * (celsius + 273.15) / capacitance / ohms ** 2 if kt_c else 0))
-    bias = summed(lambda device: group(device) == "bias", 0)
+    # add kT/C where the kit's model gives the sampling switch no thermal noise
+    kt_c = 0.0 if switch > 0 else BOLTZMANN * (celsius + 273.15) / capacitance / ohms ** 2
+    cells = once(rest(in_cells)) + kt_c
+    bias = summed(in_bias, 0)
     contributions = {device: volts(device) for device in devices}
     return CellNoise(
-        amps=math.sqrt(cells_white),
-        gate_volts=math.sqrt(cells_white) * ohms,
+        amps=math.sqrt(cells),
+        gate_volts=math.sqrt(cells) * ohms,
         ohms=ohms,
-        partner_amps=math.sqrt(once(white(in_partner))),
+        partner_amps=math.sqrt(once(rest(in_partner))),
         left_out_volts=math.sqrt(trapezoid(bias, frequencies)),
-        kt_c_added=kt_c,
+        kt_c_added=kt_c > 0,
         contributions=contributions,
         flicker_amps=math.sqrt(twice(summed(in_cells, 1))),
         partner_flicker_amps=math.sqrt(twice(summed(in_partner, 1))),
-        copies_amps=math.sqrt(once(white(in_copies))),
+        copies_amps=math.sqrt(once(rest(in_copies))),
         copies_flicker_amps=math.sqrt(once(summed(in_copies, 1))),
-        before_amps=before,
+        before_amps=math.sqrt(once(summed(in_cells, 0)) + kt_c),
         partner_before_amps=math.sqrt(once(summed(in_partner, 0))),
         frequencies=frequencies,
         bias_density=np.sqrt(bias) / ohms)
