@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from ganlet import model  # noqa: E402
 from ganlet.blocks import LOADS, BlockError, memory_noise, transfers  # noqa: E402
-from ganlet.blocks import NODES, copy_branches, noise_sources  # noqa: E402
+from ganlet.blocks import NODES, copy_branches, noise_sources, reference_diodes  # noqa: E402
 from ganlet.model import ModelError  # noqa: E402
 from ganlet.step import MeasurementError  # noqa: E402
 
@@ -74,11 +74,13 @@ def main():
                 f"a3 {transfer.a3:.4g} /A2, fit {transfer.residual * 1e9:.3f} nA rms over {transfer.points} points")
         say(f"transfers took {time.perf_counter() - begun:.1f} s")
 
-        # sampled noise of each cell position, with the copies on the node that it samples
+        # sampled noise of each cell position, with the copies on the node that it samples and the S
+        # sum's and the input's diodes that feed some of them
         noise = {}
         branches = copy_branches()
         for position, (kind, delay, node) in NOISE_RUNS.items():
-            cell = memory_noise(kind, header, netlist, folder, LOADS.get(delay, 0), celsius, branches.get(node))
+            diodes = reference_diodes(node) if node else None
+            cell = memory_noise(kind, header, netlist, folder, LOADS.get(delay, 0), celsius, branches.get(node), diodes)
             noise[position] = cell
             switch = max((volts for device, volts in cell.contributions.items() if device.endswith(".xm5.nsg13_hv_nmos")
                           and volts > 0), default=0.0)
@@ -86,7 +88,8 @@ def main():
                 f"the gate over {cell.ohms / 1e3:.2f} kOhm, partner {cell.partner_amps * 1e9:.2f} nA), flicker "
                 f"{cell.flicker_amps * 1e9:.2f} nA, copies on {node or 'no node'} {cell.copies_amps * 1e9:.2f} nA, "
                 f"bias generator {cell.left_out_volts * 1e6:.1f} uV at the gate, sampling switch {switch * 1e6:.1f} uV"
-                f"{', kT/C added' if cell.kt_c_added else ''}")
+                f"{', kT/C added' if cell.kt_c_added else ''}"
+                + "".join(f", {name} {sigma * 1e9:.2f} nA at its node" for name, sigma in cell.diodes.items()))
         sources, bias, before = noise_sources(noise)
         parameters = parameters_from_runs(found, sources, corner)
 
@@ -132,8 +135,8 @@ def main():
     print(f"thd_4ua_dbc = {thd_large:.2f}")
     shares = ", ".join(f"{source} {share * 1e9:.2f} nA ({100 * (share / noise_amps) ** 2:.1f} %)"
                        for source, share in noise_share.items())
-    say("noise: an estimate from .noise of the memory cells in their sampling phase, the cells, flicker and copies "
-        f"white per sample, the bias lines summed over every alias with the phases of their samples: {shares}; "
+    say("noise: an estimate from .noise of the memory cells in their sampling phase, the cells, flicker, copies and "
+        f"diodes white per sample, the bias lines summed over every alias with the phases of their samples: {shares}; "
         f"{noise_before * 1e9:.2f} nA as counted before the copies, the bias generator and sampled flicker")
     for source, share in noise_share.items():
         print(f"noise_{source}_na = {share * 1e9:.3f}")

@@ -408,7 +408,9 @@ def runs(bias=1e-12):
                                 partner_flicker_amps=index * 0.05e-9, copies_amps=index * 0.2e-9,
                                 copies_flicker_amps=index * 0.01e-9, before_amps=index * 1.1e-9,
                                 partner_before_amps=index * 0.6e-9, frequencies=FREQUENCIES,
-                                bias_density=flat(density))
+                                bias_density=flat(density),
+                                diodes={"s_node": 9e-9, "input": 3e-9} if index == 1 else {"s_node": 99e-9},
+                                diodes_flicker={"s_node": 0.9e-9, "input": 0.3e-9} if index == 1 else {})
     return {position: cell(index + 1) for index, position in enumerate(
         ["c0_sample", "c0_hold", "l1_sample", "l1_hold", "c2_sample", "c2_hold", "out_sample", "out_hold"])}
 
@@ -417,7 +419,10 @@ def test_noise_sources():
     print("the runs as white sources and one bias line with its signs and half-cycle delays")
     cells = runs()
     white, bias, before = blocks.noise_sources(cells)
-    assert set(white) == {"cells", "flicker", "copies"}
+    assert set(white) == {"cells", "flicker", "copies", "diodes"}
+    # the diodes' own noise comes from the u0 run alone
+    assert white["diodes"] == {"s_node": 9e-9, "input": 3e-9}
+    assert white["flicker"]["s_node"] == pytest.approx(0.9e-9) and white["flicker"]["input"] == pytest.approx(0.3e-9)
     assert white["cells"]["c2_hold"] == pytest.approx(6e-9) and white["cells"]["out_drive"] == pytest.approx(4e-9)
     assert white["flicker"]["l1_sample"] == pytest.approx(math.hypot(0.3e-9, 0.03e-9))
     assert white["flicker"]["out_drive"] == pytest.approx(0.4e-9)
@@ -438,6 +443,10 @@ def test_noise_sources():
     cells = runs()
     cells["c2_sample"] = dataclasses.replace(cells["c2_sample"], frequencies=FREQUENCIES * 2)
     with pytest.raises(BlockError):
+        blocks.noise_sources(cells)
+    cells = runs()
+    cells["c0_sample"] = dataclasses.replace(cells["c0_sample"], diodes={"s_node": 9e-9})
+    with pytest.raises(BlockError, match="diode"):
         blocks.noise_sources(cells)
 
 
@@ -462,8 +471,35 @@ def test_noise_deck_with_copies(tmp_path):
         blocks.noise_deck(tmp_path / "noise_sample_36.sp", header, netlist, "sample", 36, {"s1_c0": 2.5})
 
 
+def test_noise_deck_with_diodes(tmp_path):
+    print("the S sum's and the input's diodes sit in the u0 deck and feed their share of two copies")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    copies, diodes = blocks.copy_branches()["u0"], blocks.reference_diodes("u0")
+    blocks.noise_deck(tmp_path / "noise_sample_36.sp", header, netlist, "sample", 36, copies, diodes)
+    text = (tmp_path / "noise_sample_36.sp").read_text()
+    for line in ("xsum_diode sum_n s avss avss sg13_hv_nmos w=32.1u l=12u ng=107 m=1",
+                 "xsum_cascode s vcn sum_n avss sg13_hv_nmos w=30.57u l=2u ng=1 m=1",
+                 "xsum_source sum_p vbp avdd avdd sg13_hv_pmos w=42.8u l=7.5u ng=107 m=1",
+                 "xsumcopy_s1_x1 sumcopy_s1_x1 copy_gate avss avss sg13_hv_nmos w=21u l=12u ng=70 m=1",
+                 "xterm_diode term_n in avss avss sg13_hv_nmos w=21u l=12u ng=70 m=1",
+                 "cterm_source in 0 2p",
+                 "xcopy_p0_elem copy_p0_elem copy_gate avss avss sg13_hv_nmos w=3.9u l=12u ng=13 m=1",
+                 "xcopy_tap_p0_elem copy_p0_elem in avss avss sg13_hv_nmos w=3.9u l=12u ng=13 m=1",
+                 "xcopy_tap_s1_c0 copy_s1_c0 s avss avss sg13_hv_nmos w=3.9u l=12u ng=13 m=1"):
+        assert line in text, line
+    assert "xcopy_s1_c0 " not in text
+    assert text.count("vcopy copy_gate 0 0.9") == 1
+    assert set(blocks.reference_diodes("u2")) == {"s_node"} and blocks.reference_diodes("y")["s_node"].branch == "s1_y"
+    with pytest.raises(BlockError):
+        blocks.reference_diodes("s")
+    with pytest.raises(BlockError):
+        blocks.noise_deck(tmp_path / "noise_sample_36.sp", header, netlist, "sample", 36, {"s1_c0": 13}, diodes)
+
+
 def test_copy_branches_follow_the_netlists():
-    print("the copies of each node, as the adaptors and the wave filter wire them")
+    print("the copies of each node and the diodes that feed them, as the adaptors and the wave filter wire them")
     root = Path(__file__).resolve().parent.parent
     cells = {}
     for name in ("adaptor_parallel", "adaptor_parallel_matched", "adaptor_series"):
@@ -473,18 +509,19 @@ def test_copy_branches_follow_the_netlists():
         cells[name] = path.read_text()
 
     def outputs(text):
-        """{output port: NMOS copy units behind its cascode} of one adaptor."""
+        """{output port: {gate port: NMOS units behind its cascode}} of one adaptor."""
         devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
         found = {}
         for words in devices:
             drain, gate, source = words[1:4]
             if gate == "vcn" and source not in ("avss", "avdd"):
-                units = sum(int(re.search(r"ng=(\d+)", " ".join(other))[1]) for other in devices
-                            if other[1] == source and other[5] == "sg13_hv_nmos")
-                found[drain] = found.get(drain, 0) + units
+                for other in devices:
+                    if other[1] == source and other[5] == "sg13_hv_nmos":
+                        gates = found.setdefault(drain, {})
+                        gates[other[2]] = gates.get(other[2], 0) + int(re.search(r"ng=(\d+)", " ".join(other))[1])
         return found
 
-    # the wave filter's instances name each adaptor's output node
+    # the wave filter's instances name each adaptor's nodes
     wave = (root / "spice" / "wave_filter.spice").read_text()
     ports = {"adaptor_parallel": "avdd avss in_term term_gate g_sample g_hold out_elem out_s out_l1 vbp vbp_term vcp vcn",
              "adaptor_parallel_matched": "avdd avss g_sample g_hold out_elem out_s out_l1 vbp vcp vcn",
@@ -494,13 +531,58 @@ def test_copy_branches_follow_the_netlists():
         words = line.split()
         if words and words[-1] in ports:
             wiring = dict(zip(ports[words[-1]].split(), words[1:-1]))
-            for port, units in outputs(cells[words[-1]]).items():
-                if port in wiring:
-                    nodes.setdefault(wiring[port], []).append(units)
+            for port, gates in outputs(cells[words[-1]]).items():
+                nodes.setdefault(wiring[port], []).append({wiring[gate]: units for gate, units in gates.items()})
     load = re.search(r"^xcopy copy_n g_hold .*ng=(\d+)", wave, re.M)
-    nodes.setdefault("y", []).append(int(load[1]))
+    nodes.setdefault("y", []).append({"gh2": int(load[1])})
 
-    expected = blocks.copy_branches()
-    for node, branches in expected.items():
-        print(f"  {node}: netlists {sorted(nodes[node])}, noise runs {sorted(branches.values())}")
-        assert sorted(nodes[node]) == sorted(branches.values())
+    for node, branches in blocks.copy_branches().items():
+        found = sorted(sum(gates.values()) for gates in nodes[node])
+        print(f"  {node}: netlists {found}, noise runs {sorted(branches.values())}")
+        assert found == sorted(branches.values())
+        # the units that copy the S sum (node s) and the input (node iin)
+        diodes = blocks.reference_diodes(node)
+        for position, gate in (("s_node", "s"), ("input", "iin")):
+            copied = sum(gates.get(gate, 0) for gates in nodes[node])
+            assert copied == (diodes[position].taps if position in diodes else 0), f"{node} copies {gate}"
+
+    # the diodes' own nodes: the S diode with the x1 copy on one cascode, and the input diode
+    diodes = blocks.reference_diodes("u0")
+    found = sorted(sum(gates.values()) for gates in nodes["s"])
+    sum_node = diodes["s_node"]
+    expected = [sum_node.units + sum_node.copies["s1_x1"], sum_node.copies["p0_s"], sum_node.copies["p2_s"]]
+    print(f"  s: netlists {found}, noise runs {sorted(expected)}")
+    assert found == sorted(expected)
+    assert [sum(gates.values()) for gates in nodes["iin"]] == [diodes["input"].units]
+
+
+def test_cell_noise_refers_each_diode_to_its_node():
+    print("a diode's share at the gate, scaled by its copy ratio into u0")
+    vectors, printed = sample_run()
+    diode = blocks.Diode("sum", "s", 107, {}, "a", 3, 80.0, 0.0)
+    extra = []
+    for part, kind in (("diode", "n"), ("cascode", "n"), ("source", "p"), ("source_cascode", "p")):
+        extra += device(f"n.xsum_{part}.nsg13_hv_{kind}mos", flat(1e-9), PINK)
+    total = np.sqrt(vectors[0][1] ** 2 + 4 * (1e-18 + PINK ** 2))
+    # all three units of the branch sit on the diode, so the branch has a tap device and no held one
+    vectors = [("onoise_spectrum", total), *((name.replace("xcopy_a", "xcopy_tap_a"), value) for name, value in vectors[1:]),
+               *extra]
+    printed = {"": math.sqrt(np.trapezoid(total ** 2, FREQUENCIES))}
+    cell = blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, vectors, copies={"a": 3},
+                             diodes={"s_node": diode})
+    assert cell.diodes["s_node"] == pytest.approx(math.sqrt(4e-18 * BAND) / OHMS * 107 / 3, rel=1e-3)
+    assert cell.diodes_flicker["s_node"] == pytest.approx(math.sqrt(4e-14 * math.log(1e6)) / OHMS * 107 / 3, rel=0.01)
+    assert cell.copies_amps == pytest.approx(math.sqrt(4e-18 * BAND) / OHMS, rel=1e-3)
+    # the diode's devices are not the cells'
+    white = (4 * 1e-16 + 1e-18 + 1e-18 + 4e-16) * BAND
+    assert cell.amps == pytest.approx(math.sqrt(white) / OHMS, rel=1e-3)
+    with pytest.raises(BlockError, match="xcopy_tap_a"):
+        blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, vectors[:1] + [
+            (name.replace("xcopy_tap_a", "xcopy_a"), value) for name, value in vectors[1:]], copies={"a": 3},
+            diodes={"s_node": diode})
+    silent = [(name, value * (0 if name.startswith("onoise_n.xsum_source.") else 1)) for name, value in vectors]
+    silent[0] = ("onoise_spectrum", np.sqrt(total ** 2 - 1e-18 - PINK ** 2))
+    printed = {"": math.sqrt(np.trapezoid(silent[0][1] ** 2, FREQUENCIES))}
+    with pytest.raises(BlockError, match="xsum_source"):
+        blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, silent, copies={"a": 3},
+                          diodes={"s_node": diode})

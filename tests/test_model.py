@@ -320,3 +320,14 @@ def test_white_equivalent():
     assert model.noise_rms(model.ideal().with_values(noise={"out_hold": sigma})) == pytest.approx(7e-9, rel=1e-9)
     with pytest.raises(ModelError):
         model.white_equivalent(model.ideal(), float("nan"))
+
+
+def test_diode_positions():
+    print("noise of the input diode passes like the input, and the S sum's has no path to iout at DC")
+    assert abs(model.transfer_to_output(model.ideal(), "input", 0.0)[0]) == pytest.approx(1.0, rel=1e-6)
+    assert abs(model.transfer_to_output(model.ideal(), "s_node", 0.0)[0]) < 1e-9
+    assert abs(model.transfer_to_output(model.ideal(), "s_node", 40e3)[0]) > 0.5
+    # a current injected at the input node is the input itself
+    inputs = np.concatenate([np.zeros(5), np.full(300, 1e-6)])
+    assert np.allclose(model.respond(model.ideal(), inputs),
+                       model.respond(model.ideal(), np.zeros(inputs.size), injected={"input": inputs}))

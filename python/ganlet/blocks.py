@@ -82,6 +82,8 @@ class CellNoise:
     partner_before_amps: float = 0.0    # the partner's share of it
     frequencies: np.ndarray = None      # the run's frequencies (Hz)
     bias_density: np.ndarray = None     # the bias generator's density as held current (A/sqrt(Hz))
+    diodes: dict = field(default_factory=dict)          # thermal noise of each reference diode's node
+    diodes_flicker: dict = field(default_factory=dict)  # its flicker noise, sampled once
 
 
 def fit_transfer(inputs, outputs):
@@ -377,26 +379,96 @@ def copy_branches():
             "y": {"s1_y": units.s_y, "load": units.x2_y}}
 
 
-def _copies(node, branches):
+@dataclass(frozen=True)
+class Diode:
+    """A reference diode whose gate feeds copies into the update nodes, with the copies into its own node."""
+    prefix: str         # device names begin x<prefix>
+    node: str
+    units: int
+    copies: dict        # copies into its node: branch -> units
+    branch: str         # the branch into u0 that copies this diode
+    taps: int           # units of that branch on this diode's gate
+    wire_ff: float
+    source_pf: float    # capacitance of the bench's source at the node
+
+
+def reference_diodes(node):
+    """{model position: Diode} of the S sum and the input, as far as they feed copies into this node."""
+    units = choose_units(adaptors(reference_ladder()))[1]
+    taps = {"u0": {"s_node": ("s1_c0", units.s_elem), "input": ("p0_elem", units.u_elem)},
+            "u1": {"s_node": ("s1_l1", units.s_l1), "input": ("p0_l1", units.u_l1)},
+            "u2": {"s_node": ("s1_c2", units.s_elem)},
+            "y": {"s_node": ("s1_y", units.s_y)}}
+    if node not in taps:
+        raise BlockError(f"no update node {node!r}")
+    sum_copies = {"s1_x1": units.cell, "p0_s": units.u_s + units.x_s, "p2_s": units.x_s}
+    shapes = {"s_node": ("sum", "s", units.sum_diode, sum_copies, 80.0, 0.0), "input": ("term", "in", units.term, {}, 50.0, 2.0)}
+    found = {}
+    for position, (branch, tapped) in taps[node].items():
+        prefix, name, count, copies, wire, source = shapes[position]
+        found[position] = Diode(prefix, name, count, copies, branch, tapped, wire, source)
+    return found
+
+
+def _copies(node, branches, taps=None, prefix=""):
     # The copies' gates sit on a bench source at the zero-signal gate voltage, because the noise of
-    # the gates they copy is counted where those gates are sampled.
+    # the gates they copy is counted where those gates are sampled. A tap is part of a branch whose
+    # gate is a reference diode in the deck.
     if not branches:
         return []
     lines = ["", f"* copies into {node} with their balances"]
     for name, units in branches.items():
         if not isinstance(units, int) or isinstance(units, bool) or not 0 < units <= 400:
             raise BlockError(f"copy {name} must be a whole number of units, not {units!r}")
+        gate, tapped = (taps or {}).get(name, (None, 0))
+        if not 0 <= tapped <= units:
+            raise BlockError(f"copy {name} has {tapped} of its {units} units on a diode")
         copy, balance, cascode = units * UNIT_WIDTH_UM, units * 0.4, units * CASCODE_UM_PER_UNIT
-        lines += [f"xcopy_{name} copy_{name} copy_gate avss avss sg13_hv_nmos w={copy:.4g}u l=12u ng={units} m=1",
-                  f"xcopy_cascode_{name} {node} vcn copy_{name} avss sg13_hv_nmos w={cascode:.4g}u l=2u ng=1 m=1",
-                  f"xbalance_{name} balance_{name} vbp avdd avdd sg13_hv_pmos w={balance:.4g}u l=7.5u ng={units} m=1",
-                  f"xbalance_cascode_{name} {node} vcp balance_{name} avdd sg13_hv_pmos w={cascode:.4g}u l=2u ng=1 m=1"]
-    return lines + ["vcopy copy_gate 0 0.9"]
+        held = units - tapped
+        if held:
+            lines.append(f"x{prefix}copy_{name} {prefix}copy_{name} copy_gate avss avss sg13_hv_nmos "
+                         f"w={held * UNIT_WIDTH_UM:.4g}u l=12u ng={held} m=1")
+        if tapped:
+            lines.append(f"x{prefix}copy_tap_{name} {prefix}copy_{name} {gate} avss avss sg13_hv_nmos "
+                         f"w={tapped * UNIT_WIDTH_UM:.4g}u l=12u ng={tapped} m=1")
+        lines += [f"x{prefix}copy_cascode_{name} {node} vcn {prefix}copy_{name} avss sg13_hv_nmos w={cascode:.4g}u l=2u ng=1 m=1",
+                  f"x{prefix}balance_{name} {prefix}balance_{name} vbp avdd avdd sg13_hv_pmos w={balance:.4g}u l=7.5u ng={units} m=1",
+                  f"x{prefix}balance_cascode_{name} {node} vcp {prefix}balance_{name} avdd sg13_hv_pmos w={cascode:.4g}u l=2u ng=1 m=1"]
+    return lines
 
 
-def noise_deck(path, header, netlist, position, units, copies=None):
-    """Write a .noise deck of one sampling cell, with the copies (branch -> units) on its update node.
-    Returns the sampling gate and the holding cell's gate."""
+def _diode(diode):
+    units, cascode = diode.units, diode.units * CASCODE_UM_PER_UNIT
+    lines = ["", f"* reference diode on {diode.node}, {units} units",
+             f"x{diode.prefix}_diode {diode.prefix}_n {diode.node} avss avss sg13_hv_nmos w={units * UNIT_WIDTH_UM:.4g}u l=12u ng={units} m=1",
+             f"x{diode.prefix}_cascode {diode.node} vcn {diode.prefix}_n avss sg13_hv_nmos w={cascode:.4g}u l=2u ng=1 m=1",
+             f"x{diode.prefix}_source {diode.prefix}_p vbp avdd avdd sg13_hv_pmos w={units * 0.4:.4g}u l=7.5u ng={units} m=1",
+             f"x{diode.prefix}_source_cascode {diode.node} vcp {diode.prefix}_p avdd sg13_hv_pmos w={cascode:.4g}u l=2u ng=1 m=1",
+             f"xwire_{diode.node} {diode.node} avss cparasitic c={diode.wire_ff:g}f"]
+    if diode.source_pf:
+        lines.append(f"c{diode.prefix}_source {diode.node} 0 {diode.source_pf:g}p")
+    return lines + _copies(diode.node, diode.copies, prefix=diode.prefix)
+
+
+def _diode_devices(diode):
+    """The noise names of a diode's devices and of the copies into its node."""
+    names = [f"n.x{diode.prefix}_{part}.nsg13_hv_{kind}mos"
+             for part, kind in (("diode", "n"), ("cascode", "n"), ("source", "p"), ("source_cascode", "p"))]
+    for branch in diode.copies:
+        names += _copy_devices(branch, diode.prefix)
+    return names
+
+
+def _copy_devices(branch, prefix="", tapped=False):
+    return [f"n.x{prefix}copy{'_tap' if tapped else ''}_{branch}.nsg13_hv_nmos",
+            f"n.x{prefix}copy_cascode_{branch}.nsg13_hv_nmos", f"n.x{prefix}balance_{branch}.nsg13_hv_pmos",
+            f"n.x{prefix}balance_cascode_{branch}.nsg13_hv_pmos"]
+
+
+def noise_deck(path, header, netlist, position, units, copies=None, diodes=None):
+    """Write a .noise deck of one sampling cell, with the copies (branch -> units) on its update node and the
+    reference diodes ({model position: Diode}) that feed some of them. Returns the sampling gate and the
+    holding cell's gate."""
     lines = _fixture(header, netlist, f"Ganlet memory noise, {position}")
     lines += ["",
               "* static phases: the sampling cell's switch is on, its partner's is off",
@@ -415,9 +487,16 @@ def noise_deck(path, header, netlist, position, units, copies=None):
         gate, partner, node, reference, update = "gout2", "gout1", "h2", "y_dump_gate", None
     else:
         raise BlockError(f"no noise position {position!r}")
-    if copies and position not in ("sample", "out_sample"):
+    if (copies or diodes) and position not in ("sample", "out_sample"):
         raise BlockError(f"the update node is not sampled in position {position!r}, so it takes no copies")
-    lines += _copies(update, copies or {})
+    diodes = diodes or {}
+    if any(diode.branch not in (copies or {}) for diode in diodes.values()):
+        raise BlockError("a reference diode feeds a branch that the update node does not take")
+    for diode in diodes.values():
+        lines += _diode(diode)
+    lines += _copies(update, copies or {}, {diode.branch: (diode.node, diode.taps) for diode in diodes.values()})
+    if copies:
+        lines.append("vcopy copy_gate 0 0.9")
 
     # The holding gate is held by a bench source at the zero-signal gate voltage, read from the
     # dump cell, because an open gate has no operating point.
@@ -583,14 +662,15 @@ def sampled_variance(frequencies, terms, clock_hz=1 / CYCLE):
     return value
 
 
-def memory_noise(position, header, netlist, folder, units=0, celsius=27.0, copies=None):
+def memory_noise(position, header, netlist, folder, units=0, celsius=27.0, copies=None, diodes=None):
     """Sampled noise of one memory cell in its sampling phase, as held current per sample.
 
     position is "sample" (a delay's first cell, with its pass switch on), "hold" (its second cell, copying
     the first), "out_sample" (the output hold's first cell on y) or "out_hold" (its second cell). The
     sampling cell is diode-connected through its switch, its io fed by a bias current source that also
     carries the .ac probe, with its partner holding, units copy units on each delay gate and copies
-    (branch -> units) on the update node that it samples. Each device's gate voltage density is split into
+    (branch -> units) on the update node that it samples, some of them fed by the reference diodes
+    ({model position: Diode}) in the deck. Each device's gate voltage density is split into
     its flicker and its other parts, referred to the held current by the io-to-gate transimpedance at
     TRANSFER_HZ and integrated from NOISE_FROM_HZ to NOISE_TO_HZ. The run uses no KLU.
     """
@@ -601,7 +681,7 @@ def memory_noise(position, header, netlist, folder, units=0, celsius=27.0, copie
         raise BlockError("the header sets KLU, which breaks .noise")
     name = f"noise_{position}_{units}"
     deck = folder / f"{name}.sp"
-    gate, partner = noise_deck(deck, header, netlist, position, units, copies)
+    gate, partner = noise_deck(deck, header, netlist, position, units, copies, diodes)
     (folder / f"{name}.raw").unlink(missing_ok=True)
     text = run_ngspice(deck, folder / f"{name}.log")
     ohms = _echoed(text, "transimpedance")
@@ -610,10 +690,11 @@ def memory_noise(position, header, netlist, folder, units=0, celsius=27.0, copie
     if "" not in totals:
         raise BlockError(f"{name}: the noise run printed no integrated total")
     frequencies, vectors = read_spectrum(folder / f"{name}.raw")
-    return cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vectors, celsius, copies)
+    return cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vectors, celsius, copies, diodes)
 
 
-def cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vectors, celsius=27.0, copies=None):
+def cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vectors, celsius=27.0, copies=None,
+               diodes=None):
     """CellNoise of one run from its printed totals and its densities; see memory_noise."""
     try:
         devices, spectrum = device_densities(frequencies, vectors)
@@ -633,9 +714,14 @@ def cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vect
               for device in ("xm1", "xm2", "xm3", "xm4")]
     if PASS_SWITCHES[gate]:
         needed.append(f"n.{PASS_SWITCHES[gate]}.nsg13_hv_nmos")
-    for branch in copies or {}:
-        needed += [f"n.xcopy_{branch}.nsg13_hv_nmos", f"n.xcopy_cascode_{branch}.nsg13_hv_nmos",
-                   f"n.xbalance_{branch}.nsg13_hv_pmos", f"n.xbalance_cascode_{branch}.nsg13_hv_pmos"]
+    diodes = diodes or {}
+    tapped = {diode.branch: diode.taps for diode in diodes.values()}
+    for branch, units in (copies or {}).items():
+        needed += _copy_devices(branch)[tapped.get(branch) == units:]
+        if tapped.get(branch):
+            needed.append(_copy_devices(branch, tapped=True)[0])
+    for diode in diodes.values():
+        needed += _diode_devices(diode)
     needed += [device for device in devices if device.startswith("n.xbias.")]
     if not any(device.startswith("n.xbias.") for device in devices):
         raise BlockError(f"{name}: the bias generator makes no noise at the gate")
@@ -651,8 +737,11 @@ def cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vect
     def in_copies(device):
         return device.startswith(("n.xcopy_", "n.xbalance_"))
 
+    def in_diode(diode):
+        return lambda device: device.startswith(f"n.x{diode.prefix}")
+
     def in_cells(device):
-        return not in_bias(device) and not in_copies(device)
+        return not in_bias(device) and not in_copies(device) and not any(in_diode(diode)(device) for diode in diodes.values())
 
     def in_partner(device):
         return partner in CELLS and device.startswith(f"n.{CELLS[partner]}.")
@@ -692,7 +781,12 @@ def cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vect
         before_amps=math.sqrt(once(summed(in_cells, 0)) + kt_c),
         partner_before_amps=math.sqrt(once(summed(in_partner, 0))),
         frequencies=frequencies,
-        bias_density=np.sqrt(bias) / ohms)
+        bias_density=np.sqrt(bias) / ohms,
+        # each diode's noise as the current at its own node, through the ratio of its copy into u0
+        diodes={position: math.sqrt(once(rest(in_diode(diode)))) * diode.units / diode.taps
+                for position, diode in diodes.items()},
+        diodes_flicker={position: math.sqrt(once(summed(in_diode(diode), 1))) * diode.units / diode.taps
+                        for position, diode in diodes.items()})
 
 
 # the model's position of each cell: a delay's sampling and holding cells and the output hold's two
@@ -703,8 +797,9 @@ SAMPLED = {"c0": ("c0_sample", "c0_hold"), "l1": ("l1_sample", "l1_hold"), "c2":
 def noise_sources(cells):
     """(white, bias, before) from the runs {model position: CellNoise}.
 
-    white is {source: {model position: rms current a sample}} of the cells' thermal noise, the flicker noise
-    and the copies' thermal noise, each white per sample and independent of the others. before is the same
+    white is {source: {model position: rms current a sample}} of the cells' thermal noise, the flicker noise,
+    the copies' thermal noise and that of the S sum's and the input's diodes with the copies into S, each
+    white per sample and independent of the others. before is the same
     for the figure as counted before the copies, the bias generator and the sampling of flicker noise.
 
     bias is {model position: [(amplitude density, delay in half cycles)]} of the one bias line that drives
@@ -727,7 +822,15 @@ def noise_sources(cells):
     white = {"cells": {position: cell.amps for position, cell in cells.items()},
              "flicker": {position: math.hypot(cell.flicker_amps, cell.copies_flicker_amps)
                          for position, cell in cells.items()},
-             "copies": {position: cell.copies_amps for position, cell in cells.items()}}
+             "copies": {position: cell.copies_amps for position, cell in cells.items()},
+             "diodes": dict(cells["c0_sample"].diodes)}
+    # Every sampling run on a node holds the diodes that feed it, so that their bias currents cancel
+    # the balances as they do in the filter, and the diodes' own noise is taken from the u0 run alone,
+    # where they feed the largest copies.
+    if set(cells["c0_sample"].diodes) != {"s_node", "input"}:
+        raise BlockError("the u0 noise run holds no S sum or input diode")
+    for position, sigma in cells["c0_sample"].diodes_flicker.items():
+        white["flicker"][position] = sigma
     # The cell that drives iout is held, and the ADC samples its channel noise as a cell samples a
     # holding partner's, so the partner's share of the out_hold run stands in for it.
     white["cells"]["out_drive"] = drive.partner_amps

@@ -21,8 +21,10 @@ BUILT = {"damping_c0": "damping", "damping_c2": "damping", "u_elem": "u_elem", "
 DELAYS = ("c0", "l1", "c2", "hold")
 NODES = ("u0", "u1", "u2", "y")
 # where each cell's sampled noise enters: a delay's sampling and holding transfers, the output
-# hold's two transfers, and the held output cell's channel noise as the ADC samples it
-NOISE = ("c0_sample", "c0_hold", "l1_sample", "l1_hold", "c2_sample", "c2_hold", "out_sample", "out_hold", "out_drive")
+# hold's two transfers, the held output cell's channel noise as the ADC samples it, and the noise
+# of the S sum's and the input's diodes
+NOISE = ("c0_sample", "c0_hold", "l1_sample", "l1_hold", "c2_sample", "c2_hold", "out_sample", "out_hold", "out_drive",
+         "s_node", "input")
 
 FULL_SCALE = 4e-6
 THD_LIMIT_DBC = -45.0
@@ -139,9 +141,11 @@ class _Graph:
         c, d, e = self.c, self.delay, self.offset
         n = noise or {}
         x0, x1, x2, held = state
+        u += n.get("input", 0)
 
         # S1 sum
         s = c["x0_s"] * x0 + c["x2_s"] * x2 + c["u_s"] * u + c["x1_s"] * x1
+        s += n.get("s_node", 0)
 
         # sampled values; the damping copies sit on the sampling cells' gates
         a0 = (x0 + c["u_elem"] * u - c["s_c0"] * s + e["u0"] + n.get("c0_sample", 0)) / (1 + c["damping_c0"])
