@@ -383,10 +383,10 @@ def test_cell_noise_adds_kt_c_for_a_silent_switch():
 def test_cell_noise_refuses_a_silent_or_garbled_run():
     print("a copy without noise, a missing copy and a total that the densities miss all fail")
     vectors, printed = sample_run(copy_noise=0.0)
-    with pytest.raises(BlockError, match="xcopy_a"):
+    with pytest.raises(BlockError, match="xcopy_(cascode_)?a"):
         blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, vectors, copies={"a": 3})
     vectors, printed = sample_run()
-    with pytest.raises(BlockError, match="xcopy_b"):
+    with pytest.raises(BlockError, match="xcopy_(cascode_)?b"):
         blocks.cell_noise("run", "gs_d", "gh_d", OHMS, 1e-12, printed, FREQUENCIES, vectors, copies={"a": 3, "b": 5})
     vectors, printed = sample_run(scale_total=1.1)
     with pytest.raises(BlockError, match="printed"):

@@ -717,7 +717,10 @@ def cell_noise(name, gate, partner, ohms, capacitance, totals, frequencies, vect
     diodes = diodes or {}
     tapped = {diode.branch: diode.taps for diode in diodes.values()}
     for branch, units in (copies or {}).items():
-        needed += _copy_devices(branch)[tapped.get(branch) == units:]
+        held, *rest = _copy_devices(branch)
+        needed += rest
+        if tapped.get(branch, 0) < units:
+            needed.append(held)
         if tapped.get(branch):
             needed.append(_copy_devices(branch, tapped=True)[0])
     for diode in diodes.values():
