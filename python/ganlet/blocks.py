@@ -220,16 +220,16 @@ def run_ngspice(deck, log):
     return Path(log).read_text(errors="replace")
 
 
-def _read_table(path, columns):
-    """The columns of an ngspice wrdata file with one time column and a header of names."""
+def _read_table(path, columns, scale="time"):
+    """The columns of an ngspice wrdata file with one scale column (time, or a dc sweep's) and a header of names."""
     try:
         with open(path) as stream:
             names = stream.readline().split()
             data = np.loadtxt(stream, ndmin=2)
     except (OSError, ValueError) as error:
         raise BlockError(f"{path}: {error}") from None
-    if names[:1] != ["time"] or data.shape[1] != len(names) or data.shape[0] < 10:
-        raise BlockError(f"{path} is not a table of time and {len(columns)} vectors")
+    if names[:1] != [scale] or data.shape[1] != len(names) or data.shape[0] < 10:
+        raise BlockError(f"{path} is not a table of {scale} and {len(columns)} vectors")
     found = {}
     for column in columns:
         matches = [index for index, name in enumerate(names) if name.lower() == column.lower()]
@@ -241,20 +241,20 @@ def _read_table(path, columns):
     return data[:, 0], found
 
 
-def _readings(times, values, cycles):
+def _readings(times, values, cycles, currents=True):
     """values 100 ns before phi1 ends in each of these cycles."""
     when = np.asarray(cycles) * CYCLE + SAMPLE_AT
     if times[0] > when.min() or times[-1] < when.max():
         raise BlockError(f"the run stopped at {times[-1] * 1e6:.3f} us, before its last reading")
     readings = np.interp(when, times, values)
-    if np.abs(readings).max() > PLAUSIBLE_AMPS:
+    if currents and np.abs(readings).max() > PLAUSIBLE_AMPS:
         raise BlockError(f"a held current reads {np.abs(readings).max() * 1e6:.1f} uA, which no working cell gives")
     return readings
 
 
-def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=True, title=None):
-    """Write the deck of the delays' and the output hold's transfers. Returns its length in cycles and the
-    currents fed into y, one a cycle from START_CYCLES on."""
+def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=True, title=None, probes=()):
+    """Write the deck of the delays' and the output hold's transfers, saving the probes (vectors) beside the
+    meters. Returns its length in cycles and the currents fed into y, one a cycle from START_CYCLES on."""
     targets = staircase(levels, span)
     # each level: a correction cycle, then a free cycle whose pair is read
     cycles = START_CYCLES + 2 * levels + 1
@@ -281,7 +281,7 @@ def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=T
     first = next(iter(loads), None)
     lines += ["", ".param gate_start=0.9"]
     lines += [f".ic v({gate})={{gate_start}}" for gate in gates]
-    meters = [f"i(vhold_{name})" for name in loads] + (["i(vadc)"] if hold else [])
+    meters = [f"i(vhold_{name})" for name in loads] + (["i(vadc)"] if hold else []) + list(probes)
     reference = f"dump_gate_{first}" if first else "y_dump_gate"
     lines += ["",
               ".control",
@@ -301,6 +301,42 @@ def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=T
     return cycles, held
 
 
+@dataclass(frozen=True)
+class TransferRun:
+    """Readings of one transfer run: the pairs that each transfer is fitted to, and the probes."""
+    pairs: dict                 # name -> (inputs, outputs), the delays' (x_n, x_n+1) and the hold's (into y, iout)
+    probes: dict                # vector -> its value 100 ns before phi1 ends in every cycle of the run
+    cycles: int
+
+
+def transfer_run(header, netlist, folder, loads=None, levels=LEVELS, span=SPAN, hold=True, name="transfers",
+                 probes=()):
+    """Run the transfer deck of the delays (name -> copy units) and of the output hold; see transfers()."""
+    loads = dict(LOADS if loads is None else loads)
+    for delay, units in loads.items():
+        if not isinstance(units, int) or isinstance(units, bool) or not 0 <= units <= 400:
+            raise BlockError(f"the load of {delay} must be a whole number of units, not {units!r}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    cycles, held = transfer_deck(deck, header, netlist, loads, levels, span, hold, probes=probes)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    run_ngspice(deck, folder / f"{name}.log")
+
+    columns = [f"i(vhold_{delay})" for delay in loads] + (["i(vadc)"] if hold else [])
+    times, table = _read_table(folder / f"{name}.txt", columns + list(probes))
+    pairs = {}
+    free = START_CYCLES + 1 + 2 * np.arange(levels)
+    for delay in loads:
+        x = _readings(times, table[f"i(vhold_{delay})"], np.concatenate([free, free + 1]))
+        pairs[delay] = (x[:levels], x[levels:])
+    if hold:
+        out = _readings(times, table["i(vadc)"], START_CYCLES + 1 + np.arange(len(held)))
+        pairs["hold"] = (np.asarray(held, dtype=float), out)
+    every = np.arange(cycles)
+    return TransferRun(pairs, {probe: _readings(times, table[probe], every, currents=False) for probe in probes}, cycles)
+
+
 def transfers(header, netlist, folder, loads=None, levels=LEVELS, span=SPAN, hold=True, name="transfers"):
     """Transfers of the delays (name -> copy units) and of the output hold, from one transient.
 
@@ -310,28 +346,8 @@ def transfers(header, netlist, folder, loads=None, levels=LEVELS, span=SPAN, hol
     samples one current into y a cycle and is read at iout in the next; its transfer maps the current into
     node y to iout. Returns {name: Transfer} with "hold" for the output hold.
     """
-    loads = dict(LOADS if loads is None else loads)
-    for delay, units in loads.items():
-        if not isinstance(units, int) or isinstance(units, bool) or not 0 <= units <= 400:
-            raise BlockError(f"the load of {delay} must be a whole number of units, not {units!r}")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    cycles, held = transfer_deck(deck, header, netlist, loads, levels, span, hold)
-    (folder / f"{name}.txt").unlink(missing_ok=True)
-    run_ngspice(deck, folder / f"{name}.log")
-
-    columns = [f"i(vhold_{delay})" for delay in loads] + (["i(vadc)"] if hold else [])
-    times, table = _read_table(folder / f"{name}.txt", columns)
-    found = {}
-    free = START_CYCLES + 1 + 2 * np.arange(levels)
-    for delay in loads:
-        x = _readings(times, table[f"i(vhold_{delay})"], np.concatenate([free, free + 1]))
-        found[delay] = fit_transfer(x[:levels], x[levels:])
-    if hold:
-        out = _readings(times, table["i(vadc)"], START_CYCLES + 1 + np.arange(len(held)))
-        found["hold"] = fit_transfer(held, out)
-    return found
+    run = transfer_run(header, netlist, folder, loads, levels, span, hold, name)
+    return {delay: fit_transfer(*pair) for delay, pair in run.pairs.items()}
 
 
 def delay_transfer(load_units, header, netlist, folder, levels=LEVELS, span=SPAN):
