@@ -129,15 +129,65 @@ def test_cubic_delay_in_loop():
 
 
 def test_largest_signal_searches_thd():
-    print("the largest signal is where THD crosses -45 dBc, or the measured span")
+    print("the largest signal is where THD crosses -45 dBc, or where the first state reaches its span")
     parameters = model.ideal().with_values(a3={"hold": 2e9})
-    amplitude, limited = model.largest_signal(parameters)
-    assert not limited
+    amplitude, state = model.largest_signal(parameters)
+    assert state is None
     assert model.thd_dbc(parameters, amplitude) == pytest.approx(-45.0, abs=0.05)
     gentle = model.ideal().with_values(a3={"hold": 1e6})
-    amplitude, limited = model.largest_signal(gentle)
-    assert limited
-    assert amplitude * model.sampled_peaks(gentle, 1e-6)[3] / 1e-6 == pytest.approx(4e-6, rel=1e-6)
+    amplitude, state = model.largest_signal(gentle)
+    assert state in model.STATES
+    assert model.state_peaks(gentle, amplitude)[state] == pytest.approx(gentle.span[model.STATES[state]], rel=1e-4)
+
+
+WIDE = {name: 1e-3 for name in model.SPANS}
+
+
+@pytest.mark.parametrize("first, second", [(("l1", 6e-6), ("output", 9e-6)), (("l1", 9e-6), ("output", 6e-6))])
+def test_span_limit_takes_the_first_state(first, second):
+    print(f"spans of {first} and {second}: the state that reaches its own first ends the search")
+    parameters = model.ideal().with_values(span={**WIDE, first[0]: first[1], second[0]: second[1]})
+    unit = model.state_peaks(parameters, 1e-6)
+    expected = min((first[1] / unit["x1"], "x1"), (second[1] / unit["iout"], "iout"))
+    amplitude, state = model.span_limit(parameters)
+    assert state == expected[1]
+    assert amplitude == pytest.approx(expected[0] * 1e-6, rel=1e-4)
+    assert model.largest_signal(parameters) == (amplitude, state)
+
+
+def test_state_peaks():
+    print("state peaks of the linear graph at 10 kHz: the input itself, S about as large as x1, iout near the input")
+    small, large = model.state_peaks(model.ideal(), 1e-6), model.state_peaks(model.ideal(), 3e-6)
+    for state in model.STATES:
+        assert large[state] == pytest.approx(3 * small[state], rel=1e-9)
+    assert small["u"] == 1e-6
+    assert small["iout"] == pytest.approx(1e-6, rel=0.07)
+    assert small["S"] == pytest.approx(small["x1"], rel=0.05)
+    assert max(small["x0"], small["x2"]) < small["x1"] < small["y"] < small["u"]
+    # the L1 loop peaks near the band edge
+    edge = model.state_peaks(model.ideal(), 1e-6, 40e3)
+    assert edge["x1"] == pytest.approx(1.35e-6, rel=0.02) and edge["S"] == pytest.approx(1.36e-6, rel=0.02)
+
+
+def test_search_reach():
+    print("each state's reach at the span-limited amplitude, or at full scale when that is smaller")
+    unit = model.state_peaks(model.ideal(), 1e-6)
+    reach = model.search_reach(model.ideal().with_values(span={**WIDE, "input": 7e-6}))
+    assert reach["u"] == pytest.approx(7e-6, rel=1e-6)
+    assert reach["x1"] == pytest.approx(7 * unit["x1"], rel=1e-6)
+    floor = model.search_reach(model.ideal().with_values(span={**WIDE, "input": 2e-6}))
+    assert floor["u"] == pytest.approx(model.FULL_SCALE, rel=1e-9)
+
+
+def test_zero_span():
+    print("a block out of its range with no signal leaves no largest signal and no dynamic range")
+    parameters = model.ideal().with_values(span={"output": 0.0}, noise={"out_hold": 20e-9})
+    assert model.largest_signal(parameters) == (0.0, "iout")
+    assert model.thd_dbc(parameters) < -200
+    with pytest.raises(ModelError, match="iout"):
+        model.dynamic_range_db(parameters)
+    with pytest.raises(ModelError):
+        model.thd_dbc(model.ideal().with_values(span={"sum": -1e-6}))
 
 
 # Noise
@@ -180,6 +230,7 @@ def test_dynamic_range():
     {"ratio_error": {"x1_s": 0.0}},
     {"gain": {"c0": 1.0, "l1": 1.0, "c2": 1.0}},
     {"noise": {}},
+    {"span": {name: model.FULL_SCALE for name in model.DELAYS}},
 ])
 def test_missing_entry_fails(change):
     print(f"missing entries: {change}")

@@ -19,6 +19,10 @@ BUILT = {"damping_c0": "damping", "damping_c2": "damping", "u_elem": "u_elem", "
          "x0_s": "x_s", "x0_l1": "x_l1", "x2_s": "x_s", "x2_l1": "x_l1", "x1_s": "x1_s",
          "s_c0": "s_elem", "s_c2": "s_elem", "s_l1": "s_l1", "s_y": "s_y", "x2_y": "x2_y"}
 DELAYS = ("c0", "l1", "c2", "hold")
+# blocks with a measured span: the delays and the output hold, S1's sum diode, P0's input diode and the pin
+SPANS = DELAYS + ("sum", "input", "output")
+# the block whose span bounds each state: delay inputs, current into y, S, the input and iout
+STATES = {"x0": "c0", "x1": "l1", "x2": "c2", "y": "hold", "S": "sum", "u": "input", "iout": "output"}
 NODES = ("u0", "u1", "u2", "y")
 # where each cell's sampled noise enters: a delay's sampling and holding transfers, the output
 # hold's two transfers, and the held output cell's channel noise as the ADC samples it
@@ -45,8 +49,9 @@ class Parameters:
     """Everything the model knows about one corner.
 
     ratio_error: fraction off each term's built ratio. gain, pedestal (A), a2 (1/A), a3 (1/A^2): the
-    transfer of each two-cell delay and of the output hold. span: the largest held current (A) that
-    each transfer was measured over. node_offset: error current (A) at each update node and at y.
+    transfer of each two-cell delay and of the output hold. span: the largest signal current (A) that each
+    block of SPANS takes in its working range, zero for one that is out of it with no signal.
+    node_offset: error current (A) at each update node and at y.
     noise: rms current (A) that each position adds per sample. source: the run behind each group.
     """
     ratio_error: dict = field(default_factory=_zeros(TERMS))
@@ -54,7 +59,7 @@ class Parameters:
     pedestal: dict = field(default_factory=_zeros(DELAYS))
     a2: dict = field(default_factory=_zeros(DELAYS))
     a3: dict = field(default_factory=_zeros(DELAYS))
-    span: dict = field(default_factory=lambda: {name: FULL_SCALE for name in DELAYS})
+    span: dict = field(default_factory=lambda: {name: FULL_SCALE for name in SPANS})
     node_offset: dict = field(default_factory=_zeros(NODES))
     noise: dict = field(default_factory=_zeros(NOISE))
     source: dict = field(default_factory=lambda: {"all": "ideal: built unit ratios, unity delays, no noise"})
@@ -71,7 +76,7 @@ class Parameters:
         return dataclasses.replace(self, **changed)
 
 
-_GROUPS = {"ratio_error": TERMS, "gain": DELAYS, "pedestal": DELAYS, "a2": DELAYS, "a3": DELAYS, "span": DELAYS,
+_GROUPS = {"ratio_error": TERMS, "gain": DELAYS, "pedestal": DELAYS, "a2": DELAYS, "a3": DELAYS, "span": SPANS,
            "node_offset": NODES, "noise": NOISE}
 
 
@@ -99,8 +104,9 @@ def checked(parameters):
     for name in DELAYS:
         if not 0.5 < parameters.gain[name] < 1.5:
             raise ModelError(f"gain[{name}] of {parameters.gain[name]} is no working delay")
-        if parameters.span[name] <= 0:
-            raise ModelError(f"span[{name}] must be positive")
+    for name in SPANS:
+        if parameters.span[name] < 0:
+            raise ModelError(f"span[{name}] must not be negative")
     for name in TERMS:
         if abs(parameters.ratio_error[name]) >= 0.5:
             raise ModelError(f"ratio_error[{name}] of {parameters.ratio_error[name]} is not a copy error")
@@ -134,8 +140,8 @@ class _Graph:
         return lambda i: sum(value * i ** power for power, value in used)
 
     def cycle(self, state, u, noise=None):
-        """(next state, iout during this cycle, sampled inputs of C0, L1, C2 and the hold) for the state
-        (x0, x1, x2, held output), the input u and the noise currents injected at their positions."""
+        """(next state, iout during this cycle, sampled inputs of C0, L1, C2 and the hold, and S) for the
+        state (x0, x1, x2, held output), the input u and the noise currents injected at their positions."""
         c, d, e = self.c, self.delay, self.offset
         n = noise or {}
         x0, x1, x2, held = state
@@ -157,12 +163,12 @@ class _Graph:
         x1 = d["l1"](a1) + n.get("l1_hold", 0)
         x2 = d["c2"](a2) + n.get("c2_hold", 0)
         held = d["hold"](-y + n.get("out_sample", 0)) + n.get("out_hold", 0)
-        return (x0, x1, x2, held), out, (a0, a1, a2, -y)
+        return (x0, x1, x2, held), out, (a0, a1, a2, -y, s)
 
 
 def _run(graph, inputs, state=(0.0, 0.0, 0.0, 0.0), noise=None):
     outputs = np.empty(len(inputs))
-    sampled = np.empty((len(inputs), 4))
+    sampled = np.empty((len(inputs), 5))
     for index, u in enumerate(inputs):
         injected = {position: values[index] for position, values in noise.items()} if noise else None
         state, outputs[index], sampled[index] = graph.cycle(state, float(u), injected)
@@ -286,30 +292,69 @@ def noise_rms(parameters, band_hz=50e3, points=2001):
 def sampled_peaks(parameters, amplitude, hz=10e3):
     """Largest |input| of each delay and of the output hold over a settled sine, in DELAYS order."""
     _, sampled, _ = _sine_run(parameters, amplitude, hz)
-    return np.abs(sampled).max(axis=0)
+    return np.abs(sampled[:, :4]).max(axis=0)
+
+
+def state_peaks(parameters, amplitude, hz=10e3):
+    """{state: largest magnitude} over a settled sine of this peak amplitude, for every state of STATES."""
+    outputs, sampled, _ = _sine_run(parameters, amplitude, hz)
+    peaks = np.abs(sampled).max(axis=0)
+    return {"x0": peaks[0], "x1": peaks[1], "x2": peaks[2], "y": peaks[3], "S": peaks[4], "u": amplitude,
+            "iout": float(np.abs(outputs).max())}
+
+
+def span_limit(parameters, hz=10e3):
+    """(amplitude, state): the input amplitude at which the first state reaches its block's span, and that state.
+
+    The amplitude is found on the small-signal peaks and then corrected on the peaks of a run at it, so the
+    distortion and offsets of the parameters count.
+    """
+    checked(parameters)
+    unit = state_peaks(parameters, 1e-6, hz)
+    ratios = {state: parameters.span[block] / (unit[state] / 1e-6) for state, block in STATES.items()
+              if unit[state] > 0}
+    state = min(ratios, key=ratios.get)
+    amplitude = ratios[state]
+    for _ in range(3):
+        if not amplitude > 0:
+            return 0.0, state
+        peaks = state_peaks(parameters, amplitude, hz)
+        used = {name: peaks[name] / parameters.span[block] if parameters.span[block] > 0 else math.inf
+                for name, block in STATES.items()}
+        state = max(used, key=used.get)
+        amplitude /= used[state]
+    return amplitude, state
+
+
+def search_reach(parameters, hz=10e3, least=FULL_SCALE):
+    """{state: largest magnitude (A)} that the largest-signal search, or a sine of the least amplitude, drives
+    each state to, from its small-signal peak."""
+    top, _ = span_limit(parameters, hz)
+    unit = state_peaks(parameters, 1e-6, hz)
+    return {state: max(top, least) * peak / 1e-6 for state, peak in unit.items()}
 
 
 def largest_signal(parameters, hz=10e3, limit_dbc=THD_LIMIT_DBC):
-    """(peak amplitude, limited): the largest input at which THD stays at or below limit_dbc, searched no
-    further than the amplitude at which some delay's input reaches the span its transfer was measured over.
-    limited is True when that span, not the THD, ends the search."""
-    checked(parameters)
-    peaks = sampled_peaks(parameters, 1e-6, hz) / 1e-6
-    top = min(parameters.span[name] / peak for name, peak in zip(DELAYS, peaks) if peak > 0)
-    if thd_dbc(parameters, top, hz) <= limit_dbc:
-        return top, True
+    """(peak amplitude, state): the largest input at which THD stays at or below limit_dbc, searched up to the
+    amplitude at which the first state reaches its block's span. state names that state when its span, not
+    the THD, ends the search, and is None otherwise."""
+    top, state = span_limit(parameters, hz)
+    if top == 0 or thd_dbc(parameters, top, hz) <= limit_dbc:
+        return top, state
     low, high = top * 1e-3, top
     if thd_dbc(parameters, low, hz) > limit_dbc:
         raise ModelError(f"THD exceeds {limit_dbc} dBc even at {low * 1e9:.1f} nA")
     for _ in range(40):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if thd_dbc(parameters, middle, hz) <= limit_dbc else (low, middle)
-    return low, False
+    return low, None
 
 
 def dynamic_range_db(parameters):
     """Largest signal at -45 dBc (rms) over the in-band noise, in dB; see largest_signal for its search range."""
-    amplitude, _ = largest_signal(parameters)
+    amplitude, state = largest_signal(parameters)
+    if not amplitude > 0:
+        raise ModelError(f"there is no largest signal: {state} is out of its block's working range with no signal")
     noise = noise_rms(parameters)
     if not noise > 0:
         raise ModelError("the parameters carry no noise, so the dynamic range is unbounded")
