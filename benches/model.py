@@ -11,13 +11,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from ganlet import model  # noqa: E402
-from ganlet.blocks import LOADS, BlockError, memory_noise, transfers  # noqa: E402
+from ganlet import model, swing  # noqa: E402
+from ganlet.blocks import LOADS, BlockError, memory_noise  # noqa: E402
 from ganlet.model import ModelError  # noqa: E402
 from ganlet.step import MeasurementError  # noqa: E402
 
 # THD against amplitude at 10 kHz, for the datasheet
 SWEEP_AMPS = (0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 3.5e-6, 4e-6)
+
+# state whose range each transfer is fitted over
+FITTED = {"c0": "x0", "l1": "x1", "c2": "x2", "hold": "y"}
+# The fit window runs 5 % past the largest value that the search drives a state to, so the
+# cubic holds where the search reads it; a cubic over a whole span would weigh the far ends
+# that a state with a smaller peak never reaches.
+WINDOW_OVER_REACH = 1.05
 
 # noise runs: model position -> (memory_noise position, delay whose gate load it carries)
 NOISE_RUNS = {"c0_sample": ("sample", "c0"), "c0_hold": ("hold", "c0"), "l1_sample": ("sample", "l1"),
@@ -41,20 +48,27 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
-def parameters_from_runs(found, noise, corner):
+def fit_windows(spans, reach):
+    """{transfer: window (A)}: where the search reads each transfer, at least the full scale, at most the run's reach."""
+    reached = model.search_reach(model.ideal().with_values(span=spans))
+    return {name: min(reach, max(model.FULL_SCALE, WINDOW_OVER_REACH * reached[state])) for name, state in FITTED.items()}
+
+
+def parameters_from_runs(found, noise, corner, spans):
     run = f"model bench at {corner}"
     return model.Parameters(
         gain={name: found[name].gain for name in model.DELAYS},
         pedestal={name: found[name].pedestal for name in model.DELAYS},
         a2={name: found[name].a2 for name in model.DELAYS},
         a3={name: found[name].a3 for name in model.DELAYS},
-        span={name: found[name].span for name in model.DELAYS},
+        span=dict(spans),
         # The cell that drives iout is held, and the ADC samples its channel noise as a cell samples a
         # holding partner's, so the partner's share of the out_hold run stands in for it.
         noise={**{position: cell.amps for position, cell in noise.items()}, "out_drive": noise["out_hold"].partner_amps},
         source={"ratio_error": "built unit ratios, no error: this bench does not measure the copies",
                 "node_offset": "none: this bench does not measure the copies' offsets",
-                "gain, pedestal, a2, a3, span": f"{run}, delay and output-hold transfers",
+                "gain, pedestal, a2, a3": f"{run}, delay and output-hold transfers over the search's range",
+                "span": f"{run}, working range of the cells in the transfer run and of the static swing test",
                 "noise": f"{run}, .noise of the memory cells"})
 
 
@@ -65,13 +79,29 @@ def main():
     try:
         header, netlist, folder = required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), required("SIGNOFF_DIR")
 
-        # delay and output-hold transfers in one transient
-        say(f"corner {corner}: transfers of C0, L1, C2 ({', '.join(f'{units} units' for units in LOADS.values())}) "
-            f"and the output hold over +-4 uA")
-        found = transfers(header, netlist, folder)
+        # static swing of the memory cell, the input diode, the sum diode and the output pin
+        say(f"corner {corner}: static swing test, each device {swing.SATURATION_MARGIN * 1e3:g} mV above its "
+            f"saturation voltage and its current above {swing.CURRENT_FLOOR:.0%} of its zero-signal value")
+        static = swing.swings(header, netlist, folder)
+        for name, span in static.items():
+            say(f"static span of the {name}: {span.describe()} (+{span.positive * 1e6:.2f} / "
+                f"-{span.negative * 1e6:.2f} uA)")
+
+        # delay and output-hold transfers in one transient, out past the memory cell's span
+        reach = swing.staircase_reach(static["cell"].span)
+        say(f"transfers of C0, L1, C2 ({', '.join(f'{units} units' for units in LOADS.values())}) "
+            f"and the output hold over +-{reach * 1e6:.2f} uA in {swing.RANGED_LEVELS} levels")
+        run, ranges = swing.ranged_transfers(header, netlist, folder, reach)
+        for name, span in ranges.items():
+            say(f"span of {name}: {span.describe()} (+{span.positive * 1e6:.2f} / -{span.negative * 1e6:.2f} uA)")
+        spans = {**{name: span.span for name, span in ranges.items()},
+                 **{name: static[name].span for name in ("sum", "input", "output")}}
+        windows = fit_windows(spans, reach)
+        found = {name: swing.fit_within(run.pairs[name], windows[name], both=name != "hold") for name in FITTED}
         for name, transfer in found.items():
             say(f"{name}: gain {transfer.gain:.6f}, pedestal {transfer.pedestal * 1e9:+.2f} nA, a2 {transfer.a2:.4g} /A, "
-                f"a3 {transfer.a3:.4g} /A2, fit {transfer.residual * 1e9:.3f} nA rms over {transfer.points} points")
+                f"a3 {transfer.a3:.4g} /A2, fit {transfer.residual * 1e9:.3f} nA rms over {transfer.points} points "
+                f"within +-{windows[name] * 1e6:.2f} uA")
         say(f"transfers took {time.perf_counter() - begun:.1f} s")
 
         # sampled noise of each cell position
@@ -85,26 +115,34 @@ def main():
                 f"{cell.ohms / 1e3:.2f} kOhm, partner {cell.partner_amps * 1e9:.2f} nA, bias generator's "
                 f"{cell.left_out_volts * 1e6:.1f} uV left out, sampling switch {switch * 1e6:.1f} uV"
                 f"{', kT/C added' if cell.kt_c_added else ''})")
-        parameters = parameters_from_runs(found, noise, corner)
+        parameters = parameters_from_runs(found, noise, corner, spans)
 
         # model figures
         thd = model.thd_dbc(parameters, 2e-6, 10e3)
         thd_large = model.thd_dbc(parameters, 4e-6, 10e3)
         sweep = {amplitude: model.thd_dbc(parameters, amplitude, 10e3) for amplitude in SWEEP_AMPS}
         noise_amps = model.noise_rms(parameters)
-        largest, limited = model.largest_signal(parameters)
-        dynamic_range = model.dynamic_range_db(parameters)
+        largest, limiting = model.largest_signal(parameters)
+        top, nearest = model.span_limit(parameters)
+        dynamic_range = model.dynamic_range_db(parameters) if largest > 0 else None
         f3db, gain, attenuation = model.step_figures(parameters)
         offset = model.offset(parameters)
     except (BlockError, ModelError, MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr, flush=True)
         return 1
 
-    if limited:
-        say(f"distortion stays below {model.THD_LIMIT_DBC:g} dBc up to {largest * 1e6:.2f} uA peak, where a delay's input "
-            f"reaches the range its transfer was measured over; the search went no further")
+    if largest == 0:
+        say(f"no search: {limiting} is out of the working range of {model.STATES[limiting]} with no signal")
+    elif limiting:
+        say(f"distortion stays below {model.THD_LIMIT_DBC:g} dBc up to {largest * 1e6:.2f} uA peak, where {limiting} "
+            f"reaches the span of {model.STATES[limiting]}; the span ended the search")
     else:
-        say(f"distortion reaches {model.THD_LIMIT_DBC:g} dBc at {largest * 1e6:.2f} uA peak")
+        say(f"distortion reaches {model.THD_LIMIT_DBC:g} dBc at {largest * 1e6:.2f} uA peak, below the "
+            f"{top * 1e6:.2f} uA at which {nearest} reaches the span of {model.STATES[nearest]}; THD ended the search")
+    for name, span in {**ranges, **static}.items():
+        print(f"span_{name}_ua = {span.span * 1e6:.3f}")
+    for name, window in windows.items():
+        print(f"{name}_fit_window_ua = {window * 1e6:.3f}")
     for name, transfer in found.items():
         print(f"{name}_gain_error_pct = {(transfer.gain - 1) * 100:.5f}")
         print(f"{name}_pedestal_na = {transfer.pedestal * 1e9:.3f}")
@@ -121,7 +159,11 @@ def main():
         "counted; each sample carries the sampling cell's noise and its holding partner's")
     print(f"noise_na = {noise_amps * 1e9:.3f}")
     print(f"largest_signal_ua = {largest * 1e6:.3f}")
-    print(f"dynamic_range_db = {dynamic_range:.2f}")
+    print(f"largest_signal_span_ended = {int(bool(limiting))}")
+    if dynamic_range is None:
+        say("no dynamic range, because there is no largest signal")
+    else:
+        print(f"dynamic_range_db = {dynamic_range:.2f}")
     print(f"model_f3db_khz = {f3db:.4f}")
     print(f"model_dc_gain_db = {gain:.4f}")
     print(f"model_atten_200k_db = {attenuation:.3f}")
