@@ -48,10 +48,16 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
+def sides(span):
+    return " / ".join(f"{sign}{value * 1e6:.2f} uA" if math.isfinite(value) else f"{sign}beyond the run"
+                      for sign, value in (("+", span.positive), ("-", span.negative)))
+
+
 def fit_windows(spans, reach):
-    """{transfer: window (A)}: where the search reads each transfer, at least the full scale, at most the run's reach."""
+    """{transfer: window (A)}: where the search reads it, at least the full scale, at most the run's reach."""
     reached = model.search_reach(model.ideal().with_values(span=spans))
-    return {name: min(reach, max(model.FULL_SCALE, WINDOW_OVER_REACH * reached[state])) for name, state in FITTED.items()}
+    return {name: min(reach, max(model.FULL_SCALE, WINDOW_OVER_REACH * reached[state]))
+            for name, state in FITTED.items()}
 
 
 def parameters_from_runs(found, noise, corner, spans):
@@ -67,7 +73,7 @@ def parameters_from_runs(found, noise, corner, spans):
         noise={**{position: cell.amps for position, cell in noise.items()}, "out_drive": noise["out_hold"].partner_amps},
         source={"ratio_error": "built unit ratios, no error: this bench does not measure the copies",
                 "node_offset": "none: this bench does not measure the copies' offsets",
-                "gain, pedestal, a2, a3": f"{run}, delay and output-hold transfers over the search's range",
+                "gain, pedestal, a2, a3": f"{run}, delay and output-hold transfers where the search reads them",
                 "span": f"{run}, working range of the cells in the transfer run and of the static swing test",
                 "noise": f"{run}, .noise of the memory cells"})
 
@@ -84,16 +90,15 @@ def main():
             f"saturation voltage and its current above {swing.CURRENT_FLOOR:.0%} of its zero-signal value")
         static = swing.swings(header, netlist, folder)
         for name, span in static.items():
-            say(f"static span of the {name}: {span.describe()} (+{span.positive * 1e6:.2f} / "
-                f"-{span.negative * 1e6:.2f} uA)")
+            say(f"static span of the {name}: {span.describe()} ({sides(span)})")
 
         # delay and output-hold transfers in one transient, out past the memory cell's span
         reach = swing.staircase_reach(static["cell"].span)
         say(f"transfers of C0, L1, C2 ({', '.join(f'{units} units' for units in LOADS.values())}) "
             f"and the output hold over +-{reach * 1e6:.2f} uA in {swing.RANGED_LEVELS} levels")
-        run, ranges = swing.ranged_transfers(header, netlist, folder, reach)
+        run, ranges = swing.ranged_transfers(header, netlist, folder, reach, swing.memory_curves(folder))
         for name, span in ranges.items():
-            say(f"span of {name}: {span.describe()} (+{span.positive * 1e6:.2f} / -{span.negative * 1e6:.2f} uA)")
+            say(f"span of {name}: {span.describe()} ({sides(span)})")
         spans = {**{name: span.span for name, span in ranges.items()},
                  **{name: static[name].span for name in ("sum", "input", "output")}}
         windows = fit_windows(spans, reach)

@@ -64,6 +64,16 @@ def test_current_floor_limit():
     assert swing._crossing(currents[20:], {"xm1 current": margins["xm1 current"][20:]}) == (math.inf, None)
 
 
+def test_side_beyond_the_readings():
+    print("a side that never ends counts only where its readings reach past the other side's end")
+    currents = np.linspace(-10, 10, 21) * UA
+    found = swing.working_span({"cell": (currents, {"xm1 saturation": linear(currents, 0.3, -0.05)})})
+    assert found.span == pytest.approx(6 * UA, rel=1e-9) and math.isinf(found.negative)
+    short = currents[currents >= -5 * UA]
+    with pytest.raises(BlockError, match="negative side up to 5.00 uA"):
+        swing.working_span({"cell": (short, {"xm1 saturation": linear(short, 0.3, -0.05)})})
+
+
 def test_out_of_range_with_no_signal():
     print("a device out of saturation at zero signal gives a span of zero")
     currents = np.linspace(-5, 5, 11) * UA
@@ -197,11 +207,15 @@ def test_sweep_records(tmp_path):
     path = tmp_path / "swing_cell.txt"
     names = ["i-sweep", *columns]
     rows = np.column_stack([forced, *columns.values()])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    body = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+    path.write_text(" ".join(names) + "\n" + body + "\n")
     records = swing._sweep_records(path, {"xcell": memory})
     found = swing.working_span(records)
     assert found.span == pytest.approx(8 * UA, rel=1e-6) and found.limit == "xm1 saturation"
     assert found.negative == pytest.approx(18 * UA, rel=1e-6)
+    curves = swing.memory_curves(tmp_path)
+    assert np.interp(0.0, curves["current"], curves["xm1 ids"]) == pytest.approx(20 * UA)
+    assert np.all(curves["xm4 vdss"] == 0.3)
 
     path.write_text(" ".join(names[:-1]) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row[:-1])
                                                           for row in rows) + "\n")
@@ -221,39 +235,54 @@ def test_staircase_reach():
             swing.staircase_reach(bad)
 
 
-def _probes(signals):
-    """Probes of cells whose memory transistor's drain falls by 40 mV a microamp of their own signal, from
-    0.7 V with none, and whose NMOS cascode's rises by 10 mV a microamp from 0.485 V."""
-    table = {}
-    for path, (signal, bias) in signals.items():
-        for device, (kind, floored) in swing.memory_devices().items():
-            table[swing.probe(path, device, kind, "vds")] = np.full(signal.size, 0.9)
-            table[swing.probe(path, device, kind, "vdss")] = np.full(signal.size, 0.3)
-        table[swing.probe(path, "xm1", "nmos", "ids")] = bias + signal
-        table[swing.probe(path, "xm1", "nmos", "vds")] = 0.7 - 0.04 * signal / UA
-        table[swing.probe(path, "xm2", "nmos", "vds")] = 0.485 + 0.01 * signal / UA
-    return table
+def _curves():
+    """A static sweep whose memory transistor saturates 10 mV higher a microamp of signal."""
+    current = np.linspace(-24, 30, 109) * UA
+    curves = {"current": current, "xm1 ids": 20 * UA + current}
+    curves.update({f"{device} vdss": np.full(current.size, 0.3) for device in swing.MEMORY_DEVICES})
+    curves["xm1 vdss"] = 0.3 + 0.01 * current / UA
+    return curves
+
+
+def _nodes(readings, path, io, signal, slope=0.04):
+    """Node voltages of a cell whose memory transistor's drain falls by slope volts a microamp of its own
+    signal from 0.7 V, and whose NMOS cascode has 0.485 V plus 10 mV a microamp."""
+    drain = 0.7 - slope * signal / UA
+    readings[f"v({path}.drain)"] = drain
+    readings[f"v({io})"] = drain + 0.485 + 0.01 * signal / UA
+    readings[f"v({path}.source)"] = np.full(signal.size, 2.4)
 
 
 def test_transfer_spans():
-    print("spans of a delay's two cells, which carry opposite signals, and of the hold, in both orders")
+    print("spans of a delay's two cells, which carry opposite signals, and of the hold, from node voltages")
     ramp = np.r_[np.zeros(3), np.linspace(-9, 9, 27)] * UA
-    # the sampling cell carries the negated level about a bias 2 uA higher, and reaches its limit sooner
-    for order in (1, -1):
-        signals = {"xsample_c0": (-ramp, 22 * UA), "xhold_c0": (ramp, 20 * UA), "xhold1": (ramp, 20 * UA),
-                   "xhold2": (0.5 * ramp, 20 * UA)}
-        probes = _probes(signals)
-        probes[swing.probe("xsample_c0", "xm1", "nmos", "vds")] = 0.68 - 0.04 * (-ramp) / UA
-        cells = {"c0": ["xsample_c0", "xhold_c0"][::order], "hold": ["xhold1", "xhold2"][::order]}
-        spans = swing.transfer_spans(probes, cells)
-        assert spans["c0"].span == pytest.approx(7 * UA, rel=1e-6)
-        assert (spans["c0"].cell, spans["c0"].limit) == ("xsample_c0", "xm1 saturation")
-        assert spans["c0"].negative == pytest.approx(8.5 * UA, rel=1e-6)
-        assert spans["hold"].cell == "xhold1" and spans["hold"].span == pytest.approx(7.5 * UA, rel=1e-6)
+    held = ramp[3:-1]
+    readings = {"v(avdd)": np.full(30, 3.3), "i(vsample_c0)": -ramp, "i(vhold_c0)": ramp, "i(vadc)": -0.5 * ramp}
+    # the sampling cell's drain falls faster, so it leaves its range first
+    _nodes(readings, "xsample_c0", "ws_c0", -ramp, slope=0.045)
+    _nodes(readings, "xhold_c0", "wh_c0", ramp)
+    fed = np.r_[np.zeros(3), held, 0.0]
+    _nodes(readings, "xhold1", "h1", fed)
+    _nodes(readings, "xhold2", "h2", 0.5 * ramp)
+    spans = swing.transfer_spans(readings, held, _curves(), {"c0": 36})
+    # 0.3 - 0.045 s - 0.01 s = 0 at 5.45 uA, and 0.3 - 0.05 s at 6 uA
+    assert spans["c0"].span == pytest.approx(0.3 / 0.055 * UA, rel=1e-6)
+    assert (spans["c0"].cell, spans["c0"].limit, spans["c0"].side) == ("xsample_c0", "xm1 saturation", "positive")
+    assert spans["c0"].negative == pytest.approx(8.5 * UA, rel=1e-6)
+    assert spans["hold"].cell == "xhold1" and spans["hold"].span == pytest.approx(6 * UA, rel=1e-6)
 
-    del probes[swing.probe("xhold2", "xm3", "pmos", "vdss")]
+    del readings["v(xhold2.source)"]
     with pytest.raises(BlockError, match="xhold2"):
-        swing.transfer_spans(probes, {"hold": ["xhold1", "xhold2"]})
+        swing.transfer_spans(readings, held, _curves(), {"c0": 36})
+
+
+def test_transfer_probes():
+    print("the transfer run saves every cell's inner nodes, its io and the sampling meters")
+    vectors = swing.transfer_probes({"c0": 36, "c2": 165})
+    for vector in ("v(avdd)", "i(vsample_c2)", "v(xsample_c0.drain)", "v(ws_c0)", "v(wh_c2)", "v(xhold2.source)",
+                   "v(h1)"):
+        assert vector in vectors
+    assert len(vectors) == len(set(vectors)) and not any("@" in vector for vector in vectors)
 
 
 def test_fit_within_window():

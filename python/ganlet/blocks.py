@@ -305,7 +305,7 @@ def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=T
 class TransferRun:
     """Readings of one transfer run: the pairs that each transfer is fitted to, and the probes."""
     pairs: dict                 # name -> (inputs, outputs), the delays' (x_n, x_n+1) and the hold's (into y, iout)
-    probes: dict                # vector -> its value 100 ns before phi1 ends in every cycle of the run
+    probes: dict                # meter or probe -> its value 100 ns before phi1 ends in every cycle of the run
     cycles: int
 
 
@@ -334,7 +334,8 @@ def transfer_run(header, netlist, folder, loads=None, levels=LEVELS, span=SPAN, 
         out = _readings(times, table["i(vadc)"], START_CYCLES + 1 + np.arange(len(held)))
         pairs["hold"] = (np.asarray(held, dtype=float), out)
     every = np.arange(cycles)
-    return TransferRun(pairs, {probe: _readings(times, table[probe], every, currents=False) for probe in probes}, cycles)
+    readings = {vector: _readings(times, values, every, currents=False) for vector, values in table.items()}
+    return TransferRun(pairs, readings, cycles)
 
 
 def transfers(header, netlist, folder, loads=None, levels=LEVELS, span=SPAN, hold=True, name="transfers"):

@@ -22,7 +22,6 @@ MEMORY_DEVICES = {"xm1": "nmos", "xm2": "nmos", "xm3": "pmos", "xm4": "pmos"}
 # bias, and the binary bit sources, which reach iout through their switches when the sign subtracts
 DAC_DEVICES = {"xmpso": "pmos", "xmnsq": "nmos", "xmnsb0": "nmos", "xmnsb1": "nmos", "xmnsb2": "nmos",
                "xmnsb3": "nmos", "xmnsb4": "nmos"}
-DAC_FULL_SCALE = 31
 
 # dc sweeps of the swing deck (A): forced current, from and to
 CELL_SWEEP = (-24e-6, 30e-6)
@@ -85,9 +84,9 @@ def _crossing(currents, margins):
                 return 0.0, min(failing)
             found = []
             for limit, margin in failing.items():
+                inside, outside = abs(currents[previous]), abs(currents[index])
                 before = margins[limit][previous]
-                where = abs(currents[previous]) + (abs(currents[index]) - abs(currents[previous])) * before / (before - margin)
-                found.append((where, limit))
+                found.append((inside + (outside - inside) * before / (before - margin), limit))
             return min(found)
         previous = index
     return math.inf, None
@@ -98,15 +97,16 @@ def working_span(records):
 
     records maps each cell to (signal currents, {limit: margins}), one value a reading. Going out from zero on
     each side, a cell's span ends where its first limit crosses zero, between the last reading inside every
-    limit and the first outside one. The block's side ends at the smallest of its cells'. A reading that is
-    missing or not finite fails, and so does a side on which no cell ever leaves its range.
+    limit and the first outside one. The block's side ends at the smallest of its cells'. A side that no cell
+    leaves within the readings is infinite, which is only accepted where the readings on it reach past the end
+    of the other side. A reading that is missing or not finite fails.
     """
     if not records:
         raise BlockError("no readings of the working range")
-    sides = {}
+    sides, reached = {}, {}
     for side, sign in (("positive", 1), ("negative", -1)):
         best = (math.inf, None, None)
-        reached = 0.0
+        reached[side] = 0.0
         for cell, (currents, margins) in records.items():
             currents = np.asarray(currents, dtype=float)
             if currents.ndim != 1 or currents.size < 2 or not np.all(np.isfinite(currents)):
@@ -122,14 +122,21 @@ def working_span(records):
             chosen = sign * currents >= 0
             if not chosen.any():
                 continue
-            reached = max(reached, np.abs(currents[chosen]).max())
+            reached[side] = max(reached[side], np.abs(currents[chosen]).max())
             where, limit = _crossing(currents[chosen], {name: margin[chosen] for name, margin in values.items()})
             if where < best[0]:
                 best = (where, cell, limit)
-        if best[1] is None:
-            raise BlockError(f"no cell left its working range on the {side} side up to {reached * 1e6:.2f} uA")
         sides[side] = best
-    side = min(sides, key=lambda name: sides[name][0])
+
+    ended = [side for side in sides if sides[side][1] is not None]
+    if not ended:
+        raise BlockError(f"no cell left its working range on either side, up to +{reached['positive'] * 1e6:.2f} "
+                         f"and -{reached['negative'] * 1e6:.2f} uA")
+    side = min(ended, key=lambda name: sides[name][0])
+    for other in sides:
+        if other not in ended and reached[other] < sides[side][0]:
+            raise BlockError(f"no cell left its working range on the {other} side up to {reached[other] * 1e6:.2f} "
+                             f"uA, short of the {sides[side][0] * 1e6:.2f} uA where the {side} side ends")
     return Span(sides[side][0], sides["positive"][0], sides["negative"][0], sides[side][1], sides[side][2], side)
 
 
@@ -242,7 +249,7 @@ def _dumps(nodes):
 
 def swing_decks(folder, header, netlist, netlist_text):
     """Write the dc decks of the static swing test, one a block so that each sweep solves only its own
-    devices. Returns {test: (deck, sweep vector, {cell: {device: (kind, floored)}})}."""
+    devices. Returns {test: (deck, {cell: {device: (kind, floored)}}, the column of the signal or None)}."""
     input_branch = branch(netlist_text, "adaptor_parallel", "in_term")
     sum_branch = branch(netlist_text, "adaptor_series", "s_in")
     _, dac = subcircuit(netlist_text, "trim_dac")
@@ -357,39 +364,86 @@ def staircase_reach(cell_span):
     return min(max(REACH_OVER_SPAN * cell_span, LEAST_REACH), MOST_REACH)
 
 
+def memory_curves(folder):
+    """{"current": forced current, "<device> vdss": ..., "xm1 ids": ...} of the static sweep of the memory cell."""
+    columns = [probe("xcell", device, kind, quantity) for device, (kind, floored) in memory_devices().items()
+               for quantity in ("vdss", "ids")[:1 + floored]]
+    forced, table = _read_table(Path(folder) / "swing_cell.txt", columns, scale="i-sweep")
+    curves = {"current": forced, "xm1 ids": table[probe("xcell", "xm1", "nmos", "ids")]}
+    curves.update({f"{device} vdss": table[probe("xcell", device, kind, "vdss")]
+                   for device, kind in MEMORY_DEVICES.items()})
+    if np.any(np.diff(forced) <= 0):
+        raise BlockError("the memory cell's sweep does not rise")
+    return curves
+
+
 def transfer_cells(loads):
-    """{block: [cell paths]} of the transfer deck: both cells of each delay and of the output hold."""
-    cells = {delay: [f"xsample_{delay}", f"xhold_{delay}"] for delay in loads}
-    cells["hold"] = ["xhold1", "xhold2"]
+    """{block: {cell: its io node}} of the transfer deck: both cells of each delay and of the output hold."""
+    cells = {delay: {f"xsample_{delay}": f"ws_{delay}", f"xhold_{delay}": f"wh_{delay}"} for delay in loads}
+    cells["hold"] = {"xhold1": "h1", "xhold2": "h2"}
     return cells
 
 
-def transfer_spans(probes, cells, zero=START_CYCLES - 1):
-    """{block: Span} from the probes of a transfer run, read once a cycle; zero indexes the last cycle before
-    the staircase starts. A cell's signal current is its memory transistor's current less its value there."""
-    memory = memory_devices()
+def transfer_probes(loads):
+    """Vectors that the transfer run saves for its cells' margins: the sampling cells' meters and every
+    cell's inner nodes and io."""
+    vectors = ["v(avdd)"] + [f"i(vsample_{delay})" for delay in loads]
+    for cells in transfer_cells(loads).values():
+        for path, io in cells.items():
+            vectors += [f"v({path}.drain)", f"v({path}.source)", f"v({io})"]
+    return vectors
+
+
+def node_margins(path, io, table, signal, curves):
+    """{limit: margins} of a memory cell from its node voltages, with each device's saturation voltage and
+    the memory transistor's current taken from the static sweep at the cell's own signal current."""
+    drain, source = _column(table, f"v({path}.drain)"), _column(table, f"v({path}.source)")
+    inout = _column(table, f"v({io})")
+    vds = {"xm1": drain, "xm2": inout - drain, "xm3": _column(table, "v(avdd)") - source, "xm4": source - inout}
+    margins = {}
+    for device in MEMORY_DEVICES:
+        vdss = np.interp(signal, curves["current"], curves[f"{device} vdss"])
+        margins[f"{device} saturation"] = np.abs(vds[device]) - vdss - SATURATION_MARGIN
+    ids = np.interp(signal, curves["current"], curves["xm1 ids"])
+    margins["xm1 current"] = np.abs(ids) / abs(np.interp(0.0, curves["current"], curves["xm1 ids"])) - CURRENT_FLOOR
+    return margins
+
+
+def transfer_spans(readings, held, curves, loads, zero=START_CYCLES - 1):
+    """{block: Span} of the delays and the output hold from a transfer run's readings, one a cycle.
+
+    A cell's signal is the current into its io: the meters of the delays' cells, the current fed into y for
+    the first hold cell and the current that the pin takes for the second. held is the current into y from
+    START_CYCLES on; zero indexes the last cycle before the staircase starts, where readings begin.
+    """
+    out = _column(readings, "i(vadc)")
+    fed = np.zeros(out.size)
+    fed[START_CYCLES:START_CYCLES + len(held)] = held
+    signals = {"xhold1": fed, "xhold2": -out}
+    for delay in loads:
+        signals[f"xsample_{delay}"] = _column(readings, f"i(vsample_{delay})")
+        signals[f"xhold_{delay}"] = _column(readings, f"i(vhold_{delay})")
+    table = {vector: np.asarray(values, dtype=float)[zero:] for vector, values in readings.items()}
     spans = {}
-    for block, paths in cells.items():
-        records = {}
-        for path in paths:
-            table = {vector: np.asarray(values, dtype=float)[zero:] for vector, values in probes.items()}
-            current = _column(table, probe(path, "xm1", "nmos", "ids"))
-            records[path] = (current - current[0], cell_margins(path, memory, table, 0))
+    for block, cells in transfer_cells(loads).items():
+        records = {path: (signals[path][zero:], node_margins(path, io, table, signals[path][zero:], curves))
+                   for path, io in cells.items()}
         spans[block] = working_span(records)
     return spans
 
 
-def ranged_transfers(header, netlist, folder, reach, levels=RANGED_LEVELS, loads=None):
+def ranged_transfers(header, netlist, folder, reach, curves, levels=RANGED_LEVELS, loads=None):
     """(TransferRun, {block: Span}) of the delays and the output hold over a staircase to +-reach.
 
     Every cell is read 100 ns before phi1 ends in each cycle, where one cell of each pair samples and the
-    other holds (the second hold cell drives iout into the ADC model).
+    other holds (the second hold cell drives iout into the ADC model). The device quantities of the kit's
+    models are not saved in this transient, because saving them stopped runs at fast_cold with a time step
+    too small, so curves (memory_curves) give the saturation voltages.
     """
     loads = dict(LOADS if loads is None else loads)
-    cells = transfer_cells(loads)
-    probes = [vector for paths in cells.values() for path in paths for vector in cell_probes(path, memory_devices())]
-    run = transfer_run(header, netlist, folder, loads, levels, reach, True, "transfers", probes)
-    return run, transfer_spans(run.probes, cells)
+    run = transfer_run(header, netlist, folder, loads, levels, reach, True, "transfers", transfer_probes(loads))
+    held = run.pairs["hold"][0]
+    return run, transfer_spans(run.probes, held, curves, loads)
 
 
 def fit_within(pair, window, both=True):
