@@ -87,6 +87,11 @@ def test_transfer_deck(tmp_path):
     assert f".include {header.resolve()}" in text and f".include {netlist.resolve()}" in text
     assert "wrdata t.txt i(vhold_c2) i(vhold_c0) i(vadc)" in text
     assert "klu" not in text.lower()
+    assert re.search(r"^tran 5e-09 \S+ 0 5e-08$", text, re.M)
+    blocks.transfer_deck(tmp_path / "p.sp", header, netlist, {"c0": 36}, levels=9, probes=["v(ws_c0)"], max_step=25e-9)
+    probed = (tmp_path / "p.sp").read_text()
+    assert re.search(r"^tran 5e-09 \S+ 0 2.5e-08$", probed, re.M)
+    assert "wrdata p.txt i(vhold_c0) i(vadc) v(ws_c0)" in probed and "save i(vhold_c0) i(vadc) v(ws_c0)" in probed
 
     # the corrections add up to each level in turn, with the sign of x' = x - i(u)
     pwl = re.search(r"^icor_c0 0 u_c0 pwl\((.*)\)$", text, re.M)[1].split()

@@ -256,12 +256,13 @@ def _nodes(readings, path, io, signal, slope=0.04):
 def test_transfer_spans():
     print("spans of a delay's two cells, which carry opposite signals, and of the hold, from node voltages")
     ramp = np.r_[np.zeros(3), np.linspace(-9, 9, 27)] * UA
-    held = ramp[3:-1]
+    # the current into y stops changing a cycle before the run ends, past the first hold cell's limit
+    held = np.r_[-ramp[3:-2], -9 * UA]
     readings = {"v(avdd)": np.full(30, 3.3), "i(vsample_c0)": -ramp, "i(vhold_c0)": ramp, "i(vadc)": -0.5 * ramp}
     # the sampling cell's drain falls faster, so it leaves its range first
     _nodes(readings, "xsample_c0", "ws_c0", -ramp, slope=0.045)
     _nodes(readings, "xhold_c0", "wh_c0", ramp)
-    fed = np.r_[np.zeros(3), held, 0.0]
+    fed = np.r_[np.zeros(3), held, -9 * UA]
     _nodes(readings, "xhold1", "h1", fed)
     _nodes(readings, "xhold2", "h2", 0.5 * ramp)
     spans = swing.transfer_spans(readings, held, _curves(), {"c0": 36})
@@ -270,6 +271,7 @@ def test_transfer_spans():
     assert (spans["c0"].cell, spans["c0"].limit, spans["c0"].side) == ("xsample_c0", "xm1 saturation", "positive")
     assert spans["c0"].negative == pytest.approx(8.5 * UA, rel=1e-6)
     assert spans["hold"].cell == "xhold1" and spans["hold"].span == pytest.approx(6 * UA, rel=1e-6)
+    assert spans["hold"].negative == pytest.approx(8.5 * UA, rel=1e-6)
 
     del readings["v(xhold2.source)"]
     with pytest.raises(BlockError, match="xhold2"):

@@ -252,7 +252,8 @@ def _readings(times, values, cycles, currents=True):
     return readings
 
 
-def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=True, title=None, probes=()):
+def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=True, title=None, probes=(),
+                  max_step=MAX_STEP):
     """Write the deck of the delays' and the output hold's transfers, saving the probes (vectors) beside the
     meters. Returns its length in cycles and the currents fed into y, one a cycle from START_CYCLES on."""
     targets = staircase(levels, span)
@@ -291,7 +292,7 @@ def transfer_deck(path, header, netlist, loads, levels=LEVELS, span=SPAN, hold=T
               "alterparam gate_start = $&start",
               "reset",
               f"save {' '.join(meters)}",
-              f"tran {TIME_STEP:.3g} {cycles * CYCLE:.6g} 0 {MAX_STEP:.3g}",
+              f"tran {TIME_STEP:.3g} {cycles * CYCLE:.6g} 0 {max_step:.3g}",
               "set wr_singlescale",
               "set wr_vecnames",
               f"wrdata {Path(path).with_suffix('.txt').name} {' '.join(meters)}",
@@ -310,7 +311,7 @@ class TransferRun:
 
 
 def transfer_run(header, netlist, folder, loads=None, levels=LEVELS, span=SPAN, hold=True, name="transfers",
-                 probes=()):
+                 probes=(), max_step=MAX_STEP):
     """Run the transfer deck of the delays (name -> copy units) and of the output hold; see transfers()."""
     loads = dict(LOADS if loads is None else loads)
     for delay, units in loads.items():
@@ -319,7 +320,7 @@ def transfer_run(header, netlist, folder, loads=None, levels=LEVELS, span=SPAN, 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    cycles, held = transfer_deck(deck, header, netlist, loads, levels, span, hold, probes=probes)
+    cycles, held = transfer_deck(deck, header, netlist, loads, levels, span, hold, probes=probes, max_step=max_step)
     (folder / f"{name}.txt").unlink(missing_ok=True)
     run_ngspice(deck, folder / f"{name}.log")
 

@@ -37,6 +37,9 @@ REACH_OVER_SPAN = 1.25
 LEAST_REACH = 6e-6
 MOST_REACH = 30e-6
 RANGED_LEVELS = 21
+# The staircase run takes at most 25 ns a step. With 50 ns it stopped at fast_cold with a time step
+# too small on node iref in four of six tries, between 34.5 and 44.5 us.
+RANGED_MAX_STEP = 25e-9
 
 
 @dataclass(frozen=True)
@@ -417,8 +420,10 @@ def transfer_spans(readings, held, curves, loads, zero=START_CYCLES - 1):
     START_CYCLES on; zero indexes the last cycle before the staircase starts, where readings begin.
     """
     out = _column(readings, "i(vadc)")
+    # the current into y keeps its last level once the sequence ends
     fed = np.zeros(out.size)
     fed[START_CYCLES:START_CYCLES + len(held)] = held
+    fed[START_CYCLES + len(held):] = held[-1]
     signals = {"xhold1": fed, "xhold2": -out}
     for delay in loads:
         signals[f"xsample_{delay}"] = _column(readings, f"i(vsample_{delay})")
@@ -436,12 +441,12 @@ def ranged_transfers(header, netlist, folder, reach, curves, levels=RANGED_LEVEL
     """(TransferRun, {block: Span}) of the delays and the output hold over a staircase to +-reach.
 
     Every cell is read 100 ns before phi1 ends in each cycle, where one cell of each pair samples and the
-    other holds (the second hold cell drives iout into the ADC model). The device quantities of the kit's
-    models are not saved in this transient, because saving them stopped runs at fast_cold with a time step
-    too small, so curves (memory_curves) give the saturation voltages.
+    other holds (the second hold cell drives iout into the ADC model). The cells' node voltages give each
+    device's drain-source voltage, and curves (memory_curves) its saturation voltage.
     """
     loads = dict(LOADS if loads is None else loads)
-    run = transfer_run(header, netlist, folder, loads, levels, reach, True, "transfers", transfer_probes(loads))
+    run = transfer_run(header, netlist, folder, loads, levels, reach, True, "transfers", transfer_probes(loads),
+                       RANGED_MAX_STEP)
     held = run.pairs["hold"][0]
     return run, transfer_spans(run.probes, held, curves, loads)
 
