@@ -129,6 +129,7 @@ def main():
         noise_amps = model.noise_rms(parameters)
         largest, limiting = model.largest_signal(parameters)
         top, nearest = model.span_limit(parameters)
+        limits = model.state_limits(parameters)
         dynamic_range = model.dynamic_range_db(parameters) if largest > 0 else None
         f3db, gain, attenuation = model.step_figures(parameters)
         offset = model.offset(parameters)
@@ -144,6 +145,8 @@ def main():
     else:
         say(f"distortion reaches {model.THD_LIMIT_DBC:g} dBc at {largest * 1e6:.2f} uA peak, below the "
             f"{top * 1e6:.2f} uA at which {nearest} reaches the span of {model.STATES[nearest]}; THD ended the search")
+    say("amplitude at which each state reaches its span, small-signal: " + ", ".join(
+        f"{state} {amplitude * 1e6:.2f} uA" for state, amplitude in sorted(limits.items(), key=lambda item: item[1])))
     for name, span in {**ranges, **static}.items():
         print(f"span_{name}_ua = {span.span * 1e6:.3f}")
     for name, window in windows.items():

@@ -155,6 +155,16 @@ def test_span_limit_takes_the_first_state(first, second):
     assert model.largest_signal(parameters) == (amplitude, state)
 
 
+def test_state_limits():
+    print("each state's limit is its span over its peak per unit input")
+    parameters = model.ideal().with_values(span={**WIDE, "hold": 5e-6, "input": 7e-6})
+    unit = model.state_peaks(parameters, 1e-6)
+    limits = model.state_limits(parameters)
+    assert limits["y"] == pytest.approx(5e-6 / (unit["y"] / 1e-6), rel=1e-9)
+    assert limits["u"] == pytest.approx(7e-6, rel=1e-9)
+    assert set(limits) == set(model.STATES)
+
+
 def test_state_peaks():
     print("state peaks of the linear graph at 10 kHz: the input itself, S about as large as x1, iout near the input")
     small, large = model.state_peaks(model.ideal(), 1e-6), model.state_peaks(model.ideal(), 3e-6)

@@ -309,10 +309,7 @@ def span_limit(parameters, hz=10e3):
     The amplitude is found on the small-signal peaks and then corrected on the peaks of a run at it, so the
     distortion and offsets of the parameters count.
     """
-    checked(parameters)
-    unit = state_peaks(parameters, 1e-6, hz)
-    ratios = {state: parameters.span[block] / (unit[state] / 1e-6) for state, block in STATES.items()
-              if unit[state] > 0}
+    ratios = state_limits(parameters, hz)
     state = min(ratios, key=ratios.get)
     amplitude = ratios[state]
     for _ in range(3):
@@ -324,6 +321,13 @@ def span_limit(parameters, hz=10e3):
         state = max(used, key=used.get)
         amplitude /= used[state]
     return amplitude, state
+
+
+def state_limits(parameters, hz=10e3):
+    """{state: input amplitude (A) at which it reaches its block's span}, from the small-signal peaks."""
+    checked(parameters)
+    unit = state_peaks(parameters, 1e-6, hz)
+    return {state: parameters.span[block] / (unit[state] / 1e-6) for state, block in STATES.items() if unit[state] > 0}
 
 
 def search_reach(parameters, hz=10e3, least=FULL_SCALE):
