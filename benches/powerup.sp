@@ -11,8 +11,9 @@ rclk clk_drive clk 1k
 cadc iout 0 2p
 radc iout adc 1k
 vadc adc 0 1.5
-* reset held until the supplies are up, then released in phi1; it clears the register and the delays
-.param release_cycle=10
+* Reset is held until 3 us after the supplies are up, when the bias generator has settled, and
+* released in phi1. It clears the register and the delays and holds the clock generator in phi1.
+.param release_cycle=13
 .param trelease={release_cycle * 1u + 0.2u}
 .csparam release={release_cycle}
 vrst_n rst_n_drive 0 pwl(0 0 {trelease} 0 {trelease + 2n} {dvdd})
