@@ -25,16 +25,15 @@ reset
 save i(vadc)
 * After the record the settled 3 uA output is read with the ADC input at 1.0 V for a cycle, then at
 * 2.0 V, for the output's compliance. The input moves in phi2, while the output switches are open.
-let record_end = record_cycles * 1u
-let pin_low = record_end - 0.4u
-let pin_high = pin_low + 1u
-let stop = record_end + 2u - 0.55u
+let stop = record_cycles * 1u + 2u - 0.55u
 
 * Simulate in chunks of 20 cycles and report each, which leaves the result unchanged. The
 * counters are made after the transient starts, because its plot hides earlier vectors.
 stop when time > 20u
 tran 5n $&stop
 let mark = 20u
+let pin_low = record_cycles * 1u - 0.4u
+let pin_high = pin_low + 1u
 while mark < pin_low
   let done = mark / 1u
   echo "step: $&done of $&record_cycles cycles simulated"
@@ -66,9 +65,9 @@ while n < record_cycles
 end
 
 * the output at 1.0 V and at 2.0 V
-let t = record_end + 0.4u
+let t = record_cycles * 1u + 0.4u
 meas tran pin_sample find i(vadc) at=$&t
-let t = record_end + 1.4u
+let t = record_cycles * 1u + 1.4u
 meas tran pin_sample find i(vadc) at=$&t
 
 * cycles simulated, and ngspice's own count of the transient's work
