@@ -59,7 +59,8 @@ Pins
      - 1 MHz clock, dvdd levels, 50 % duty cycle
    * - ``rst_n``
      - input
-     - trim register reset, active low, asynchronous
+     - reset, active low, asynchronous: clears the trim register and the filter's states, and
+       holds the clock generator in phase 1
    * - ``trim_we``
      - input
      - trim register write enable, sampled on the rising edge of ``clk``
@@ -113,8 +114,12 @@ hold does not drive ``iout``, so the ADC must not sample it then.
 The DC gain is 1 from ``iin`` to ``iout`` with the same sign (current into ``iin`` comes out of
 ``iout``). The trim DAC's current adds at ``iout`` and acts at once, outside the filter.
 
-After the supplies reach 90 %, the output settles within the start-up figure of the results.
-Hold ``rst_n`` low while the supplies ramp, so that the register and the DAC start at code 0.
+Hold ``rst_n`` low while the supplies ramp and for at least 3 us after they reach their final
+value, so that the bias generator has settled. While ``rst_n`` is low the register and the DAC
+sit at code 0, the clock generator stays in phase 1, and every delay is held at zero. The filter
+starts from rest when ``rst_n`` rises, and the output settles within the start-up figure of the
+results. A reset released earlier still clears the register, but the filter then starts from
+whatever the still-moving bias leaves in the delays, and takes longer to settle.
 
 Trim register
 -------------

@@ -134,14 +134,16 @@ Two more cases were found by reading the plan and the specification, without sim
      - serious
      - No planned run has the trim register driving the DAC. A register wired to the DAC in
        reverse bit order passes its own bench and the DAC bench, while trim fails on silicon.
-     - The synthesised register sits in the ``ganlet`` top level (``spice/trim_register.spice``)
+     - The synthesised register sits with the DAC in the macro's trim level (``spice/trim.spice``)
        as a Verilator model of its gate netlist, between ``adc_bridge`` inputs and
        ``dac_bridge`` outputs into the DAC's level shifters. The ``trim`` and ``trim_cases``
        benches write every code through ``rst_n``, ``trim_we`` and ``trim_code`` as a tester
        does, and every other whole-macro bench runs with the register in reset, then at code 0.
-     - ``trim``, ``trim_cases`` and ``offset_trimmed`` rows; planted fault
+       The ``register`` bench writes codes of every bit and both signs through the trim level
+       alone at every corner.
+     - ``trim``, ``trim_cases``, ``offset_trimmed`` and ``register_codes`` rows; planted fault
        ``tests/faults/trim_register_reversed.patch`` (register wired in reverse bit order),
-       caught by ``trim_injected``; ``tests/test_trim.py`` (the trim bench on a stand-in macro
+       caught by ``register_codes``; ``tests/test_trim.py`` (the trim bench on a stand-in macro
        with the real register, and with it reversed)
 
 Review of the implementation's changes
@@ -341,7 +343,7 @@ test or run that covers it.
        dynamic range (about 38 dB) the 45 dB one. The C0 and C2 cells set it, because their
        errors reach ``iout`` with a gain of 5.9.
      - Not fixed. More gate capacitance on the memory cells would cut it, and phi1's settling
-       bounds that. The estimate leaves out the copies and the bias generator.
+       bounds that. The estimate now counts the copies and the bias generator too (DR39).
      - ``model`` bench, ``noise`` and ``dynamic_range`` stretch rows
    * - DR32
      - note

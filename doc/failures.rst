@@ -548,3 +548,99 @@ window to cycle 43 moved the settled value at typical and slow_hot by 4.6 and 6.
 window to cycle 50, beyond the proof's 2 nA, so the power-up record keeps its length. The trim
 stand-in's decay had been typed from an older graph (0.27649 rad a cycle against 0.27621), and
 the short window read its offset 0.75 nA off. The stand-in now carries the present graph's poles.
+
+State clear against a running clock
+-----------------------------------
+
+The first state clear tied the delays' holding gates to a replica cell's gate while ``rst_n`` was
+low, with the clock running. In phi2 each holding cell's own sampling switch fought the clear
+switch, and the bench's reset ended 200 ns into phi1, before the gates had settled back. After
+reset the power-up record at slow_hot still swung by 4.7 uA, and its fit on the filter's poles
+missed by 4.9 nA rms. Reset now holds the clock generator in phi1 through two devices in its
+level shifter, so no holding cell samples while the clear acts.
+
+Bias still settling when reset ended
+------------------------------------
+
+With the clock held, the clear tracked the replica, but the bias generator was still settling
+after the supplies stopped rising at 10 us. In a hand run of the power-up deck at slow_hot the
+replica's gate fell by 180 mV from 10 to 13 us with a time constant of about 0.54 us, so the
+zero state moved on after a release at 10.2 us. The power-up bench now releases reset 3 us after
+the supplies are up, and the datasheet asks the same of the user. The record then settles within
+100 nA 5.4 us after the supplies reach 90 %, against 56 to 60 us before, at every corner.
+
+Clear switches' charge at the end of reset
+------------------------------------------
+
+With the clock held and reset released in phi1, the clear switches opened onto held gates, and
+their channel charge (about 0.3 mV on a gate) became a state error of tens of nA in every delay.
+The idle record then moved by 60 to 120 nA after the start, and in the whole sign-off run of
+revision d15fd79 the window missed the free fit of cycles 3 to 30 by 2.11 nA at fast_cold,
+against the row's 2 nA. The clear now ends in the first phi2 after reset, while the holding cells
+sample, so they absorb the switches' charge and copy the filter's first step from rest. The idle
+record then moved by under 60 nA, and the window read within 0.08 to 0.36 nA of the free fit at
+the four corners in hand runs. A keeper latch on the clear node stalled the power-up transient
+in the supply ramp at slow_cold with "Timestep too small", so the node is left dynamic in phi1
+and pulled low in every phi2.
+
+Clock gate in front of the clock generator
+------------------------------------------
+
+The clock was first held by a NOR gate and an inverter in front of the clock generator. Every
+clock edge then switched two more stages, and the idle bench at typical took 766 timepoints and
+2,333 Newton iterations a cycle, 6 and 8 % over the landed 724 and 2,167. The hold is now two
+devices in the generator's level shifter that switch only with reset, and the same bench on a
+copy with the planted bias fault took 719 and 2,151.
+
+Fit window on a 3 uA start transient
+------------------------------------
+
+The window check first read the compliance record, whose 3 uA input starts from rest. There the
+fit of cycles 3 to 11 on the filter's poles missed a free fit of cycles 3 to 30 by 0.6, 2.3, 7.2
+and 4.8 nA at typical, slow_cold, slow_hot and fast_cold. The macro's poles lie a little off the
+graph's, and the error grows with the transient, about 0.2 % of it here. The benches that use the
+window start from rest with the input open, where the transient is tens of nA, so the check
+reads the idle bench's record, at 0.3 to 1.5 nA in hand runs. The compliance is now read at the
+end of the step record, where the 3 uA output has settled, and needs no fit. A free fit that
+took the pin step as a jump in the constant was tried first and dropped, because over a 3 uA
+transient the jump and the modes traded off and the constant came out 55 nA off at typical.
+
+Slow bias lines that the open-input record hides
+------------------------------------------------
+
+A wire load of 150 pF in place of 150 fF on vcn, vbp or vcp made the bias line settle over
+several cycles. On the 3 uA compliance record it moved the window by 9.7 nA (vcn) and 5.6 nA
+(vbp) at typical, but on the open-input record by 0.5 to 1.2 nA, because every cell and its
+copies move together with the bias and only the signal current shows the change. The planted
+fault for the window check is a vcn branch PMOS drawn as one unit in place of ten, which left
+the open-input record 142 nA (typical) and 123 nA (slow_hot) off its free fit, with free modes
+4.9 to 6.4 times their allowance from the filter's poles.
+
+Bias-line noise that the delay pair does not cancel
+---------------------------------------------------
+
+The completed noise estimate counts the bias generator's noise at the held gates. The vbp line's
+noise is flat to about 2 MHz, and the two cells of a delay read it half a cycle apart, so the pair
+cancels it only below about a third of the clock, and near the clock frequency the two reads
+add. It gives 14 to 15 nA rms of the in-band estimate, the largest source after the cells. A vbp
+filtered well below a third of the clock would let the pairs cancel it, but larger PMOS units
+that slowed the bias lines broke the power-up before ("Bias lines slowed by larger PMOS units"),
+so it is left for the dynamic-range work.
+
+Output cascodes at the ends of the compliance range
+---------------------------------------------------
+
+The swing test of the ``model`` bench holds every device 100 mV above the model's saturation
+voltage. At slow_hot the output cell's NMOS cascode has 73 mV above it with the pin at 1.0 V,
+and its PMOS cascode lies 21 mV below it at 2.0 V, with no signal. The output pin therefore has
+no working range at that corner, and the model bench prints no largest signal and no dynamic
+range there. The ``compliance`` row still passes, because the PMOS source stays saturated. No
+fix has been made; vcp or the cascode sizing would need to leave the cascode about 0.12 V more.
+
+Largest step of the transfer deck at fast_cold
+----------------------------------------------
+
+With the transfer staircase taken out to the cells' working range, a 50 ns largest step stopped
+the fast_cold run with "Timestep too small" on node ``iref`` in four of six tries, between 34.5
+and 44.5 us, and 40 ns and 2 pF at ``iref`` failed too. The deck now takes a 25 ns largest
+step, which passed in the two tries made.
