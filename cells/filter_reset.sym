@@ -19,6 +19,9 @@ T {avss} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=rst_n dir=in}
 L 4 -80 20 -60 20 {}
 T {rst_n} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=phi2 dir=in}
+L 4 -80 40 -60 40 {}
+T {phi2} -55 34 0 0 0.15 0.15 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=rst dir=out}
 L 4 60 -20 80 -20 {}
 T {rst} 35 -26 0 0 0.15 0.15 {}

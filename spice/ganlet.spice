@@ -8,7 +8,7 @@
 xbias avdd avss iref vbp vcp vcn idac bias_generator
 xclock avdd dvdd avss clk phi1 phi2 phi1e phi1eb phi2e phi2eb rst_n rst clock_generator
 xfilter avdd avss iin iout phi1 phi2 phi1e phi1eb phi2e phi2eb vbp vcp vcn clear wave_filter
-xreset avdd dvdd avss rst_n rst clear filter_reset
+xreset avdd dvdd avss rst_n phi2 rst clear filter_reset
 xtrim avdd dvdd avss clk rst_n trim_we trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 idac iout
 + trim
 

@@ -38,11 +38,12 @@ xbalance_c0 avdd gs0 avss avss sg13_hv_nmos w=6.9u l=12u ng=23 m=1 $ 106 - 83 un
 xbalance_l1 avdd gs1 avss avss sg13_hv_nmos w=21u l=12u ng=70 m=1 $ 140 - 70 units on the L1 gates
 xbalance_c2 avdd gs2 avss avss sg13_hv_nmos w=45.6u l=12u ng=152 m=1 $ 235 - 83 units on the C2 gates
 
-* State clear. While reset holds the clock generator in phi1, every holding gate is tied to the gate of a memory
-* cell that carries its bias alone, so each delay holds zero and the filter starts from rest when
-* reset ends. The sampling cells need no clear, because in phi1 they take the cleared state plus the
-* corrections. The sampling gates carry the same switch, held off, so both gates of a delay see the
-* same junction and overlap and their pedestals still cancel.
+* State clear. While reset holds the clock generator in phi1, every holding gate is tied to the gate
+* of a memory cell that carries its bias alone, so each delay holds zero. The sampling cells need no
+* clear, because in phi1 they take the cleared state plus the corrections. The clear ends in the first
+* phi2 after reset, while the holding cells sample, so they absorb the switches' charge and copy the
+* filter's first step from rest. The sampling gates carry the same switch, held off, so both gates
+* of a delay see the same junction and overlap and their pedestals still cancel.
 xclear_ref avdd avss clear_io clear_gate avdd avss vbp vcp vcn memory_cell
 xclear_c0 gh0 clear clear_gate avss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ small for a small pedestal when reset ends; it has the whole reset to settle
 xclear_l1 gh1 clear clear_gate avss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ as xclear_c0
