@@ -84,11 +84,24 @@ step: cells venv layout
 	  tail --pid=$$pid -F -n +1 $(STEP_LOG) 2>/dev/null | grep --line-buffered '^step:'; \
 	  wait $$pid; cat build/step.log; grep -q 'f3db_khz=' build/step.log || { echo "step: no figures, see $(STEP_LOG)"; exit 1; }
 
-# offset extrapolated from the fit window against cycles 92 to 99 of full-length runs, every corner, outside CI
-# signoff judges the offset row on its own, and the table decides this target
-settle-proof: cells venv
-	$(RUN) signoff sim signoff/ganlet.toml offset --corner typical,slow_cold,slow_hot,fast_cold --samples 2 --at cycles=100 \
-	  -j $(JOBS) --out build/settle-proof; $(RUN) python3 benches/offset_post.py --proof build/settle-proof/spec/offset
+# fit windows against 100-cycle records of their own benches, outside CI
+# The records are held out from CI by their mismatch seeds. signoff numbers a row's samples 1, 2, ...
+# without --seed, and CI gives none and runs at most 30 samples, so --seed 1 (samples 10001 and 10002)
+# and --seed 2 (20001 and 20002) draw parts that no CI run simulates. The offset records run at the four
+# corners, and the trim bench's records at the three processes at -40, 27 and 85 C, as the trim bench
+# reads them. A failed run, a miss in the table or a failed offset row fails the target.
+PROOF := build/settle-proof
+settle-proof: cells venv layout rtl
+	@rm -rf $(PROOF) && mkdir -p $(PROOF); started=$$(date +%s); status=0; \
+	$(RUN) signoff sim tests/cases/settle_proof.toml offset --corner typical,slow_cold,slow_hot,fast_cold --samples 2 --seed 1 \
+	  --at cycles=100 -j $(JOBS) --out $(PROOF)/offset || status=1; \
+	$(RUN) signoff sim tests/cases/settle_proof.toml settle_trim --corner typical,slow_cold,fast_cold --samples 2 --seed 2 \
+	  --at temp=-40,27,85 -j $(JOBS) --out $(PROOF)/trim || status=1; \
+	$(RUN) python3 -m ganlet.settle_proof --offset $(PROOF)/offset/spec/offset 8 --trim $(PROOF)/trim/spec/settle_trim 18 || status=1; \
+	times >$(PROOF)/times; \
+	echo "settle-proof: $$(( $$(date +%s) - started )) s of wall time, $$(awk 'NR == 2 { total = 0; for (i = 1; i <= 2; i++) \
+	  { split($$i, part, "m"); total += part[1] * 60 + part[2] } printf "%.0f", total }' $(PROOF)/times) CPU-s"; \
+	exit $$status
 
 # step-response plot of the last typical step run
 plots: venv

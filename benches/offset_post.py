@@ -4,7 +4,6 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -12,12 +11,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from ganlet.cost import CostError, deck_cost  # noqa: E402
 from ganlet.settle import FIT_FIRST, FIT_LAST, SettleError, settle  # noqa: E402
 from ganlet.step import MeasurementError, log_samples  # noqa: E402
-from ganlet.trim import FIT_START  # noqa: E402
 
-# a full-length run also gives the mean of these cycles, which the extrapolation is proved against
+# a full-length run also gives the mean of these cycles
 SETTLED = range(92, 100)
-# the proof's bar on the extrapolation, against the trimmed offset row's 25 nA
-PROOF_AMPS = 2e-9
 
 
 def read(log, cycles=None):
@@ -35,37 +31,6 @@ def figures(samples):
     return settled, mean
 
 
-def proof(folder):
-    """Each bench window's extrapolation against settled for every run under folder; fails if any is further apart
-    than PROOF_AMPS."""
-    runs = sorted(path.parent for path in Path(folder).glob("*/run.log"))
-    if not runs:
-        print(f"offset_post: no runs under {folder}", file=sys.stderr)
-        return 1
-    windows = {"offset, step, compliance": FIT_FIRST, "trim": FIT_START}
-    print(f"windows: cycles {FIT_FIRST} to {FIT_LAST} and {FIT_START} to {FIT_LAST}, "
-          f"against the mean of cycles {SETTLED.start} to {SETTLED.stop - 1}")
-    print(f"{'run':40} {'from':>4} {'extrapolated nA':>16} {'mean nA':>9} {'error nA':>9} {'fit rms nA':>11} {'fit of 92-99 nA':>16}")
-    worst = None
-    for run in runs:
-        for first in sorted(set(windows.values())):
-            try:
-                samples = read(run / "run.log", SETTLED.stop)
-                settled = settle(samples[first:FIT_LAST + 1], first)
-            except (OSError, MeasurementError, SettleError) as error:
-                print(f"{run.name:40} {first:4d} failed: {error}")
-                worst = np.inf
-                continue
-            mean = float(samples[SETTLED.start:SETTLED.stop].mean())
-            error = settled.value - mean
-            worst = abs(error) if worst is None else max(worst, abs(error))
-            late = settled.predict(np.arange(SETTLED.start, SETTLED.stop)).mean()
-            print(f"{run.name:40} {first:4d} {settled.value * 1e9:16.2f} {mean * 1e9:9.2f} {error * 1e9:+9.2f} "
-                  f"{settled.residual * 1e9:11.3f} {late * 1e9:16.2f}")
-    print(f"worst error {worst * 1e9:.2f} nA against {PROOF_AMPS * 1e9:g} nA")
-    return 0 if worst <= PROOF_AMPS else 1
-
-
 def compliance(log):
     """Output before and after the pin step, and their difference, from the settled value and the fit's continuation."""
     step_cycle = log_samples(log, "step_cycle", 1)[0]
@@ -81,12 +46,9 @@ def compliance(log):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the extrapolated offset of a run, or prove it against full-length runs.")
-    parser.add_argument("--proof", metavar="FOLDER", help="folder of full-length offset runs, one subfolder each")
+    parser = argparse.ArgumentParser(description="Print the extrapolated offset of a run.")
     parser.add_argument("--compliance", action="store_true", help="the compliance deck's run: the pin steps after the fit window")
     args = parser.parse_args(argv)
-    if args.proof:
-        return proof(args.proof)
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
     # compare the readings after the pin step with the fit's continuation

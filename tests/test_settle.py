@@ -250,7 +250,7 @@ def test_powerup_garbled(samples):
         module.figures(samples, 60)
 
 
-# Offset post script: proof table and compliance
+# Offset post script: compliance
 
 def post_module():
     spec = importlib.util.spec_from_file_location("offset_post", ROOT / "benches" / "offset_post.py")
@@ -265,23 +265,6 @@ def write_log(folder, samples, **printed):
     lines += [f"sample = {value:.12e}" for value in samples]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     return folder / "run.log"
-
-
-def test_proof_table(tmp_path, capsys):
-    print("proof table: two good runs, then one whose last cycles sit 5 nA off")
-    module = post_module()
-    good, _ = decay(-906e-9, first=0, last=99)
-    other, _ = decay(172e-9, first=0, last=99)
-    write_log(tmp_path / "typical_sample_1", good)
-    write_log(tmp_path / "typical_sample_2", other)
-    assert module.proof(tmp_path) == 0
-    off = other.copy()
-    off[92:] += 5e-9
-    write_log(tmp_path / "typical_sample_2", off)
-    assert module.proof(tmp_path) == 1
-    write_log(tmp_path / "typical_sample_2", other[:99])
-    assert module.proof(tmp_path) == 1
-    assert module.proof(tmp_path / "absent") == 1
 
 
 def test_compliance_known_answer(tmp_path):
@@ -350,8 +333,7 @@ def test_powerup_records_that_missed_a_window(name, settles):
 def test_trim_record_is_fitted_a_cycle_after_the_last_write():
     print("a trim end record whose sample 400 ns after a 6 LSB write lies off the filter's modes")
     from ganlet.settle import _fit
-    from ganlet.trim import FIT_START
-    path = ROOT / "tests" / "cases" / "trim_end_typical.txt"
+        path = ROOT / "tests" / "cases" / "trim_end_typical.txt"
     record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
     assert len(record) == 33
     assert FIT_START == FIT_FIRST + 1
