@@ -12,9 +12,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from ganlet.settle import SettleError  # noqa: E402
-from ganlet.trim import (END_CELSIUS, TRIM_CELSIUS, Ngspice, SimulationError, TrimError,  # noqa: E402
+from ganlet.settle import FIT_LAST, SettleError  # noqa: E402
+from ganlet.trim import (CYCLE, END_CELSIUS, FULL_SCALE, TRIM_CELSIUS, Ngspice, SimulationError, TrimError,  # noqa: E402
                          fixed_code_run, injected_trims, trim_transient, worst_end, write_deck)
+
+# a long record reports its progress this often, in cycles
+PROGRESS_CYCLES = 20
 
 
 def logic_high(header):
@@ -44,6 +47,26 @@ def ends_read(temperature, process, split):
     return (celsius,) if process in split and celsius in END_CELSIUS else END_CELSIUS
 
 
+def record_code(seed, magnitude):
+    """The code of a long record: magnitude on an odd mismatch seed and minus magnitude on an even one, so that
+    consecutive samples take both signs."""
+    if not 0 < magnitude <= FULL_SCALE:
+        raise SimulationError(f"a record's code must be 1 to {FULL_SCALE} LSB, not {magnitude}")
+    if not seed or not seed.isdigit() or int(seed) < 1:
+        raise SimulationError(f"a record needs a mismatch sample, and SIGNOFF_SEED is {seed!r}")
+    return magnitude if int(seed) % 2 else -magnitude
+
+
+def record_temperature(temperature):
+    try:
+        celsius = float(temperature)
+    except (TypeError, ValueError):
+        raise SimulationError(f"a record is made at the corner's temperature, and SIGNOFF_TEMP is {temperature!r}") from None
+    if not -60 <= celsius <= 130:
+        raise SimulationError(f"SIGNOFF_TEMP of {temperature!r} is not a temperature of this macro")
+    return celsius
+
+
 def required(name):
     value = os.environ.get(name)
     if not value:
@@ -61,6 +84,11 @@ def main(argv=None):
                         help="trim once for each of these injected currents inside one 27 C transient, and skip the ends")
     parser.add_argument("--split-ends", default="", type=lambda text: set(filter(None, text.split(","))), metavar="PROCESS,PROCESS",
                         help="processes with a corner at each end of the temperature range, whose corners read their own end alone")
+    parser.add_argument("--record", type=int, default=0, metavar="CYCLES",
+                        help="in place of the trim, print the output of this many cycles at the corner's temperature, "
+                             "after the register check and a fixed code")
+    parser.add_argument("--code", type=int, default=6, metavar="LSB",
+                        help="the record's code: this many LSB on odd mismatch seeds, and as many of the other sign on even ones")
     parser.add_argument("--start-node", default="xdut.xfilter.xc0.dump_gate",
                         help="node whose operating-point voltage starts every memory gate (empty: none)")
     # join "--inject -5e-07", which argparse would read as two options
@@ -83,13 +111,19 @@ def main(argv=None):
         if not math.isfinite(args.inject):
             raise SimulationError(f"the injected current {args.inject} is not a number")
         high = logic_high(header)
+        if args.record:
+            if args.record < FIT_LAST + 2:
+                raise SimulationError(f"a record of {args.record} cycles does not reach past the fit window")
+            celsius = record_temperature(os.environ.get("SIGNOFF_TEMP"))
+            code = record_code(os.environ.get("SIGNOFF_SEED"), args.code)
         ends_wanted = ends_read(os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_PROCESS"), args.split_ends)
         os.chdir(folder)
         # the header's temperature is the corner's, and every deck overrides it
         own = f" instead of {os.environ['SIGNOFF_TEMP']} C" if "SIGNOFF_TEMP" in os.environ else ""
-        print(f"trim: corner {corner}, trimmed at {TRIM_CELSIUS:g} C{own}, read at "
-              f"{' and '.join(f'{celsius:g} C' for celsius in ends_wanted)}, codes at {high:g} V, "
-              f"{args.inject * 1e9:+.1f} nA injected", flush=True)
+        if not args.record:
+            print(f"trim: corner {corner}, trimmed at {TRIM_CELSIUS:g} C{own}, read at "
+                  f"{' and '.join(f'{celsius:g} C' for celsius in ends_wanted)}, codes at {high:g} V, "
+                  f"{args.inject * 1e9:+.1f} nA injected", flush=True)
 
         cases = [float(word) for word in args.cases.split(",")] if args.cases else []
         if not all(map(math.isfinite, cases)):
@@ -97,6 +131,28 @@ def main(argv=None):
 
         with open("trim_ngspice.log", "w") as log:
             spice = Ngspice(log=log)
+
+            # a long record with a fixed code, for the settle proof
+            if args.record:
+                deck = write_deck("trim_record.sp", f"ganlet record at {celsius:g} C, {corner}", header, netlist, macro,
+                                  fixture, celsius, args.inject, start)
+                print(f"trim: corner {corner}, {args.record} cycles at {celsius:g} C with code {code:+d}, codes at {high:g} V, "
+                      f"{args.inject * 1e9:+.1f} nA injected", flush=True)
+                settled, run = fixed_code_run(spice, deck, code, high, args.start_node or None, cycles=args.record)
+                print(f"trim: code {code:+d} reads {settled.value * 1e9:+.2f} nA from the fit window ({settled.describe()})",
+                      flush=True)
+                for cycle in range(PROGRESS_CYCLES, args.record, PROGRESS_CYCLES):
+                    if cycle * CYCLE > run.reached:
+                        run.run_to(cycle * CYCLE)
+                        print(f"trim: cycle {cycle} of {args.record}", flush=True)
+                samples = run.samples(0, args.record)
+                cost = run.cost()
+                run.close()
+                print(f"record_cycles = {args.record}")
+                print(f"record_code = {code:d}")
+                print("\n".join(f"sample = {amps:.9e}" for amps in samples))
+                print("\n".join(cost.figures()))
+                return 0
 
             # injected cases share one transient
             if cases:

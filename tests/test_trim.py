@@ -6,9 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from ganlet.trim import FULL_SCALE, LSB_AMPS, TrimError, code_bits, trim, worst_end
+from ganlet.settle_proof import Record, judge
+from ganlet.step import log_samples
+from ganlet.trim import FIT_START, FULL_SCALE, LSB_AMPS, TrimError, code_bits, trim, worst_end
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -190,6 +193,7 @@ def bench(tmp_path, offset, lsb=32e-9, tc=0.0, macro="trim_standin.spice", extra
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py"), "--macro", str(CASES / macro), "--start-node=", *extra],
                           cwd=ROOT, env=variables, capture_output=True, text=True, timeout=120)
     print(done.stdout + done.stderr)
+    (tmp_path / "command.log").write_text(done.stdout)
     figures = {}
     for line in done.stdout.splitlines():
         if " = " in line:
@@ -318,3 +322,37 @@ def test_bench_reversed_register(tmp_path):
     status, figures = bench(tmp_path, "300n", macro="trim_reversed.spice")
     assert status == 0
     assert figures["residual_27c_na"] > 25
+
+
+# Long records for the settle proof
+
+@pytest.mark.parametrize("seed, code", [("10001", 6), ("10002", -6)])
+def test_bench_record(tmp_path, seed, code):
+    print(f"bench: a 100-cycle record of the stand-in's start transient on seed {seed}, with code {code:+d}")
+    status, figures = bench(tmp_path, "300n", macro="trim_decaying.spice", extra=("--record", "100", "--code", "6"),
+                            environment={"SIGNOFF_SEED": seed})
+    assert status == 0
+    assert figures["record_code"] == code
+    assert figures["record_cycles"] == 100
+    assert figures["macro_cycles"] == pytest.approx(99.75, abs=0.05)
+    assert (tmp_path / "trim_record.sp").is_file()
+    samples = np.array(log_samples(tmp_path / "command.log", "sample", 100))
+    # the ADC's 1 kOhm takes 0.1 % of the output
+    assert samples[92:].mean() == pytest.approx((300e-9 + code * LSB_AMPS) / 1.001, abs=0.5e-9)
+    assert abs(samples[FIT_START] - samples[92:].mean()) > 100e-9
+    row = judge(Record("trim", "stand-in", int(seed), FIT_START, samples))
+    assert not row.failure and not row.missed
+
+
+@pytest.mark.parametrize("extra, environment", [(("--record", "100"), {}),
+                                                (("--record", "100"), {"SIGNOFF_SEED": "seven"}),
+                                                (("--record", "100", "--code", "0"), {"SIGNOFF_SEED": "10001"}),
+                                                (("--record", "100", "--code", "32"), {"SIGNOFF_SEED": "10001"}),
+                                                (("--record", "12"), {"SIGNOFF_SEED": "10001"}),
+                                                (("--record", "100"), {"SIGNOFF_SEED": "10001", "SIGNOFF_TEMP": None}),
+                                                (("--record", "100"), {"SIGNOFF_SEED": "10001", "SIGNOFF_TEMP": "hot"})])
+def test_bench_record_refused(tmp_path, extra, environment):
+    print(f"bench record with {' '.join(extra)} and {environment}")
+    status, figures = bench(tmp_path, "300n", macro="trim_decaying.spice", extra=extra, environment=environment)
+    assert status != 0
+    assert not figures

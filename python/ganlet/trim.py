@@ -400,9 +400,10 @@ def injected_trims(spice, deck, high, currents, lsb=LSB_AMPS, most_steps=MOST_ST
     return results, run
 
 
-def fixed_code_run(spice, deck, code, high, start_node=None):
-    """Settled output current with a fixed code, extrapolated from the fit window. Returns the fit and the transient."""
-    run = Transient(spice, deck, FIT_LAST + 2, start_node)
+def fixed_code_run(spice, deck, code, high, start_node=None, cycles=FIT_LAST + 2):
+    """Settled output current with a fixed code, extrapolated from the fit window. Returns the fit and the transient,
+    which can run on to cycles."""
+    run = Transient(spice, deck, cycles, start_node)
     run.check_register(high, code=code)
     return run.settled(), run
 
