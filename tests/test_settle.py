@@ -10,6 +10,7 @@ import pytest
 
 from ganlet.coefficients import step_response
 from ganlet.step import MeasurementError
+from ganlet.trim import FIT_START
 from ganlet.settle import (FEWEST, FIT_FIRST, FIT_LAST, SHORTEST, SettleError, built_ratios, graph_poles, pole_tolerance,
                            settle)
 
@@ -333,7 +334,8 @@ def test_powerup_records_that_missed_a_window(name, settles):
 def test_trim_record_is_fitted_a_cycle_after_the_last_write():
     print("a trim end record whose sample 400 ns after a 6 LSB write lies off the filter's modes")
     from ganlet.settle import _fit
-        path = ROOT / "tests" / "cases" / "trim_end_typical.txt"
+    from ganlet.trim import FIT_START
+    path = ROOT / "tests" / "cases" / "trim_end_typical.txt"
     record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
     assert len(record) == 33
     assert FIT_START == FIT_FIRST + 1
@@ -363,6 +365,22 @@ def test_loose_modes_of_a_large_record_fall_back_to_the_filter_poles():
     assert shorter.modes == pytest.approx(graph_poles())
     assert shorter.residual < 0.5e-9
     assert abs(shorter.value - longer.value) < 1.5e-9
+
+
+# Cycles 3 to 11 give 125.95 nA and 4 to 11 give 125.12 nA, against 128.62 nA from the free fit to cycle 32.
+@pytest.mark.xfail(strict=False, reason="the shipped windows miss the free fit to cycle 32 by 2.7 nA (cycles 3 to 11) "
+                                        "and 3.5 nA (cycles 4 to 11), against the settle proof's 2 nA")
+@pytest.mark.parametrize("first", [FIT_FIRST, FIT_START])
+def test_shipped_windows_of_the_large_record(first):
+    print(f"the 376 nA offset record, fitted from cycle {first} to {FIT_LAST} as the benches do, against its free fit")
+    path = ROOT / "tests" / "cases" / "settle_offset_typical_m40.txt"
+    record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
+    free = settle(record, FIT_FIRST)
+    assert not free.on_poles
+    assert free.value == pytest.approx(128.62e-9, abs=0.01e-9)
+    window = settle(record[first - FIT_FIRST:FIT_LAST + 1 - FIT_FIRST], first)
+    print(f"window {window.value * 1e9:.2f} nA, free fit {free.value * 1e9:.2f} nA")
+    assert abs(window.value - free.value) <= 2e-9
 
 
 def test_large_record_with_a_wrong_pole_still_fails():
