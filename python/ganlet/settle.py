@@ -10,9 +10,10 @@ import numpy as np
 from .coefficients import adaptors, choose_units, reference_ladder
 
 # Fit window of the whole-macro benches, in cycles from the start state, sampled 100 ns before phi1 ends.
-# The filter's own poles fit these nine samples. On revision 912a425, `make settle-proof` held the
-# constant of every proof record within 0.92 nA of the mean of its cycles 92 to 99, and within
-# 1.11 nA from cycle 4 as the trim runs fit (Design failures, "Free fits that needed long windows").
+# The filter's own poles fit these nine samples. The held-out records of `make settle-proof` on
+# revision 0c37f0a miss its 2 nA bar in 8 of 26 cases (worst 2.88 nA on the constant and 3.49 nA on
+# the continuation over cycles 12 to 31), where the in-sample records of revision 912a425 all held
+# within 1.11 nA (Design failures, "Free fits that needed long windows").
 FIT_FIRST = 3
 FIT_LAST = 11
 
