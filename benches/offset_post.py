@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 from ganlet.cost import CostError, deck_cost  # noqa: E402
-from ganlet.settle import FIT_FIRST, FIT_LAST, SettleError, settle  # noqa: E402
+from ganlet.settle import FIT_FIRST, FIT_LAST, LONG_LAST, SettleError, free_fit, settle  # noqa: E402
 from ganlet.step import MeasurementError, log_samples  # noqa: E402
 
 # a full-length run also gives the mean of these cycles
@@ -31,38 +31,39 @@ def figures(samples):
     return settled, mean
 
 
-def compliance(log):
-    """Output before and after the pin step, and their difference, from the settled value and the fit's continuation."""
-    step_cycle = log_samples(log, "step_cycle", 1)[0]
-    if step_cycle != FIT_LAST:
-        raise MeasurementError(f"{log}: the pin steps in cycle {step_cycle:g}, but the fit window ends at cycle {FIT_LAST}")
-    samples = read(log)
-    after = np.arange(FIT_LAST + 1, len(samples))
-    if len(after) < 1:
-        raise MeasurementError(f"{log}: no sample after the pin step")
-    settled = settle(samples[FIT_FIRST:FIT_LAST + 1], FIT_FIRST)
-    change = float(np.mean(samples[after] - settled.predict(after)))
-    return settled, change, len(after)
+def window_check(samples):
+    """The fit window's fit, the free fit of cycles FIT_FIRST to LONG_LAST, and the window's worst miss of the record
+    between them."""
+    if len(samples) < LONG_LAST + 1:
+        raise MeasurementError(f"a record of {len(samples)} cycles does not reach cycle {LONG_LAST}")
+    window = settle(samples[FIT_FIRST:FIT_LAST + 1], FIT_FIRST)
+    long = free_fit(samples[FIT_FIRST:LONG_LAST + 1], FIT_FIRST)
+    between = np.arange(FIT_LAST + 1, LONG_LAST + 1)
+    return window, long, float(np.abs(window.predict(between) - samples[between]).max())
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the extrapolated offset of a run.")
-    parser.add_argument("--compliance", action="store_true", help="the compliance deck's run: the pin steps after the fit window")
+    parser = argparse.ArgumentParser(description="Print the extrapolated offset of a run, or check the fit window on a long run.")
+    parser.add_argument("--settle", action="store_true", help="a record to cycle 30: the fit window against a free fit of it")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
-    # compare the readings after the pin step with the fit's continuation
-    if args.compliance:
+    # check the fit window against the long record's free fit
+    if args.settle:
+        log = os.path.join(folder, "run.log")
         try:
-            settled, change, count = compliance(os.path.join(folder, "run.log"))
-            cost = deck_cost(os.path.join(folder, "run.log"))
+            window, long, drift = window_check(read(log))
+            cost = deck_cost(log)
         except (OSError, MeasurementError, SettleError, CostError) as error:
             print(f"offset_post: {error}", file=sys.stderr)
             return 1
-        print(f"offset_post: {count} cycles after the pin step, {settled.describe()}")
-        print(f"iout_1v0_ua = {settled.value * 1e6:.5f}")
-        print(f"iout_2v0_ua = {(settled.value + change) * 1e6:.5f}")
-        print(f"compliance_error_na = {abs(change) * 1e9:.3f}")
+        print(f"offset_post: cycles {FIT_FIRST} to {FIT_LAST}, {window.describe()}")
+        print(f"offset_post: cycles {FIT_FIRST} to {LONG_LAST}, {long.describe()}, modes at "
+              + ", ".join(f"{z.real:.4f}{z.imag:+.4f}j" for z in long.modes))
+        print(f"settle_window_na = {abs(window.value - long.value) * 1e9:.3f}")
+        print(f"settle_continuation_na = {drift * 1e9:.3f}")
+        print(f"settle_pole_share = {long.share:.3f}")
+        print(f"settled_long_ua = {long.value * 1e6:.5f}")
         print("\n".join(cost.figures(cycles=False)))
         return 0
 

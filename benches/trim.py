@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from ganlet.settle import FIT_LAST, SettleError  # noqa: E402
 from ganlet.trim import (CYCLE, END_CELSIUS, FULL_SCALE, TRIM_CELSIUS, Ngspice, SimulationError, TrimError,  # noqa: E402
-                         fixed_code_run, injected_trims, trim_transient, worst_end, write_deck)
+                         fixed_code_run, injected_trims, split_processes, trim_transient, worst_end, write_deck)
 
 # a long record reports its progress this often, in cycles
 PROGRESS_CYCLES = 20
@@ -82,8 +82,9 @@ def main(argv=None):
     parser.add_argument("--fixture", type=Path, default=ROOT / "benches" / "fixture.inc")
     parser.add_argument("--cases", default="", metavar="AMPS,AMPS",
                         help="trim once for each of these injected currents inside one 27 C transient, and skip the ends")
-    parser.add_argument("--split-ends", default="", type=lambda text: set(filter(None, text.split(","))), metavar="PROCESS,PROCESS",
-                        help="processes with a corner at each end of the temperature range, whose corners read their own end alone")
+    parser.add_argument("--corners", type=Path, metavar="CONFIG",
+                        help="sign-off configuration whose corners are read: a process with a corner at each end of the "
+                             "temperature range has its corners read their own end alone")
     parser.add_argument("--record", type=int, default=0, metavar="CYCLES",
                         help="in place of the trim, print the output of this many cycles at the corner's temperature, "
                              "after the register check and a fixed code")
@@ -116,7 +117,8 @@ def main(argv=None):
                 raise SimulationError(f"a record of {args.record} cycles does not reach past the fit window")
             celsius = record_temperature(os.environ.get("SIGNOFF_TEMP"))
             code = record_code(os.environ.get("SIGNOFF_SEED"), args.code)
-        ends_wanted = ends_read(os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_PROCESS"), args.split_ends)
+        split = split_processes(args.corners) if args.corners else set()
+        ends_wanted = ends_read(os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_PROCESS"), split)
         os.chdir(folder)
         # the header's temperature is the corner's, and every deck overrides it
         own = f" instead of {os.environ['SIGNOFF_TEMP']} C" if "SIGNOFF_TEMP" in os.environ else ""

@@ -129,15 +129,75 @@ def test_cubic_delay_in_loop():
 
 
 def test_largest_signal_searches_thd():
-    print("the largest signal is where THD crosses -45 dBc, or the measured span")
+    print("the largest signal is where THD crosses -45 dBc, or where the first state reaches its span")
     parameters = model.ideal().with_values(a3={"hold": 2e9})
-    amplitude, limited = model.largest_signal(parameters)
-    assert not limited
+    amplitude, state = model.largest_signal(parameters)
+    assert state is None
     assert model.thd_dbc(parameters, amplitude) == pytest.approx(-45.0, abs=0.05)
     gentle = model.ideal().with_values(a3={"hold": 1e6})
-    amplitude, limited = model.largest_signal(gentle)
-    assert limited
-    assert amplitude * model.sampled_peaks(gentle, 1e-6)[3] / 1e-6 == pytest.approx(4e-6, rel=1e-6)
+    amplitude, state = model.largest_signal(gentle)
+    assert state in model.STATES
+    assert model.state_peaks(gentle, amplitude)[state] == pytest.approx(gentle.span[model.STATES[state]], rel=1e-4)
+
+
+WIDE = {name: 1e-3 for name in model.SPANS}
+
+
+@pytest.mark.parametrize("first, second", [(("l1", 6e-6), ("output", 9e-6)), (("l1", 9e-6), ("output", 6e-6))])
+def test_span_limit_takes_the_first_state(first, second):
+    print(f"spans of {first} and {second}: the state that reaches its own first ends the search")
+    parameters = model.ideal().with_values(span={**WIDE, first[0]: first[1], second[0]: second[1]})
+    unit = model.state_peaks(parameters, 1e-6)
+    expected = min((first[1] / unit["x1"], "x1"), (second[1] / unit["iout"], "iout"))
+    amplitude, state = model.span_limit(parameters)
+    assert state == expected[1]
+    assert amplitude == pytest.approx(expected[0] * 1e-6, rel=1e-4)
+    assert model.largest_signal(parameters) == (amplitude, state)
+
+
+def test_state_limits():
+    print("each state's limit is its span over its peak per unit input")
+    parameters = model.ideal().with_values(span={**WIDE, "hold": 5e-6, "input": 7e-6})
+    unit = model.state_peaks(parameters, 1e-6)
+    limits = model.state_limits(parameters)
+    assert limits["y"] == pytest.approx(5e-6 / (unit["y"] / 1e-6), rel=1e-9)
+    assert limits["u"] == pytest.approx(7e-6, rel=1e-9)
+    assert set(limits) == set(model.STATES)
+
+
+def test_state_peaks():
+    print("state peaks of the linear graph at 10 kHz: the input itself, S about as large as x1, iout near the input")
+    small, large = model.state_peaks(model.ideal(), 1e-6), model.state_peaks(model.ideal(), 3e-6)
+    for state in model.STATES:
+        assert large[state] == pytest.approx(3 * small[state], rel=1e-9)
+    assert small["u"] == 1e-6
+    assert small["iout"] == pytest.approx(1e-6, rel=0.07)
+    assert small["S"] == pytest.approx(small["x1"], rel=0.05)
+    assert max(small["x0"], small["x2"]) < small["x1"] < small["y"] < small["u"]
+    # the L1 loop peaks near the band edge
+    edge = model.state_peaks(model.ideal(), 1e-6, 40e3)
+    assert edge["x1"] == pytest.approx(1.35e-6, rel=0.02) and edge["S"] == pytest.approx(1.36e-6, rel=0.02)
+
+
+def test_search_reach():
+    print("each state's reach at the span-limited amplitude, or at full scale when that is smaller")
+    unit = model.state_peaks(model.ideal(), 1e-6)
+    reach = model.search_reach(model.ideal().with_values(span={**WIDE, "input": 7e-6}))
+    assert reach["u"] == pytest.approx(7e-6, rel=1e-6)
+    assert reach["x1"] == pytest.approx(7 * unit["x1"], rel=1e-6)
+    floor = model.search_reach(model.ideal().with_values(span={**WIDE, "input": 2e-6}))
+    assert floor["u"] == pytest.approx(model.FULL_SCALE, rel=1e-9)
+
+
+def test_zero_span():
+    print("a block out of its range with no signal leaves no largest signal and no dynamic range")
+    parameters = model.ideal().with_values(span={"output": 0.0}, noise={"out_hold": 20e-9})
+    assert model.largest_signal(parameters) == (0.0, "iout")
+    assert model.thd_dbc(parameters) < -200
+    with pytest.raises(ModelError, match="iout"):
+        model.dynamic_range_db(parameters)
+    with pytest.raises(ModelError):
+        model.thd_dbc(model.ideal().with_values(span={"sum": -1e-6}))
 
 
 # Noise
@@ -180,6 +240,7 @@ def test_dynamic_range():
     {"ratio_error": {"x1_s": 0.0}},
     {"gain": {"c0": 1.0, "l1": 1.0, "c2": 1.0}},
     {"noise": {}},
+    {"span": {name: model.FULL_SCALE for name in model.DELAYS}},
 ])
 def test_missing_entry_fails(change):
     print(f"missing entries: {change}")
@@ -220,3 +281,114 @@ def test_garbled_calls_fail():
         model.thd_dbc(model.ideal(), hz=13e3)
     with pytest.raises(ModelError):
         model.step_figures("typical")
+
+
+# Noise sources
+
+SOURCES = {"cells": {"c0_sample": 10e-9, "c0_hold": 11e-9, "out_hold": 14e-9, "out_drive": 8e-9},
+           "copies": {"c0_sample": 4e-9, "out_sample": 12e-9},
+           "flicker": {"l1_hold": 0.5e-9},
+           "bias": {"out_hold": 50e-9}}
+
+
+def test_merged_noise():
+    print("sources add in power at each position")
+    merged = model.merged_noise(SOURCES)
+    assert set(merged) == set(model.NOISE)
+    assert merged["c0_sample"] == pytest.approx(math.hypot(10e-9, 4e-9))
+    assert merged["out_hold"] == pytest.approx(math.hypot(14e-9, 50e-9))
+    assert merged["c2_hold"] == 0.0
+    for broken in ({}, {"cells": {"nowhere": 1e-9}}, {"cells": {"c0_hold": -1e-9}}, {"cells": {"c0_hold": float("nan")}},
+                   {"cells": {"c0_hold": True}}, {"cells": [1e-9]}, {"cells": {"c0_hold": "1e-9"}}):
+        with pytest.raises(ModelError):
+            model.merged_noise(broken)
+
+
+def test_each_share_is_what_its_removal_takes():
+    print("removing a source lowers the estimate by exactly its printed share, in power")
+    total, shares = model.noise_shares(model.ideal(), SOURCES)
+    print(f"total {total * 1e9:.3f} nA, " + ", ".join(f"{name} {share * 1e9:.3f} nA" for name, share in shares.items()))
+    assert total ** 2 == pytest.approx(sum(share ** 2 for share in shares.values()), rel=1e-9)
+    for name in SOURCES:
+        rest = {other: positions for other, positions in SOURCES.items() if other != name}
+        without = model.noise_rms(dataclasses.replace(model.ideal(), noise=model.merged_noise(rest)))
+        assert total ** 2 - without ** 2 == pytest.approx(shares[name] ** 2, rel=1e-6)
+    # white noise after the hold keeps band / Nyquist of its variance
+    assert shares["bias"] == pytest.approx(50e-9 * math.sqrt(0.1), rel=1e-4)
+    # the unequal shares keep their order whichever way the sources are listed
+    reordered = model.noise_shares(model.ideal(), dict(reversed(list(SOURCES.items()))))[1]
+    assert reordered == pytest.approx(shares)
+    assert shares["cells"] > shares["bias"] > shares["copies"] > shares["flicker"] > 0
+
+
+NOISE_HZ = np.logspace(3, 9, 121)
+
+
+def test_correlated_noise_of_white_density():
+    print("a white density sampled at one position equals a white current a sample of the same variance")
+    density = np.full(NOISE_HZ.size, 1e-12)
+    found = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(density, 0)]})
+    white = model.noise_rms(model.ideal().with_values(noise={"c0_hold": 1e-12 * math.sqrt(1e9)}))
+    assert found == pytest.approx(white, rel=1e-3)
+    # twice the density is twice the noise, and the same density negated in the same sample is none
+    assert model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(density, 0), (density, 0)]}) \
+        == pytest.approx(2 * found, rel=1e-9)
+    assert model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(density, 0), (-density, 0)]}) < 1e-6 * found
+
+
+def test_correlated_noise_cancels_with_its_phase():
+    print("one slow noise at two positions half a cycle apart cancels; a fast one does not")
+    slow = np.where(NOISE_HZ < 2e4, 1e-12, 0.0)
+    once = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"out_hold": [(slow, 0)]})
+    pair = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"out_hold": [(slow, 0), (-slow, 1)]})
+    assert pair < 0.1 * once
+    # near the clock frequency the two reads are in opposite phase: four times the power
+    fast = np.where(np.abs(NOISE_HZ - 1e6) < 6e4, 1e-12, 0.0)
+    once = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"out_hold": [(fast, 0)]})
+    pair = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"out_hold": [(fast, 0), (-fast, 1)]})
+    assert pair == pytest.approx(2 * once, rel=0.03)
+
+
+def test_correlated_noise_follows_the_positions_transfers():
+    print("a common slow noise into C0 and C2, whose DC gains are opposite, cancels; one sign flipped adds")
+    slow = np.where(NOISE_HZ < 2e3, 1e-12, 0.0)
+    alone = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(slow, 0)]})
+    opposite = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(slow, 0)], "c2_hold": [(slow, 0)]})
+    alike = model.correlated_noise_rms(model.ideal(), NOISE_HZ, {"c0_hold": [(slow, 0)], "c2_hold": [(-slow, 0)]})
+    print(f"alone {alone:.3e}, both {opposite:.3e}, one negated {alike:.3e}")
+    assert opposite < 0.1 * alone
+    assert alike == pytest.approx(2 * alone, rel=0.05)
+
+
+def test_correlated_noise_refuses_garbled_input():
+    print("a garbled density, delay, position or scale fails")
+    good = np.full(NOISE_HZ.size, 1e-12)
+    for hz, terms in ((NOISE_HZ, {"c0_hold": [(good[:-1], 0)]}),
+                      (NOISE_HZ, {"c0_hold": [(np.r_[good[:-1], np.nan], 0)]}),
+                      (NOISE_HZ, {"c0_hold": [(good, 3)]}),
+                      (NOISE_HZ, {"nowhere": [(good, 0)]}),
+                      (NOISE_HZ, {}),
+                      (NOISE_HZ[::-1], {"c0_hold": [(good, 0)]}),
+                      (np.r_[0.0, NOISE_HZ[1:]], {"c0_hold": [(good, 0)]})):
+        with pytest.raises(ModelError):
+            model.correlated_noise_rms(model.ideal(), hz, terms)
+
+
+def test_white_equivalent():
+    print("the white current at out_hold that gives a chosen in-band noise")
+    sigma = model.white_equivalent(model.ideal(), 7e-9)
+    assert sigma == pytest.approx(7e-9 / math.sqrt(0.1), rel=1e-4)
+    assert model.noise_rms(model.ideal().with_values(noise={"out_hold": sigma})) == pytest.approx(7e-9, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.white_equivalent(model.ideal(), float("nan"))
+
+
+def test_diode_positions():
+    print("noise of the input diode passes like the input, and the S sum's has no path to iout at DC")
+    assert abs(model.transfer_to_output(model.ideal(), "input", 0.0)[0]) == pytest.approx(1.0, rel=1e-6)
+    assert abs(model.transfer_to_output(model.ideal(), "s_node", 0.0)[0]) < 1e-9
+    assert abs(model.transfer_to_output(model.ideal(), "s_node", 40e3)[0]) > 0.5
+    # a current injected at the input node is the input itself
+    inputs = np.concatenate([np.zeros(5), np.full(300, 1e-6)])
+    assert np.allclose(model.respond(model.ideal(), inputs),
+                       model.respond(model.ideal(), np.zeros(inputs.size), injected={"input": inputs}))

@@ -19,10 +19,16 @@ BUILT = {"damping_c0": "damping", "damping_c2": "damping", "u_elem": "u_elem", "
          "x0_s": "x_s", "x0_l1": "x_l1", "x2_s": "x_s", "x2_l1": "x_l1", "x1_s": "x1_s",
          "s_c0": "s_elem", "s_c2": "s_elem", "s_l1": "s_l1", "s_y": "s_y", "x2_y": "x2_y"}
 DELAYS = ("c0", "l1", "c2", "hold")
+# blocks with a measured span: the delays and the output hold, S1's sum diode, P0's input diode and the pin
+SPANS = DELAYS + ("sum", "input", "output")
+# the block whose span bounds each state: delay inputs, current into y, S, the input and iout
+STATES = {"x0": "c0", "x1": "l1", "x2": "c2", "y": "hold", "S": "sum", "u": "input", "iout": "output"}
 NODES = ("u0", "u1", "u2", "y")
 # where each cell's sampled noise enters: a delay's sampling and holding transfers, the output
-# hold's two transfers, and the held output cell's channel noise as the ADC samples it
-NOISE = ("c0_sample", "c0_hold", "l1_sample", "l1_hold", "c2_sample", "c2_hold", "out_sample", "out_hold", "out_drive")
+# hold's two transfers, the held output cell's channel noise as the ADC samples it, and the noise
+# of the S sum's and the input's diodes
+NOISE = ("c0_sample", "c0_hold", "l1_sample", "l1_hold", "c2_sample", "c2_hold", "out_sample", "out_hold", "out_drive",
+         "s_node", "input")
 
 FULL_SCALE = 4e-6
 THD_LIMIT_DBC = -45.0
@@ -45,8 +51,9 @@ class Parameters:
     """Everything the model knows about one corner.
 
     ratio_error: fraction off each term's built ratio. gain, pedestal (A), a2 (1/A), a3 (1/A^2): the
-    transfer of each two-cell delay and of the output hold. span: the largest held current (A) that
-    each transfer was measured over. node_offset: error current (A) at each update node and at y.
+    transfer of each two-cell delay and of the output hold. span: the largest signal current (A) that each
+    block of SPANS takes in its working range, zero for one that is out of it with no signal.
+    node_offset: error current (A) at each update node and at y.
     noise: rms current (A) that each position adds per sample. source: the run behind each group.
     """
     ratio_error: dict = field(default_factory=_zeros(TERMS))
@@ -54,7 +61,7 @@ class Parameters:
     pedestal: dict = field(default_factory=_zeros(DELAYS))
     a2: dict = field(default_factory=_zeros(DELAYS))
     a3: dict = field(default_factory=_zeros(DELAYS))
-    span: dict = field(default_factory=lambda: {name: FULL_SCALE for name in DELAYS})
+    span: dict = field(default_factory=lambda: {name: FULL_SCALE for name in SPANS})
     node_offset: dict = field(default_factory=_zeros(NODES))
     noise: dict = field(default_factory=_zeros(NOISE))
     source: dict = field(default_factory=lambda: {"all": "ideal: built unit ratios, unity delays, no noise"})
@@ -71,7 +78,7 @@ class Parameters:
         return dataclasses.replace(self, **changed)
 
 
-_GROUPS = {"ratio_error": TERMS, "gain": DELAYS, "pedestal": DELAYS, "a2": DELAYS, "a3": DELAYS, "span": DELAYS,
+_GROUPS = {"ratio_error": TERMS, "gain": DELAYS, "pedestal": DELAYS, "a2": DELAYS, "a3": DELAYS, "span": SPANS,
            "node_offset": NODES, "noise": NOISE}
 
 
@@ -99,8 +106,9 @@ def checked(parameters):
     for name in DELAYS:
         if not 0.5 < parameters.gain[name] < 1.5:
             raise ModelError(f"gain[{name}] of {parameters.gain[name]} is no working delay")
-        if parameters.span[name] <= 0:
-            raise ModelError(f"span[{name}] must be positive")
+    for name in SPANS:
+        if parameters.span[name] < 0:
+            raise ModelError(f"span[{name}] must not be negative")
     for name in TERMS:
         if abs(parameters.ratio_error[name]) >= 0.5:
             raise ModelError(f"ratio_error[{name}] of {parameters.ratio_error[name]} is not a copy error")
@@ -134,14 +142,16 @@ class _Graph:
         return lambda i: sum(value * i ** power for power, value in used)
 
     def cycle(self, state, u, noise=None):
-        """(next state, iout during this cycle, sampled inputs of C0, L1, C2 and the hold) for the state
-        (x0, x1, x2, held output), the input u and the noise currents injected at their positions."""
+        """(next state, iout during this cycle, sampled inputs of C0, L1, C2 and the hold, and S) for the
+        state (x0, x1, x2, held output), the input u and the noise currents injected at their positions."""
         c, d, e = self.c, self.delay, self.offset
         n = noise or {}
         x0, x1, x2, held = state
+        u += n.get("input", 0)
 
         # S1 sum
         s = c["x0_s"] * x0 + c["x2_s"] * x2 + c["u_s"] * u + c["x1_s"] * x1
+        s += n.get("s_node", 0)
 
         # sampled values; the damping copies sit on the sampling cells' gates
         a0 = (x0 + c["u_elem"] * u - c["s_c0"] * s + e["u0"] + n.get("c0_sample", 0)) / (1 + c["damping_c0"])
@@ -157,12 +167,12 @@ class _Graph:
         x1 = d["l1"](a1) + n.get("l1_hold", 0)
         x2 = d["c2"](a2) + n.get("c2_hold", 0)
         held = d["hold"](-y + n.get("out_sample", 0)) + n.get("out_hold", 0)
-        return (x0, x1, x2, held), out, (a0, a1, a2, -y)
+        return (x0, x1, x2, held), out, (a0, a1, a2, -y, s)
 
 
 def _run(graph, inputs, state=(0.0, 0.0, 0.0, 0.0), noise=None):
     outputs = np.empty(len(inputs))
-    sampled = np.empty((len(inputs), 4))
+    sampled = np.empty((len(inputs), 5))
     for index, u in enumerate(inputs):
         injected = {position: values[index] for position, values in noise.items()} if noise else None
         state, outputs[index], sampled[index] = graph.cycle(state, float(u), injected)
@@ -267,6 +277,82 @@ def transfer_to_output(parameters, position, hz):
     return np.array([c @ np.linalg.solve(point * np.eye(4) - a, b) + d for point in z])
 
 
+def merged_noise(sources):
+    """{position: rms current a sample} of independent sources, each {position: rms current a sample}."""
+    if not isinstance(sources, dict) or not sources:
+        raise ModelError("the noise sources must be a non-empty dict of {position: current}")
+    squares = {position: 0.0 for position in NOISE}
+    for source, positions in sources.items():
+        if not isinstance(positions, dict):
+            raise ModelError(f"noise source {source!r} must map positions to currents")
+        for position, sigma in positions.items():
+            if position not in NOISE:
+                raise ModelError(f"noise source {source!r} has no position {position!r}")
+            if isinstance(sigma, bool) or not isinstance(sigma, numbers.Real) or not math.isfinite(sigma) or sigma < 0:
+                raise ModelError(f"noise source {source!r} at {position} is not a current: {sigma!r}")
+            squares[position] += sigma ** 2
+    return {position: math.sqrt(square) for position, square in squares.items()}
+
+
+def noise_shares(parameters, sources, band_hz=50e3):
+    """(total, {source: in-band rms}) of iout (A) for independent sources, each {position: rms current a
+    sample}. The sources add in power, so the total is the root sum of squares of the shares."""
+    checked(parameters)
+    merged_noise(sources)
+    shares = {source: noise_rms(dataclasses.replace(parameters, noise=merged_noise({source: positions})), band_hz)
+              for source, positions in sources.items()}
+    total = noise_rms(dataclasses.replace(parameters, noise=merged_noise(sources)), band_hz)
+    return total, shares
+
+
+def correlated_noise_rms(parameters, frequencies, terms, band_hz=50e3, points=501):
+    """In-band iout noise (A rms) of one continuous noise x(t) that several positions sample.
+
+    terms maps positions to [(a, k)]: the position takes a(f) x(t - k T/2) at each cycle's sampling edge,
+    with a(f) an amplitude density (A/sqrt(Hz)) on frequencies, signed, and taken as a[0] below the first
+    frequency and zero above the last. Every alias of the band is summed with its own phase, so a noise
+    that two positions sample half a cycle apart cancels where its transfers allow.
+    """
+    checked(parameters)
+    if not 0 < band_hz <= CLOCK_HZ / 2:
+        raise ModelError(f"the band must lie between 0 and {CLOCK_HZ / 2:g} Hz")
+    try:
+        scale = np.asarray(frequencies, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the frequencies are not numbers") from None
+    if scale.ndim != 1 or scale.size < 2 or not np.all(np.isfinite(scale)) or scale[0] <= 0 or np.any(np.diff(scale) <= 0):
+        raise ModelError("the frequencies must be a rising row of positive numbers")
+    if not isinstance(terms, dict) or not terms:
+        raise ModelError("the terms must map positions to (density, delay) pairs")
+
+    hz = np.linspace(0, band_hz, points)
+    aliases = np.arange(-math.ceil(scale[-1] / CLOCK_HZ) - 1, math.ceil(scale[-1] / CLOCK_HZ) + 2)
+    grid = hz[:, None] + aliases[None, :] * CLOCK_HZ
+    where = np.log(np.maximum(np.abs(grid), scale[0]))
+    total = np.zeros(grid.shape, complex)
+    for position, pairs in terms.items():
+        if position not in NOISE:
+            raise ModelError(f"no noise position {position!r}")
+        inner = np.zeros(grid.shape, complex)
+        for amplitude, delay in pairs:
+            values = np.asarray(amplitude, dtype=float)
+            if values.shape != scale.shape or not np.all(np.isfinite(values)):
+                raise ModelError(f"a density at {position} is not a finite row on the frequencies")
+            if delay not in (0, 1, 2):
+                raise ModelError(f"a delay at {position} must be 0, 1 or 2 half cycles, not {delay!r}")
+            inner += np.interp(where, np.log(scale), values, right=0.0) * np.exp(-1j * np.pi * grid * delay / CLOCK_HZ)
+        total += transfer_to_output(parameters, position, hz)[:, None] * inner
+    return math.sqrt(simpson((np.abs(total) ** 2).sum(axis=1), x=hz))
+
+
+def white_equivalent(parameters, rms, position="out_hold", band_hz=50e3):
+    """The white current a sample at position that gives rms (A) of in-band iout noise."""
+    unit = noise_rms(dataclasses.replace(parameters, noise={**_zeros(NOISE)(), position: 1.0}), band_hz)
+    if not unit > 0 or not math.isfinite(rms) or rms < 0:
+        raise ModelError(f"no white current at {position} gives {rms!r} A")
+    return rms / unit
+
+
 def noise_rms(parameters, band_hz=50e3, points=2001):
     """In-band iout noise (A rms): each position's per-sample noise, white up to half the clock, through its
     transfer to iout, integrated from 0 to band_hz."""
@@ -286,30 +372,73 @@ def noise_rms(parameters, band_hz=50e3, points=2001):
 def sampled_peaks(parameters, amplitude, hz=10e3):
     """Largest |input| of each delay and of the output hold over a settled sine, in DELAYS order."""
     _, sampled, _ = _sine_run(parameters, amplitude, hz)
-    return np.abs(sampled).max(axis=0)
+    return np.abs(sampled[:, :4]).max(axis=0)
+
+
+def state_peaks(parameters, amplitude, hz=10e3):
+    """{state: largest magnitude} over a settled sine of this peak amplitude, for every state of STATES."""
+    outputs, sampled, _ = _sine_run(parameters, amplitude, hz)
+    peaks = np.abs(sampled).max(axis=0)
+    return {"x0": peaks[0], "x1": peaks[1], "x2": peaks[2], "y": peaks[3], "S": peaks[4], "u": amplitude,
+            "iout": float(np.abs(outputs).max())}
+
+
+def span_limit(parameters, hz=10e3):
+    """(amplitude, state): the input amplitude at which the first state reaches its block's span, and that state.
+
+    The amplitude is found on the small-signal peaks and then corrected on the peaks of a run at it, so the
+    distortion and offsets of the parameters count.
+    """
+    ratios = state_limits(parameters, hz)
+    state = min(ratios, key=ratios.get)
+    amplitude = ratios[state]
+    for _ in range(3):
+        if not amplitude > 0:
+            return 0.0, state
+        peaks = state_peaks(parameters, amplitude, hz)
+        used = {name: peaks[name] / parameters.span[block] if parameters.span[block] > 0 else math.inf
+                for name, block in STATES.items()}
+        state = max(used, key=used.get)
+        amplitude /= used[state]
+    return amplitude, state
+
+
+def state_limits(parameters, hz=10e3):
+    """{state: input amplitude (A) at which it reaches its block's span}, from the small-signal peaks."""
+    checked(parameters)
+    unit = state_peaks(parameters, 1e-6, hz)
+    return {state: parameters.span[block] / (unit[state] / 1e-6) for state, block in STATES.items() if unit[state] > 0}
+
+
+def search_reach(parameters, hz=10e3, least=FULL_SCALE):
+    """{state: largest magnitude (A)} that the largest-signal search, or a sine of the least amplitude, drives
+    each state to, from its small-signal peak."""
+    top, _ = span_limit(parameters, hz)
+    unit = state_peaks(parameters, 1e-6, hz)
+    return {state: max(top, least) * peak / 1e-6 for state, peak in unit.items()}
 
 
 def largest_signal(parameters, hz=10e3, limit_dbc=THD_LIMIT_DBC):
-    """(peak amplitude, limited): the largest input at which THD stays at or below limit_dbc, searched no
-    further than the amplitude at which some delay's input reaches the span its transfer was measured over.
-    limited is True when that span, not the THD, ends the search."""
-    checked(parameters)
-    peaks = sampled_peaks(parameters, 1e-6, hz) / 1e-6
-    top = min(parameters.span[name] / peak for name, peak in zip(DELAYS, peaks) if peak > 0)
-    if thd_dbc(parameters, top, hz) <= limit_dbc:
-        return top, True
+    """(peak amplitude, state): the largest input at which THD stays at or below limit_dbc, searched up to the
+    amplitude at which the first state reaches its block's span. state names that state when its span, not
+    the THD, ends the search, and is None otherwise."""
+    top, state = span_limit(parameters, hz)
+    if top == 0 or thd_dbc(parameters, top, hz) <= limit_dbc:
+        return top, state
     low, high = top * 1e-3, top
     if thd_dbc(parameters, low, hz) > limit_dbc:
         raise ModelError(f"THD exceeds {limit_dbc} dBc even at {low * 1e9:.1f} nA")
     for _ in range(40):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if thd_dbc(parameters, middle, hz) <= limit_dbc else (low, middle)
-    return low, False
+    return low, None
 
 
 def dynamic_range_db(parameters):
     """Largest signal at -45 dBc (rms) over the in-band noise, in dB; see largest_signal for its search range."""
-    amplitude, _ = largest_signal(parameters)
+    amplitude, state = largest_signal(parameters)
+    if not amplitude > 0:
+        raise ModelError(f"there is no largest signal: {state} is out of its block's working range with no signal")
     noise = noise_rms(parameters)
     if not noise > 0:
         raise ModelError("the parameters carry no noise, so the dynamic range is unbounded")
