@@ -11,5 +11,5 @@ record_code = 6
 [[bench]]
 name = "settle_trim"
 command = "python3 benches/trim.py --record $record_cycles --code $record_code"
-cell = ["memory_cell", "bias_generator", "clock_generator", "trim_dac", "adaptor_parallel", "adaptor_parallel_matched", "adaptor_series"]
+cell = ["memory_cell", "bias_generator", "clock_generator", "trim_dac", "filter_reset", "adaptor_parallel", "adaptor_parallel_matched", "adaptor_series"]
 minutes = 60
