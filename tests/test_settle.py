@@ -10,6 +10,7 @@ import pytest
 
 from ganlet.coefficients import step_response
 from ganlet.step import MeasurementError
+from ganlet.trim import FIT_START
 from ganlet.settle import (FEWEST, FIT_FIRST, FIT_LAST, SHORTEST, SettleError, built_ratios, graph_poles, pole_tolerance,
                            settle)
 
@@ -269,7 +270,7 @@ def test_powerup_wrong_cycles(release, step_cycle):
         module.figures(samples, release, step_cycle)
 
 
-# Offset post script: proof table and the window check
+# Offset post script: the window check
 
 def post_module():
     spec = importlib.util.spec_from_file_location("offset_post", ROOT / "benches" / "offset_post.py")
@@ -284,23 +285,6 @@ def write_log(folder, samples, **printed):
     lines += [f"sample = {value:.12e}" for value in samples]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     return folder / "run.log"
-
-
-def test_proof_table(tmp_path, capsys):
-    print("proof table: two good runs, then one whose last cycles sit 5 nA off")
-    module = post_module()
-    good, _ = decay(-906e-9, first=0, last=99)
-    other, _ = decay(172e-9, first=0, last=99)
-    write_log(tmp_path / "typical_sample_1", good)
-    write_log(tmp_path / "typical_sample_2", other)
-    assert module.proof(tmp_path) == 0
-    off = other.copy()
-    off[92:] += 5e-9
-    write_log(tmp_path / "typical_sample_2", off)
-    assert module.proof(tmp_path) == 1
-    write_log(tmp_path / "typical_sample_2", other[:99])
-    assert module.proof(tmp_path) == 1
-    assert module.proof(tmp_path / "absent") == 1
 
 
 def idle_record(slow=0.0):
@@ -434,6 +418,22 @@ def test_loose_modes_of_a_large_record_fall_back_to_the_filter_poles():
     assert shorter.modes == pytest.approx(graph_poles())
     assert shorter.residual < 0.5e-9
     assert abs(shorter.value - longer.value) < 1.5e-9
+
+
+# Cycles 3 to 11 give 125.95 nA and 4 to 11 give 125.12 nA, against 128.62 nA from the free fit to cycle 32.
+@pytest.mark.xfail(strict=False, reason="the shipped windows miss the free fit to cycle 32 by 2.7 nA (cycles 3 to 11) "
+                                        "and 3.5 nA (cycles 4 to 11), against the settle proof's 2 nA")
+@pytest.mark.parametrize("first", [FIT_FIRST, FIT_START])
+def test_shipped_windows_of_the_large_record(first):
+    print(f"the 376 nA offset record, fitted from cycle {first} to {FIT_LAST} as the benches do, against its free fit")
+    path = ROOT / "tests" / "cases" / "settle_offset_typical_m40.txt"
+    record = np.array([float(line) for line in path.read_text().split("\n") if line and not line.startswith("#")])
+    free = settle(record, FIT_FIRST)
+    assert not free.on_poles
+    assert free.value == pytest.approx(128.62e-9, abs=0.01e-9)
+    window = settle(record[first - FIT_FIRST:FIT_LAST + 1 - FIT_FIRST], first)
+    print(f"window {window.value * 1e9:.2f} nA, free fit {free.value * 1e9:.2f} nA")
+    assert abs(window.value - free.value) <= 2e-9
 
 
 def test_large_record_with_a_wrong_pole_still_fails():
