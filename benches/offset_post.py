@@ -32,14 +32,25 @@ def figures(samples):
 
 
 def window_check(samples):
-    """The fit window's fit, the free fit of cycles FIT_FIRST to LONG_LAST, and the window's worst miss of the record
-    between them."""
+    """The fit window's fit, the long record's, and the window's worst miss of the record between them.
+
+    The long record of cycles FIT_FIRST to LONG_LAST is settled as every bench settles its own, a free fit checked
+    against the filter's poles that falls back to those poles where the free modes are too loose. A record whose
+    modes fail that check is still read, from its unchecked free fit, so that the window's miss is measured.
+    Returns the window's fit, the long fit, the free fit whose share gives the modes' distance from the poles,
+    and the worst miss.
+    """
     if len(samples) < LONG_LAST + 1:
         raise MeasurementError(f"a record of {len(samples)} cycles does not reach cycle {LONG_LAST}")
     window = settle(samples[FIT_FIRST:FIT_LAST + 1], FIT_FIRST)
-    long = free_fit(samples[FIT_FIRST:LONG_LAST + 1], FIT_FIRST)
+    record = samples[FIT_FIRST:LONG_LAST + 1]
+    free = free_fit(record, FIT_FIRST)
+    try:
+        long = settle(record, FIT_FIRST)
+    except SettleError:
+        long = free
     between = np.arange(FIT_LAST + 1, LONG_LAST + 1)
-    return window, long, float(np.abs(window.predict(between) - samples[between]).max())
+    return window, long, free, float(np.abs(window.predict(between) - samples[between]).max())
 
 
 def main(argv=None):
@@ -52,17 +63,17 @@ def main(argv=None):
     if args.settle:
         log = os.path.join(folder, "run.log")
         try:
-            window, long, drift = window_check(read(log))
+            window, long, free, drift = window_check(read(log))
             cost = deck_cost(log)
         except (OSError, MeasurementError, SettleError, CostError) as error:
             print(f"offset_post: {error}", file=sys.stderr)
             return 1
         print(f"offset_post: cycles {FIT_FIRST} to {FIT_LAST}, {window.describe()}")
-        print(f"offset_post: cycles {FIT_FIRST} to {LONG_LAST}, {long.describe()}, modes at "
-              + ", ".join(f"{z.real:.4f}{z.imag:+.4f}j" for z in long.modes))
+        print(f"offset_post: cycles {FIT_FIRST} to {LONG_LAST}, {long.describe()}; the free modes at "
+              + ", ".join(f"{z.real:.4f}{z.imag:+.4f}j" for z in free.modes) + f", {free.share:.2f} of their allowance")
         print(f"settle_window_na = {abs(window.value - long.value) * 1e9:.3f}")
         print(f"settle_continuation_na = {drift * 1e9:.3f}")
-        print(f"settle_pole_share = {long.share:.3f}")
+        print(f"settle_pole_share = {free.share:.3f}")
         print(f"settled_long_ua = {long.value * 1e6:.5f}")
         print("\n".join(cost.figures(cycles=False)))
         return 0

@@ -579,9 +579,11 @@ revision d15fd79 the window missed the free fit of cycles 3 to 30 by 2.11 nA at 
 against the row's 2 nA. The clear now ends in the first phi2 after reset, while the holding cells
 sample, so they absorb the switches' charge and copy the filter's first step from rest. The idle
 record then moved by under 60 nA, and the window read within 0.08 to 0.36 nA of the free fit at
-the four corners in hand runs. A keeper latch on the clear node stalled the power-up transient
-in the supply ramp at slow_cold with "Timestep too small", so the node is left dynamic in phi1
-and pulled low in every phi2.
+the four corners in hand runs. The first two versions of that release, with a keeper latch on
+the clear node and without one, took their set and reset devices from the level shifter's own
+latch node, and both stalled the power-up transient in the supply ramp at slow_cold ("Timestep
+too small" at 4.74 us). Driven from an inverter of the shifted reset, they passed. The clear node
+is dynamic in phi1 and pulled low in every phi2; a keeper was not tried again.
 
 Clock gate in front of the clock generator
 ------------------------------------------

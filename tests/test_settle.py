@@ -297,11 +297,11 @@ def idle_record(slow=0.0):
 def test_window_check_known_answer():
     print("window check: a record on the filter's poles")
     module = post_module()
-    window, long, drift = module.window_check(idle_record())
+    window, long, free, drift = module.window_check(idle_record())
     assert window.value == pytest.approx(-150e-9, abs=1e-12)
     assert long.value == pytest.approx(-150e-9, abs=1e-12)
     assert drift < 1e-12
-    assert long.share < 1
+    assert free.share < 1
     with pytest.raises(MeasurementError):
         module.window_check(idle_record()[:-1])
 
@@ -310,11 +310,11 @@ def test_window_check_known_answer():
 def test_window_check_slow_mode(slow):
     print(f"window check: a {slow * 1e9:+.0f} nA mode at z = 0.95")
     module = post_module()
-    window, long, drift = module.window_check(idle_record(slow))
+    window, long, free, drift = module.window_check(idle_record(slow))
     # the short window takes the slow mode for its constant, and the long fit sees it decay
     assert abs(window.value - long.value) > 2e-9
     assert drift > 1e-9
-    assert long.share > 1
+    assert free.share > 1
 
 
 def test_window_check_post_prints_the_row(tmp_path, capsys, monkeypatch):
