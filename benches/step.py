@@ -14,10 +14,9 @@ from ganlet.coefficient_bench import FILTER_PLAN, copy_errors, log_readings  # n
 from ganlet.cost import CostError, deck_cost  # noqa: E402
 from ganlet.deck import DeckError, command_deck, run, signoff_inputs  # noqa: E402
 from ganlet.settle import SettleError  # noqa: E402
-from ganlet.step import RECORD, STEP_CYCLE, MeasurementError, figures, log_samples, pin_change, step_log  # noqa: E402
+from ganlet.step import RECORD, STEP_AMPS, STEP_CYCLE, MeasurementError, figures, log_samples, pin_change, step_log  # noqa: E402
 
 BEFORE = 8
-STEP_AMPS = 3e-6
 
 # model term: (copy of the adaptor bench, copy whose error it carries as well)
 RATIO_COPIES = {

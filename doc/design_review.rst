@@ -435,6 +435,81 @@ test or run that covers it.
        CI run of revision 912a425 (1,472 cycles, 724 timepoints and 2,167 iterations a cycle,
        2,426 s and 15,097 CPU-s on eight cores); ``make settle-proof`` on revision 912a425
        (worst 1.11 nA); README, "CI cost"
+   * - DR39
+     - minor
+     - The noise estimate left out the bias generator's noise at the held gates, the copies'
+       channel noise and flicker noise as the cells sample it, so it was uncertain by about
+       20 %.
+     - The ``model`` bench counts both cells of every position, every copy with its balance and
+       cascodes and the S sum's and input's diodes at their own nodes, the bias lines' noise
+       summed with the phases of the pair's two samples over every alias, and flicker noise
+       through the sampled transfer. With these the estimate rose from about 35 to NOISE_RANGE nA
+       rms at the four corners (RUN_NAME). The bias lines give 14 to 15 % of the output power,
+       because the delay pair cancels their noise only below about a third of the clock, and the
+       copies about 7 %.
+     - ``model`` bench (``noise_<source>_na`` and ``_pct`` for every source);
+       ``tests/test_model.py`` and ``tests/test_blocks.py`` (removing each source lowers the
+       estimate by its printed share, known answers of the cancelling transfer, a silent device
+       and a garbled spectrum fail)
+   * - DR41
+     - serious
+     - The landed circuit's largest signal was never measured beyond the 4 uA span of its
+       transfers, so the range that scaling could win was unknown.
+     - The ``model`` bench measures the cells' working range first: static sweeps of a memory
+       cell, P0's input diode, S1's sum diode and the output pin at 1.0 V and 2.0 V with the DAC
+       at +-31, and the delay and hold transfers run out to 1.25 times the cell's span. The
+       search for the largest signal runs up to the first state's span. The landed circuit's
+       figures before any scaling are in the table below. The output pin ends the search at
+       every corner, and at slow_hot its cascodes lie outside the working range at both ends of
+       the 1.0 to 2.0 V compliance with no signal (Design failures, "Output cascodes at the ends
+       of the compliance range").
+     - ``model`` bench (``span_*_ua``, ``largest_signal_span_ended``); ``tests/test_swing.py``
+   * - DR46
+     - serious
+     - The short fit can't check itself: a slow mode or a wrong pole moves its constant with
+       under 1 nA rms of misfit.
+     - The ``idle`` bench records the idle macro to cycle 30 at every corner, and the
+       ``settle_window`` row holds the window's value within 2 nA of the long record settled as
+       the benches settle theirs, with an unchecked free fit read where the modes fail the check.
+       The reset now clears the delays and ends in phi2, so every bench starts from rest. The
+       planted fault draws the vcn branch PMOS as one unit in place of ten.
+     - ``settle_window`` row (SETTLE_RANGE nA, RUN_NAME); planted fault
+       ``tests/faults/vcn_branch_one_unit.patch``; ``tests/test_settle.py``
+   * - DR47
+     - serious
+     - The settle proof was in-sample and narrow: CI's own seeds, the constant only, no
+       trim-style record.
+     - ``make settle-proof`` records 100 cycles on mismatch samples that no CI run draws (10001,
+       10002, 20001, 20002): the offset deck at the four corners, and the trim bench's register
+       check with a fixed code of +-6 LSB at the three processes at -40, 27 and 85 C. It compares
+       the window's constant and its continuation over cycles 12 to 31 with the record's own
+       later cycles, and lists every miss. PROOF_SUMMARY The stored -40 C record of sample 16 is
+       tested on the shipped windows and stays a listed miss (2.7 and 3.5 nA).
+     - ``make settle-proof`` (table in the README); ``tests/test_settle_proof.py``;
+       ``tests/test_settle.py``
+   * - DR49
+     - minor
+     - The cost gate counted cycles only, so a dearer cycle passed it.
+     - ``.ci/run`` also fails when the timepoints or Newton iterations a cycle rise more than
+       5 % over the landed 724 and 2,167. A clock gate in front of the clock generator was caught
+       this way in a hand run (Design failures, "Clock gate in front of the clock generator").
+     - ``python/ganlet/cost.py``, ``tests/test_cost.py``; COST_LINE
+   * - DR50
+     - minor
+     - Three checks no longer bit: the step bench's baseline check read samples inside the fit
+       window, compliance subtracted a continuation of large weights, and ``--split-ends`` named
+       the process by hand.
+     - The step comes in cycle 13, so the baseline check reads cycles 12 and 13 outside the
+       window. Compliance is read at the end of the step record, whose 3 uA output has settled,
+       against a fit of its last 16 cycles. The trim bench derives the split processes from the
+       configuration's corners (``--corners``).
+     - ``step`` (``compliance`` row); ``tests/test_step.py``, ``tests/test_step_log.py``,
+       ``tests/test_trim.py`` (``split_processes``)
+
+Signal range before scaling
+---------------------------
+
+RANGE_TABLE
 
 Offset sigma by term
 --------------------

@@ -14,8 +14,8 @@ from matplotlib.figure import Figure
 
 from . import dac
 from .coefficients import CLOCK_HZ, F3DB_HZ, Ratios, adaptors, choose_units, graph_figures, reference_ladder, step_response
-from .plots import BEFORE, STEP_AMPS, magnitude_db
-from .step import ATTENUATION_HZ, RECORD, MeasurementError, figures, step_log
+from .plots import BEFORE, magnitude_db
+from .step import ATTENUATION_HZ, RECORD, STEP_AMPS, MeasurementError, figures, step_log
 
 CONFIG = Path(__file__).resolve().parents[2] / "signoff" / "ganlet.toml"
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")

@@ -6,10 +6,9 @@ import sys
 import numpy as np
 
 from .coefficients import Ratios, adaptors, choose_units, reference_ladder, step_response
-from .step import CLOCK_HZ, MeasurementError, step_log
+from .step import CLOCK_HZ, STEP_AMPS, MeasurementError, step_log
 
 BEFORE = 8
-STEP_AMPS = 2e-6
 
 
 def magnitude_db(steps, freqs):

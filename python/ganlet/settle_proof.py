@@ -15,7 +15,7 @@ from .trim import FIT_START
 
 # the mean of these cycles stands for the settled output
 SETTLED = range(92, 100)
-# the window's continuation that the trim and compliance benches subtract
+# the window's continuation that the trim bench subtracts
 CONTINUATION = range(FIT_LAST + 1, 32)
 # the proof's bar, against the trimmed offset row's 25 nA
 BAR_AMPS = 2e-9

@@ -12,6 +12,8 @@ from .settle import FIT_FIRST, FIT_LAST, SettleError, settle
 
 CLOCK_HZ = 1e6
 RECORD = 128
+# input step of the step bench
+STEP_AMPS = 3e-6
 # The step comes two cycles after the fit window, so that the baseline check also reads samples that the fit never saw.
 STEP_CYCLE = FIT_LAST + 2
 ATTENUATION_HZ = 200e3

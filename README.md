@@ -222,20 +222,38 @@ lines slowed by larger PMOS units").
 
 ### Settled values
 
-Every whole-macro bench starts each memory gate at the bias voltage of an always-sampling dump
-cell, and extrapolates the settled output from the start transient instead of waiting 90 cycles.
+Every whole-macro bench starts from rest: the fixture's reset clears the delays while it holds
+the clock in phi1, and the decks also start each memory gate at a dump cell's bias voltage. Each
+bench then extrapolates the settled output from the start transient instead of waiting 90 cycles.
 `python/ganlet/settle.py` fits cycles 3 to 11 on the realised graph's own three poles, which
 leaves the constant and three amplitudes to find, and fails a record that those poles miss by
 more than 1 nA rms. The trim runs fit cycles 4 to 11, because their register check writes its
-last code on the edge of cycle 3. Such a short fit can't see a wrong pole, so it relies on the
-`adaptors` and `delay` rows, which hold the copy ratios and delay gains that set the poles, and on
-the proof below. The power-up record still swings by microamps at cycle 29, and keeps its free fit
-of cycles 29 to 50 with the modes checked against the poles.
+last code on the edge of cycle 3. The power-up bench fits the same window counted from the end of
+its reset.
 
-`make settle-proof` runs the offset bench for 100 cycles at every corner with two mismatch
-samples, and compares both windows with the mean of cycles 92 to 99. On revision 912a425 the
-worst of the eight runs lay 0.92 nA off from cycle 3 and 1.11 nA off from cycle 4, against the
-proof's bar of 2 nA. The proof took 93 CPU-minutes, 12.5 minutes on eight cores.
+Such a short fit can't check itself. The `idle` bench therefore records the idle macro to cycle
+30 at every corner, and the `settle_window` row holds the window's value within 2 nA of the long
+record's, settled as every bench settles its own: a free fit of the modes checked against the
+filter's poles, which falls back to the poles where the record moves by under 100 nA. A long
+record whose modes fail that check is read from its unchecked free fit, so a slow or wrong mode
+shows as a miss. The bench also prints the free modes' distance from the poles
+(`settle_pole_share`) and the window's worst miss of the record over cycles 12 to 30
+(`settle_continuation_na`). The planted fault `tests/faults/vcn_branch_one_unit.patch` draws the
+bias generator's vcn branch PMOS as one unit in place of ten, which adds modes near
+|z| = 0.81 a cycle. SETTLE_ROW_FIGURES
+
+`make settle-proof` proves the windows on parts that CI never simulates. signoff numbers the
+mismatch samples of a run without `--seed` from 1, and CI runs at most 30, so the proof's samples
+10001 and 10002 (`--seed 1`) and 20001 and 20002 (`--seed 2`) are held out. It records 100 cycles
+of the offset deck at the four corners on the first pair. On the second pair it records the trim
+bench's register check and a fixed code of +6 LSB (odd samples) or -6 LSB (even samples) at tt
+3.3 V, ss 3.0 V and ff 3.6 V, each at -40, 27 and 85 C (`tests/cases/settle_proof.toml`). For
+every record `python/ganlet/settle_proof.py` compares the window's constant with the mean of
+cycles 92 to 99, and the window's continuation over cycles 12 to 31, which the trim bench
+subtracts, with the record's own samples. A record misses when either error exceeds 2 nA, and the
+target fails on a miss.
+
+PROOF_TABLE
 
 ### CI cost
 
@@ -243,30 +261,11 @@ CI is budgeted in whole-macro cycles, at most 1,500 in one run with the planted 
 the CPU time of a cycle moves twofold between machines of one kind. Every run of a whole-macro
 bench prints the cycles that it simulated (`macro_cycles`) and ngspice's own transient timepoints
 and Newton iterations a cycle, and `.ci/run` adds them up with `python/ganlet/cost.py`. It fails
-over the budget, or when a run's count is missing or unreadable.
+over the budget, when a cycle's timepoints or Newton iterations rise more than 5 % over the 724
+and 2,167 of the landed count, or when a run's count is missing or unreadable. Every deck stops
+50 ns after its last sample.
 
-| Bench | Runs | Cycles a run | Cycles |
-|---|---|---|---|
-| `step` | 4 corners | 140 (11 before the step, 129 after it) | 560 |
-| `powerup` | 4 corners | 71 | 284 |
-| `trim` | 4 corners, 2 samples | 39.25 (typical, fast_cold), 27.5 (slow corners) | 267 |
-| `offset` | 4 corners, 5 samples | 12 | 240 |
-| `compliance` | 3 corners | 16 | 48 |
-| `trim_cases` | typical, and again for the reversed-register fault | 33.8 and 37.8 | 72 |
-| `idle` | typical | 2 | 2 |
-| total | | | 1,472 of 1,500 |
-
-The clean-clone CI run of revision 912a425 ran on this machine, 8 cores of an Intel Xeon at
-2.0 GHz (`nproc`, `lscpu`), with nothing beside it. It simulated the 1,472 cycles above at 724
-timepoints and 2,167 Newton iterations a cycle, and took 2,426 s of wall time and 15,097 CPU-s
-(user plus system of everything it ran, as `.ci/run` prints them). A whole-macro cycle cost 7.2
-to 7.9 CPU-s, so the cycles took 10,600 to 11,600 CPU-s, and the block benches, the model, the
-flow, the planted faults' other reruns, pytest and the build the rest. The clean-clone run of
-revision 5e2f6cb, whose changes from 912a425 are in comments and documents, gave identical
-figures in 2,276 s and 14,100 CPU-s. At 14,100 to 15,097 CPU-s a two-core machine of this kind
-needs about 118 to 126 minutes, against CI's 120. CI was not run on one. The longest
-single run is the step bench, 1,114 to 1,248 CPU-s with its block runs, against signoff's
-30-minute limit.
+CI_TABLE
 
 A cycle's cost was measured by block on hand runs of the offset deck of revision 9fae3f7 (the
 present circuits) for 6 cycles at typical, less a 1-cycle run, each variant pinned to one core
@@ -312,7 +311,10 @@ the figures of the built unit ratios (the ideal graph gives 50.00 kHz).
 | `offset(parameters)` | settled `iout` with the input at zero |
 | `thd_dbc(parameters, amplitude=2e-6, hz=10e3)` | THD of harmonics 2 to 9, from 1,000 coherent samples after 400 cycles |
 | `noise_rms(parameters, band_hz=50e3)` | in-band `iout` noise, each position's noise through its own transfer |
-| `largest_signal(parameters)` | largest peak input at -45 dBc THD, and whether the measured span ended the search |
+| `noise_shares(parameters, sources)` | the in-band noise and each source's share of it |
+| `correlated_noise_rms(parameters, frequencies, terms)` | in-band noise of one source that reaches every position, summed with its phases over every alias |
+| `state_limits(parameters)` | input amplitude at which each state reaches its span |
+| `largest_signal(parameters)` | largest peak input at -45 dBc THD, and the state whose span ended the search (None where THD ended it) |
 | `dynamic_range_db(parameters)` | that signal, as rms, over `noise_rms` |
 
 A missing, unknown or non-finite parameter raises `ModelError`.
@@ -321,31 +323,37 @@ A missing, unknown or non-finite parameter raises `ModelError`.
 
 The `model` bench (`benches/model.py`) takes every parameter that it does not leave ideal from
 runs at its own corner, through signoff's header and the netlists of `memory_cell`,
-`bias_generator` and `clock_generator` (`python/ganlet/blocks.py`):
+`bias_generator`, `clock_generator`, the adaptors and `trim_dac` (`python/ganlet/blocks.py` and
+`python/ganlet/swing.py`):
 
 | Run | What it gives |
 |---|---|
-| One transient of 38 cycles with the three delays, each built as `spice/delay.spice` builds it with 36 (C0), 70 (L1) or 165 (C2) copy units of 0.3 x 12 um on both gates, and the output hold as `spice/wave_filter.spice` builds it with the ADC model at `iout`, all clocked by the clock generator | gain, pedestal, a2 and a3 of each delay and of the hold, with the fit residual and the span |
-| `.noise` of one memory cell in its sampling phase, in each of eight positions (both cells of each delay, both cells of the output hold) | rms current a sample at each position |
+| Static DC sweeps of a memory cell, P0's input diode (extracted), S1's sum diode, and the output hold driving the pin at 1.0 V and at 2.0 V with the trim DAC at +31 and -31 | the span of each: the largest current at which every device stays 100 mV above the model's saturation voltage and the memory transistor above 10 % of its bias |
+| One transient with the three delays, each built as `spice/delay.spice` builds it with 36 (C0), 70 (L1) or 165 (C2) copy units of 0.3 x 12 um on both gates, and the output hold as `spice/wave_filter.spice` builds it with the ADC model at `iout`, all clocked by the clock generator, stepped out to 1.25 times the cell's span in 21 levels with a 25 ns largest step | the span of each delay and of the hold from the run's own node voltages, and gain, pedestal, a2 and a3 of each, fitted where the search reads them, at least over +-4 uA |
+| `.noise` of one memory cell in its sampling phase, in each of eight positions (both cells of each delay, both cells of the output hold); the runs on u0, u1, u2 and y hold the copies into that node with their balances and cascodes, and the S sum's and input's diodes that feed them | rms current a sample by source, and the bias generator's density |
 
-A correction into each update node in every other cycle steps the held current through 17 levels
-from -4 to +4 uA. Each free cycle gives a pair (x_n, x_n+1), read from the holding cell's meter
-100 ns before phi1 ends, and a cubic least-squares fit gives the transfer. The hold takes one
-of the same levels a cycle, 34 in all, and is read at `iout` a cycle later. Other benches can
-call `delay_transfer(load_units, header, netlist, folder)` for one delay alone (about 27 CPU-s).
-The decks write out the delays and the hold after the SPICE levels, so a change to
-`spice/delay.spice` or to the hold in `spice/wave_filter.spice` must be made in
-`python/ganlet/blocks.py` too, and `tests/test_blocks.py` fails until it is.
+A correction into each update node in every other cycle steps the held current through the
+levels. Each free cycle gives a pair (x_n, x_n+1), read from the holding cell's meter 100 ns
+before phi1 ends, and a cubic least-squares fit gives the transfer. The hold takes one of the same
+levels a cycle and is read at `iout` a cycle later. The decks write out the delays and the hold
+after the SPICE levels, so a change to `spice/delay.spice` or to the hold in
+`spice/wave_filter.spice` must be made in `python/ganlet/blocks.py` too, and `tests/test_blocks.py`
+fails until it is. The search for the largest signal runs at 10 kHz up to the amplitude at which
+the first state reaches its span, and THD ends it only where it reaches -45 dBc first.
 
-The noise runs integrate the gate voltage noise from 1 kHz to 1 GHz, far beyond the sampling
-loop's crossover, and refer it to the held current by the transimpedance from `io` to the gate
-at 1 kHz. The holding partner is a live cell, so each sample carries the sampling cell's noise
-and its partner's. The channel noise of the cell that drives `iout` is counted once more, at the
-size of the partner's share in the second hold cell's run, because the ADC samples it. The bias
-generator's share is left out, the copies' channel noise is not simulated, and ngspice has no
-periodic noise analysis, so the noise figure is an estimate. The bench checks that the memory
-transistor, both cascodes and the PMOS source of the sampling cell make noise, and adds kT/C of
-the gate if its sampling switch makes none (in the runs below it makes 4.7 to 34.7 uV rms).
+The noise runs split each device's density into its flicker parts and the rest, refer it to the
+held current by the transimpedance from `io` to the gate at 1 kHz, and integrate it from 1 kHz to
+1 GHz, far beyond the sampling loop's crossover. The holding partner is a live cell, so each sample
+carries the sampling cell's noise and its partner's. The cells' and the copies' noise is counted
+white per sample. A cell device's flicker noise is counted through |1 - exp(-j pi f/fs)|^2,
+because the device is read twice, half a cycle apart. The bias generator's noise enters a delay at
+the end of phi1 and leaves it negated at the end of phi2, and is summed with those phases over
+every alias, which cancels it only below about a third of the clock. The S sum's and input's
+diodes are counted at their own nodes. The bench prints each source's share (`noise_<source>_na`,
+`noise_<source>_pct`) and the figure as it was counted before the copies, the bias generator and
+sampled flicker (`noise_before_na`). ngspice has no periodic noise analysis, so the figure is an
+estimate. The bench checks that every device that should make noise does, and adds kT/C of the
+gate where a sampling switch makes none.
 
 The bench leaves the ratio errors and node offsets at zero, because the `adaptors` and `copies`
 benches measure those. The copies are linear in the model, so any distortion of the adaptors'
