@@ -171,9 +171,9 @@ takes that decay off every later reading, and reads each code as the mean of two
 Results
 -------
 
-The figures below come from the clean-clone CI run of revision 912a425 (``bash .ci/run`` in a
-fresh clone, which runs ``signoff run`` on every configuration). Both configurations ended
-``SIGNOFF PASS``. Every transistor figure was simulated with adaptor P0 from its Magic extraction
+The figures below come from ``make signoff`` on revision da3ccca (``signoff run`` on every
+configuration, as CI runs it), whose circuits and benches are those of this release. Both
+configurations ended ``SIGNOFF PASS``. Every transistor figure was simulated with adaptor P0 from its Magic extraction
 and every other block as its schematic with estimated wire loads, with the synthesised trim
 register in the run. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C),
 slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1.08, 1.08 and
@@ -190,62 +190,62 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - Bench
    * - -3 dB frequency
      - 48 to 52 kHz
-     - 50.21 to 50.25 kHz
+     - 50.18 to 50.22 kHz
      - transistors
      - ``step``
    * - DC gain
      - -0.3 to 0.3 dB
-     - -0.039 to -0.010 dB
+     - -0.038 to -0.009 dB
      - transistors
      - ``step``
    * - Attenuation at 200 kHz
      - at least 35 dB
-     - 45.98 to 46.54 dB
+     - 45.89 to 46.37 dB
      - transistors
      - ``step``
    * - Output offset before trim, 5 samples a corner
      - within ±0.99 uA
-     - +0.005 to +0.311 uA
+     - -0.441 to +0.338 uA
      - transistors
      - ``offset``
    * - Output offset after trim at 27 C, 2 samples a corner
      - at most 25 nA
-     - 0.90 to 8.4 nA
+     - 3.4 to 18.0 nA
      - transistors
      - ``trim``
    * - Output offset after the 27 C trim, at -40 C and 85 C
      - at most 150 nA
-     - 11.8 to 18.4 nA
+     - 20.1 to 49.7 nA
      - transistors
      - ``trim``
    * - Offset after trim with ±0.5 and ±0.95 uA injected, typical
      - at most 25 nA
-     - 1.1 to 12.5 nA
+     - 1.6 to 12.7 nA
      - transistors
      - ``trim_cases``
    * - THD at 2 uA peak, 10 kHz
      - at most -45 dBc
-     - -93.2 to -86.8 dBc
+     - -90.2 to -85.0 dBc
      - model
      - ``model``
    * - Supply current from avdd, typical, input idle
      - at most 900 uA
-     - 489.7 uA
+     - 509.7 uA
      - transistors
      - ``idle``
    * - Model against transistors on f3dB
      - at most 2 %
-     - 0.27 to 0.33 %
+     - 0.22 to 0.28 %
      - model and transistors
      - ``step``
    * - In-band output noise (estimate, stretch)
      - at most 20 nA rms
-     - 34.0 to 35.4 nA rms, not met
+     - 38.2 to 40.2 nA rms, not met
      - model
      - ``model``
    * - Dynamic range (stretch)
      - at least 45 dB
-     - 38.0 to 38.6 dB, not met
+     - 39.1 to 43.9 dB, not met; none at slow_hot
      - model
      - ``model``
    * - Smallest loop phase margin
@@ -255,14 +255,14 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - ``loops``
    * - Start-up, supplies at 90 % to within 100 nA
      - at most 100 us
-     - 56.4 to 60.4 us
+     - 5.4 us
      - transistors
      - ``powerup``
    * - ``iout`` change from 1.0 to 2.0 V at 3 uA
      - at most 16 nA
-     - 2.6 to 5.8 nA
+     - 6.8 to 7.5 nA
      - transistors
-     - ``compliance``
+     - ``step``
    * - Trim DAC DNL, 5 samples at typical process, 27 C, -40 C and 85 C
      - at most 0.3 LSB
      - at most 0.18 LSB
@@ -273,6 +273,11 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - at most 2.1 %
      - transistors
      - ``dac``
+   * - Trim register and DAC written through their pins, codes 0 to ±8, every corner
+     - at most 0.5 LSB
+     - at most 0.11 LSB
+     - transistors and RTL
+     - ``register``
    * - Trim register testbench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -299,43 +304,44 @@ Main figures at each corner:
      - Offset before trim (uA)
      - After trim, 27 C / ends (nA)
    * - typical
-     - 50.22
+     - 50.20
      - 50.08
      - -0.019
-     - 46.54
-     - -90.5 / -82.8
-     - +0.022 to +0.295
-     - 3.8 / 15.5
+     - 46.37
+     - -85.1 / -78.8
+     - -0.366 to +0.301
+     - 18.0 / 47.1
    * - slow_cold
-     - 50.25
-     - 50.09
-     - -0.010
-     - 45.98
-     - -93.2 / -84.7
-     - +0.029 to +0.311
-     - 1.8 / 13.8
-   * - slow_hot
      - 50.21
+     - 50.09
+     - -0.009
+     - 46.21
+     - -90.2 / -84.1
+     - -0.402 to +0.333
+     - 14.3 / 47.3
+   * - slow_hot
+     - 50.18
      - 50.07
-     - -0.039
-     - 46.31
-     - -86.8 / -78.8
-     - +0.031 to +0.291
-     - 1.8 / 14.5
+     - -0.038
+     - 46.19
+     - -85.0 / -78.4
+     - -0.313 to +0.267
+     - 14.3 / 25.1
    * - fast_cold
-     - 50.25
+     - 50.22
      - 50.08
-     - -0.022
-     - 45.99
-     - -91.7 / -84.0
-     - +0.005 to +0.296
-     - 8.4 / 18.4
+     - -0.018
+     - 45.89
+     - -86.7 / -80.6
+     - -0.441 to +0.338
+     - 10.4 / 49.7
 
 The trim bench trims at 27 C whatever the corner's own temperature, so the two slow corners give
 the same 27 C figures, and slow_cold reads its part at -40 C and slow_hot at 85 C. The model's figures use parameters from block
 runs at the same corner: the copy ratios of every adaptor (P0 extracted), and the transfer of each
-delay with its filter loads and of the output hold. Its f3dB sits 0.27 to 0.33 % below the
-transistors'.
+delay with its filter loads and of the output hold. Its f3dB sits 0.22 to 0.28 % below the
+transistors'. The mismatch samples are other parts than in earlier releases, because the
+devices added for the state clear move every device's mismatch draw.
 
 Curves
 ------
@@ -345,7 +351,7 @@ picture by ``make layout-plot``.
 
 .. figure:: plots/step_corners.png
 
-   Sampled step response of ``iout`` to a 2 uA step at ``iin``, every corner, with the ideal
+   Sampled step response of ``iout`` to a 3 uA step at ``iin``, every corner, with the ideal
    realised graph.
 
 .. figure:: plots/frequency_corners.png
@@ -374,17 +380,23 @@ picture by ``make layout-plot``.
 Limits not met
 --------------
 
-- In-band noise is estimated at 34.0 to 35.4 nA rms against the 20 nA stretch row, and the
-  dynamic range at 38.0 to 38.6 dB against the 45 dB stretch row. The estimate comes from
-  ``.noise`` of the memory cells folded by sampling, leaves out the copies and the bias
-  generator, and is not a periodic noise analysis. THD stays under -45 dBc up to the 4 uA span
-  over which the model's transfers were measured, so the range is counted from that span.
+- In-band noise is estimated at 38.2 to 40.2 nA rms against the 20 nA stretch row. The estimate
+  counts both cells of every position, the copies with their balances and cascodes, the S sum's
+  and input's diodes, the bias generator's noise as the two cells of a delay sample it and flicker
+  noise as the cells sample it. It is not a periodic noise analysis. The cells give 77 to 79 % of
+  the output power, the bias lines 14 to 15 %, the copies 7 %, the diodes under 1 % and flicker
+  noise 0.2 %.
+- The dynamic range reads 43.9 dB at typical, 40.5 dB at slow_cold and 39.1 dB at fast_cold
+  against the 45 dB stretch row. The largest signal is set by the output pin's working range
+  (8.79, 5.85 and 5.09 uA peak), not by THD. At slow_hot the output cell's cascodes lie outside
+  their working range at both ends of the 1.0 to 2.0 V compliance with no signal, so there is no
+  largest signal and no dynamic range at that corner. The ``compliance`` row still holds there.
 - The copies' error sigmas at the update nodes (30 samples at typical) exceed the plan's node
   budgets: 30.9 nA (u0, budget 14 nA), 39.6 nA (u1, 25 nA), 39.9 nA (u2, 14 nA) and 106 nA (y,
   40 nA). These are stretch rows. The untrimmed offset still lies well within its ±0.99 uA row.
 - The offset drift after trim is budgeted at 4 sigma. ``make drift`` (30 samples at typical, on
-  revision d418b53) gives a residual of 154.8 nA at -40 C for a 4 sigma part, against 150 nA.
-  This is a budget of the design, not a row of the specification, and it stays open in
-  ``signoff/pending``. A second attempt with PMOS units of four times the area met it at
-  143.0 nA but slowed the bias lines, and was reverted (Design failures). Every sample that CI
-  runs reads 18.4 nA or less at the ends.
+  revision d418b53, before the state clear) gives a residual of 154.8 nA at -40 C for a 4 sigma
+  part, against 150 nA. This is a budget of the design, not a row of the specification, and it
+  stays open in ``signoff/pending``. Every sample that the sign-off runs reads 49.7 nA or less at
+  the ends.
+PROOF_LIMIT

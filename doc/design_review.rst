@@ -443,8 +443,8 @@ test or run that covers it.
      - The ``model`` bench counts both cells of every position, every copy with its balance and
        cascodes and the S sum's and input's diodes at their own nodes, the bias lines' noise
        summed with the phases of the pair's two samples over every alias, and flicker noise
-       through the sampled transfer. With these the estimate rose from about 35 to NOISE_RANGE nA
-       rms at the four corners (RUN_NAME). The bias lines give 14 to 15 % of the output power,
+       through the sampled transfer. With these the estimate rose from about 35 to 38.2 to 40.2 nA
+       rms at the four corners (``make signoff`` of revision da3ccca). The bias lines give 14 to 15 % of the output power,
        because the delay pair cancels their noise only below about a third of the clock, and the
        copies about 7 %.
      - ``model`` bench (``noise_<source>_na`` and ``_pct`` for every source);
@@ -473,7 +473,7 @@ test or run that covers it.
        the benches settle theirs, with an unchecked free fit read where the modes fail the check.
        The reset now clears the delays and ends in phi2, so every bench starts from rest. The
        planted fault draws the vcn branch PMOS as one unit in place of ten.
-     - ``settle_window`` row (SETTLE_RANGE nA, RUN_NAME); planted fault
+     - ``settle_window`` row (0.004 to 0.435 nA, ``make signoff`` of revision da3ccca; the fault 22 to 127 nA); planted fault
        ``tests/faults/vcn_branch_one_unit.patch``; ``tests/test_settle.py``
    * - DR47
      - serious
@@ -493,7 +493,7 @@ test or run that covers it.
      - ``.ci/run`` also fails when the timepoints or Newton iterations a cycle rise more than
        5 % over the landed 724 and 2,167. A clock gate in front of the clock generator was caught
        this way in a hand run (Design failures, "Clock gate in front of the clock generator").
-     - ``python/ganlet/cost.py``, ``tests/test_cost.py``; COST_LINE
+     - ``python/ganlet/cost.py``, ``tests/test_cost.py``; 1,483 cycles at 716 timepoints and 2,145 iterations a cycle in ``make signoff`` of revision da3ccca
    * - DR50
      - minor
      - Three checks no longer bit: the step bench's baseline check read samples inside the fit
@@ -509,7 +509,59 @@ test or run that covers it.
 Signal range before scaling
 ---------------------------
 
-RANGE_TABLE
+The ``model`` bench's spans of the landed circuit, before any scaling of the graph, from ``make
+signoff`` of revision da3ccca, in uA. The largest signal is the peak input at which the first state
+reaches its span; THD stays under -45 dBc up to it at every corner. The dynamic range is that
+signal as rms over the noise estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 8 10 10 10 14 12
+
+   * - Corner
+     - C0 / L1 / C2
+     - Hold
+     - Input diode
+     - S sum diode
+     - Output pin
+     - Largest signal
+     - Dynamic range
+   * - typical
+     - 9.51 / 9.51 / 9.51
+     - 9.78
+     - 9.78
+     - 14.82
+     - 8.60
+     - 8.79
+     - 43.9 dB
+   * - slow_cold
+     - 6.78 / 6.78 / 6.78
+     - 6.91
+     - 6.91
+     - 10.40
+     - 5.73
+     - 5.85
+     - 40.5 dB
+   * - slow_hot
+     - 6.99 / 6.99 / 6.99
+     - 6.89
+     - 6.96
+     - 10.73
+     - 0
+     - none
+     - none
+   * - fast_cold
+     - 6.02 / 6.02 / 6.00
+     - 6.11
+     - 6.11
+     - 9.20
+     - 5.01
+     - 5.09
+     - 39.1 dB
+
+The output pin ends the search at every corner and the input diode would end it next. The memory
+transistor leaves saturation first in the delays and the hold as the cell's current rises, and at
+slow_hot the NMOS cascodes as it falls.
 
 Offset sigma by term
 --------------------

@@ -44,7 +44,7 @@ While `rst_n` is low, `cells/filter_reset.sch` holds the clock generator in phi1
 switches tie the holding gate of every delay to the gate of a replica memory cell that carries
 its bias alone (`spice/wave_filter.spice`). No holding cell samples during the clear, so each
 delay holds zero and the filter starts from rest when reset ends. Hold `rst_n` low until 3 us
-after the supplies are up, so that the bias generator has settled; the macro then settles within
+after the supplies are up, so that the bias generator has settled. The macro then settles within
 100 nA about 5 us after the supplies reach 90 %.
 
 ![Step response](doc/plots/step_typical.png)
@@ -121,39 +121,42 @@ The wrapper's vectors ascend because `d_cosim` hands a vector over leftmost bit 
 ## Results
 
 `doc/datasheet.rst` is the user guide, with the pins, the timing, the production trim, the
-results at every corner and the main curves. The figures below come from the clean-clone CI run
-of revision 912a425 (`bash .ci/run` in a fresh clone, which runs `signoff run` on every
-configuration), on this machine, with P0 extracted, every other block as its schematic with
-estimated wire loads and the synthesised trim register in the run. The range covers the four
-corners (typical, slow_cold, slow_hot, fast_cold) and, where a row has samples, every fixed-seed
-mismatch sample. Both `signoff/adaptor.toml` and `signoff/ganlet.toml` ended SIGNOFF PASS, and
-all five planted faults were caught.
+results at every corner and the main curves. The figures below come from `make signoff` on
+revision da3ccca (`signoff run` on both configurations in this checkout, as CI runs it), whose
+circuits and benches are those of this revision, on this machine, with P0 extracted, every other
+block as its schematic with estimated wire loads and the synthesised trim register in the run.
+The range covers the four corners (typical, slow_cold, slow_hot, fast_cold) and, where a row has
+samples, every fixed-seed mismatch sample. `signoff/adaptor.toml` ended SIGNOFF PASS, and the
+spec check of `signoff/ganlet.toml` passed all 37 of its binding rows. The run ended SIGNOFF PASS on both
+configurations, and all six planted faults were caught.
 
 | Figure | Limit | Result | Source | Bench |
 |---|---|---|---|---|
-| -3 dB frequency | 48 to 52 kHz | 50.21 to 50.25 kHz | transistors | `step` |
-| DC gain | -0.3 to 0.3 dB | -0.039 to -0.010 dB | transistors | `step` |
-| Attenuation at 200 kHz | at least 35 dB | 45.98 to 46.54 dB | transistors | `step` |
-| Model against transistors on f3dB | at most 2 % | 0.27 to 0.33 % | model | `step` |
-| THD at 2 uA peak, 10 kHz | at most -45 dBc | -93.2 to -86.8 dBc | model | `model` |
-| In-band noise, estimate (stretch) | at most 20 nA rms | 34.0 to 35.4 nA rms, not met | model | `model` |
-| Dynamic range (stretch) | at least 45 dB | 38.0 to 38.6 dB, not met | model | `model` |
-| Output offset before trim, 20 samples | within 0.99 uA | +0.005 to +0.311 uA | transistors | `offset` |
-| Offset after trim at 27 C, 8 runs | at most 25 nA | at most 8.4 nA | transistors | `trim` |
-| Offset after trim at -40 C and 85 C | at most 150 nA | at most 18.4 nA | transistors | `trim` |
-| Offset after trim with 0.5 and 0.95 uA injected, both signs | at most 25 nA | at most 12.5 nA | transistors | `trim_cases` at typical |
-| Supply current, typical, input idle | at most 900 uA | 489.7 uA | transistors | `idle` |
+| -3 dB frequency | 48 to 52 kHz | 50.18 to 50.22 kHz | transistors | `step` |
+| DC gain | -0.3 to 0.3 dB | -0.038 to -0.009 dB | transistors | `step` |
+| Attenuation at 200 kHz | at least 35 dB | 45.89 to 46.37 dB | transistors | `step` |
+| Model against transistors on f3dB | at most 2 % | 0.22 to 0.28 % | model | `step` |
+| THD at 2 uA peak, 10 kHz | at most -45 dBc | -90.2 to -85.0 dBc | model | `model` |
+| In-band noise, estimate (stretch) | at most 20 nA rms | 38.2 to 40.2 nA rms, not met | model | `model` |
+| Dynamic range (stretch) | at least 45 dB | 39.1 to 43.9 dB, not met; none at slow_hot | model | `model` |
+| Output offset before trim, 20 samples | within 0.99 uA | -0.441 to +0.338 uA | transistors | `offset` |
+| Offset after trim at 27 C, 8 runs | at most 25 nA | at most 18.0 nA | transistors | `trim` |
+| Offset after trim at -40 C and 85 C | at most 150 nA | at most 49.7 nA | transistors | `trim` |
+| Offset after trim with 0.5 and 0.95 uA injected, both signs | at most 25 nA | at most 12.7 nA | transistors | `trim_cases` at typical |
+| Supply current, typical, input idle | at most 900 uA | 509.7 uA | transistors | `idle` |
 | Smallest loop phase margin | at least 45 deg | 77.2 deg (slow_hot) | transistors | `loops` |
-| Settling after power-up | at most 100 us | 56.4 to 60.4 us | transistors | `powerup` |
-| Settled output after power-up | within 0.99 uA | -0.025 to +0.012 uA | transistors | `powerup` |
-| 2 uA step after power-up, against the graph | within 10 % | -1.3 to -0.7 % | transistors | `powerup` |
-| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 2.6 to 5.8 nA | transistors | `compliance` |
+| Settling after power-up | at most 100 us | 5.4 us | transistors | `powerup` |
+| Settled output after power-up | within 0.99 uA | -0.023 to +0.016 uA | transistors | `powerup` |
+| 2 uA step after power-up, against the graph | within 10 % | -2.9 to -1.8 % | transistors | `powerup` |
+| Fit window against the long record, input idle | at most 2 nA | 0.004 to 0.435 nA | transistors | `idle` |
+| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 6.8 to 7.5 nA (7.9 nA at fast_cold, unjudged) | transistors | `step` |
 | Hold cell change from 1.0 to 2.0 V at 3 uA | at most 8 nA | 5.8 to 6.8 nA | transistors | `hold` |
 | Copy ratios of P0 (extracted), P2, S1 and the load port | within 0.3 % | at most 0.074 % | transistors | `adaptors` |
 | Delay gain error | within 0.1 % | -0.018 to +0.004 % | transistors | `delay` |
 | Trim DAC DNL, 5 samples at 27 C, -40 C and 85 C | at most 0.3 LSB | at most 0.18 LSB | transistors | `dac` |
 | Trim DAC LSB error, same samples | within 5 % | at most 2.1 % | transistors | `dac` |
-| Clock non-overlap | 5 to 20 ns | 6.50 to 14.12 ns | transistors | `clock` |
+| Trim register and DAC written through their pins, codes 0 to +-8 | at most 0.5 LSB | at most 0.11 LSB | transistors and RTL | `register` |
+| Clock non-overlap | 5 to 20 ns | 6.50 to 14.14 ns | transistors | `clock` |
 | Early lead of the sampling phases | 2 to 5 ns | 2.31 to 4.33 ns | transistors | `clock` |
 | Trim register testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | `logic` |
 | Trim register route violations, setup and hold slack | 0, at least 0 ns | 0, 198.3 ns, 0.20 ns | OpenROAD | `flow` |
@@ -163,12 +166,20 @@ Main figures at each corner, from the same run (offset over its 5 samples, trim 
 trim bench trims at 27 C whatever the corner's temperature, so the two slow corners give the same
 27 C figures, and slow_cold reads its part at -40 C and slow_hot at 85 C:
 
-| Corner | f3dB (kHz) | Model f3dB (kHz) | DC gain (dB) | 200 kHz (dB) | THD at 2 uA (dBc) | Offset before trim (uA) | After trim, 27 C / ends (nA) | Power-up (us) |
+| Corner | f3dB (kHz) | Model f3dB (kHz) | DC gain (dB) | 200 kHz (dB) | THD at 2 uA (dBc) | Offset before trim (uA) | After trim, 27 C / ends (nA) | Fit window against the long record (nA) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 50.22 | 50.08 | -0.019 | 46.54 | -90.5 | +0.022 to +0.295 | 3.8 / 15.5 | 59.4 |
-| slow_cold | 50.25 | 50.09 | -0.010 | 45.98 | -93.2 | +0.029 to +0.311 | 1.8 / 13.8 | 60.4 |
-| slow_hot | 50.21 | 50.07 | -0.039 | 46.31 | -86.8 | +0.031 to +0.291 | 1.8 / 14.5 | 56.4 |
-| fast_cold | 50.25 | 50.08 | -0.022 | 45.99 | -91.7 | +0.005 to +0.296 | 8.4 / 18.4 | 59.4 |
+| typical | 50.20 | 50.08 | -0.019 | 46.37 | -85.1 | -0.366 to +0.301 | 18.0 / 47.1 | 0.067 |
+| slow_cold | 50.21 | 50.09 | -0.009 | 46.21 | -90.2 | -0.402 to +0.333 | 14.3 / 47.3 | 0.004 |
+| slow_hot | 50.18 | 50.07 | -0.038 | 46.19 | -85.0 | -0.313 to +0.267 | 14.3 / 25.1 | 0.065 |
+| fast_cold | 50.22 | 50.08 | -0.018 | 45.89 | -86.7 | -0.441 to +0.338 | 10.4 / 49.7 | 0.435 |
+
+The mismatch samples are other parts than in earlier runs, because the devices added for the
+state clear move every device's mismatch draw, and they read larger trimmed offsets at the ends.
+Nominal parts drift alike on the circuits before and after the clear: the offset deck at typical
+with no mismatch read -11.6, -0.5 and +9.2 nA at -40, 27 and 85 C on revision da3ccca, against
+-10.4, +0.1 and +9.8 nA on revision 16ebd67. THD at 2 uA is higher than before (-85.1 dBc at
+typical against -90.5), because the output hold is now fitted over +-9 uA where it was fitted
+over +-4 uA. Compliance is read at every corner and judged at the three that set it.
 
 The stretch rows on noise, dynamic range and the node error sigmas are printed and not met. The
 drift budget of the trimmed offset stays open in `signoff/pending` with its figure, and CI
@@ -200,8 +211,8 @@ them to the tolerance that their small share of the response allows.
 `make offset-budget` gives 254 nA of untrimmed sigma at `iout` at typical (243 nA of it from the
 threshold terms, 306 nA if every drawn unit draws its own W), and the `copies` bench checks its
 node errors. The drift after trim is budgeted at 4 sigma. `make drift` runs the offset bench on
-30 mismatch samples at 27 C, -40 C and 85 C (typical process). Its run on revision d418b53, the
-present circuits with the earlier fit window to cycle 26, gave:
+30 mismatch samples at 27 C, -40 C and 85 C (typical process). Its run on revision d418b53, before
+the state clear and with the earlier fit window to cycle 26, gave:
 
 | Figure | Result |
 |---|---|
@@ -240,7 +251,8 @@ shows as a miss. The bench also prints the free modes' distance from the poles
 (`settle_pole_share`) and the window's worst miss of the record over cycles 12 to 30
 (`settle_continuation_na`). The planted fault `tests/faults/vcn_branch_one_unit.patch` draws the
 bias generator's vcn branch PMOS as one unit in place of ten, which adds modes near
-|z| = 0.81 a cycle. SETTLE_ROW_FIGURES
+|z| = 0.81 a cycle. In `make signoff` of revision da3ccca the row read 0.067, 0.004, 0.065 and
+0.435 nA at typical, slow_cold, slow_hot and fast_cold, and the fault 22 to 127 nA.
 
 `make settle-proof` proves the windows on parts that CI never simulates. signoff numbers the
 mismatch samples of a run without `--seed` from 1, and CI runs at most 30, so the proof's samples
@@ -265,7 +277,29 @@ over the budget, when a cycle's timepoints or Newton iterations rise more than 5
 and 2,167 of the landed count, or when a run's count is missing or unreadable. Every deck stops
 50 ns after its last sample.
 
-CI_TABLE
+| Bench | Runs | Cycles a run | Cycles |
+|---|---|---|---|
+| `step` | 4 corners | 143.45 (13 before the step, 129 after it, 2 at the pin) | 573.8 |
+| `powerup` | 4 corners | 34.45 | 137.8 |
+| `trim` | 4 corners, 2 samples | 38.65 (typical, fast_cold), 27.2 (slow corners), one a step longer | 265.4 |
+| `offset` | 4 corners, 5 samples | 11.45 | 229.0 |
+| `idle` | 4 corners, and again for the slow bias-line fault | 30.45 | 243.6 |
+| `trim_cases` | typical | 33.8 | 33.8 |
+| total | | | 1,483 of 1,500 |
+
+These are the counts of `make signoff` on revision da3ccca, at 716 timepoints and 2,145 Newton
+iterations a cycle. The reversed-register fault now reruns the `register` bench, which simulates
+the trim level alone and counts no whole-macro cycle, where it reran `trim_cases` for 37.8
+cycles. The state clear shortened the power-up record from 71 to 35 cycles, which pays for the
+idle bench's long record and its fault.
+
+The clean-clone CI run of revision 912a425 ran on this machine, 8 cores of an Intel Xeon at
+2.0 GHz (`nproc`, `lscpu`), with nothing beside it. It simulated 1,472 cycles at 724 timepoints
+and 2,167 Newton iterations a cycle, and took 2,426 s of wall time and 15,097 CPU-s (user plus
+system of everything it ran, as `.ci/run` prints them). A whole-macro cycle cost 7.2 to 7.9
+CPU-s there. At 14,100 to 15,097 CPU-s a two-core machine of this kind needs about 118 to 126
+minutes, against CI's 120, and CI was not run on one. The longest single run is the step bench,
+about 1,100 to 1,250 CPU-s with its block runs, against signoff's 30-minute limit.
 
 A cycle's cost was measured by block on hand runs of the offset deck of revision 9fae3f7 (the
 present circuits) for 6 cycles at typical, less a 1-cycle run, each variant pinned to one core
@@ -366,25 +400,44 @@ figures:
 
 ### Model results
 
-The figures below come from `signoff sim signoff/ganlet.toml model --corner CORNER` on revision
-1c65f7b, run one corner at a time with every block as its schematic. The gain errors and
-pedestals are those of one cycle of each two-cell delay.
+The figures below come from the `model` bench in `make signoff` on revision da3ccca, with every
+block but P0 as its schematic. The gain errors and pedestals are those of one cycle of each
+two-cell delay.
 
-| Corner | THD at 2 uA (dBc) | THD at 4 uA (dBc) | Delay gain error, C0 / L1 / C2 (%) | Hold gain error (%) | Noise (nA rms, estimate) | Dynamic range (dB) | CPU-s |
+| Corner | THD at 2 uA (dBc) | THD at 4 uA (dBc) | Delay gain error, C0 / L1 / C2 (%) | Hold gain error (%) | Noise (nA rms, estimate) | Largest signal (uA peak) | Dynamic range (dB) | CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| typical | -85.1 | -78.8 | +0.018 / +0.007 / -0.008 | +0.095 | 39.7 | 8.79 | 43.9 | 117 |
+| slow_cold | -90.2 | -84.1 | +0.025 / +0.012 / -0.004 | +0.104 | 39.0 | 5.85 | 40.5 | 121 |
+| slow_hot | -85.0 | -78.4 | +0.006 / -0.002 / -0.012 | +0.066 | 38.2 | none | none | 111 |
+| fast_cold | -86.7 | -80.6 | +0.012 / -0.000 / -0.015 | +0.109 | 40.2 | 5.09 | 39.1 | 125 |
+
+The noise estimate by source, in nA rms in band with its share of the output power:
+
+| Corner | Cells | Bias lines | Copies | Diodes | Flicker | Total | As counted before |
 |---|---|---|---|---|---|---|---|
-| typical | -90.5 | -82.8 | +0.020 / +0.007 / -0.007 | +0.095 | 35.2 | 38.2 | 43 |
-| slow_cold | -93.2 | -84.7 | +0.027 / +0.013 / -0.005 | +0.105 | 34.3 | 38.5 | 46 |
-| slow_hot | -86.8 | -78.8 | +0.008 / -0.001 / -0.009 | +0.068 | 34.0 | 38.6 | 61 |
-| fast_cold | -91.7 | -84.0 | +0.010 / -0.002 / -0.017 | +0.110 | 35.4 | 38.0 | 82 |
+| typical | 35.1 (78.2 %) | 14.8 (14.0 %) | 10.5 (6.9 %) | 3.2 | 1.8 | 39.7 | 35.2 |
+| slow_cold | 34.2 (77.1 %) | 15.3 (15.3 %) | 10.1 (6.8 %) | 3.1 | 1.7 | 39.0 | 34.3 |
+| slow_hot | 33.9 (78.7 %) | 14.1 (13.7 %) | 9.9 (6.8 %) | 3.0 | 1.8 | 38.2 | 34.0 |
+| fast_cold | 35.3 (77.3 %) | 15.4 (14.8 %) | 10.7 (7.1 %) | 3.3 | 1.7 | 40.2 | 35.4 |
 
-The THD row (at most -45 dBc) holds at every corner. THD stays under -45 dBc up to the
-4 uA span over which the transfers were measured, so the search for the largest signal stops
-there (3.97 to 4.08 uA peak) and the dynamic range is a lower bound on that count. The noise
-estimate misses the 20 nA stretch row and the dynamic range misses the 45 dB stretch row. The
-pedestals lie between -0.7 and -6.0 nA a cycle, and every fit residual is under 0.32 nA rms. The
-slow_hot and fast_cold runs shared the machine with another simulation, which raised their
-CPU time; alone, each corner took 42 to 53 CPU-s. The model's own step figures at these
-parameters are 50.09 to 50.10 kHz and +0.004 to +0.016 dB.
+The working range of the cells, the span of each transfer and state in uA:
+
+| Corner | C0 / L1 / C2 | Hold | Input diode | S sum diode | Output pin |
+|---|---|---|---|---|---|
+| typical | 9.51 / 9.51 / 9.51 | 9.78 | 9.78 | 14.82 | 8.60 |
+| slow_cold | 6.78 / 6.78 / 6.78 | 6.91 | 6.91 | 10.40 | 5.73 |
+| slow_hot | 6.99 / 6.99 / 6.99 | 6.89 | 6.96 | 10.73 | 0 |
+| fast_cold | 6.02 / 6.02 / 6.00 | 6.11 | 6.11 | 9.20 | 5.01 |
+
+The THD row (at most -45 dBc) holds at every corner. At every corner the output pin's span ends
+the search for the largest signal before THD reaches -45 dBc, and the input diode would end it
+next. At slow_hot the output cell's NMOS cascode has 73 mV above its saturation voltage with the
+pin at 1.0 V and the PMOS cascode lies 21 mV below it at 2.0 V, with no signal, so there is no
+working range and no largest signal there, and the stretch row `dynamic_range` is not measured
+at that corner. The noise estimate misses the 20 nA stretch row and the dynamic range the 45 dB
+stretch row. The bias generator's noise is flat to about 2 MHz, and the two cells of a delay
+cancel it only below about a third of the clock. Every CPU figure was taken on a machine shared
+with another run.
 
 The planted fault `tests/faults/bias_vcn_diode_short.patch` draws the bias generator's vcn
 diode 0.63 um long in place of 6.3 um. It takes about 8.5 % of gain from every delay and raises
@@ -422,13 +475,13 @@ bench at the crossings of the supply, temperature, process and passive ranges) a
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: `memory_cell`, `adaptor_parallel`, `adaptor_parallel_matched`, `adaptor_series`, `bias_generator`, `clock_generator`, `trim_dac` |
-| `spice/` | hand-written levels above them: `delay`, `wave_filter` (with the load port), `ganlet`, and the trim register's `d_cosim` wrapper |
+| `cells/` | xschem leaf cells: `memory_cell`, `adaptor_parallel`, `adaptor_parallel_matched`, `adaptor_series`, `bias_generator`, `clock_generator`, `trim_dac`, `filter_reset` |
+| `spice/` | hand-written levels above them: `delay`, `wave_filter` (with the load port and the state clear), `trim` (register and DAC), `ganlet`, and the trim register's `d_cosim` wrapper |
 | `rtl/`, `tb/` | trim register and its Icarus testbenches |
 | `flow/` | OpenROAD flow script, configuration and constraints of the trim register, and its synthesis for simulation |
 | `layout/` | Magic script of adaptor P0, its merged extraction and its picture |
 | `benches/` | ngspice testbenches and the command benches |
-| `python/ganlet/` | coefficients, settled values, step, DAC and copy-ratio measurements, production trim, offset budget and drift, the behavioural model and its block runs |
+| `python/ganlet/` | coefficients, settled values and their proof, step, DAC and copy-ratio measurements, production trim, offset budget and drift, the behavioural model, its block runs and the cells' working range |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | design review, design failures and plots |
