@@ -399,4 +399,7 @@ Limits not met
   part, against 150 nA. This is a budget of the design, not a row of the specification, and it
   stays open in ``signoff/pending``. Every sample that the sign-off runs reads 49.7 nA or less at
   the ends.
-PROOF_LIMIT
+- The settled values of the trim readings are extrapolated from cycles 4 to 11. On held-out
+  mismatch samples (``make settle-proof``), records with a -6 LSB code read their continuation
+  over cycles 12 to 31 up to 3.7 nA off, beyond the proof's 2 nA, so a trim reading can be off by
+  that much. The offset-style records that the other benches fit lie within 0.52 nA.

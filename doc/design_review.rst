@@ -483,7 +483,11 @@ test or run that covers it.
        10002, 20001, 20002): the offset deck at the four corners, and the trim bench's register
        check with a fixed code of +-6 LSB at the three processes at -40, 27 and 85 C. It compares
        the window's constant and its continuation over cycles 12 to 31 with the record's own
-       later cycles, and lists every miss. PROOF_SUMMARY The stored -40 C record of sample 16 is
+       later cycles, and lists every miss. On revision d3ba073 every offset-style record lay within 0.25 nA on the constant and
+       0.52 nA on the continuation, and 7 of the 18 trim-style records missed, all with a
+       -6 LSB code: continuation 2.1 to 3.7 nA, constant up to 2.3 nA at 85 C. The trim window is
+       not lengthened, because the cycle budget can't hold it, and the miss stands in
+       ``signoff/pending`` as ``settle_proof``. The stored -40 C record of sample 16 is
        tested on the shipped windows and stays a listed miss (2.7 and 3.5 nA).
      - ``make settle-proof`` (table in the README); ``tests/test_settle_proof.py``;
        ``tests/test_settle.py``

@@ -646,3 +646,16 @@ With the transfer staircase taken out to the cells' working range, a 50 ns large
 the fast_cold run with "Timestep too small" on node ``iref`` in four of six tries, between 34.5
 and 44.5 us, and 40 ns and 2 pF at ``iref`` failed too. The deck now takes a 25 ns largest
 step, which passed in the two tries made.
+
+Trim windows that miss the held-out proof
+-----------------------------------------
+
+The settle proof on held-out mismatch samples first ran on revision 0c37f0a, before the state
+clear. There 8 of its 26 records missed the 2 nA bar: one offset record at slow_cold by 2.0 nA on
+the continuation, and seven trim-style records by up to 2.9 nA on the constant and 3.5 nA on
+the continuation. A free fit of the same records from the window's first cycle to cycle 32 held
+every constant within 0.35 nA (an offline refit). On revision d3ba073, with the delays cleared
+at reset, every offset record lay within 0.52 nA, and the seven misses left are the trim-style
+records with a -6 LSB code (2.1 to 3.7 nA on the continuation). The trim window is unchanged,
+because three more cycles in each of the 21 trim runs do not fit the 1,500-cycle budget, and the
+miss stands in ``signoff/pending``.

@@ -10,13 +10,13 @@ import numpy as np
 from .coefficients import adaptors, choose_units, reference_ladder
 
 # Fit window of the whole-macro benches, in cycles from the start state, sampled 100 ns before phi1 ends.
-# The filter's own poles fit these nine samples. The held-out records of `make settle-proof` on
-# revision 0c37f0a miss its 2 nA bar in 8 of 26 cases (worst 2.88 nA on the constant and 3.49 nA on
-# the continuation over cycles 12 to 31), where the in-sample records of revision 912a425 all held
-# within 1.11 nA (Design failures, "Free fits that needed long windows").
+# The filter's own poles fit these nine samples. On the held-out records of `make settle-proof` on
+# revision d3ba073 every offset record held within 0.52 nA, and the trim-style records with a -6 LSB
+# code missed the 2 nA bar by up to 3.7 nA on the continuation over cycles 12 to 31 (Design
+# failures, "Trim windows that miss the held-out proof").
 FIT_FIRST = 3
 FIT_LAST = 11
-# One record at every corner runs to this cycle, so that a free fit of its modes checks the window.
+# One record at every corner runs to this cycle, so that its long fit checks the window.
 LONG_LAST = 30
 
 # Each ratio of the realised graph may be off by this much when the poles are checked.

@@ -265,7 +265,49 @@ cycles 92 to 99, and the window's continuation over cycles 12 to 31, which the t
 subtracts, with the record's own samples. A record misses when either error exceeds 2 nA, and the
 target fails on a miss.
 
-PROOF_TABLE
+The table below is `make settle-proof JOBS=4` on revision d3ba073, whose circuits are those of
+this revision. It took 4,239 s of wall time and 13,401 CPU-s beside another sign-off run. Errors
+are the window's less the record's, in nA.
+
+```
+offset    ff 3.6 V -40 C                  10001    3-11        +0.25            +0.51       0.013
+offset    ff 3.6 V -40 C                  10002    3-11        -0.14            -0.44       0.027
+offset    ss 3.0 V -40 C                  10001    3-11        +0.22            +0.51       0.028
+offset    ss 3.0 V -40 C                  10002    3-11        -0.04            -0.24       0.033
+offset    ss 3.0 V 85 C                   10001    3-11        +0.16            +0.43       0.013
+offset    ss 3.0 V 85 C                   10002    3-11        -0.16            -0.52       0.015
+offset    tt 3.3 V 27 C                   10001    3-11        +0.18            +0.44       0.008
+offset    tt 3.3 V 27 C                   10002    3-11        +0.02            -0.19       0.006
+trim +6   ff 3.6 V -40 C                  20001    4-11        +0.38            +0.64       0.026
+trim -6   ff 3.6 V -40 C                  20002    4-11        +0.46            +1.28       0.010
+trim +6   ff 3.6 V 27 C                   20001    4-11        -0.22            -0.41       0.020
+trim -6   ff 3.6 V 27 C                   20002    4-11        +1.44            +2.46       0.018  MISS
+trim +6   ff 3.6 V 85 C                   20001    4-11        +0.52            +0.77       0.015
+trim -6   ff 3.6 V 85 C                   20002    4-11        +2.30            +3.70       0.011  MISS
+trim +6   ss 3.0 V -40 C                  20001    4-11        +0.42            +0.56       0.019
+trim -6   ss 3.0 V -40 C                  20002    4-11        +0.50            +1.32       0.030
+trim +6   ss 3.0 V 27 C                   20001    4-11        +0.17            +0.50       0.021
+trim -6   ss 3.0 V 27 C                   20002    4-11        +1.11            +2.06       0.013  MISS
+trim +6   ss 3.0 V 85 C                   20001    4-11        +0.60            +0.99       0.010
+trim -6   ss 3.0 V 85 C                   20002    4-11        +1.30            +2.42       0.012  MISS
+trim +6   tt 3.3 V -40 C                  20001    4-11        +0.46            +0.59       0.006
+trim -6   tt 3.3 V -40 C                  20002    4-11        +1.62            +2.43       0.010  MISS
+trim +6   tt 3.3 V 27 C                   20001    4-11        -0.33            -0.53       0.015
+trim -6   tt 3.3 V 27 C                   20002    4-11        +1.11            +2.10       0.009  MISS
+trim +6   tt 3.3 V 85 C                   20001    4-11        +0.08            +0.38       0.009
+trim -6   tt 3.3 V 85 C                   20002    4-11        +2.15            +3.40       0.001  MISS
+settle_proof: 26 records, 7 missed and 0 failed against 2 nA; worst constant error +2.30 nA (trim -6, ff 3.6 V 85 C, seed 20002), worst continuation error +3.70 nA (trim -6, ff 3.6 V 85 C, seed 20002)
+```
+
+Every offset-style record, the kind that the offset, step, power-up and idle benches fit, lies
+within 0.25 nA on the constant and 0.52 nA on the continuation. Seven of the eighteen trim-style
+records miss, all of them the -6 LSB records of sample 20002: their continuation over cycles 12
+to 31 runs 2.1 to 3.7 nA off, and at 85 C (tt and ff) their constant 2.2 and 2.3 nA. The code's
+sign follows the sample, so this run can't tell the sign's share from the part's. The target
+therefore fails, and `settle_proof` stands in `signoff/pending`. The trim readings that subtract
+this continuation can be off by up to 3.7 nA, against 7 nA of margin left on the 27 C row at
+its worst sample. Lengthening the trim windows is the cure the proof points to, and it does not
+fit the cycle budget, which has 17 cycles left.
 
 ### CI cost
 
