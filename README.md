@@ -270,6 +270,7 @@ this revision. It took 4,239 s of wall time and 13,401 CPU-s beside another sign
 are the window's less the record's, in nA.
 
 ```
+record    process, supply, temperature     seed  window  constant nA  continuation nA  fit rms nA
 offset    ff 3.6 V -40 C                  10001    3-11        +0.25            +0.51       0.013
 offset    ff 3.6 V -40 C                  10002    3-11        -0.14            -0.44       0.027
 offset    ss 3.0 V -40 C                  10001    3-11        +0.22            +0.51       0.028
@@ -330,7 +331,9 @@ and 2,167 of the landed count, or when a run's count is missing or unreadable. E
 | total | | | 1,483 of 1,500 |
 
 These are the counts of `make signoff` on revision da3ccca, at 716 timepoints and 2,145 Newton
-iterations a cycle. The reversed-register fault now reruns the `register` bench, which simulates
+iterations a cycle. The clean-clone CI run of revision 460ce13 (`bash .ci/run` in a fresh clone
+on this machine's 8 cores) counted the same cycles, gave the same figures as that run, ended
+SIGNOFF PASS on both configurations and took 2,507 s of wall time and 12,624 CPU-s. The reversed-register fault now reruns the `register` bench, which simulates
 the trim level alone and counts no whole-macro cycle, where it reran `trim_cases` for 37.8
 cycles. The state clear shortened the power-up record from 71 to 35 cycles, which pays for the
 idle bench's long record and its fault.
