@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 1520 370 0 1 {name=l131 sig_type=std_logic lab=ls_run}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l132 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l133 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l134 sig_type=std_logic lab=avss}
-T {reset hold: cuts ls's pull-down while rst_n is low; 4x MNLB, so in series it slows ls's fall by about a quarter} 1560 340 0 0 0.15 0.15 {}
+T {reset hold: cuts ls's pull-down while rst_n is low; 4x MNLB, so in series it adds about a quarter to the pull-down's resistance; the clock rows moved by under 0.02 ns} 1560 340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=MNLH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l135 sig_type=std_logic lab=lsb}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l136 sig_type=std_logic lab=rst}

@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 1220 -430 0 1 {name=l101 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l102 sig_type=std_logic lab=clear_raw_b}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l103 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l104 sig_type=std_logic lab=avdd}
-T {clear release: set at once with the reset, pulled low only while phi2 is high, so the holding cells sample as the clear switches open and absorb their charge; the node is dynamic in phi1 and refreshed low every phi2} 1290 -420 0 0 0.2 0.2 {}
+T {clear release: set at once with the reset, pulled low only while phi2 is high, so the holding cells sample as the clear switches open and absorb their charge; the node is dynamic in phi1 and refreshed low every phi2; 2 um as the shifter's pull-downs, sized by that likeness and not swept} 1290 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -250 0 0 {name=MNR1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l105 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1180 -250 0 0 {name=l106 sig_type=std_logic lab=phi2}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1820 -430 0 1 {name=l131 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l132 sig_type=std_logic lab=clear_raw}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l133 sig_type=std_logic lab=clear_raw_b}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l134 sig_type=std_logic lab=avdd}
-T {inverter of the shifted reset, so the shifter's own latch keeps its single load} 1890 -420 0 0 0.2 0.2 {}
+T {inverter of the shifted reset, so the shifter's own latch keeps its single load; near minimum, it drives two gates} 1890 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -250 0 0 {name=MNC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -280 0 1 {name=l135 sig_type=std_logic lab=clear_raw_b}
 C {devices/lab_pin.sym} 1780 -250 0 0 {name=l136 sig_type=std_logic lab=clear_raw}

@@ -555,7 +555,7 @@ State clear against a running clock
 The first state clear tied the delays' holding gates to a replica cell's gate while ``rst_n`` was
 low, with the clock running. In phi2 each holding cell's own sampling switch fought the clear
 switch, and the bench's reset ended 200 ns into phi1, before the gates had settled back. After
-reset the power-up record at slow_hot still swung by 4.7 uA, and its fit on the filter's poles
+reset the power-up record at slow_hot (hand run of revision 38cc2b6) still swung by 4.7 uA, and its fit on the filter's poles
 missed by 4.9 nA rms. Reset now holds the clock generator in phi1 through two devices in its
 level shifter, so no holding cell samples while the clear acts.
 
@@ -563,7 +563,8 @@ Bias still settling when reset ended
 ------------------------------------
 
 With the clock held, the clear tracked the replica, but the bias generator was still settling
-after the supplies stopped rising at 10 us. In a hand run of the power-up deck at slow_hot the
+after the supplies stopped rising at 10 us. In a hand run of the power-up deck of revision
+803c1f2 at slow_hot the
 replica's gate fell by 180 mV from 10 to 13 us with a time constant of about 0.54 us, so the
 zero state moved on after a release at 10.2 us. The power-up bench now releases reset 3 us after
 the supplies are up, and the datasheet asks the same of the user. The record then settles within
@@ -578,8 +579,8 @@ The idle record then moved by 60 to 120 nA after the start, and in the whole sig
 revision d15fd79 the window missed the free fit of cycles 3 to 30 by 2.11 nA at fast_cold,
 against the row's 2 nA. The clear now ends in the first phi2 after reset, while the holding cells
 sample, so they absorb the switches' charge and copy the filter's first step from rest. The idle
-record then moved by under 60 nA, and the window read within 0.08 to 0.36 nA of the free fit at
-the four corners in hand runs. The first two versions of that release, with a keeper latch on
+record then moved by under 60 nA, and the window read within 0.004 to 0.435 nA of the long record at
+the four corners in ``make signoff`` of revision da3ccca. The first two versions of that release, with a keeper latch on
 the clear node and without one, took their set and reset devices from the level shifter's own
 latch node, and both stalled the power-up transient in the supply ramp at slow_cold ("Timestep
 too small" at 4.74 us). Driven from an inverter of the shifted reset, they passed. The clear node
@@ -589,20 +590,21 @@ Clock gate in front of the clock generator
 ------------------------------------------
 
 The clock was first held by a NOR gate and an inverter in front of the clock generator. Every
-clock edge then switched two more stages, and the idle bench at typical took 766 timepoints and
+clock edge then switched two more stages, and the idle bench at typical (a hand run of that
+version, never committed) took 766 timepoints and
 2,333 Newton iterations a cycle, 6 and 8 % over the landed 724 and 2,167. The hold is now two
-devices in the generator's level shifter that switch only with reset, and the same bench on a
-copy with the planted bias fault took 719 and 2,151.
+devices in the generator's level shifter that switch only with reset, and the whole-macro runs of
+``make signoff`` of revision da3ccca took 716 and 2,145 a cycle.
 
 Fit window on a 3 uA start transient
 ------------------------------------
 
 The window check first read the compliance record, whose 3 uA input starts from rest. There the
 fit of cycles 3 to 11 on the filter's poles missed a free fit of cycles 3 to 30 by 0.6, 2.3, 7.2
-and 4.8 nA at typical, slow_cold, slow_hot and fast_cold. The macro's poles lie a little off the
+and 4.8 nA at typical, slow_cold, slow_hot and fast_cold (hand runs of revision 38cc2b6). The macro's poles lie a little off the
 graph's, and the error grows with the transient, about 0.2 % of it here. The benches that use the
 window start from rest with the input open, where the transient is tens of nA, so the check
-reads the idle bench's record, at 0.3 to 1.5 nA in hand runs. The compliance is now read at the
+reads the idle bench's record, at 0.004 to 0.435 nA in ``make signoff`` of revision da3ccca. The compliance is now read at the
 end of the step record, where the 3 uA output has settled, and needs no fit. A free fit that
 took the pin step as a jump in the constant was tried first and dropped, because over a 3 uA
 transient the jump and the modes traded off and the constant came out 55 nA off at typical.
@@ -611,12 +613,12 @@ Slow bias lines that the open-input record hides
 ------------------------------------------------
 
 A wire load of 150 pF in place of 150 fF on vcn, vbp or vcp made the bias line settle over
-several cycles. On the 3 uA compliance record it moved the window by 9.7 nA (vcn) and 5.6 nA
-(vbp) at typical, but on the open-input record by 0.5 to 1.2 nA, because every cell and its
+several cycles. In hand runs at typical on copies of revision 38cc2b6 it moved the window of the
+3 uA compliance record by 9.7 nA (vcn) and 5.6 nA (vbp), and in hand runs on the version with the
+clock gate that of the open-input record by 0.5 to 1.2 nA, because every cell and its
 copies move together with the bias and only the signal current shows the change. The planted
 fault for the window check is a vcn branch PMOS drawn as one unit in place of ten, which left
-the open-input record 142 nA (typical) and 123 nA (slow_hot) off its free fit, with free modes
-4.9 to 6.4 times their allowance from the filter's poles.
+the open-input record 22 to 127 nA off its long record in ``make signoff`` of revision da3ccca.
 
 Bias-line noise that the delay pair does not cancel
 ---------------------------------------------------

@@ -45,7 +45,7 @@ xbalance_c2 avdd gs2 avss avss sg13_hv_nmos w=45.6u l=12u ng=152 m=1 $ 235 - 83 
 * filter's first step from rest. The sampling gates carry the same switch, held off, so both gates
 * of a delay see the same junction and overlap and their pedestals still cancel.
 xclear_ref avdd avss clear_io clear_gate avdd avss vbp vcp vcn memory_cell
-xclear_c0 gh0 clear clear_gate avss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ small for a small pedestal when reset ends; it has the whole reset to settle
+xclear_c0 gh0 clear clear_gate avss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ small, so it loads the holding gate little; it has the whole reset to settle, and the cell absorbs its charge in phi2
 xclear_l1 gh1 clear clear_gate avss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ as xclear_c0
 xclear_c2 gh2 clear clear_gate avss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ as xclear_c0
 xclear_dummy_c0 gs0 avss clear_gate avss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ off, balances xclear_c0
