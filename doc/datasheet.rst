@@ -98,7 +98,8 @@ Operating conditions
      - source of 2 pF and 100 MOhm or more
    * - ``iout`` voltage (compliance)
      - 1.0 to 2.0 V
-     - the results below use 1.5 V behind 1 kOhm with 2 pF at the pin
+     - the results below use 1.5 V behind 1 kOhm with 2 pF at the pin; the settled output moves
+       with this voltage (see the ``iout`` change in the results)
 
 Normal operation
 ----------------
@@ -115,11 +116,15 @@ The DC gain is 1 from ``iin`` to ``iout`` with the same sign (current into ``iin
 ``iout``). The trim DAC's current adds at ``iout`` and acts at once, outside the filter.
 
 Hold ``rst_n`` low while the supplies ramp and for at least 3 us after they reach their final
-value, so that the bias generator has settled. While ``rst_n`` is low the register and the DAC
-sit at code 0, the clock generator stays in phase 1, and every delay is held at zero. The filter
-starts from rest when ``rst_n`` rises, and the output settles within the start-up figure of the
-results. A reset released earlier still clears the register, but the filter then starts from
-whatever the still-moving bias leaves in the delays, and takes longer to settle.
+value, so that the bias generator has settled. This hold and the start-up figure of the results
+hold for supplies that ramp over 10 us, as the ``powerup`` bench ramps them: the bias lines
+settle mostly during that ramp. With a 1 us ramp the bias is still settling 3 us after the
+supplies are up, and the output is not within 100 nA by 5.4 us. No project bench ramps the
+supplies faster than 10 us, so no hold is given for a faster ramp. While ``rst_n`` is low the
+register and the DAC sit at code 0, the clock generator stays in phase 1, and every delay is
+held at zero. The filter starts from rest when ``rst_n`` rises. A reset released earlier still
+clears the register, but the filter then starts from whatever the still-moving bias leaves in
+the delays, and takes longer to settle.
 
 Trim register
 -------------
@@ -148,11 +153,13 @@ system must write the code stored at production test after every power-up.
 Production trim
 ---------------
 
-Trim each part at 27 C with the clock running and ``iin`` open:
+Trim each part at 27 C with the clock running, ``iin`` open, and ``iout`` held at the voltage at
+which the system's ADC will hold it, because the trimmed offset moves with that voltage. Every
+reading below is the mean of at least 4,096 consecutive samples of ``iout`` (4.1 ms), each taken
+late in the high phase of ``clk``.
 
 1. Power up with ``rst_n`` low, then release it. The code is 0.
-2. Let the output settle (see start-up in the results), then read ``iout`` as the mean of at
-   least four samples, each taken late in the high phase of ``clk``. This is the offset.
+2. Wait at least 200 clock periods after ``rst_n`` rises, then read ``iout``. This is the offset.
 3. Compute the code that cancels it: the offset in LSBs of 32 nA, rounded, with the sign bit
    set for a positive offset (current out of ``iout``), and at most 31.
 4. Write that code, wait one clock period, and read ``iout`` again.
@@ -160,13 +167,36 @@ Trim each part at 27 C with the clock running and ``iin`` open:
    as the residual falls (eight steps at most). Keep the code with the smallest residual.
 6. Store that code in the system's non-volatile memory, to be written at every power-up.
 
+The wait of step 2: the filter starts from rest when ``rst_n`` rises, and decays on its slowest
+poles, at 0.920 a cycle in the realised graph. For an offset of 0.99 uA, the edge of the
+untrimmed row, the model puts ``iout`` within 1 nA of its settled value from 84 cycles after
+the release, whichever update node the error enters, and within 0.1 pA from 196 cycles
+(``ganlet.model.start_cycles`` on the built ratios). 200 periods therefore leave more than twice
+the time to 1 nA, and room for errors at several nodes that partly cancel in the offset but
+not in its transient. The long records of ``make settle-proof`` on revision d3ba073 decay on
+those poles: on every 100-cycle offset record of its held-out parts, the value fitted on the
+poles over cycles 3 to 11 lies within 0.25 nA of the mean of cycles 92 to 99.
+
+The length of a reading was computed with the model and not simulated: the transient simulator
+is noiseless, so the trim bench can't show noise. The model estimates at most 40.2 nA rms of
+in-band output noise (the results below). The filter's 50 kHz lowpass shapes that noise, so
+neighbouring samples are correlated and a short mean removes little of it. For white noise at
+any of the model's noise positions, the rms of the mean of N consecutive samples is at most 1.58
+(N = 4), 0.40 (N = 64), 0.10 (N = 1,024) and 0.052 (N = 4,096) times its in-band rms
+(``ganlet.model.mean_noise_ratio`` on the built ratios). Taking the whole estimate at the worst
+position's ratio, a reading of 4,096 samples carries at most 2.1 nA rms, a fifteenth of the
+32 nA LSB, where a mean of four could carry up to 64 nA. The model integrates flicker noise from
+1 kHz up, so flicker below 1 kHz, which a reading of 4.1 ms does not average out, is not in this
+count.
+
 The ``trim`` bench plays this sequence through ``rst_n``, ``trim_we`` and ``trim_code`` against
 the transistor-level macro with its synthesised register, and reads the trimmed part at -40 C
 and 85 C. The two slow corners trim the same part at 27 C, so each reads its own end. Before it
 measures, it writes every register bit high and then low in the first two clock periods and
 code 0 in the third, and after every write it reads the register's outputs back. In place of the
 wait of step 2 it extrapolates the settled output from cycles 4 to 11 with the filter's poles,
-takes that decay off every later reading, and reads each code as the mean of two cycles.
+takes that decay off every later reading, and reads each code as the mean of two noiseless
+cycles, with ``iout`` held at 1.5 V.
 
 Results
 -------
@@ -253,12 +283,12 @@ slow_hot (ss, 3.0 V, 85 C) and fast_cold (ff, 3.6 V, -40 C), with dvdd at 1.2, 1
      - 77.2 deg
      - transistors
      - ``loops``
-   * - Start-up, supplies at 90 % to within 100 nA
+   * - Start-up, supplies ramped over 10 us, from 90 % to within 100 nA
      - at most 100 us
      - 5.4 us
      - transistors
      - ``powerup``
-   * - ``iout`` change from 1.0 to 2.0 V at 3 uA
+   * - ``iout`` change at 3 uA in the first cycle at 1.0 V and the next at 2.0 V
      - at most 16 nA
      - 6.8 to 7.5 nA
      - transistors
@@ -391,6 +421,12 @@ Limits not met
   (8.79, 5.85 and 5.09 uA peak), not by THD. At slow_hot the output cell's cascodes lie outside
   their working range at both ends of the 1.0 to 2.0 V compliance with no signal, so there is no
   largest signal and no dynamic range at that corner. The ``compliance`` row still holds there.
+- The ``iout`` change of the results is read in the first cycle after the pin moves: the ``step``
+  bench holds the pin at 1.0 V for one cycle and at 2.0 V for the next. The pin voltage also
+  moves the bias lines that every cascode shares, and the filter carries that change to the
+  output over tens of cycles, so with the pin held at 1.0 V and at 2.0 V until the output
+  settles, the change exceeds the 16 nA limit. No project bench measures the settled change.
+  Hold ``iout`` at one voltage, the same during the trim as in the system.
 - The copies' error sigmas at the update nodes (30 samples at typical) exceed the plan's node
   budgets: 30.9 nA (u0, budget 14 nA), 39.6 nA (u1, 25 nA), 39.9 nA (u2, 14 nA) and 106 nA (y,
   40 nA). These are stretch rows. The untrimmed offset still lies well within its ±0.99 uA row.

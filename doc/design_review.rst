@@ -509,6 +509,12 @@ test or run that covers it.
        configuration's corners (``--corners``).
      - ``step`` (``compliance`` row); ``tests/test_step.py``, ``tests/test_step_log.py``,
        ``tests/test_trim.py`` (``split_processes``)
+   * - DR51
+     - minor
+     - Start-up held only on a 10 us ramp; trim readings were short and unsettled; compliance and
+       clock rows hold only in one cycle and at 0.5 pF.
+     - Documents narrowed; trim waits 200 periods, averages 4,096 samples.
+     - ``tests/test_model.py``; ``signoff/pending``
 
 Signal range before scaling
 ---------------------------

@@ -224,6 +224,60 @@ def test_noise_inside_loop_against_time_domain():
     assert predicted > 3 * sigma * math.sqrt(0.1)
 
 
+def test_mean_noise_at_output():
+    print("white noise after the hold: the mean of N samples keeps 1/N of its variance, sqrt(10/N) of the in-band rms")
+    for samples in (1, 4, 64):
+        ratio = model.mean_noise_ratio(model.ideal(), samples)
+        assert ratio["out_drive"] == pytest.approx(math.sqrt(10 / samples), rel=1e-3)
+        assert ratio["out_hold"] == pytest.approx(math.sqrt(10 / samples), rel=1e-3)
+
+
+def test_mean_noise_inside_loop_against_time_domain():
+    print("mean of 64 samples of the C0 holding cell's noise, against a seeded time-domain run")
+    sigma, means, samples = 10e-9, 4000, 64
+    cycles = means * samples
+    draws = np.random.default_rng(11).normal(0, sigma, cycles + 400)
+    outputs = model.respond(model.ideal(), np.zeros(cycles + 400), injected={"c0_hold": draws})[400:]
+    measured = outputs.reshape(means, samples).mean(axis=1).std()
+    predicted = model.mean_noise_ratio(model.ideal(), samples)["c0_hold"] \
+        * model.noise_rms(model.ideal().with_values(noise={"c0_hold": sigma}))
+    print(f"predicted {predicted * 1e9:.3f} nA, time domain {measured * 1e9:.3f} nA")
+    assert measured == pytest.approx(predicted, rel=0.05)
+
+
+@pytest.mark.parametrize("samples", [0, -4, 2.5, True, "64"])
+def test_mean_noise_needs_a_count(samples):
+    with pytest.raises(ModelError, match="whole number"):
+        model.mean_noise_ratio(model.ideal(), samples)
+
+
+def test_start_cycles():
+    print("cycles from rest until iout stays within the bound, checked on the response itself")
+    found = model.start_cycles(model.ideal(), settled=0.99e-6, within=1e-9)
+    assert found["y"] == 1  # an error into y reaches iout through the hold alone
+    for node in ("u0", "u1", "u2"):
+        graph_parameters = model.ideal().with_values(node_offset={node: 1e-6})
+        outputs = model.respond(graph_parameters, np.zeros(600))
+        residual = np.abs(outputs - outputs[-1]) * 0.99e-6 / abs(outputs[-1])
+        assert residual[found[node] - 1] > 1e-9
+        assert residual[found[node]:].max() <= 1e-9
+    # ten times the offset needs ln(10) / -ln|z| more cycles, about 28 at |z| = 0.920
+    larger = model.start_cycles(model.ideal(), settled=-9.9e-6, within=1e-9)
+    assert all(20 <= larger[node] - found[node] <= 36 for node in ("u0", "u1", "u2"))
+    for settled, within in ((0.0, 1e-9), (1e-6, 0.0), (1e-6, float("nan"))):
+        with pytest.raises(ModelError):
+            model.start_cycles(model.ideal(), settled=settled, within=within)
+
+
+def test_trim_timing_figures():
+    print("the datasheet's production trim: the wait and the length of a reading, on the built ratios")
+    assert max(model.start_cycles(model.ideal(), within=1e-9).values()) == 84
+    assert max(model.start_cycles(model.ideal(), within=1e-13).values()) == 196
+    ratios = model.mean_noise_ratio(model.ideal(), 4096)
+    assert max(ratios.values()) == pytest.approx(0.0517, abs=5e-4)
+    assert max(model.mean_noise_ratio(model.ideal(), 4).values()) == pytest.approx(1.581, abs=1e-3)
+
+
 def test_dynamic_range():
     print("dynamic range from the largest signal and the noise")
     parameters = model.ideal().with_values(a3={"hold": 2e9}, noise={"out_hold": 20e-9})

@@ -369,6 +369,54 @@ def noise_rms(parameters, band_hz=50e3, points=2001):
     return math.sqrt(total)
 
 
+def _count(samples, what):
+    if isinstance(samples, bool) or not isinstance(samples, numbers.Integral) or samples < 1:
+        raise ModelError(f"{what} must be a whole number of at least 1, not {samples!r}")
+    return int(samples)
+
+
+def mean_noise_ratio(parameters, samples, band_hz=50e3, cycles=SETTLE_CYCLES):
+    """{position: rms of the mean of `samples` consecutive iout samples / in-band rms}, for white per-sample
+    noise at each position alone.
+
+    The mean is the output sequence through a boxcar of `samples`, so its variance is sigma^2 sum_k g[k]^2 with
+    g the position's impulse response to iout convolved with that boxcar. The filter's lowpass correlates
+    neighbouring samples, so a short mean removes little of the in-band noise.
+    """
+    samples = _count(samples, "the number of samples")
+    graph = _Graph(parameters, linear=True)
+    pulse = np.zeros(cycles)
+    pulse[0] = 1.0
+    ratios = {}
+    for position in NOISE:
+        impulse, _, _ = _run(graph, np.zeros(cycles), noise={position: pulse})
+        mean = np.convolve(impulse, np.full(samples, 1.0 / samples))
+        unit = noise_rms(dataclasses.replace(parameters, noise={**_zeros(NOISE)(), position: 1.0}), band_hz)
+        ratios[position] = math.sqrt(float(np.sum(mean ** 2))) / unit
+    return ratios
+
+
+def start_cycles(parameters, settled=0.99e-6, within=1e-9, cycles=SETTLE_CYCLES):
+    """{node: cycles after release from which iout stays within `within` (A) of its settled value} for the
+    graph started from rest with an error current at that node alone, scaled so that iout settles at `settled`.
+
+    Cycle 0 is the first after the release; the delays and the output hold start at zero.
+    """
+    if not (math.isfinite(settled) and settled != 0 and math.isfinite(within) and within > 0):
+        raise ModelError(f"need a settled offset and a positive bound, not {settled!r} and {within!r}")
+    graph = _Graph(parameters, linear=True)
+    found = {}
+    for node in NODES:
+        graph.offset = {name: 1.0 if name == node else 0.0 for name in NODES}
+        outputs, _, _ = _run(graph, np.zeros(cycles))
+        if abs(outputs[-1] - outputs[-2]) > 1e-9 * abs(outputs[-1]) or outputs[-1] == 0:
+            raise ModelError(f"an error at {node} has not settled at iout after {cycles} cycles")
+        residual = np.abs(outputs - outputs[-1]) * abs(settled / outputs[-1])
+        outside = np.nonzero(residual > within)[0]
+        found[node] = int(outside[-1]) + 1 if outside.size else 0
+    return found
+
+
 def sampled_peaks(parameters, amplitude, hz=10e3):
     """Largest |input| of each delay and of the output hold over a settled sine, in DELAYS order."""
     _, sampled, _ = _sine_run(parameters, amplitude, hz)

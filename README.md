@@ -43,9 +43,11 @@ output wave at the end of phi1 and drives `iout` in the next phi1, so `iout` is 
 While `rst_n` is low, `cells/filter_reset.sch` holds the clock generator in phi1 and three
 switches tie the holding gate of every delay to the gate of a replica memory cell that carries
 its bias alone (`spice/wave_filter.spice`). No holding cell samples during the clear, so each
-delay holds zero and the filter starts from rest when reset ends. Hold `rst_n` low until 3 us
-after the supplies are up, so that the bias generator has settled. The macro then settles within
-100 nA about 5 us after the supplies reach 90 %.
+delay holds zero and the filter starts from rest when reset ends. With supplies that ramp over
+10 us, as the `powerup` bench ramps them, hold `rst_n` low until 3 us after they are up, so that
+the bias generator has settled; the output is then within 100 nA 5.4 us after the supplies reach
+90 %. A faster ramp leaves the bias still settling when reset ends, and no project bench ramps
+the supplies faster (the datasheet's "Normal operation").
 
 ![Step response](doc/plots/step_typical.png)
 
@@ -145,19 +147,19 @@ configurations, and all six planted faults were caught.
 | Offset after trim with 0.5 and 0.95 uA injected, both signs | at most 25 nA | at most 12.7 nA | transistors | `trim_cases` at typical |
 | Supply current, typical, input idle | at most 900 uA | 509.7 uA | transistors | `idle` |
 | Smallest loop phase margin | at least 45 deg | 77.2 deg (slow_hot) | transistors | `loops` |
-| Settling after power-up | at most 100 us | 5.4 us | transistors | `powerup` |
+| Settling after power-up, supplies ramped over 10 us | at most 100 us | 5.4 us | transistors | `powerup` |
 | Settled output after power-up | within 0.99 uA | -0.023 to +0.016 uA | transistors | `powerup` |
 | 2 uA step after power-up, against the graph | within 10 % | -2.9 to -1.8 % | transistors | `powerup` |
 | Fit window against the long record, input idle | at most 2 nA | 0.004 to 0.435 nA | transistors | `idle` |
-| Output change from 1.0 to 2.0 V at 3 uA | at most 16 nA | 6.8 to 7.5 nA (7.9 nA at fast_cold, unjudged) | transistors | `step` |
+| Output change at 3 uA, first cycle at 1.0 V against the next at 2.0 V | at most 16 nA | 6.8 to 7.5 nA (7.9 nA at fast_cold, unjudged) | transistors | `step` |
 | Hold cell change from 1.0 to 2.0 V at 3 uA | at most 8 nA | 5.8 to 6.8 nA | transistors | `hold` |
 | Copy ratios of P0 (extracted), P2, S1 and the load port | within 0.3 % | at most 0.074 % | transistors | `adaptors` |
 | Delay gain error | within 0.1 % | -0.018 to +0.004 % | transistors | `delay` |
 | Trim DAC DNL, 5 samples at 27 C, -40 C and 85 C | at most 0.3 LSB | at most 0.18 LSB | transistors | `dac` |
 | Trim DAC LSB error, same samples | within 5 % | at most 2.1 % | transistors | `dac` |
 | Trim register and DAC written through their pins, codes 0 to +-8 | at most 0.5 LSB | at most 0.11 LSB | transistors and RTL | `register` |
-| Clock non-overlap | 5 to 20 ns | 6.50 to 14.14 ns | transistors | `clock` |
-| Early lead of the sampling phases | 2 to 5 ns | 2.31 to 4.33 ns | transistors | `clock` |
+| Clock non-overlap, 0.5 pF on each phase | 5 to 20 ns | 6.50 to 14.14 ns | transistors | `clock` |
+| Early lead of the sampling phases, 0.5 pF on each phase | 2 to 5 ns | 2.31 to 4.33 ns | transistors | `clock` |
 | Trim register testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | `logic` |
 | Trim register route violations, setup and hold slack | 0, at least 0 ns | 0, 198.3 ns, 0.20 ns | OpenROAD | `flow` |
 | Node error sigma of the copies, 30 samples at typical | plan's budget (stretch) | 30.9 (u0), 39.6 (u1), 39.9 (u2), 106 (y) nA | transistors | `copies` |
@@ -180,6 +182,14 @@ with no mismatch read -11.6, -0.5 and +9.2 nA at -40, 27 and 85 C on revision da
 -10.4, +0.1 and +9.8 nA on revision 16ebd67. THD at 2 uA is higher than before (-85.1 dBc at
 typical against -90.5), because the output hold is now fitted over +-9 uA where it was fitted
 over +-4 uA. Compliance is read at every corner and judged at the three that set it.
+
+The compliance row reads the output in the first cycle at each pin voltage. Held there until
+the output settles, the change exceeds the 16 nA limit (the datasheet's "Limits not met"); no
+project bench measures it, and it stands in `signoff/pending`. The clock rows load every phase
+with 0.5 pF, which is not the macro's load: in the whole macro at fast_cold, with the filter's
+switch gates and the top level's wires on the phases, the early lead falls below its 2 ns limit
+and the non-overlap below 6.50 ns. No project bench reads the phases in the whole macro; the
+early lead stands in `signoff/pending` too.
 
 The stretch rows on noise, dynamic range and the node error sigmas are printed and not met. The
 drift budget of the trimmed offset stays open in `signoff/pending` with its figure, and CI
@@ -235,7 +245,8 @@ lines slowed by larger PMOS units").
 
 Every whole-macro bench starts from rest: the fixture's reset clears the delays while it holds
 the clock in phi1, and the decks also start each memory gate at a dump cell's bias voltage. Each
-bench then extrapolates the settled output from the start transient instead of waiting 90 cycles.
+bench then extrapolates the settled output from the start transient instead of waiting for it
+to decay (the datasheet's "Production trim" gives the wait that a tester needs).
 `python/ganlet/settle.py` fits cycles 3 to 11 on the realised graph's own three poles, which
 leaves the constant and three amplitudes to find, and fails a record that those poles miss by
 more than 1 nA rms. The trim runs fit cycles 4 to 11, because their register check writes its
@@ -538,10 +549,10 @@ bench at the crossings of the supply, temperature, process and passive ranges) a
 | `avdd`, `avss` | supply | 3.0 to 3.6 V analog supply and ground |
 | `dvdd` | supply | 1.08 to 1.32 V logic supply |
 | `iin` | input | photodiode current, positive into the pin, full scale 4 uA, node near 1.1 V |
-| `iout` | output | filtered current, positive out of the pin, valid during phi1 (clk high), compliance 1.0 to 2.0 V |
+| `iout` | output | filtered current, positive out of the pin, valid during phi1 (clk high), compliance 1.0 to 2.0 V; the settled output moves with the pin voltage |
 | `iref` | input | 10 uA sunk by the bench |
 | `clk` | input | 1 MHz, dvdd levels |
-| `rst_n` | input | reset, active low, dvdd levels: clears the trim register and the filter's states and holds the clock generator in phi1; hold low until 3 us after the supplies are up |
+| `rst_n` | input | reset, active low, dvdd levels: clears the trim register and the filter's states and holds the clock generator in phi1; hold low until 3 us after the supplies are up, for supplies that ramp over 10 us |
 | `trim_we` | input | trim register write enable, sampled on the rising edge of `clk` |
 | `trim_code[5:0]` | input | code to write, sign-magnitude, `trim_code[5]` is the sign (1 subtracts) |
 
