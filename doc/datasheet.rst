@@ -186,8 +186,8 @@ any of the model's noise positions, the rms of the mean of N consecutive samples
 (``ganlet.model.mean_noise_ratio`` on the built ratios). Taking the whole estimate at the worst
 position's ratio, a reading of 4,096 samples carries at most 2.1 nA rms, a fifteenth of the
 32 nA LSB, where a mean of four could carry up to 64 nA. The model integrates flicker noise from
-1 kHz up, so flicker below 1 kHz, which a reading of 4.1 ms does not average out, is not in this
-count.
+1 kHz up, so flicker below 1 kHz is not in this count; a reading of 4.1 ms does not average out
+its part below about 120 Hz.
 
 The ``trim`` bench plays this sequence through ``rst_n``, ``trim_we`` and ``trim_code`` against
 the transistor-level macro with its synthesised register, and reads the trimmed part at -40 C
