@@ -168,7 +168,7 @@ late in the high phase of ``clk``.
 6. Store that code in the system's non-volatile memory, to be written at every power-up.
 
 The wait of step 2: the filter starts from rest when ``rst_n`` rises, and decays on its slowest
-poles, at 0.920 a cycle in the realised graph. For an offset of 0.99 uA, the edge of the
+poles, of magnitude 0.920 in the realised graph. For an offset of 0.99 uA, the edge of the
 untrimmed row, the model puts ``iout`` within 1 nA of its settled value from 84 cycles after
 the release, whichever update node the error enters, and within 0.1 pA from 196 cycles
 (``ganlet.model.start_cycles`` on the built ratios). 200 periods therefore leave more than twice
@@ -184,7 +184,8 @@ neighbouring samples are correlated and a short mean removes little of it. For w
 any of the model's noise positions, the rms of the mean of N consecutive samples is at most 1.58
 (N = 4), 0.40 (N = 64), 0.10 (N = 1,024) and 0.052 (N = 4,096) times its in-band rms
 (``ganlet.model.mean_noise_ratio`` on the built ratios). Taking the whole estimate at the worst
-position's ratio, a reading of 4,096 samples carries at most 2.1 nA rms, a fifteenth of the
+position's ratio, the bias lines' 14 to 15 % too, which the model carries as sampled continuous
+noise and not as white noise at one position, a reading of 4,096 samples carries at most 2.1 nA rms, a fifteenth of the
 32 nA LSB, where a mean of four could carry up to 64 nA. The model integrates flicker noise from
 1 kHz up, so flicker below 1 kHz is not in this count; a reading of 4.1 ms does not average out
 its part below about 120 Hz.
