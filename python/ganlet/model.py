@@ -345,9 +345,14 @@ def correlated_noise_rms(parameters, frequencies, terms, band_hz=50e3, points=50
     return math.sqrt(simpson((np.abs(total) ** 2).sum(axis=1), x=hz))
 
 
+def _unit_rms(parameters, position, band_hz):
+    """In-band iout noise (A rms) of 1 A a sample, white, at this position alone."""
+    return noise_rms(dataclasses.replace(parameters, noise={**_zeros(NOISE)(), position: 1.0}), band_hz)
+
+
 def white_equivalent(parameters, rms, position="out_hold", band_hz=50e3):
     """The white current a sample at position that gives rms (A) of in-band iout noise."""
-    unit = noise_rms(dataclasses.replace(parameters, noise={**_zeros(NOISE)(), position: 1.0}), band_hz)
+    unit = _unit_rms(parameters, position, band_hz)
     if not unit > 0 or not math.isfinite(rms) or rms < 0:
         raise ModelError(f"no white current at {position} gives {rms!r} A")
     return rms / unit
@@ -391,7 +396,7 @@ def mean_noise_ratio(parameters, samples, band_hz=50e3, cycles=SETTLE_CYCLES):
     for position in NOISE:
         impulse, _, _ = _run(graph, np.zeros(cycles), noise={position: pulse})
         mean = np.convolve(impulse, np.full(samples, 1.0 / samples))
-        unit = noise_rms(dataclasses.replace(parameters, noise={**_zeros(NOISE)(), position: 1.0}), band_hz)
+        unit = _unit_rms(parameters, position, band_hz)
         ratios[position] = math.sqrt(float(np.sum(mean ** 2))) / unit
     return ratios
 
